@@ -1,0 +1,60 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+import os
+
+
+class UnknownKit(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    min_w: float
+    min_l: float
+    max_w: float = 100.0
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    pdk: str
+    build: str
+    nmos: Device
+    pmos: Device
+    grid: float
+    vdd_low: float
+    vdd_nominal: float
+    vdd_high: float
+    model_lib: str
+    magic_rc: str
+    corners: tuple = ("tt", "ss", "ff", "sf", "fs")
+    spice_init: str = ""
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def root(self):
+        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk
+
+    def path(self, relative):
+        return self.root / relative
+
+    def snap(self, value):
+        """Round a dimension to the kit's manufacturing grid."""
+        steps = round(value / self.grid)
+        return round(steps * self.grid, 6)
+
+    def device(self, kind):
+        return {"n": self.nmos, "p": self.pmos}[kind]
+
+
+def kits():
+    from . import sky130, sg13g2
+    return {kit.name: kit for kit in (sky130.KIT, sg13g2.KIT)}
+
+
+def get(name):
+    known = kits()
+    if name not in known:
+        raise UnknownKit(f"unknown kit '{name}'; known kits: {', '.join(sorted(known))}")
+    return known[name]

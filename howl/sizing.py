@@ -1,0 +1,111 @@
+"""Device sizes of the quad-node cells from named ratios."""
+from dataclasses import dataclass
+from pathlib import Path
+import tomllib
+
+from . import kits
+
+SIZES = Path(__file__).parent / "sizes"
+KEYS = {"access", "cell_ratio", "drive_ratio", "pullup_ratio", "pulldown_l", "drive_l", "pullup_l"}
+ROLES = {
+    "MN1": "pulldown", "MN3": "pulldown",
+    "MN2": "drive", "MN4": "drive",
+    "MP1": "pullup", "MP2": "pullup", "MP3": "pullup", "MP4": "pullup",
+    "MP5": "access", "MP6": "access",
+}
+# The study variant keeps the documents' cell ratio of two on every pull-down, at minimum length.
+VARIANTS = {"q10p": {}, "q10p_cr2": {"cell_ratio": 2.0, "drive_ratio": 1.0, "pulldown_l": None, "drive_l": None}}
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Size:
+    w: float
+    l: float
+
+    @property
+    def ratio(self):
+        return self.w / self.l
+
+
+@dataclass(frozen=True)
+class Sizing:
+    kit: str
+    variant: str
+    access: Size
+    pulldown: Size
+    drive: Size
+    pullup: Size
+
+    def device(self, name):
+        return getattr(self, ROLES[name])
+
+    def ratios(self):
+        """The ratios that the rounded sizes give."""
+        return {
+            "cell_ratio": self.pulldown.ratio / self.access.ratio,
+            "drive_ratio": self.drive.ratio / self.pulldown.ratio,
+            "pullup_ratio": self.pullup.ratio / self.access.ratio,
+        }
+
+    def table(self):
+        lines = [f"# q10p sizing for {self.kit} ({self.variant}), written by howl.sizing", "",
+                 "| device | role | W (um) | L (um) | W/L |", "|---|---|---|---|---|"]
+        for name, role in ROLES.items():
+            size = self.device(name)
+            lines.append(f"| {name} | {role} | {size.w:.3f} | {size.l:.3f} | {size.ratio:.3f} |")
+        lines += ["", "| ratio | definition | value |", "|---|---|---|"]
+        meaning = {"cell_ratio": "MN1 over MP5", "drive_ratio": "MN2 over MN1", "pullup_ratio": "MP1 over MP5"}
+        for key, value in self.ratios().items():
+            lines.append(f"| {key} | {meaning[key]} | {value:.3f} |")
+        return "\n".join(lines) + "\n"
+
+
+def _number(data, key):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise SizingError(f"sizing key '{key}' must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _sized(kit, kind, w, l, role):
+    device = kit.device(kind)
+    w, l = kit.snap(w), kit.snap(l)
+    if w < device.min_w - 1e-9:
+        raise SizingError(f"{role}: W {w:g} um is under the {kit.name} minimum of {device.min_w:g} um")
+    if l < device.min_l - 1e-9:
+        raise SizingError(f"{role}: L {l:g} um is under the {kit.name} minimum of {device.min_l:g} um")
+    return Size(w, l)
+
+
+def from_ratios(kit_name, data, variant="q10p"):
+    kit = kits.get(kit_name)
+    unknown = set(data) - KEYS
+    if unknown or KEYS - set(data):
+        raise SizingError(f"sizing for {kit_name}: unknown keys {sorted(unknown)}, missing keys {sorted(KEYS - set(data))}")
+    if not isinstance(data["access"], dict):
+        raise SizingError("sizing key 'access' must be a table with w and l")
+    data = dict(data) | {key: kit.nmos.min_l if value is None else value for key, value in VARIANTS[variant].items()}
+    access = _sized(kit, "p", _number(data["access"], "w"), _number(data["access"], "l"), "access")
+    pulldown_l, drive_l, pullup_l = (_number(data, key) for key in ("pulldown_l", "drive_l", "pullup_l"))
+    pulldown = _sized(kit, "n", _number(data, "cell_ratio") * access.ratio * pulldown_l, pulldown_l, "pulldown")
+    drive = _sized(kit, "n", _number(data, "drive_ratio") * pulldown.ratio * drive_l, drive_l, "drive")
+    pullup = _sized(kit, "p", _number(data, "pullup_ratio") * access.ratio * pullup_l, pullup_l, "pullup")
+    return Sizing(kit.name, variant, access, pulldown, drive, pullup)
+
+
+def load(kit_name, variant="q10p", path=None):
+    if variant not in VARIANTS:
+        raise SizingError(f"unknown variant '{variant}'; known: {', '.join(VARIANTS)}")
+    kit = kits.get(kit_name)
+    path = Path(path) if path else SIZES / "q10p.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from error
+    if kit.name not in data:
+        raise SizingError(f"{path}: no sizing for kit {kit.name}")
+    return from_ratios(kit.name, data[kit.name], variant)
