@@ -1,0 +1,128 @@
+from pathlib import Path
+import math
+import re
+import subprocess
+
+import jinja2
+
+from .. import cells, kits
+
+BENCHES = Path(__file__).parent
+NGSPICE = "ngspice"
+TIMEOUT = 600
+LEVELS = ("0", "vdd")
+
+# figure names and how many times a run prints each
+FIGURES = {"hold": {"hold_nw": 2, "leak_na": 2}}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def _known(bench):
+    if bench not in FIGURES:
+        raise BenchError(f"unknown bench '{bench}'; known benches: {', '.join(sorted(FIGURES))}")
+
+
+def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", wordline="vdd", standalone=None):
+    _known(bench)
+    kit = kits.get(kit_name)
+    for name, level in (("bitline", bitline), ("wordline", wordline)):
+        if level not in LEVELS:
+            raise BenchError(f"{name} level must be one of {', '.join(LEVELS)}, not {level!r}")
+    template = environment().get_template(f"{bench}.sp.j2")
+    return template.render(cell=cells.cell_name(variant), vdd=f"{vdd or kit.vdd_nominal:g}", bitline=bitline,
+                           wordline=wordline, standalone=standalone)
+
+
+def write(bench, path, kit_name="sky130", variant="q10p", **levels):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(render(bench, kit_name, variant, **levels))
+    return path
+
+
+def deck(bench, kit_name, corner, vdd, temp, netlist, variant="q10p", **levels):
+    kit = kits.get(kit_name)
+    if corner not in kit.corners:
+        raise BenchError(f"unknown corner '{corner}' for {kit.name}; known corners: {', '.join(kit.corners)}")
+    standalone = {"models": kit.path(kit.model_lib), "corner": corner, "netlist": Path(netlist).resolve(),
+                  "temp": f"{temp:g}"}
+    return render(bench, kit.name, variant, vdd, standalone=standalone, **levels)
+
+
+def parse(text, expected):
+    """Figures in ngspice output, each a list in the order printed."""
+    figures = {name: [] for name in expected}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in figures:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"figure {name} is not finite: {line.strip()!r}")
+        figures[name].append(number)
+    for name, count in expected.items():
+        if len(figures[name]) != count:
+            raise BenchError(f"figure {name} printed {len(figures[name])} times, expected {count}")
+    return figures
+
+
+def simulate(path, folder):
+    path, folder = Path(path), Path(folder)
+    log = folder / f"{path.stem}.log"
+    try:
+        result = subprocess.run([NGSPICE, "-b", str(path.resolve())], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT)
+    except FileNotFoundError as error:
+        raise BenchError(f"ngspice not found ({NGSPICE})") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{path.name}: ngspice ran past {TIMEOUT} s") from error
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    errors = [line.strip() for line in output.splitlines() if line.lstrip().startswith("Error")]
+    if result.returncode != 0 or errors:
+        tail = "\n".join(errors or output.splitlines()[-10:])
+        raise BenchError(f"{path.name}: ngspice exited with {result.returncode} (log {log})\n{tail}")
+    return output
+
+
+def cell_netlist(folder, kit_name="sky130", variant="q10p"):
+    path = Path(folder) / f"{cells.cell_name(variant)}.spice"
+    path.write_text(cells.netlist(kit_name, variant))
+    return path
+
+
+def run(bench, folder, kit_name="sky130", corners=("tt",), vdd=None, temp=27, variant="q10p", netlist=None,
+        **levels):
+    """Run the standalone deck at each corner and return its figures by corner."""
+    _known(bench)
+    kit = kits.get(kit_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = netlist or cell_netlist(folder, kit.name, variant)
+    vdd = vdd or kit.vdd_nominal
+
+    # One run per corner, because ngspice reads a .lib only while it parses a circuit.
+    results = {}
+    for corner in corners:
+        path = folder / f"{bench}_{corner}.sp"
+        path.write_text(deck(bench, kit.name, corner, vdd, temp, netlist, variant, **levels))
+        results[corner] = parse(simulate(path, folder), FIGURES[bench])
+    return results
+
+
+def worst(figures, name):
+    return max(figures[name])

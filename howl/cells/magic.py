@@ -1,0 +1,46 @@
+"""Magic in batch: draw a Layout, write .mag and GDS, run DRC and extraction."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import kits
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def run(kit_name, script, folder, name):
+    kit = kits.get(kit_name)
+    if not shutil.which("magic"):
+        raise MagicError("magic is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tcl = folder / f"{name}.tcl"
+    tcl.write_text(script + "quit -noprompt\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path(kit.magic_rc)), tcl.name],
+                            cwd=folder, capture_output=True, text=True, timeout=600,
+                            env=os.environ | {"PDK_ROOT": str(kit.root.parent)})
+    (folder / f"{name}.magic.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MagicError(f"magic exited {result.returncode} on {tcl}")
+    return result.stdout
+
+
+def write(layout, kit_name, folder, drc=True):
+    """Draw the layout, save .mag and .gds in folder, and return the DRC findings as {rule: count}."""
+    script = layout.tcl() + f"save {layout.name}\ngds write {layout.name}.gds\n"
+    if drc:
+        script += ("select top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"
+                   "puts \"DRC_TOTAL [drc list count total]\"\n"
+                   "foreach {why boxes} [drc listall why] { puts \"DRC_RULE [llength $boxes] $why\"\n"
+                   "  foreach b [lrange $boxes 0 2] { puts \"DRC_AT $b\" } }\n")
+    output = run(kit_name, script, folder, layout.name)
+    if not drc:
+        return {}
+    total = re.search(r"^DRC_TOTAL (\d+)", output, re.M)
+    if not total:
+        raise MagicError("magic printed no DRC count")
+    return {why: int(count) for count, why in re.findall(r"^DRC_RULE (\d+) (.*)$", output, re.M)}

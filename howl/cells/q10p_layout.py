@@ -1,0 +1,220 @@
+"""Row-cell layout of the q10p bitcell, parametric in the sizing."""
+from dataclasses import dataclass
+
+from ..kits import rules as kit_rules
+from ..prims.draw import Drawer
+from ..prims.geometry import Layout, Rect, snap
+
+
+@dataclass(frozen=True)
+class Frame:
+    """Outline and rail positions that the tap cells and the array share."""
+    width: float
+    height: float
+    vss_y: float
+    vdd_y: float
+    nwell_y: float
+
+
+def _up(value):
+    """Round up to the manufacturing grid."""
+    return snap(value + 0.0049)
+
+
+def _gate_gap(left, right, need_equal, need_unequal):
+    """Space needed between two gate slots for a shared contact, given the two devices' (W, inset)."""
+    (w_left, inset_left), (w_right, inset_right) = left, right
+    need = need_equal if abs(w_left - w_right) < 1e-9 else need_unequal
+    return need - inset_left - inset_right
+
+
+def draw(sizes, kit_name, name):
+    r = kit_rules.get(kit_name)
+    layout = Layout(name)
+    d = Drawer(layout, r)
+    cut, half = r["cut"], r["cut"] / 2
+    to_gate = r["gate_to_contact"]
+
+    pd, dr, pu, acc = sizes.pulldown, sizes.drive, sizes.pullup, sizes.access
+
+    # COLUMNS
+    # Left half from the edge: [A] MN1/MP1 [VSS/VDD] MN4/MP4 [D]. The right half mirrors it with
+    # [C] MN2/MP2 [VSS/VDD] MN3/MP3 [B], so the columns are shared by both device rows.
+    edge = r["diff_space"] / 2
+    x_a = edge + r["diff_enclose_end"] + half
+    slot1 = (x_a + half + to_gate, max(pd.l, pu.l))
+    slot2_l = max(dr.l, pu.l)
+    inset = lambda length, slot: (slot - length) / 2
+    contact_region = cut + 2 * to_gate
+    jog_region = r["diff_past_gate"] + r["poly_to_diff"]
+    middle = max(contact_region,
+                 _gate_gap((pd.w, inset(pd.l, slot1[1])), (dr.w, inset(dr.l, slot2_l)), contact_region, jog_region),
+                 _gate_gap((pu.w, inset(pu.l, slot1[1])), (pu.w, inset(pu.l, slot2_l)), contact_region, jog_region))
+    middle = _up(middle)
+    slot1_x = (slot1[0], slot1[0] + slot1[1])
+    slot2_x = (slot1_x[1] + middle, slot1_x[1] + middle + slot2_l)
+    x_s = (slot1_x[1] + slot2_x[0]) / 2
+    x_d = slot2_x[1] + to_gate + half
+    half_width = x_d + half + r["diff_enclose_end"]
+    width = _up(2 * half_width + r["diff_space"])
+    access_span = edge + acc.w
+    mirror = lambda x: width - x
+
+    # ROWS
+    vss_y = 0.0
+    n_top = _up(edge + max(pd.w, dr.w))
+    line1 = (n_top + r["poly_to_diff"], n_top + r["poly_to_diff"] + r["poly_width"])
+    pc1_y = n_top + r["pc_to_ndiff"] + half
+    pad1_top = pc1_y + half + r["pc_poly_enclose"]
+    line2 = (pad1_top + r["poly_space"], pad1_top + r["poly_space"] + r["poly_width"])
+    line3 = (line2[1] + r["poly_space"], line2[1] + r["poly_space"] + r["poly_width"])
+    pc3_y = line3[0] + r["pc_poly_enclose"] + half
+    p_bottom = _up(pc3_y + half + r["pc_to_pdiff"])
+    p_top = p_bottom + pu.w
+    vdd_y = snap((p_bottom + p_top) / 2)
+    a_bottom = _up(max(p_top + r["diff_space"], p_top + r["poly_endcap"] + r["poly_to_diff"]))
+    wl_y1 = a_bottom + r["diff_enclose_end"] + cut + to_gate
+    wl_y2 = wl_y1 + acc.l
+    a_top = wl_y2 + to_gate + cut + r["diff_enclose_end"]
+    height = _up(a_top + r["nwell_over_pdiff"])
+    nwell_y = _up(n_top + r["nwell_to_ndiff"] + 0.1)
+
+    # DEVICE ROWS
+    # The NMOS row is top-aligned and the PMOS row bottom-aligned, so a narrower device leaves its
+    # jog on the rail side, away from the gate lines.
+    def device_row(kind, top_aligned, base, left_dev, right_dev, slots, mirror_side):
+        (w1, l1), (w2, l2) = left_dev, right_dev
+        start1 = slots[0][0] + inset(l1, slots[0][1] - slots[0][0])
+        start2 = slots[1][0] + inset(l2, slots[1][1] - slots[1][0])
+        g1, g2 = (start1, start1 + l1), (start2, start2 + l2)
+        wide, narrow = max(w1, w2), min(w1, w2)
+        left_end = x_a - half - r["diff_enclose_end"]
+        right_end = x_d + half + r["diff_enclose_end"]
+        span = lambda w: (base - w, base) if top_aligned else (base, base + w)
+        layer = "ndiff" if kind == "n" else "pdiff"
+        if abs(w1 - w2) < 1e-9:
+            rects = [Rect(left_end, span(w1)[0], right_end, span(w1)[1])]
+        elif w1 > w2:
+            step = g1[1] + r["diff_past_gate"]
+            rects = [Rect(left_end, span(w1)[0], step, span(w1)[1]), Rect(step, span(w2)[0], right_end, span(w2)[1])]
+        else:
+            step = g2[0] - r["diff_past_gate"]
+            rects = [Rect(left_end, span(w1)[0], step, span(w1)[1]), Rect(step, span(w2)[0], right_end, span(w2)[1])]
+        for rect in rects:
+            d.paint(layer, mirror_side(rect))
+        lo, hi = span(narrow)
+        for x, w in ((x_a, w1), (x_s, narrow), (x_d, w2)):
+            y1, y2 = span(w)
+            y1, y2 = (lo, hi) if x == x_s else (y1, y2)
+            d.diff_contact(kind, mirror_side(Rect(x - half, 0, x + half, 1)).cx, y1 + r["diff_enclose_end"], y2 - r["diff_enclose_end"])
+        gates = []
+        for g, w in ((g1, w1), (g2, w2)):
+            y1, y2 = span(w)
+            gate = mirror_side(Rect(g[0], y1 - r["poly_endcap"], g[1], y2 + r["poly_endcap"]))
+            gates.append(gate)
+        return gates
+
+    left = lambda rect: rect
+    right = lambda rect: rect.mirrored(width / 2)
+    slots = ((slot1_x[0], slot1_x[1]), (slot2_x[0], slot2_x[1]))
+
+    n_left = device_row("n", True, n_top, (pd.w, pd.l), (dr.w, dr.l), slots, left)      # MN1, MN4
+    n_right = device_row("n", True, n_top, (pd.w, pd.l), (dr.w, dr.l), slots, right)    # MN3, MN2
+    p_left = device_row("p", False, p_bottom, (pu.w, pu.l), (pu.w, pu.l), slots, left)  # MP1, MP4
+    p_right = device_row("p", False, p_bottom, (pu.w, pu.l), (pu.w, pu.l), slots, right)  # MP3, MP2
+
+    # GATE LINES
+    # Track 1 joins MN2 and MN3 (gate A), track 2 joins MN1 and MN4 (gate B) and runs under the
+    # straps to the B column, track 3 joins the pull-up pairs (gates C and D).
+    for gate in n_right:
+        d.paint("poly", Rect(gate.x1, n_top, gate.x2, line1[1]))
+    d.paint("poly", Rect(n_right[1].x1, line1[0], n_right[0].x2, line1[1]))
+    for gate in n_left:
+        d.paint("poly", Rect(gate.x1, n_top, gate.x2, line2[1]))
+    x_b = mirror(x_a)
+    d.paint("poly", Rect(n_left[0].x1, line2[0], x_b, line2[1]))
+    for gate in p_left + p_right:
+        d.paint("poly", Rect(gate.x1, line3[0], gate.x2, p_bottom))
+        d.paint("poly", gate)
+    for gate in n_left + n_right:
+        d.paint("poly", gate)
+    d.paint("poly", Rect(p_left[0].x1, line3[0], p_left[1].x2, line3[1]))
+    d.paint("poly", Rect(p_right[1].x1, line3[0], p_right[0].x2, line3[1]))
+
+    # STRAPS
+    li_half = half + r["li_enclose_end"]
+    x_c = mirror(x_d)
+    for x, y1, y2 in ((x_a, n_top - pd.w + 0.06, a_bottom + 0.2), (x_d, n_top - dr.w + 0.06, p_top - 0.06),
+                      (x_c, n_top - dr.w + 0.06, p_top - 0.06), (x_b, n_top - pd.w + 0.06, a_bottom + 0.2)):
+        d.paint("li", Rect(x - li_half, y1, x + li_half, y2))
+
+    # GATE CONTACTS
+    x_s_right = mirror(x_s)
+    d.poly_contact(x_s_right, pc1_y, mcon=True)                       # gate A
+    pc2_y = line2[1] - r["pc_poly_enclose"] - half
+    d.poly_contact(x_b, pc2_y)                                        # gate B, into the B strap
+    x_c_pad = x_d - li_half - r["li_space"] - half - 0.01
+    x_d_pad = mirror(x_c_pad)
+    d.poly_contact(x_c_pad, pc3_y, mcon=True)                        # gate C
+    d.poly_contact(x_d_pad, pc3_y, mcon=True)                        # gate D
+
+    # CROSSINGS ON METAL 1
+    m1 = r["m1_width"]
+    y_a = vss_y + r["rail"] / 2 + r["m1_space"] + half + r["m1_enclose"]
+    d.vwire("m1", x_s_right, y_a, pc1_y)
+    d.hwire("m1", x_a, x_s_right, y_a)
+    d.mcon(x_a, y_a)
+    d.paint("li", Rect(x_a - li_half, y_a - half, x_a + li_half, n_top - pd.w + 0.06 + 0.01))
+    d.hwire("m1", x_c_pad, x_c, pc3_y)
+    d.mcon(x_c, pc3_y)
+    y_down = pc3_y - (half + r["m1_enclose"]) - r["m1_space"] - m1 / 2 - 0.06
+    d.vwire("m1", x_d_pad, y_down, pc3_y)
+    d.hwire("m1", x_d, x_d_pad, y_down)
+    d.mcon(x_d, y_down)
+
+    # SUPPLY CONTACTS
+    for x in (x_s, x_s_right):
+        d.paint("li", Rect(x - half, vss_y - half, x + half, n_top - min(pd.w, dr.w) + 0.06))
+        d.mcon(x, vss_y)
+        d.mcon(x, vdd_y)
+    rail = r["rail"] / 2
+    d.paint("m1", Rect(0, vss_y - rail, width, vss_y + rail))
+    d.paint("m1", Rect(0, vdd_y - rail, width, vdd_y + rail))
+
+    # ACCESS DEVICES
+    # WL is one poly line across the cell, with a contact in the middle where no strap runs.
+    bl_x = None
+    for side, x1, x2 in (("BL", edge, access_span), ("BLB", mirror(access_span), mirror(edge))):
+        d.paint("pdiff", Rect(x1, a_bottom, x2, a_top))
+        inner = (x1 + r["diff_enclose_end"], x2 - r["diff_enclose_end"])
+        d.diff_row("p", *inner, a_bottom + r["diff_enclose_end"] + half)
+        top_row = a_top - r["diff_enclose_end"] - half
+        d.diff_row("p", *inner, top_row)
+        x_via = (x1 + x2) / 2
+        d.mcon(x_via, top_row)
+        d.via1(x_via, top_row)
+        d.vwire("m2", x_via, 0 + r["m2_width"] / 2, height - r["m2_width"] / 2)
+        d.layout.label(side, r["m2"], Rect(x_via - 0.07, height / 2 - 0.07, x_via + 0.07, height / 2 + 0.07),
+                       use="SIGNAL", direction="bidirectional")
+    d.paint("poly", Rect(0, wl_y1, width, wl_y2))
+    wl_pc = ((wl_y1 + wl_y2) / 2)
+    d.poly_contact(width / 2, wl_pc, wide_x=False)
+    pad = d.mcon(width / 2, wl_pc)
+    y_wl = a_bottom + r["diff_enclose_end"] + half
+    d.paint("m1", Rect(pad.x1, y_wl, pad.x2, pad.y2))
+    d.paint("m1", Rect(0, y_wl - m1 / 2, width, y_wl + m1 / 2))
+
+    # WELLS
+    # The n-well runs past the sides as in the kit's standard cells, so that it merges with a neighbour's.
+    overhang = r["nwell_over_pdiff"] + 0.01
+    d.paint("nwell", Rect(-overhang, nwell_y, width + overhang, height))
+    d.paint("pwell", Rect(0, 0, width, nwell_y))
+
+    # PORTS
+    d.layout.label("WL", r["m1"], Rect(width / 2 - 0.3, y_wl - 0.07, width / 2 + 0.3, y_wl + 0.07), use="SIGNAL", direction="input")
+    d.layout.label("VDD", r["m1"], Rect(0, vdd_y - rail, width, vdd_y + rail), use="POWER", direction="inout")
+    d.layout.label("VSS", r["m1"], Rect(0, vss_y - rail, width, vss_y + rail), use="GROUND", direction="inout")
+    d.layout.label("VPB", r["nwell"], Rect(0.2, height - 0.3, 0.5, height - 0.1), use="POWER", direction="inout")
+    d.layout.label("VNB", r["pwell"], Rect(0.2, 0.3, 0.5, 0.5), use="GROUND", direction="inout")
+    layout.boundary = Rect(0, 0, width, height)
+    return layout, Frame(width, height, vss_y, vdd_y, nwell_y)

@@ -1,0 +1,2 @@
+"""Layout primitives that write Magic Tcl for the kit's own devices."""
+from .geometry import Layout, Rect

@@ -1,0 +1,113 @@
+from dataclasses import dataclass
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def __post_init__(self):
+        if self.x2 <= self.x1 or self.y2 <= self.y1:
+            raise ValueError(f"empty rectangle {self}")
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def mirrored(self, axis):
+        return Rect(2 * axis - self.x2, self.y1, 2 * axis - self.x1, self.y2)
+
+
+def centred(x, y, width, height):
+    return Rect(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    port: bool = True
+    use: str = ""
+    direction: str = ""
+
+
+class Layout:
+    """Rectangles and labels of one cell, on Magic layer names."""
+
+    def __init__(self, name):
+        self.name = name
+        self.shapes = []
+        self.labels = []
+        self.instances = []
+        self.boundary = None
+
+    def add(self, layer, rect):
+        self.shapes.append((layer, rect))
+        return rect
+
+    def box(self, layer, x1, y1, x2, y2):
+        return self.add(layer, Rect(x1, y1, x2, y2))
+
+    def label(self, text, layer, rect, port=True, use="", direction=""):
+        self.labels.append(Label(text, layer, rect, port, use, direction))
+
+    def place(self, cell, x, y, mirror_x=False):
+        self.instances.append((cell, x, y, mirror_x))
+
+    def bbox(self):
+        rects = [rect for _, rect in self.shapes]
+        return Rect(min(r.x1 for r in rects), min(r.y1 for r in rects), max(r.x2 for r in rects), max(r.y2 for r in rects))
+
+    def tcl(self):
+        lines = [f"load {self.name} -silent", "select top cell", "erase *", "snap internal"]
+        for cell, x, y, mirror_x in self.instances:
+            lines.append(f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}")
+            lines.append(f"getcell {cell}" + (" h" if mirror_x else ""))
+        for layer, rect in self.shapes:
+            lines.append(f"box {_box(rect)}")
+            lines.append(f"paint {layer}")
+        for number, label in enumerate(self.labels, 1):
+            lines.append(f"box {_box(label.rect)}")
+            lines.append(f"label {label.text} c {label.layer}")
+            if label.port:
+                lines.append(f"port make {number}")
+                if label.use:
+                    lines.append(f"port use {label.use}")
+                if label.direction:
+                    lines.append(f"port class {label.direction}")
+        if self.boundary:
+            lines.append(f"property FIXED_BBOX {{{' '.join(str(round(v / GRID)) for v in (self.boundary.x1, self.boundary.y1, self.boundary.x2, self.boundary.y2))}}}")
+        return "\n".join(lines) + "\n"
+
+
+def _um(value):
+    return f"{snap(value):.3f}um"
+
+
+def _box(rect):
+    return " ".join(_um(v) for v in (rect.x1, rect.y1, rect.x2, rect.y2))

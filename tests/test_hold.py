@@ -1,0 +1,126 @@
+import dataclasses
+
+import pytest
+
+from howl import benches, cells, sizing
+from howl.benches import holdcheck
+
+HOT = {"vdd": 1.95, "temp": 125}
+OFF = {"one": {"MN1", "MN4", "MP2", "MP3", "MP5", "MP6"}, "zero": {"MN2", "MN3", "MP1", "MP4", "MP5", "MP6"}}
+FIGURES = "hold_nw = 0.41\nleak_na = 0.21\nhold_nw = 0.42\nleak_na = 0.22\n"
+
+
+@pytest.fixture(scope="module")
+def hot(tmp_path_factory):
+    return {corner: holdcheck.check(tmp_path_factory.mktemp(corner), corner=corner, **HOT) for corner in ("tt", "ff")}
+
+
+@pytest.fixture(scope="module")
+def short_access(tmp_path_factory):
+    # A minimum-length access device sends most of the leakage into the bitlines.
+    folder = tmp_path_factory.mktemp("short_access")
+    sizes = dataclasses.replace(sizing.load("sky130"), access=sizing.Size(1.26, 0.15))
+    netlist = folder / "howl_q10p.spice"
+    netlist.write_text(cells.netlist("sky130", sizes=sizes))
+    return {level: holdcheck.check(folder / f"bitline_{level}", corner="ff", netlist=netlist, bitline=level, **HOT)
+            for level in benches.LEVELS}
+
+
+def _fake_ngspice(folder, monkeypatch, output, code=0):
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'EOF'\n{output}EOF\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(benches, "NGSPICE", str(script))
+
+
+# AGAINST THE HAND SUM
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_hold_matches_hand_sum(hot, corner):
+    for comparison in hot[corner]:
+        assert comparison.agrees, comparison
+        assert {leak.device for leak in comparison.leaks} == OFF[comparison.state]
+
+
+def test_power_sum_holds_at_either_bitline_level(short_access):
+    for level, comparisons in short_access.items():
+        for comparison in comparisons:
+            assert comparison.agrees, (level, comparison)
+            delivered = comparison.delivered
+            current_nw = HOT["vdd"] * sum(delivered.values()) * 1e9
+            if level == "0":
+                bitline_nw = -HOT["vdd"] * (delivered["bl"] + delivered["blb"]) * 1e9
+                assert not holdcheck.agrees(current_nw, comparison.hand_nw)
+                assert current_nw + bitline_nw == pytest.approx(comparison.hand_nw, rel=0.02)
+            else:
+                assert holdcheck.agrees(current_nw, comparison.hand_nw)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_agreement_limit(ratio, expected):
+    assert holdcheck.agrees(ratio * 2.0, 2.0) is expected
+
+
+# FIGURES AND FAILURES
+
+def test_parse_keeps_print_order():
+    figures = benches.parse(FIGURES, benches.FIGURES["hold"])
+    assert figures == {"hold_nw": [0.41, 0.42], "leak_na": [0.21, 0.22]}
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
+def test_worst_state(values):
+    assert benches.worst({"hold_nw": values}, "hold_nw") == 2.0
+
+
+@pytest.mark.parametrize("text", [
+    FIGURES.replace("hold_nw = 0.42\n", ""),
+    FIGURES.replace("0.42", "0.4.2"),
+    FIGURES.replace("0.42", "nan"),
+    FIGURES + "hold_nw = 0.43\n",
+])
+def test_parse_refuses(text):
+    with pytest.raises(benches.BenchError):
+        benches.parse(text, benches.FIGURES["hold"])
+
+
+@pytest.mark.parametrize("output, code", [
+    ("hold_nw = 0.41\nleak_na = 0.21\n", 0),
+    (FIGURES, 1),
+    ("Error: unknown subckt: xone\n" + FIGURES, 0),
+])
+def test_run_refuses_bad_simulation(tmp_path, monkeypatch, output, code):
+    _fake_ngspice(tmp_path, monkeypatch, output, code)
+    with pytest.raises(benches.BenchError):
+        benches.run("hold", tmp_path / "run")
+
+
+def test_run_refuses_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "NGSPICE", str(tmp_path / "ngspice"))
+    with pytest.raises(benches.BenchError, match="not found"):
+        benches.run("hold", tmp_path / "run")
+
+
+def test_lost_state_voids_run(tmp_path):
+    netlist = tmp_path / "stand_in.spice"
+    resistors = [f"R{node}{rail} {node} {rail} 1meg" for node in "ABCD" for rail in ("VDD", "VSS")]
+    netlist.write_text("\n".join([".subckt howl_q10p BL BLB WL VDD VSS VPB VNB", *resistors, ".ends", ""]))
+    with pytest.raises(benches.BenchError, match="stored one was lost"):
+        benches.run("hold", tmp_path / "run", netlist=netlist)
+
+
+# SIGNOFF DECK
+
+def test_signoff_deck(tmp_path):
+    text = benches.write("hold", tmp_path / "benches" / "hold.sp").read_text()
+    lines = text.splitlines()
+    assert lines[0] == "hold power of howl_q10p"
+    assert ".param vdd=1.8" in lines
+    assert not [line for line in lines if line.lower().startswith((".lib", ".include", ".temp"))]
+    assert "Xone one_bl one_blb one_wl one_vdd 0 one_vdd 0 howl_q10p" in lines
+    assert "Vzero_blb zero_blb 0 {vdd}" in benches.render("hold", bitline="vdd").splitlines()
+
+
+def test_unknown_level():
+    with pytest.raises(benches.BenchError):
+        benches.render("hold", bitline="vss")
