@@ -39,8 +39,10 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
         if level not in LEVELS:
             raise BenchError(f"{name} level must be one of {', '.join(LEVELS)}, not {level!r}")
     template = environment().get_template(f"{bench}.sp.j2")
+    # The node guesses are plain numbers, because ngspice expands a parameter in .nodeset with spaces
+    # that its own parser then refuses. The lower supply end is a good guess at every supply.
     return template.render(cell=cells.cell_name(variant), vdd=f"{vdd or kit.vdd_nominal:g}", bitline=bitline,
-                           wordline=wordline, standalone=standalone)
+                           wordline=wordline, standalone=standalone, nodeset=f"{kit.vdd_low:g}")
 
 
 def write(bench, path, kit_name="sky130", variant="q10p", **levels):

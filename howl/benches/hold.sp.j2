@@ -20,7 +20,7 @@ V{{ state }}_wl {{ state }}_wl 0 {{ levels[wordline] }}
 V{{ state }}_bl {{ state }}_bl 0 {{ levels[bitline] }}
 V{{ state }}_blb {{ state }}_blb 0 {{ levels[bitline] }}
 X{{ state }} {{ state }}_bl {{ state }}_blb {{ state }}_wl {{ state }}_vdd 0 {{ state }}_vdd 0 {{ cell }}
-.nodeset{% for node in high %} v(x{{ state }}.{{ node }})={vdd}{% endfor %}{% for node in low %} v(x{{ state }}.{{ node }})=0{% endfor %}
+.nodeset{% for node in high %} v(x{{ state }}.{{ node }})={{ nodeset }}{% endfor %}{% for node in low %} v(x{{ state }}.{{ node }})=0{% endfor %}
 {%- endfor %}
 
 .control

@@ -1,9 +1,10 @@
 """Row-cell layout of the q10p bitcell, parametric in the sizing."""
+import math
 from dataclasses import dataclass
 
 from ..kits import rules as kit_rules
 from ..prims.draw import Drawer
-from ..prims.geometry import Layout, Rect, snap
+from ..prims.geometry import GRID, Layout, Rect, snap
 
 
 @dataclass(frozen=True)
@@ -18,7 +19,7 @@ class Frame:
 
 def _up(value):
     """Round up to the manufacturing grid."""
-    return snap(value + 0.0049)
+    return snap(math.ceil(value / GRID - 1e-6) * GRID)
 
 
 def _gate_gap(left, right, need_equal, need_unequal):
@@ -40,8 +41,9 @@ def draw(sizes, kit_name, name):
     # COLUMNS
     # Left half from the edge: [A] MN1/MP1 [VSS/VDD] MN4/MP4 [D]. The right half mirrors it with
     # [C] MN2/MP2 [VSS/VDD] MN3/MP3 [B], so the columns are shared by both device rows.
-    edge = r["diff_space"] / 2
-    x_a = edge + r["diff_enclose_end"] + half
+    # Every shape stays inside the outline, so the n-well edge sets the margin of the PMOS rows.
+    edge = max(r["diff_space"] / 2, r["nwell_over_pdiff"])
+    x_a = edge + r["diff_enclose"] + half
     slot1 = (x_a + half + to_gate, max(pd.l, pu.l))
     slot2_l = max(dr.l, pu.l)
     inset = lambda length, slot: (slot - length) / 2
@@ -50,19 +52,20 @@ def draw(sizes, kit_name, name):
     middle = max(contact_region,
                  _gate_gap((pd.w, inset(pd.l, slot1[1])), (dr.w, inset(dr.l, slot2_l)), contact_region, jog_region),
                  _gate_gap((pu.w, inset(pu.l, slot1[1])), (pu.w, inset(pu.l, slot2_l)), contact_region, jog_region))
-    middle = _up(middle)
+    middle = _up(middle / 2) * 2  # keeps the supply column on the grid
     slot1_x = (slot1[0], slot1[0] + slot1[1])
     slot2_x = (slot1_x[1] + middle, slot1_x[1] + middle + slot2_l)
     x_s = (slot1_x[1] + slot2_x[0]) / 2
     x_d = slot2_x[1] + to_gate + half
-    half_width = x_d + half + r["diff_enclose_end"]
+    half_width = x_d + half + r["diff_enclose"]
     width = _up(2 * half_width + r["diff_space"])
     access_span = edge + acc.w
     mirror = lambda x: width - x
 
     # ROWS
-    vss_y = 0.0
-    n_top = _up(edge + max(pd.w, dr.w))
+    rail = r["rail"] / 2
+    vss_y = rail
+    n_top = _up(r["diff_space"] / 2 + max(pd.w, dr.w))
     line1 = (n_top + r["poly_to_diff"], n_top + r["poly_to_diff"] + r["poly_width"])
     pc1_y = n_top + r["pc_to_ndiff"] + half
     pad1_top = pc1_y + half + r["pc_poly_enclose"]
@@ -88,8 +91,8 @@ def draw(sizes, kit_name, name):
         start2 = slots[1][0] + inset(l2, slots[1][1] - slots[1][0])
         g1, g2 = (start1, start1 + l1), (start2, start2 + l2)
         wide, narrow = max(w1, w2), min(w1, w2)
-        left_end = x_a - half - r["diff_enclose_end"]
-        right_end = x_d + half + r["diff_enclose_end"]
+        left_end = x_a - half - r["diff_enclose"]
+        right_end = x_d + half + r["diff_enclose"]
         span = lambda w: (base - w, base) if top_aligned else (base, base + w)
         layer = "ndiff" if kind == "n" else "pdiff"
         if abs(w1 - w2) < 1e-9:
@@ -142,8 +145,12 @@ def draw(sizes, kit_name, name):
     d.paint("poly", Rect(p_right[1].x1, line3[0], p_right[0].x2, line3[1]))
 
     # STRAPS
+    # The storage nodes are labelled, so that benches can probe them on the extracted netlist.
     li_half = half + r["li_enclose_end"]
     x_c = mirror(x_d)
+    strap_y = (n_top + p_bottom) / 2
+    for node, x in (("A", x_a), ("D", x_d), ("C", x_c), ("B", mirror(x_a))):
+        layout.label(node, r["li"], Rect(x - half, strap_y - half, x + half, strap_y + half), port=False)
     for x, y1, y2 in ((x_a, n_top - pd.w + 0.06, a_bottom + 0.2), (x_d, n_top - dr.w + 0.06, p_top - 0.06),
                       (x_c, n_top - dr.w + 0.06, p_top - 0.06), (x_b, n_top - pd.w + 0.06, a_bottom + 0.2)):
         d.paint("li", Rect(x - li_half, y1, x + li_half, y2))
@@ -177,7 +184,6 @@ def draw(sizes, kit_name, name):
         d.paint("li", Rect(x - half, vss_y - half, x + half, n_top - min(pd.w, dr.w) + 0.06))
         d.mcon(x, vss_y)
         d.mcon(x, vdd_y)
-    rail = r["rail"] / 2
     d.paint("m1", Rect(0, vss_y - rail, width, vss_y + rail))
     d.paint("m1", Rect(0, vdd_y - rail, width, vdd_y + rail))
 
@@ -205,9 +211,7 @@ def draw(sizes, kit_name, name):
     d.paint("m1", Rect(0, y_wl - m1 / 2, width, y_wl + m1 / 2))
 
     # WELLS
-    # The n-well runs past the sides as in the kit's standard cells, so that it merges with a neighbour's.
-    overhang = r["nwell_over_pdiff"] + 0.01
-    d.paint("nwell", Rect(-overhang, nwell_y, width + overhang, height))
+    d.paint("nwell", Rect(0, nwell_y, width, height))
     d.paint("pwell", Rect(0, 0, width, nwell_y))
 
     # PORTS

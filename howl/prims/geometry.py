@@ -67,6 +67,7 @@ class Layout:
         self.boundary = None
 
     def add(self, layer, rect):
+        rect = Rect(snap(rect.x1), snap(rect.y1), snap(rect.x2), snap(rect.y2))
         self.shapes.append((layer, rect))
         return rect
 
@@ -74,6 +75,7 @@ class Layout:
         return self.add(layer, Rect(x1, y1, x2, y2))
 
     def label(self, text, layer, rect, port=True, use="", direction=""):
+        rect = Rect(snap(rect.x1), snap(rect.y1), snap(rect.x2), snap(rect.y2))
         self.labels.append(Label(text, layer, rect, port, use, direction))
 
     def place(self, cell, x, y, mirror_x=False):

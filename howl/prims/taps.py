@@ -1,0 +1,48 @@
+from .draw import Drawer
+from .geometry import Layout, Rect
+
+
+def tap_row(name, rules, width, frame, tie_height=0.42):
+    """A strip of substrate and n-well ties that abuts a row of cells and shares its rails and n-well."""
+    layout = Layout(name)
+    d = Drawer(layout, rules)
+    half = rules["cut"] / 2
+    inset = max(rules["diff_space"] / 2, rules["nwell_over_ntap"])
+    x1, x2 = inset, width - inset
+    if x2 - x1 < rules["cut"] + 2 * rules["li_enclose_end"] - 1e-9:
+        raise ValueError(f"tap row {name}: {width} um is too narrow for a contacted tie")
+
+    # SUBSTRATE TIE
+    p_bottom = frame.vss_y - rules["rail"] / 2 + rules["diff_space"] / 2
+    p_top = p_bottom + tie_height
+    if p_top > frame.nwell_y - rules["ptap_to_nwell"]:
+        raise ValueError(f"tap row {name}: the substrate tie reaches the n-well")
+    d.paint("ptap", Rect(x1, p_bottom, x2, p_top))
+    cut = Rect(x1 + rules["li_enclose_end"], p_bottom + 0.12, x2 - rules["li_enclose_end"], p_top - 0.12)
+    d.paint("ptapc", cut)
+    d.paint("li", Rect(cut.x1 - rules["li_enclose_end"], frame.vss_y - half, cut.x2 + rules["li_enclose_end"], cut.y2))
+    d.mcon(width / 2, frame.vss_y)
+
+    # N-WELL TIE
+    n_bottom = frame.vdd_y - tie_height / 2
+    n_top = n_bottom + tie_height
+    if n_bottom < frame.nwell_y + rules["nwell_over_ntap"]:
+        raise ValueError(f"tap row {name}: the n-well tie leaves the n-well")
+    d.paint("ntap", Rect(x1, n_bottom, x2, n_top))
+    cut = Rect(x1 + rules["li_enclose_end"], n_bottom + 0.12, x2 - rules["li_enclose_end"], n_top - 0.12)
+    d.paint("ntapc", cut)
+    d.paint("li", cut.grown(rules["li_enclose_end"], 0))
+    d.mcon(width / 2, frame.vdd_y)
+
+    # RAILS AND WELLS
+    rail = rules["rail"] / 2
+    d.paint("m1", Rect(0, frame.vss_y - rail, width, frame.vss_y + rail))
+    d.paint("m1", Rect(0, frame.vdd_y - rail, width, frame.vdd_y + rail))
+    d.paint("nwell", Rect(0, frame.nwell_y, width, frame.height))
+    d.paint("pwell", Rect(0, 0, width, frame.nwell_y))
+    layout.label("VDD", rules["m1"], Rect(0, frame.vdd_y - rail, width, frame.vdd_y + rail), use="POWER", direction="inout")
+    layout.label("VSS", rules["m1"], Rect(0, frame.vss_y - rail, width, frame.vss_y + rail), use="GROUND", direction="inout")
+    layout.label("VPB", rules["nwell"], Rect(x1, frame.height - 0.3, x2, frame.height - 0.1), use="POWER", direction="inout")
+    layout.label("VNB", rules["pwell"], Rect(x1, frame.nwell_y - 0.3, x2, frame.nwell_y - 0.1), use="GROUND", direction="inout")
+    layout.boundary = Rect(0, 0, width, frame.height)
+    return layout

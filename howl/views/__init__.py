@@ -1,0 +1,1 @@
+"""Hand-over views written from the drawn layouts."""
