@@ -1,0 +1,34 @@
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
+HOWL := $(VENV)/bin/howl
+CONFIGS := $(wildcard signoff/*_*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all install cells decks views signoff test clean
+
+all: cells decks
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+install: $(VENV)/.installed
+
+cells: install
+	$(HOWL) cell q10p --kit sky130 --out build/sky130
+
+decks: install
+	$(HOWL) decks --kit sky130 --out build/sky130
+
+# Every configuration runs even when one fails, and the target fails if any did.
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: all
+	$(PYTHON) -m pytest -q; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build/sky130 build/sg13g2 build/signoff build/work
