@@ -4,12 +4,6 @@ import sys
 
 from . import build, kits, sizing
 
-def _kit(name):
-    try:
-        return kits.get(name).name
-    except kits.UnknownKit as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howl")
@@ -45,7 +39,7 @@ def main(argv=None):
         elif args.command == "decks":
             for path in build.bench_decks(kit.name, out):
                 print(path)
-    except (sizing.SizingError, build.magic.MagicError) as error:
+    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules) as error:
         print(f"howl: {error}", file=sys.stderr)
         return 1
     return 0

@@ -42,7 +42,11 @@ SKY130 = {
 RULES = {"sky130": SKY130}
 
 
+class NoRules(ValueError):
+    pass
+
+
 def get(kit_name):
     if kit_name not in RULES:
-        raise KeyError(f"no drawing rules for kit {kit_name} yet")
+        raise NoRules(f"no drawing rules for kit {kit_name} yet, so its layouts cannot be drawn")
     return RULES[kit_name]

@@ -1,0 +1,37 @@
+import subprocess
+import sys
+
+from howl import cli
+
+
+def test_unknown_kit_names_the_kits(capsys):
+    assert cli.main(["cell", "q10p", "--kit", "nokit"]) != 0
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1
+    assert "nokit" in error[0] and "sky130" in error[0] and "ihp-sg13g2" in error[0]
+
+
+def test_console_script_exits_non_zero_on_unknown_kit():
+    result = subprocess.run([sys.executable, "-m", "howl.cli", "cell", "q10p", "--kit", "nokit"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "known kits" in result.stderr
+
+
+def test_default_kit_is_sky130(tmp_path, capsys):
+    assert cli.main(["cell", "q10p", "--out", str(tmp_path), "--no-drc"]) == 0
+    assert "sky130" in (tmp_path / "howl_q10p.spice").read_text()
+    for view in ("howl_q10p.mag", "howl_q10p.gds", "howl_q10p.lef", "howl_q10p.sym", "howl_q10p_sizing.md"):
+        assert (tmp_path / view).exists()
+
+
+def test_garbled_sizing_file_exits_non_zero(tmp_path, capsys):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[sky130]\ncell_ratio = 'wide'\n")
+    assert cli.main(["cell", "q10p", "--out", str(tmp_path), "--sizing", str(path), "--no-drc"]) == 1
+    assert "howl:" in capsys.readouterr().err
+
+
+def test_kit_without_layout_rules_exits_non_zero(tmp_path, capsys):
+    assert cli.main(["cell", "q10p", "--kit", "ihp-sg13g2", "--out", str(tmp_path), "--no-drc"]) == 1
+    assert "ihp-sg13g2" in capsys.readouterr().err
