@@ -57,9 +57,11 @@ def draw(sizes, kit_name, name):
     slot2_x = (slot1_x[1] + middle, slot1_x[1] + middle + slot2_l)
     x_s = (slot1_x[1] + slot2_x[0]) / 2
     x_d = slot2_x[1] + to_gate + half
-    half_width = x_d + half + r["diff_enclose"]
-    width = _up(2 * half_width + r["diff_space"])
+    half_width = x_d + half + r["diff_enclose"] + r["diff_space"] / 2
     access_span = edge + acc.w
+    wl_contact_room = 2 * r["pc_to_pdiff"] + cut
+    width = _up(max(2 * half_width, 2 * access_span + wl_contact_room) / 2 / GRID) * 2 * GRID
+    half_width = width / 2
     mirror = lambda x: width - x
 
     # ROWS
@@ -151,8 +153,10 @@ def draw(sizes, kit_name, name):
     strap_y = (n_top + p_bottom) / 2
     for node, x in (("A", x_a), ("D", x_d), ("C", x_c), ("B", mirror(x_a))):
         layout.label(node, r["li"], Rect(x - half, strap_y - half, x + half, strap_y + half), port=False)
-    for x, y1, y2 in ((x_a, n_top - pd.w + 0.06, a_bottom + 0.2), (x_d, n_top - dr.w + 0.06, p_top - 0.06),
-                      (x_c, n_top - dr.w + 0.06, p_top - 0.06), (x_b, n_top - pd.w + 0.06, a_bottom + 0.2)):
+    y_a = vss_y + r["rail"] / 2 + r["m1_space"] + half + r["m1_enclose"]
+    end = r["diff_enclose_end"]
+    for x, y1, y2 in ((x_a, min(n_top - pd.w + end, y_a - half), a_bottom + 0.2), (x_d, n_top - dr.w + end, p_top - end),
+                      (x_c, n_top - dr.w + end, p_top - end), (x_b, n_top - pd.w + end, a_bottom + 0.2)):
         d.paint("li", Rect(x - li_half, y1, x + li_half, y2))
 
     # GATE CONTACTS
@@ -167,11 +171,9 @@ def draw(sizes, kit_name, name):
 
     # CROSSINGS ON METAL 1
     m1 = r["m1_width"]
-    y_a = vss_y + r["rail"] / 2 + r["m1_space"] + half + r["m1_enclose"]
     d.vwire("m1", x_s_right, y_a, pc1_y)
     d.hwire("m1", x_a, x_s_right, y_a)
     d.mcon(x_a, y_a)
-    d.paint("li", Rect(x_a - li_half, y_a - half, x_a + li_half, n_top - pd.w + 0.06 + 0.01))
     d.hwire("m1", x_c_pad, x_c, pc3_y)
     d.mcon(x_c, pc3_y)
     y_down = pc3_y - (half + r["m1_enclose"]) - r["m1_space"] - m1 / 2 - 0.06
@@ -189,7 +191,6 @@ def draw(sizes, kit_name, name):
 
     # ACCESS DEVICES
     # WL is one poly line across the cell, with a contact in the middle where no strap runs.
-    bl_x = None
     for side, x1, x2 in (("BL", edge, access_span), ("BLB", mirror(access_span), mirror(edge))):
         d.paint("pdiff", Rect(x1, a_bottom, x2, a_top))
         inner = (x1 + r["diff_enclose_end"], x2 - r["diff_enclose_end"])
