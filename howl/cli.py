@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from . import build, kits, sizing
+from . import benches, build, kits, sizing
 
 
 def main(argv=None):
@@ -15,6 +15,15 @@ def main(argv=None):
     cell.add_argument("--out")
     cell.add_argument("--sizing", help="a sizing file in place of the default")
     cell.add_argument("--no-drc", action="store_true", help="skip Magic's DRC report")
+
+    bench = commands.add_parser("bench", help="run one bench on the schematic netlist")
+    bench.add_argument("name", choices=sorted(benches.FIGURES))
+    bench.add_argument("--kit", default="sky130")
+    bench.add_argument("--variant", default="q10p", choices=sorted(sizing.VARIANTS))
+    bench.add_argument("--corner", default="tt")
+    bench.add_argument("--temp", type=float, default=27.0)
+    bench.add_argument("--vdd", type=float)
+    bench.add_argument("--out", help="run folder (default build/work/bench)")
 
     decks = commands.add_parser("decks", help="write the signoff decks of every bench")
     decks.add_argument("--kit", default="sky130")
@@ -36,10 +45,15 @@ def main(argv=None):
             for name, findings in result["drc"].items():
                 for rule, count in findings.items():
                     print(f"{name}: magic drc {count} x {rule}")
+        elif args.command == "bench":
+            folder = args.out or "build/work/bench"
+            result = benches.run(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant)
+            for name, values in result[args.corner].items():
+                print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
         elif args.command == "decks":
             for path in build.bench_decks(kit.name, out):
                 print(path)
-    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules) as error:
+    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules, benches.BenchError) as error:
         print(f"howl: {error}", file=sys.stderr)
         return 1
     return 0

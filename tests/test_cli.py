@@ -35,3 +35,8 @@ def test_garbled_sizing_file_exits_non_zero(tmp_path, capsys):
 def test_kit_without_layout_rules_exits_non_zero(tmp_path, capsys):
     assert cli.main(["cell", "q10p", "--kit", "ihp-sg13g2", "--out", str(tmp_path), "--no-drc"]) == 1
     assert "ihp-sg13g2" in capsys.readouterr().err
+
+
+def test_bench_with_unknown_corner_exits_non_zero(tmp_path, capsys):
+    assert cli.main(["bench", "hold", "--corner", "xx", "--out", str(tmp_path)]) == 1
+    assert "unknown corner 'xx'" in capsys.readouterr().err
