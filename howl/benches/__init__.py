@@ -13,7 +13,8 @@ TIMEOUT = 600
 LEVELS = ("0", "vdd")
 
 # figure names and how many times a run prints each
-FIGURES = {"hold": {"hold_nw": 2, "leak_na": 2}}
+FIGURES = {"hold": {"hold_nw": 2, "leak_na": 2}, "startup": {"valid": 2}}
+SETTLE_US = 100
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -42,7 +43,8 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
     # The node guesses are plain numbers, because ngspice expands a parameter in .nodeset with spaces
     # that its own parser then refuses. The lower supply end is a good guess at every supply.
     return template.render(cell=cells.cell_name(variant), vdd=f"{vdd or kit.vdd_nominal:g}", bitline=bitline,
-                           wordline=wordline, standalone=standalone, nodeset=f"{kit.vdd_low:g}")
+                           wordline=wordline, standalone=standalone, nodeset=f"{kit.vdd_low:g}",
+                           settle_us=SETTLE_US)
 
 
 def write(bench, path, kit_name="sky130", variant="q10p", **levels):
