@@ -10,7 +10,6 @@ all: cells decks
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
@@ -21,6 +20,11 @@ cells: install
 
 decks: install
 	$(HOWL) decks --kit sky130 --out build/sky130
+
+# The committed views are copies of what cells writes, and signoff's rebuilt check compares them.
+views: cells
+	mkdir -p views/sky130
+	cp build/sky130/*.lef build/sky130/*.sym build/sky130/*_sizing.md build/sky130/*.spice views/sky130/
 
 # Every configuration runs even when one fails, and the target fails if any did.
 signoff: all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and again by a
+The plan went through one review before any design work, by readers who had no part in it, and through a
 second reading of the plan against the specification. Each finding below is a failing case that was
 shown by simulation or by working the case through the plan. The table keeps the case, its severity,
 the fix (or the reason for none) and the test or run that covers it. A run that is not built yet is

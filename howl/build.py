@@ -29,7 +29,7 @@ def cell(variant, kit_name, out, sizing_file=None, drc=True):
 
     (out / f"{name}.spice").write_text(cells.netlist(kit.name, variant, sizes))
     (out / f"{name}_sizing.md").write_text(sizes.table())
-    (out / f"{name}.sym").write_text(symbol.xschem_symbol(name, ["BL", "WL", "VSS", "VNB"], ["BLB", "VDD", "VPB"]))
+    (out / f"{name}.sym").write_text(symbol.xschem_symbol(cells.PORTS, {"BLB", "VDD", "VPB"}))
 
     layout, frame = q10p_layout.draw(sizes, kit.name, name)
     tap = tap_row(tap_name(variant), kit_rules.get(kit.name), TAP_WIDTH, frame)

@@ -47,5 +47,6 @@ Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the k
 | howl/benches | bench templates and their runner, and the hold cross-check |
 | howl/views | LEF and xschem symbol writers |
 | signoff | signoff configurations, the locked limits copies and the pending list |
+| views | committed hand-over views, copied from build/ by `make views` and compared by signoff |
 | tests | pytest; tests/cases holds own inputs and tests/fixtures files taken from elsewhere |
 | doc | design notes and the design review table |
