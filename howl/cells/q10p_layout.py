@@ -61,7 +61,6 @@ def draw(sizes, kit_name, name):
     access_span = edge + acc.w
     wl_contact_room = 2 * r["pc_to_pdiff"] + cut
     width = _up(max(2 * half_width, 2 * access_span + wl_contact_room) / 2 / GRID) * 2 * GRID
-    half_width = width / 2
     mirror = lambda x: width - x
 
     # ROWS
@@ -92,7 +91,7 @@ def draw(sizes, kit_name, name):
         start1 = slots[0][0] + inset(l1, slots[0][1] - slots[0][0])
         start2 = slots[1][0] + inset(l2, slots[1][1] - slots[1][0])
         g1, g2 = (start1, start1 + l1), (start2, start2 + l2)
-        wide, narrow = max(w1, w2), min(w1, w2)
+        narrow = min(w1, w2)
         left_end = x_a - half - r["diff_enclose"]
         right_end = x_d + half + r["diff_enclose"]
         span = lambda w: (base - w, base) if top_aligned else (base, base + w)
