@@ -12,15 +12,12 @@ class Drawer:
         return self.layout.add(self.rules[layer], rect)
 
     # DIFFUSION CONTACTS
-    def diff_contact(self, kind, x, y1, y2, li_sideways=True):
+    def diff_contact(self, kind, x, y1, y2):
         """A column of diffusion contacts at x from y1 to y2, with local interconnect over it."""
         r = self.rules
         cut = Rect(x - r["cut"] / 2, y1, x + r["cut"] / 2, y2)
         self.paint("ndc" if kind == "n" else "pdc", cut)
-        if li_sideways:
-            self.paint("li", cut.grown(r["li_enclose_end"], 0))
-        else:
-            self.paint("li", cut.grown(0, r["li_enclose_end"]))
+        self.paint("li", cut.grown(r["li_enclose_end"], 0))
         return cut
 
     def diff_row(self, kind, x1, x2, y):

@@ -38,6 +38,9 @@ class Rect:
         dy = dx if dy is None else dy
         return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
 
+    def snapped(self):
+        return Rect(snap(self.x1), snap(self.y1), snap(self.x2), snap(self.y2))
+
     def mirrored(self, axis):
         return Rect(2 * axis - self.x2, self.y1, 2 * axis - self.x1, self.y2)
 
@@ -63,33 +66,18 @@ class Layout:
         self.name = name
         self.shapes = []
         self.labels = []
-        self.instances = []
         self.boundary = None
 
     def add(self, layer, rect):
-        rect = Rect(snap(rect.x1), snap(rect.y1), snap(rect.x2), snap(rect.y2))
+        rect = rect.snapped()
         self.shapes.append((layer, rect))
         return rect
 
-    def box(self, layer, x1, y1, x2, y2):
-        return self.add(layer, Rect(x1, y1, x2, y2))
-
     def label(self, text, layer, rect, port=True, use="", direction=""):
-        rect = Rect(snap(rect.x1), snap(rect.y1), snap(rect.x2), snap(rect.y2))
-        self.labels.append(Label(text, layer, rect, port, use, direction))
-
-    def place(self, cell, x, y, mirror_x=False):
-        self.instances.append((cell, x, y, mirror_x))
-
-    def bbox(self):
-        rects = [rect for _, rect in self.shapes]
-        return Rect(min(r.x1 for r in rects), min(r.y1 for r in rects), max(r.x2 for r in rects), max(r.y2 for r in rects))
+        self.labels.append(Label(text, layer, rect.snapped(), port, use, direction))
 
     def tcl(self):
         lines = [f"load {self.name} -silent", "select top cell", "erase *", "snap internal"]
-        for cell, x, y, mirror_x in self.instances:
-            lines.append(f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}")
-            lines.append(f"getcell {cell}" + (" h" if mirror_x else ""))
         for layer, rect in self.shapes:
             lines.append(f"box {_box(rect)}")
             lines.append(f"paint {layer}")

@@ -1,4 +1,5 @@
 LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2"}
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "bidirectional": "INOUT"}
 
 
 def _rect(rect):
@@ -18,11 +19,10 @@ def abstract(layout, site, pins_order):
         label = labels.get(name)
         if label is None:
             continue
-        lines += [f"  PIN {name}", f"    DIRECTION {label.direction.upper() if label.direction != 'bidirectional' else 'INOUT'} ;",
+        lines += [f"  PIN {name}", f"    DIRECTION {DIRECTIONS[label.direction or 'inout']} ;",
                   f"    USE {label.use or 'SIGNAL'} ;"]
-        layer = {value: key for key, value in {"li": "li", "m1": "m1", "m2": "m2"}.items()}.get(label.layer)
-        if layer:
-            lines += ["    PORT", f"      LAYER {LEF_LAYERS[layer]} ;", f"        {_rect(label.rect)}", "    END"]
+        if label.layer in LEF_LAYERS:
+            lines += ["    PORT", f"      LAYER {LEF_LAYERS[label.layer]} ;", f"        {_rect(label.rect)}", "    END"]
             pinned.append((label.layer, label.rect))
         lines.append(f"  END {name}")
     lines.append("  OBS")
