@@ -28,7 +28,7 @@ Calibration and first review
      - q10p read with bitlines precharged to VDD at ff, 125 C, 1.95 V: the cell flips with long pull-ups
      - blocking
      - bitlines are precharged and held at VSS
-     - hold bench at VSS bitlines; rsnm (pending q10p_sky130:spec:rsnm)
+     - hold bench at VSS bitlines; rsnm bench in read bias with both bitlines at VSS, met at all nine corners and both supply ends (380 mV at fs_hot, 1.4 V, the least)
    * - R1
      - 50 fC 1-to-0 strike on D with 0.42/2.0 um pull-ups on SKY130: D is still at 0.27 V after 2 ns
      - blocking
@@ -43,7 +43,7 @@ Calibration and first review
      - a butterfly half driven only at MN1 and MN4 has two DC solutions in read bias and can report RSNM near 0
      - serious
      - each half is driven from both nodes of one equal-valued pair, and each curve must match swept up and down
-     - rsnm bench (pending q10p_sky130:spec:rsnm)
+     - butterfly bench, which refuses a curve whose up and down sweeps differ by more than 1 mV; tests/test_measure.py
    * - R4
      - hold current summed over supply and bitline sources is wrong with bitlines at 0 V, where access leakage returns into a bitline source
      - serious
@@ -58,7 +58,7 @@ Calibration and first review
      - a search with no flip leaves a failed measure, which voids the run, so a fault shows as a crash
      - serious
      - flip tests use measures that always evaluate, and expected misses are listed in may_fail
-     - wtrip and strike benches (pending)
+     - wtrip bench, whose flags are vector tests in the control block and which prints 0 for a cell that is not written (tests/test_wtrip.py, and sf_cold at 1.4 V in signoff); strike bench not built yet (strike issue)
    * - R7
      - SG13G2 write trip at fs, -45 C, 1.0 V is 89 mV in calibration, and the pattern test skipped the skewed cold corners
      - serious
@@ -115,10 +115,68 @@ Second reading of the plan
    * - S1
      - a write-trip flip test on the sign of V(B) minus V(A) alone could credit a write that is not stored, if B passed A while D still held; a 0-to-1 strike that left A and B both high would count as no flip
      - serious
-     - simulated on the current sizing, the case does not occur (the first V(B) > V(A) level and the highest level that stays written agree within one sweep step at five corners), and the A=B point is unstable, so it resolves; the write-trip and critical-charge benches will still require all four nodes at the new state after WL returns
-     - doc/second_review_study.md; wtrip and qcrit benches (pending)
+     - simulated on the current sizing, the case does not occur (the first V(B) > V(A) level and the highest level that stays written agree within one sweep step at five corners), and the A=B point is unstable, so it resolves; the write-trip and critical-charge benches require all four nodes at the new state after WL returns
+     - doc/second_review_study.md; the wtrip bench counts a write only with all four nodes in the new state after WL returns and the cell settles; qcrit bench not built yet (strike issue)
    * - S2
      - a third state A=B=VDD, C=D=0 could hold itself, and no bench starts from it or from power-up
      - serious
      - simulated on the current sizing, the cell leaves that point and powers up valid at every corner and both supply ends; the startup bench keeps the case as a project row, and a planted sizing with weak main pull-downs fails it
      - spec row startup in signoff/q10p_sky130.toml; tests/test_startup.py
+
+Sizing study and read-margin definition
+---------------------------------------
+
+A schematic study of sizes, and a second review of the read-margin definition that the first review led
+to, added these cases. Cases that belong to SG13G2 or to the sizing closure name the part that will
+cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C3
+     - the first landing's SKY130 sizing (access device 1.26/0.25) is not written at sf, -45 C, 1.4 V and writes only 25 mV at ff, -45 C, 1.4 V; one access finger wide enough for 100 mV makes the cell at least 18.74 um2
+     - blocking
+     - each access device is drawn as two fingers stacked along the cell height, each its own schematic instance
+     - wtrip at every corner on the extracted cell, which shows the miss (0 mV at sf_cold, 24.6 mV at ss_cold and 37.6 mV at ff_cold, all at 1.4 V, pending q10p_sky130:spec:wtrip); the two-finger sizing is not built yet (sizing issue)
+   * - C4
+     - SG13G2 hold counted by power is 10.43 nA for the calibration sizing, not 5.07 nA, because a signed sum let the bitline cancel the access device; every clamped sizing that writes leaks at least 5.05 nA
+     - blocking
+     - SG13G2 bitlines float in hold and are precharged to VSS before each access, and the hold bench is a 16-cell column at its operating point
+     - not built yet (SG13G2 issue); the power sum itself is tested in tests/test_hold.py
+   * - D1
+     - the pair-tied butterfly in read gives 97 mV at fs, 125 C, 1.4 V for the two-finger sizing while a series-noise check gives several times more, so a row and its check disagree; in a quiet read D stays within 1 mV of VDD, so the tied butterfly is not the read margin
+     - blocking
+     - the rsnm rows take Seevinck's series-noise limit in all eight core gates; the pair-tied butterfly is printed for the datasheet and gates nothing, and the locked rows name the method
+     - rsnm bench (signoff rows rsnm and rsnm_mc); butterfly bench prints rsnm_pairs_mv and hsnm_mv (doc/q10p_sky130.md table)
+   * - D2
+     - floating bitlines on SG13G2 with mixed data: half the cells storing each value leave both bitlines near 1.3 V, and the cells storing 0 then see almost full VDS across their access devices, 5.04 nA a cell
+     - blocking
+     - the hold figure is the worst data split of a column with the precharge device that is drawn
+     - not built yet (SG13G2 issue)
+   * - D3
+     - the SG13G2 leakage budget added to 5.12 nA, but the released sizing measures 5.51 nA clamped, because the shorter MP2 and MP4 leak more
+     - minor
+     - the budget is restated device by device from the released sizing
+     - not built yet (SG13G2 issue)
+   * - D6
+     - a series-noise search in a transient window overstates the margin, because once MN2 and MN3 are cut off B and C move only by subthreshold current (sources of 309 mV flip the cell after 1.35 us, while the static limit is 299 mV)
+     - serious
+     - the rsnm figure is a DC limit, the last point of a DC sweep of the common magnitude in 1 mV steps at which the stored state still holds
+     - rsnm bench; noise_limit cases in tests/test_measure.py
+   * - D7
+     - a cross-check on a 6T alone cannot see a wrong sign on the D-fed sources or a transient window
+     - serious
+     - the series-noise code is also run in hold on a q10p whose A and D, and B and C, halves are sized alike, where it must equal the pair-tied butterfly within 5%, and removing any one source must never lower the figure
+     - tests/test_margins.py: series noise equals the hold butterfly within 0.2% on two like-sized netlists and the 6T read butterfly within 0.2%, and no removal lowers the figure. A wrong sign on the D-fed sources moves the figure by 8.5% on the balanced netlist but only 2% on the released devices made like-sized, whose pull-ups are weak; that case is a listed miss in signoff/pending
+   * - D8
+     - the locked rsnm rows still described the figure as the smaller butterfly lobe
+     - serious
+     - the rows now name the series-noise DC limit, and the limit of 120 mV is unchanged
+     - lock copies in signoff/, compared by signoff's lock check
+

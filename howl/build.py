@@ -43,6 +43,7 @@ def cell(variant, kit_name, out, sizing_file=None, drc=True):
 
 
 def bench_decks(kit_name, out):
-    """The signoff decks of every bench built so far."""
+    """The signoff decks of every bench that signoff runs as a deck."""
     out = Path(out) / "benches"
-    return [benches.write(bench, out / f"{bench}.sp", kit_name) for bench in benches.FIGURES]
+    return [benches.write(bench, out / f"{bench}.sp", kit_name) for bench in benches.FIGURES
+            if bench not in benches.SPLIT]

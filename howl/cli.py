@@ -1,8 +1,9 @@
 """The howl command."""
 import argparse
 import sys
+from pathlib import Path
 
-from . import benches, build, kits, sizing
+from . import benches, build, cells, kits, sizing
 
 
 def main(argv=None):
@@ -24,6 +25,8 @@ def main(argv=None):
     bench.add_argument("--temp", type=float, default=27.0)
     bench.add_argument("--vdd", type=float)
     bench.add_argument("--out", help="run folder (default build/work/bench)")
+    bench.add_argument("--extracted", action="store_true",
+                       help="run the netlist that 'signoff extract' wrote to build/extracted")
 
     decks = commands.add_parser("decks", help="write the signoff decks of every bench")
     decks.add_argument("--kit", default="sky130")
@@ -47,7 +50,18 @@ def main(argv=None):
                     print(f"{name}: magic drc {count} x {rule}")
         elif args.command == "bench":
             folder = args.out or "build/work/bench"
-            result = benches.run(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant)
+            netlist = None
+            if args.extracted:
+                netlist = Path("build/extracted") / f"{cells.cell_name(args.variant)}.spice"
+                if not netlist.is_file():
+                    raise benches.BenchError(f"{netlist} is missing; run 'signoff extract "
+                                             f"signoff/{args.variant}_{kit.name}.toml {netlist.stem}' first")
+            try:
+                build.kit_rules.get(kit.name)
+            except build.kit_rules.NoRules:
+                raise benches.BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
+            result = benches.run(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
+                                 netlist, plot=True)
             for name, values in result[args.corner].items():
                 print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
         elif args.command == "decks":

@@ -40,3 +40,24 @@ def test_kit_without_layout_rules_exits_non_zero(tmp_path, capsys):
 def test_bench_with_unknown_corner_exits_non_zero(tmp_path, capsys):
     assert cli.main(["bench", "hold", "--corner", "xx", "--out", str(tmp_path)]) == 1
     assert "unknown corner 'xx'" in capsys.readouterr().err
+
+
+def test_bench_on_an_undrawn_kit_stops_with_one_line(tmp_path, capsys):
+    argv = ["bench", "rsnm", "--kit", "ihp-sg13g2", "--corner", "ss", "--temp", "-45", "--vdd", "1.08",
+            "--out", str(tmp_path)]
+    assert cli.main(argv) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "ihp-sg13g2" in error[0]
+
+
+def test_extracted_bench_needs_the_extracted_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["bench", "wtrip", "--extracted", "--out", str(tmp_path / "run")]) == 1
+    assert "signoff extract" in capsys.readouterr().err
+
+
+def test_butterfly_bench_prints_figures_and_plots(tmp_path, capsys):
+    assert cli.main(["bench", "butterfly", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "hsnm_mv = " in printed and "rsnm_pairs_mv = " in printed
+    assert (tmp_path / "tt" / "butterfly.png").stat().st_size > 1000

@@ -13,8 +13,21 @@ TIMEOUT = 600
 LEVELS = ("0", "vdd")
 
 # figure names and how many times a run prints each
-FIGURES = {"hold": {"hold_nw": 2, "leak_na": 2}, "startup": {"valid": 2}}
+FIGURES = {
+    "hold": {"hold_nw": 2, "leak_na": 2},
+    "startup": {"valid": 2},
+    "wtrip": {"wtrip_mv": 2},
+    "rsnm": {"rsnm_mv": 2},
+    "butterfly": {"hsnm_mv": 1, "rsnm_pairs_mv": 1},
+    "ncurve": {"svnm_mv": 2, "sinm_ua": 2, "wtv_mv": 2, "wti_ua": 2},
+}
+# These decks take the cell with the gates of its core devices as ports, so signoff runs them as a
+# command that splits the netlist it is given (howl/benches/command.py).
+SPLIT = ("rsnm", "butterfly", "ncurve")
 SETTLE_US = 100
+WRITE_HOLD_NS = 1000
+WRITE_SETTLE_NS = 500
+WRITE_STEPS = 12
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -33,18 +46,25 @@ def _known(bench):
         raise BenchError(f"unknown bench '{bench}'; known benches: {', '.join(sorted(FIGURES))}")
 
 
-def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", wordline="vdd", standalone=None):
-    _known(bench)
-    kit = kits.get(kit_name)
+def _levels(bitline, wordline):
     for name, level in (("bitline", bitline), ("wordline", wordline)):
         if level not in LEVELS:
             raise BenchError(f"{name} level must be one of {', '.join(LEVELS)}, not {level!r}")
+
+
+def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", wordline="vdd", preamble=(),
+           **context):
+    """A deck of one bench. With no preamble it is the signoff deck, which signoff completes."""
+    _known(bench)
+    kit = kits.get(kit_name)
+    _levels(bitline, wordline)
     template = environment().get_template(f"{bench}.sp.j2")
     # The node guesses are plain numbers, because ngspice expands a parameter in .nodeset with spaces
     # that its own parser then refuses. The lower supply end is a good guess at every supply.
     return template.render(cell=cells.cell_name(variant), vdd=f"{vdd or kit.vdd_nominal:g}", bitline=bitline,
-                           wordline=wordline, standalone=standalone, nodeset=f"{kit.vdd_low:g}",
-                           settle_us=SETTLE_US)
+                           wordline=wordline, preamble=list(preamble), nodeset=f"{kit.vdd_low:g}",
+                           settle_us=SETTLE_US, hold_ns=WRITE_HOLD_NS, settle_ns=WRITE_SETTLE_NS,
+                           steps=WRITE_STEPS, **context)
 
 
 def write(bench, path, kit_name="sky130", variant="q10p", **levels):
@@ -54,13 +74,19 @@ def write(bench, path, kit_name="sky130", variant="q10p", **levels):
     return path
 
 
-def deck(bench, kit_name, corner, vdd, temp, netlist, variant="q10p", **levels):
+def standalone(kit_name, corner, temp, netlist=None):
+    """Preamble lines that load the kit's models at one corner and the cell netlist."""
     kit = kits.get(kit_name)
     if corner not in kit.corners:
         raise BenchError(f"unknown corner '{corner}' for {kit.name}; known corners: {', '.join(kit.corners)}")
-    standalone = {"models": kit.path(kit.model_lib), "corner": corner, "netlist": Path(netlist).resolve(),
-                  "temp": f"{temp:g}"}
-    return render(bench, kit.name, variant, vdd, standalone=standalone, **levels)
+    lines = [f".lib {kit.path(kit.model_lib)} {corner}", f".temp {temp:g}", ".options seed=1"]
+    if netlist:
+        lines.insert(1, f".include {Path(netlist).resolve()}")
+    return lines
+
+
+def deck(bench, kit_name, corner, vdd, temp, netlist, variant="q10p", **levels):
+    return render(bench, kit_name, variant, vdd, preamble=standalone(kit_name, corner, temp, netlist), **levels)
 
 
 def parse(text, expected):
@@ -110,7 +136,7 @@ def cell_netlist(folder, kit_name="sky130", variant="q10p"):
 
 
 def run(bench, folder, kit_name="sky130", corners=("tt",), vdd=None, temp=27, variant="q10p", netlist=None,
-        **levels):
+        plot=False, **levels):
     """Run the standalone deck at each corner and return its figures by corner."""
     _known(bench)
     kit = kits.get(kit_name)
@@ -122,9 +148,18 @@ def run(bench, folder, kit_name="sky130", corners=("tt",), vdd=None, temp=27, va
     # One run per corner, because ngspice reads a .lib only while it parses a circuit.
     results = {}
     for corner in corners:
+        if bench in SPLIT:
+            from . import split
+            results[corner] = split.run(bench, folder / corner, kit.name, corner, vdd, temp, netlist,
+                                        cells.cell_name(variant), plot=plot, **levels)
+            continue
         path = folder / f"{bench}_{corner}.sp"
         path.write_text(deck(bench, kit.name, corner, vdd, temp, netlist, variant, **levels))
-        results[corner] = parse(simulate(path, folder), FIGURES[bench])
+        output = simulate(path, folder)
+        results[corner] = parse(output, FIGURES[bench])
+        if plot and bench == "wtrip":
+            from . import plots
+            plots.write_trials(output, folder / f"wtrip_{corner}.png")
     return results
 
 

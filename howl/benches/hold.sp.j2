@@ -1,12 +1,9 @@
 hold power of {{ cell }}
 {%- set levels = {"0": "0", "vdd": "{vdd}"} %}
 {%- set states = [("one", ("a", "d"), ("b", "c")), ("zero", ("b", "c"), ("a", "d"))] %}
-{%- if standalone %}
-.lib {{ standalone.models }} {{ standalone.corner }}
-.include {{ standalone.netlist }}
-.temp {{ standalone.temp }}
-.options seed=1
-{%- endif %}
+{%- for line in preamble %}
+{{ line }}
+{%- endfor %}
 .param vdd={{ vdd }}
 
 * gmin is lowered because ngspice puts it across every junction, and at the

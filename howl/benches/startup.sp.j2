@@ -1,9 +1,7 @@
 start-up of {{ cell }}
-{%- if standalone %}
-.lib {{ standalone.models }} {{ standalone.corner }}
-.include {{ standalone.netlist }}
-.temp {{ standalone.temp }}
-{%- endif %}
+{%- for line in preamble %}
+{{ line }}
+{%- endfor %}
 .param vdd={{ vdd }}
 .options num_threads=1 gmin=1e-18
 

@@ -1,0 +1,25 @@
+pair-tied butterfly of {{ cell }}
+{%- from "_split.j2" import instances_of with context %}
+{%- for line in preamble %}
+{{ line }}
+{%- endfor %}
+.param vdd={{ vdd }}
+.options num_threads=1 gmin=1e-18 reltol=1e-4
+
+* HALF DRIVE
+* Each half has the gates fed by one equal-valued pair on this source, so no loop is left in it.
+Vsweep sweep 0 0
+{{- instances_of(instances, cell) }}
+
+.control
+dc Vsweep 0 {{ vdd }} {{ step }}
+{%- for instance in instances %}
+wrdata butterfly_{{ instance.name }}_up.dat v({{ instance.net(instance.probe) }})
+{%- endfor %}
+dc Vsweep {{ vdd }} 0 -{{ step }}
+{%- for instance in instances %}
+wrdata butterfly_{{ instance.name }}_down.dat v({{ instance.net(instance.probe) }})
+{%- endfor %}
+.endc
+
+.end

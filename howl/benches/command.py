@@ -1,0 +1,52 @@
+"""The split benches as signoff runs them, on the netlist that it hands over."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import FIGURES, SPLIT, BenchError
+from . import split
+
+NEEDED = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD")
+
+
+def main(argv=None, environ=None):
+    parser = argparse.ArgumentParser(prog="python -m howl.benches.command")
+    parser.add_argument("bench", choices=SPLIT)
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--cell", default="howl_q10p")
+    args = parser.parse_args(argv)
+    environ = os.environ if environ is None else environ
+
+    try:
+        missing = [name for name in NEEDED if not environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        try:
+            vdd = float(environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']!r}") from None
+        netlist = Path(environ["SIGNOFF_NETLIST"])
+        try:
+            text = netlist.read_text()
+        except OSError as error:
+            raise BenchError(f"{netlist}: {error}") from None
+        preamble = [f".include {Path(environ['SIGNOFF_HEADER']).resolve()}"]
+        figures, notes = split.execute(args.bench, environ["SIGNOFF_DIR"], args.kit, vdd, preamble, text, args.cell)
+    except BenchError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for line in notes:
+        print(line)
+    for name, count in FIGURES[args.bench].items():
+        if len(figures[name]) != count:
+            print(f"{args.bench}: {name} has {len(figures[name])} values, expected {count}", file=sys.stderr)
+            return 1
+        for value in figures[name]:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+"""PNG plots of the curves behind the bench figures."""
+from pathlib import Path
+import re
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from . import BenchError  # noqa: E402
+from . import measure  # noqa: E402
+
+TRIAL = re.compile(r"^wtrip trial (\w+) (\d+) level ([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?) written ([01])\s*$")
+
+
+def _save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
+def rsnm(folder, core, limits):
+    figure, axes = plt.subplots(1, len(core.states), figsize=(5 * len(core.states), 4), squeeze=False)
+    for axis, state in zip(axes[0], core.states):
+        magnitude, nodes = measure.table(Path(folder) / f"rsnm_{state.name}.dat", core.storage)
+        for node in core.storage:
+            axis.plot(magnitude * 1e3, nodes[node], label=node)
+        axis.axvline(limits[state.name].volts * 1e3, color="k", linestyle=":")
+        axis.set(title=f"stored {state.name}: {limits[state.name].volts * 1e3:.0f} mV",
+                 xlabel="series noise (mV)", ylabel="node (V)")
+        axis.legend()
+    return _save(figure, Path(folder) / "rsnm.png")
+
+
+def butterfly(folder, core, lobes):
+    figure, axes = plt.subplots(1, 2, figsize=(10, 5))
+    for axis, bias_name in zip(axes, ("hold", "read")):
+        (_, first_node), (_, second_node) = core.halves
+        sweep, first = measure.table(Path(folder) / f"butterfly_{bias_name}1_up.dat", [first_node])
+        _, second = measure.table(Path(folder) / f"butterfly_{bias_name}2_up.dat", [second_node])
+        axis.plot(sweep, first[first_node], label=f"{first_node} against the source on its half")
+        axis.plot(second[second_node], sweep, label=f"{second_node} against the source on its half")
+        axis.set_aspect("equal")
+        axis.set(title=f"{bias_name}: smaller lobe {lobes[bias_name].smaller * 1e3:.0f} mV",
+                 xlabel="V (V)", ylabel="V (V)")
+        axis.legend(fontsize="small")
+    return _save(figure, Path(folder) / "butterfly.png")
+
+
+def ncurve(folder, core, curves):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for direction in ("rise", "fall"):
+        voltage, data = measure.table(Path(folder) / f"ncurve_{direction}.dat", ["current"])
+        trips = "trips" if curves[direction].trips else "no trip"
+        axis.plot(voltage, data["current"] * 1e6, label=f"{core.forced} swept {direction} ({trips})")
+    axis.axhline(0, color="k", linewidth=0.5)
+    axis.set(xlabel=f"V({core.forced}) (V)", ylabel="current into the node (uA)")
+    axis.legend()
+    return _save(figure, Path(folder) / "ncurve.png")
+
+
+def write(bench, folder, core, details):
+    return {"rsnm": rsnm, "butterfly": butterfly, "ncurve": ncurve}[bench](folder, core, details)
+
+
+def trials(log):
+    """The write-trip trials that a deck echoed, by stored state."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("wtrip trial"):
+            match = TRIAL.match(line)
+            if not match:
+                raise BenchError(f"unreadable write-trip trial: {line!r}")
+            state, number, level, written = match.groups()
+            found.setdefault(state, []).append((int(number), float(level), written == "1"))
+    if not found:
+        raise BenchError("the write-trip log holds no trial")
+    return found
+
+
+def write_trials(log, path):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for state, rows in trials(log).items():
+        numbers = [number for number, _, _ in rows]
+        levels = [level * 1e3 for _, level, _ in rows]
+        axis.plot(numbers, levels, label=f"stored {state}")
+        axis.scatter([n for n, _, w in rows if w], [l * 1e3 for _, l, w in rows if w], marker="o")
+        axis.scatter([n for n, _, w in rows if not w], [l * 1e3 for _, l, w in rows if not w], marker="x")
+    axis.set(xlabel="trial", ylabel="WL level (mV), o written, x not written")
+    axis.legend()
+    return _save(figure, Path(path))

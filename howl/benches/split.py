@@ -1,0 +1,193 @@
+"""Benches that drive the gates of the core devices apart from their nodes."""
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import FIGURES, BenchError, environment, simulate, standalone
+from . import gates, measure
+
+STEP_V = 1e-3
+LEVEL = {"0": "0", "vdd": "{vdd}"}
+
+
+@dataclass
+class Instance:
+    name: str
+    levels: dict  # wl, bl, blb
+    nets: list  # in the port order of the split subcircuit
+    sources: list = field(default_factory=list)  # (element, positive net, negative net, gain)
+    nodeset: list = field(default_factory=list)  # (net, "vdd" or "0")
+    probe: str = ""  # node that a butterfly half reads
+
+    def net(self, node):
+        return f"{self.name}_{node.lower()}"
+
+
+def _instance(core, name, bias, drive=None):
+    """A split cell whose gates follow their nodes, or a net of `drive` where it names one."""
+    drive = drive or {}
+    instance = Instance(name, {key: LEVEL[value] for key, value in bias.items()}, [])
+    ports = [f"{name}_bl", f"{name}_blb", f"{name}_wl", f"{name}_vdd", "0", f"{name}_vdd", "0"]
+    nodes = [instance.net(node) for node in core.storage]
+    gate_nets = [drive.get(device, instance.net(gate)) for device, _, gate, _ in core.gated]
+    instance.nets = ports + nodes + gate_nets
+    return instance
+
+
+def _stored(instance, state):
+    instance.nodeset = [(instance.net(node), "vdd") for node in state.high] + \
+                       [(instance.net(node), "0") for node in state.low]
+
+
+# DECKS
+
+def rsnm_instances(core, removed=(), bias="read"):
+    """One instance for each state, every gate fed through a source of the common magnitude.
+
+    A source lowers a gate whose node is high and raises one whose node is low, which pushes every
+    core device toward the other state.
+    """
+    instances = []
+    for state in core.states:
+        drive = {device: f"{state.name}_g_{device.lower()}" for device, *_ in core.gated}
+        instance = _instance(core, state.name, getattr(core, bias), drive)
+        for device, _, gate, _ in core.gated:
+            gain = 0 if device in removed else (-1 if gate in state.high else 1)
+            instance.sources.append((f"E{state.name}_{device.lower()}", drive[device], instance.net(gate), gain))
+        _stored(instance, state)
+        instances.append(instance)
+    return instances
+
+
+def butterfly_instances(core):
+    """Both halves of the pair-tied butterfly, in hold and in read."""
+    instances = []
+    for bias_name in ("hold", "read"):
+        for index, (driven, probe) in enumerate(core.halves):
+            drive = {device: "sweep" for device, _, gate, _ in core.gated if gate in driven}
+            instance = _instance(core, f"{bias_name}{index + 1}", getattr(core, bias_name), drive)
+            instance.probe = probe
+            instances.append(instance)
+    return instances
+
+
+def ncurve_instances(core):
+    """The forced node swept up from the state where it is low and down from the one where it is high."""
+    instances = []
+    for direction, high in (("rise", False), ("fall", True)):
+        state = next(state for state in core.states if (core.forced in state.high) == high)
+        instance = _instance(core, direction, core.read)
+        _stored(instance, state)
+        instance.nodeset = [(net, level) for net, level in instance.nodeset if net != instance.net(core.forced)]
+        instances.append(instance)
+    return instances
+
+
+def render(bench, vdd, preamble, split_cell, core=gates.Q10P, removed=(), bias="read"):
+    if bench == "rsnm":
+        instances = rsnm_instances(core, removed, bias)
+    elif bench == "butterfly":
+        instances = butterfly_instances(core)
+    else:
+        instances = ncurve_instances(core)
+    template = environment().get_template(f"{bench}.sp.j2")
+    return template.render(cell=split_cell, vdd=f"{vdd:g}", preamble=list(preamble), instances=instances,
+                           core=core, step=f"{STEP_V:g}", nodeset={"vdd": f"{vdd:g}", "0": "0"})
+
+
+# FIGURES
+
+def rsnm_figures(folder, core=gates.Q10P):
+    figures, limits = {"rsnm_mv": []}, {}
+    for state in core.states:
+        magnitude, nodes = measure.table(Path(folder) / f"rsnm_{state.name}.dat", core.storage)
+        held = np.ones(magnitude.shape, dtype=bool)
+        for high, low in zip(state.high, state.low):
+            held &= nodes[high] > nodes[low]
+        limits[state.name] = limit = measure.noise_limit(magnitude, held)
+        figures["rsnm_mv"].append(round(limit.volts * 1e3, 3))
+    return figures, limits
+
+
+def butterfly_figures(folder, core=gates.Q10P):
+    figures, lobes = {}, {}
+    for bias_name, figure in (("hold", "hsnm_mv"), ("read", "rsnm_pairs_mv")):
+        curves = []
+        for index, (_, node) in enumerate(core.halves):
+            name = f"{bias_name}{index + 1}"
+            sweep, up = measure.table(Path(folder) / f"butterfly_{name}_up.dat", [node])
+            down_sweep, down = measure.table(Path(folder) / f"butterfly_{name}_down.dat", [node])
+            if not np.allclose(sweep, down_sweep[::-1], atol=1e-9):
+                raise BenchError(f"butterfly {name}: the down sweep does not retrace the up sweep's points")
+            measure.same_sweep(up[node], down[node][::-1])
+            curves.append(up[node])
+        lobes[bias_name] = measure.squares(sweep, curves[0], curves[1])
+        figures[figure] = [round(lobes[bias_name].smaller * 1e3, 3)]
+    return figures, lobes
+
+
+def ncurve_figures(folder, core=gates.Q10P):
+    figures = {name: [] for name in FIGURES["ncurve"]}
+    curves = {}
+    for direction in ("rise", "fall"):
+        voltage, data = measure.table(Path(folder) / f"ncurve_{direction}.dat", ["current"])
+        curves[direction] = curve = measure.ncurve(voltage, data["current"])
+        for name, value, scale in (("svnm_mv", curve.svnm, 1e3), ("sinm_ua", curve.sinm, 1e6),
+                                   ("wtv_mv", curve.wtv, 1e3), ("wti_ua", curve.wti, 1e6)):
+            figures[name].append(round(value * scale, 4) if curve.trips else -1.0)
+    return figures, curves
+
+
+POST = {"rsnm": rsnm_figures, "butterfly": butterfly_figures, "ncurve": ncurve_figures}
+
+
+def notes(bench, details, core=gates.Q10P):
+    """Log lines that a figure alone would hide."""
+    lines = []
+    if bench == "rsnm":
+        for state, limit in details.items():
+            if not limit.lost:
+                lines.append(f"rsnm: stored {state} held to the end of the sweep, {limit.volts:g} V")
+    if bench == "ncurve":
+        for direction, curve in details.items():
+            if curve.jumps > 1:
+                lines.append(f"ncurve: node {core.forced} swept {direction} jumps {curve.jumps} times between "
+                             "DC solutions of the other nodes, so the curve is not defined; its figures print -1")
+            elif not curve.trips:
+                lines.append(f"ncurve: node {core.forced} swept {direction} crosses zero current "
+                             f"{len(curve.crossings)} times, so it does not trip the cell from that node; "
+                             "its figures print -1")
+    return lines
+
+
+# RUNS
+
+def execute(bench, folder, kit_name, vdd, preamble, netlist_text, cell, core=gates.Q10P, removed=(), bias="read",
+            plot=False):
+    """Split the netlist, run the deck in folder and return the figures and log notes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, _ = gates.split(netlist_text, cell, kit_name, core)
+    split_cell = gates.split_name(cell)
+    split_path = folder / f"{split_cell}.spice"
+    split_path.write_text(text)
+    deck = folder / f"{bench}.sp"
+    deck.write_text(render(bench, vdd, list(preamble) + [f".include {split_path.resolve()}"],
+                           split_cell, core, removed, bias))
+    simulate(deck, folder)
+    figures, details = POST[bench](folder, core)
+    if plot:
+        from . import plots
+        plots.write(bench, folder, core, details)
+    return figures, notes(bench, details, core)
+
+
+def run(bench, folder, kit_name, corner, vdd, temp, netlist, cell, core=gates.Q10P, removed=(), bias="read",
+        plot=False):
+    preamble = standalone(kit_name, corner, temp)
+    figures, lines = execute(bench, folder, kit_name, vdd, preamble, Path(netlist).read_text(), cell, core,
+                             removed, bias, plot)
+    for line in lines:
+        print(line)
+    return figures

@@ -1,0 +1,225 @@
+import csv
+import dataclasses
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from howl import benches, cells, sizing
+from howl.benches import BenchError, command, gates, split
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+LATCH_6T = gates.Core(
+    devices=(("MN1", "Q", "QB", "VSS"), ("MN2", "QB", "Q", "VSS"), ("MP1", "Q", "QB", "VDD"),
+             ("MP2", "QB", "Q", "VDD"), ("MN3", "Q", "WL", "BL"), ("MN4", "QB", "WL", "BLB")),
+    storage=("Q", "QB"),
+    states=(gates.State("one", ("Q",), ("QB",)), gates.State("zero", ("QB",), ("Q",))),
+    halves=((("QB",), "Q"), (("Q",), "QB")),
+    forced="Q",
+    read={"wl": "vdd", "bl": "vdd", "blb": "vdd"},
+    hold={"wl": "0", "bl": "vdd", "blb": "vdd"},
+)
+AGREE = 0.05
+
+
+def netlist(folder, sizes=None):
+    path = Path(folder) / "howl_q10p.spice"
+    path.write_text(cells.netlist("sky130", sizes=sizes))
+    return path
+
+
+def run_split(folder, bench, path, cell="howl_q10p", core=gates.Q10P, vdd=1.8, removed=(), bias="read"):
+    return split.run(bench, folder, "sky130", "tt", vdd, 27, path, cell, core, removed, bias)
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(4) as pool:
+        return [future.result() for future in [pool.submit(*job) for job in jobs]]
+
+
+# SERIES NOISE AGAINST THE BUTTERFLY
+
+D_FED = ("Eone_mp2 ", "Eone_mp3 ", "Ezero_mp2 ", "Ezero_mp3 ")
+
+
+def like_sizes(name):
+    # A and D, and B and C, are driven by devices of one size
+    sizes = sizing.load("sky130")
+    if name == "released":
+        return dataclasses.replace(sizes, drive=sizes.pulldown)
+    short = sizing.Size(0.42, 0.15)
+    return dataclasses.replace(sizes, pulldown=short, drive=short, pullup=sizing.Size(0.84, 0.15))
+
+
+def swapped_rsnm(folder, path):
+    """The hold series-noise figure from a copy of the deck whose D-fed sources have the wrong sign."""
+    folder.mkdir()
+    text, _ = gates.split(Path(path).read_text(), "howl_q10p")
+    (folder / "howl_q10p_gates.spice").write_text(text)
+    preamble = benches.standalone("sky130", "tt", 27) + [".include howl_q10p_gates.spice"]
+    lines = []
+    for line in split.render("rsnm", 1.8, preamble, "howl_q10p_gates", bias="hold").splitlines():
+        if line.startswith(D_FED):
+            *head, gain = line.split()
+            line = " ".join(head + [str(-int(gain))])
+        lines.append(line)
+    assert sum(line.startswith(D_FED) for line in lines) == 4
+    (folder / "rsnm.sp").write_text("\n".join(lines) + "\n")
+    benches.simulate(folder / "rsnm.sp", folder)
+    return split.rsnm_figures(folder)[0]
+
+
+@pytest.fixture(scope="module", params=["released", "balanced"])
+def like_halves(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(request.param)
+    path = netlist(folder, like_sizes(request.param))
+    hold, butterfly, swapped = parallel([
+        (run_split, folder / "rsnm", "rsnm", path, "howl_q10p", gates.Q10P, 1.8, (), "hold"),
+        (run_split, folder / "butterfly", "butterfly", path),
+        (swapped_rsnm, folder / "swapped", path)])
+    return {"name": request.param, "rsnm": hold, "butterfly": butterfly, "swapped": swapped}
+
+
+def test_series_noise_equals_butterfly_in_hold(like_halves):
+    series = min(like_halves["rsnm"]["rsnm_mv"])
+    square = like_halves["butterfly"]["hsnm_mv"][0]
+    assert abs(series - square) <= AGREE * square, (series, square)
+
+
+def test_swapped_sign_on_d_fed_sources_is_seen(like_halves, request):
+    if like_halves["name"] == "released":
+        # Listed miss: with the released devices (pull-ups 0.42/0.5) the D-fed sources act on weak
+        # pull-ups, and the wrong sign moves the hold figure by 2% (708 to 722 mV), inside 5%.
+        request.applymarker(pytest.mark.xfail(reason="listed miss: swapped sign moves the figure by 2%",
+                                              strict=False))
+    square = like_halves["butterfly"]["hsnm_mv"][0]
+    assert abs(min(like_halves["swapped"]["rsnm_mv"]) - square) > AGREE * square, like_halves["swapped"]
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch")
+    path = CASES / "latch_6t.spice"
+    series, butterfly = parallel([(run_split, folder / "rsnm", "rsnm", path, "howl_test_6t", LATCH_6T),
+                                  (run_split, folder / "butterfly", "butterfly", path, "howl_test_6t", LATCH_6T)])
+    return series, butterfly
+
+
+def test_series_noise_equals_6t_butterfly_in_read(latch):
+    series, butterfly = latch
+    square = butterfly["rsnm_pairs_mv"][0]
+    assert abs(min(series["rsnm_mv"]) - square) <= AGREE * square, (series, square)
+
+
+@pytest.fixture(scope="module")
+def removals(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("removals")
+    path = netlist(folder)
+    devices = [None] + [device for device, *_ in gates.Q10P.gated]
+    jobs = [(run_split, folder / (device or "all"), "rsnm", path, "howl_q10p", gates.Q10P, 1.8,
+             (device,) if device else ()) for device in devices]
+    return dict(zip(devices, (figures["rsnm_mv"] for figures in parallel(jobs))))
+
+
+@pytest.mark.parametrize("device", [device for device, *_ in gates.Q10P.gated])
+def test_removing_a_source_never_lowers_the_figure(removals, device):
+    for full, fewer in zip(removals[None], removals[device]):
+        assert fewer >= full, (device, removals[device], removals[None])
+
+
+def test_unequal_states_in_both_orders(tmp_path):
+    # A wider MP1 keeps A up in the stored one, and a wider MP3 keeps B up in the stored zero.
+    base = cells.netlist("sky130")
+    jobs = []
+    for device in ("MP1", "MP3"):
+        folder = tmp_path / device
+        folder.mkdir()
+        line = next(line for line in base.splitlines() if line.startswith(f"X{device} "))
+        path = folder / "howl_q10p.spice"
+        path.write_text(base.replace(line, line.replace("W=0.420", "W=0.840")))
+        jobs.append((run_split, folder, "rsnm", path))
+    stronger_one, stronger_zero = (figures["rsnm_mv"] for figures in parallel(jobs))
+    assert stronger_one[0] > stronger_one[1] + 3 and stronger_zero[1] > stronger_zero[0] + 3
+    assert stronger_one == pytest.approx(stronger_zero[::-1], abs=1.0)
+
+
+# SPLIT NETLIST
+
+def test_split_gives_every_gate_its_port():
+    text, found = gates.split(cells.netlist("sky130"), "howl_q10p")
+    assert found == dict.fromkeys(("MN1", "MN2", "MN3", "MN4", "MP1", "MP2", "MP3", "MP4"), 1)
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == ["BL", "BLB", "WL", "VDD", "VSS", "VPB", "VNB", "A", "B", "C", "D",
+                                  "G_MN1", "G_MN2", "G_MN3", "G_MN4", "G_MP1", "G_MP2", "G_MP3", "G_MP4"]
+    assert "XMN1 A G_MN1 VSS VNB" in text and "XMP5 A WL BL VPB" in text
+
+
+def test_split_reads_an_extracted_netlist():
+    # numbered devices, lower-case nets, swapped drain and source, a second finger and wiring capacitors
+    extracted = "\n".join([
+        "* extracted", ".subckt howl_q10p BL BLB WL VDD VSS VPB VNB",
+        "X0 VDD d c VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5", "X1 d b VSS VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15",
+        "X2 VSS a c VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15", "X3 b a VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5",
+        "X4 b d VDD VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5", "X5 VSS b a VNB sky130_fd_pr__nfet_01v8",
+        "+ w=0.42 l=0.5", "X6 VDD c a VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
+        "X7 BL WL a VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.25", "X8 d c VDD VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
+        "X9 BLB WL b VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.25", "X10 VDD c a VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
+        "Cw0 a VSS 1e-16", ".ends", ""])
+    text, found = gates.split(extracted, "howl_q10p")
+    assert found["MP1"] == 2 and found["MN1"] == 1 and found["MP4"] == 1
+    assert "X5 VSS G_MN1 a VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5" in text
+    assert "Cw0 a VSS 1e-16" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("XMP4 D C VDD", "XMP4 D B VDD"), "no device of the cell's table"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XMN2")), "no device for MN2"),
+    (lambda text: text.replace("howl_q10p", "other_cell"), "0 subcircuits"),
+    (lambda text: text.replace(".ends howl_q10p", ""), "no .ends"),
+    (lambda text: text.replace("XMN1 A B VSS VNB sky130_fd_pr__nfet_01v8", "XMN1 A B VSS VNB some_model"),
+     "not the kit's"),
+])
+def test_split_refuses(change, message):
+    with pytest.raises(BenchError, match=message):
+        gates.split(change(cells.netlist("sky130")), "howl_q10p")
+
+
+# SIGNOFF COMMAND
+
+def test_command_refuses_without_signoff(capsys):
+    assert command.main(["rsnm"], environ={}) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_refuses_garbled_supply(tmp_path, capsys):
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+               "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_VDD": "1.8V"}
+    assert command.main(["rsnm"], environ=environ) == 1
+    environ["SIGNOFF_VDD"] = "1.8"
+    assert command.main(["rsnm"], environ=environ) == 1
+    assert "cells.spice" in capsys.readouterr().err
+
+
+def test_howl_bench_equals_signoff_schematic_run(tmp_path):
+    signoff = subprocess.run(["signoff", "sim", "signoff/q10p_sky130.toml", "rsnm", "--schematic", "--corner", "tt",
+                              "--samples", "0", "--at", "vdd=1.4"], cwd=ROOT, capture_output=True, text=True,
+                             timeout=600)
+    assert signoff.returncode == 0, signoff.stdout + signoff.stderr
+    with open(ROOT / "build/signoff/q10p_sky130.sim.rsnm/spec/values.csv") as table:
+        rows = [row for row in csv.DictReader(table) if row["row"] == "rsnm"]
+    assert rows and all(row["netlist"] == "schematic" for row in rows)
+    ours = benches.run("rsnm", tmp_path, "sky130", ("tt",), 1.4, 27)["tt"]["rsnm_mv"]
+    assert abs(min(ours) - min(float(row["value"]) for row in rows)) <= 1.0
+
+
+# N-CURVE
+
+def test_ncurve_trips_only_from_the_low_side(tmp_path, capsys):
+    figures = run_split(tmp_path, "ncurve", netlist(tmp_path))
+    # A forced up from the stored zero pulls B and C down through MN3 and MN2 and trips the cell.
+    # A forced down from the stored one leaves C low, so MP4 keeps D high and nothing flips.
+    assert figures["svnm_mv"][0] > 100 and figures["wtv_mv"][0] > 0
+    assert [figures[name][1] for name in ("svnm_mv", "sinm_ua", "wtv_mv", "wti_ua")] == [-1.0] * 4
+    assert "swept fall crosses zero current 1 times" in capsys.readouterr().out

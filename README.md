@@ -21,7 +21,7 @@ make test    # pytest, then signoff run on every configuration in signoff/
 | Magic | draws every layout from the Tcl that `howl` writes, and writes GDS |
 | ngspice | runs the benches |
 | netgen, KLayout | used by `signoff` for LVS and DRC |
-| Python 3.11 or newer | the `howl` package, with Jinja2, NumPy and pytest from PyPI |
+| Python 3.11 or newer | the `howl` package, with Jinja2, NumPy, Matplotlib (bench plots) and pytest from PyPI |
 
 The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2).
 
@@ -30,8 +30,22 @@ The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2).
 ```
 howl cell q10p --kit sky130 --out build/sky130    # schematic, layout, LEF, sizing table, symbol, tap cell
 howl cell q10p_cr2 --kit sky130                   # the cell-ratio-two study variant
-howl decks --kit sky130                           # the signoff decks of every bench
+howl decks --kit sky130                           # the signoff decks of the plain benches
+howl bench rsnm --kit sky130 --corner ss --temp -45 --vdd 1.4 [--extracted]
 ```
+
+`howl bench NAME` runs one bench on the schematic netlist (or, with `--extracted`, on the netlist that `signoff extract signoff/q10p_sky130.toml howl_q10p` wrote to build/extracted), prints its figures and writes a PNG of its curves into the run folder (build/work/bench by default).
+
+| bench | figures | row |
+|---|---|---|
+| hold | hold_nw, leak_na, once per state | hold_leakage |
+| startup | valid, from the balanced point and from a supply ramp | startup (project row) |
+| rsnm | rsnm_mv, the series-noise read margin, once per state | rsnm, rsnm_mc |
+| butterfly | hsnm_mv and rsnm_pairs_mv, the pair-tied butterfly in hold and in read | none |
+| ncurve | svnm_mv, sinm_ua, wtv_mv, wti_ua, for node A swept up and down (-1 where it does not trip) | none |
+| wtrip | wtrip_mv, once per write direction (0 where WL at 0 V does not write) | wtrip, wtrip_mc |
+
+rsnm, butterfly and ncurve drive the core gates apart from their nodes, so they rebuild the cell with its gates as ports from the netlist they are given. signoff runs them as commands (`python -m howl.benches.command BENCH`) on the netlist it hands over. The others are plain decks that `howl decks` writes to build/sky130/benches.
 
 Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the known kits. The layout of the SG13G2 cell is not drawn yet, so `--kit ihp-sg13g2` writes the netlist and sizing table and then stops with an error.
 
