@@ -22,8 +22,8 @@ def main(argv=None):
     bench.add_argument("--kit", default="sky130")
     bench.add_argument("--variant", default="q10p", choices=sorted(sizing.VARIANTS))
     bench.add_argument("--corner", default="tt")
-    bench.add_argument("--temp", type=float, default=27.0)
-    bench.add_argument("--vdd", type=float)
+    bench.add_argument("--temp", type=float, nargs="+", default=[27.0])
+    bench.add_argument("--vdd", type=float, nargs="+", default=[None])
     bench.add_argument("--out", help="run folder (default build/work/bench)")
     bench.add_argument("--extracted", action="store_true",
                        help="run the netlist that 'signoff extract' wrote to build/extracted")
@@ -60,10 +60,13 @@ def main(argv=None):
                 build.kit_rules.get(kit.name)
             except build.kit_rules.NoRules:
                 raise benches.BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
-            result = benches.run(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
-                                 netlist, plot=True)
-            for name, values in result[args.corner].items():
-                print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
+            result = benches.sweep(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
+                                   netlist, plot=True)
+            for (corner, vdd, temp), figures in result.items():
+                if len(result) > 1:
+                    print(f"{corner}, {vdd:g} V, {temp:g} C:")
+                for name, values in figures.items():
+                    print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
         elif args.command == "decks":
             for path in build.bench_decks(kit.name, out):
                 print(path)

@@ -60,4 +60,5 @@ def test_butterfly_bench_prints_figures_and_plots(tmp_path, capsys):
     assert cli.main(["bench", "butterfly", "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "hsnm_mv = " in printed and "rsnm_pairs_mv = " in printed
-    assert (tmp_path / "tt" / "butterfly.png").stat().st_size > 1000
+    plots = list((tmp_path / "tt").glob("butterfly_*.png"))
+    assert len(plots) == 1 and plots[0].stat().st_size > 1000

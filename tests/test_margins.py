@@ -60,7 +60,8 @@ def swapped_rsnm(folder, path):
     (folder / "howl_q10p_gates.spice").write_text(text)
     preamble = benches.standalone("sky130", "tt", 27) + [".include howl_q10p_gates.spice"]
     lines = []
-    for line in split.render("rsnm", 1.8, preamble, "howl_q10p_gates", bias="hold").splitlines():
+    deck = split.render("rsnm", [benches.signoff_run(1.8)], preamble, "howl_q10p_gates", bias="hold")
+    for line in deck.splitlines():
         if line.startswith(D_FED):
             *head, gain = line.split()
             line = " ".join(head + [str(-int(gain))])
@@ -223,3 +224,15 @@ def test_ncurve_trips_only_from_the_low_side(tmp_path, capsys):
     assert figures["svnm_mv"][0] > 100 and figures["wtv_mv"][0] > 0
     assert [figures[name][1] for name in ("svnm_mv", "sinm_ua", "wtv_mv", "wti_ua")] == [-1.0] * 4
     assert "swept fall crosses zero current 1 times" in capsys.readouterr().out
+
+
+# ONE MODEL LOAD FOR SEVERAL CONDITIONS
+
+@pytest.mark.parametrize("bench, figure", [("rsnm", "rsnm_mv"), ("wtrip", "wtrip_mv")])
+def test_stepped_conditions_equal_separate_runs(tmp_path, bench, figure):
+    stepped = benches.sweep(bench, tmp_path / "stepped", "sky130", ("tt",), (1.4,), (-45, 125))
+    jobs = [(benches.run, bench, tmp_path / f"single_{temp}", "sky130", ("tt",), 1.4, temp) for temp in (-45, 125)]
+    cold, hot = (result["tt"][figure] for result in parallel(jobs))
+    assert stepped["tt", 1.4, -45][figure] == pytest.approx(cold, abs=0.5)
+    assert stepped["tt", 1.4, 125][figure] == pytest.approx(hot, abs=0.5)
+    assert abs(cold[0] - hot[0]) > 10

@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 import math
 import re
@@ -36,6 +37,25 @@ class BenchError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Condition:
+    vdd: float
+    temp: float
+
+    @property
+    def tag(self):
+        return f"_{self.vdd:g}v_{self.temp:g}c".replace(".", "p").replace("-", "m")
+
+    def run(self):
+        """The template's view of a standalone run, which sets its own supply and temperature."""
+        return {"tag": self.tag, "vdd": f"{self.vdd:g}", "temp": f"{self.temp:g}", "alter": True}
+
+
+def signoff_run(vdd):
+    """The template's view of a run whose supply and temperature signoff sets."""
+    return {"tag": "", "vdd": f"{vdd:g}", "temp": None, "alter": False}
+
+
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)
@@ -53,16 +73,25 @@ def _levels(bitline, wordline):
 
 
 def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", wordline="vdd", preamble=(),
-           **context):
-    """A deck of one bench. With no preamble it is the signoff deck, which signoff completes."""
+           conditions=(), **context):
+    """A deck of one bench. With no preamble it is the signoff deck, which signoff completes.
+
+    A standalone deck with several conditions loads the models once and steps through them.
+    """
     _known(bench)
     kit = kits.get(kit_name)
     _levels(bitline, wordline)
+    if conditions:
+        vdd = conditions[0].vdd
+        runs = [condition.run() for condition in conditions]
+    else:
+        vdd = vdd or kit.vdd_nominal
+        runs = [signoff_run(vdd)]
     template = environment().get_template(f"{bench}.sp.j2")
     # The node guesses are plain numbers, because ngspice expands a parameter in .nodeset with spaces
     # that its own parser then refuses. The lower supply end is a good guess at every supply.
-    return template.render(cell=cells.cell_name(variant), vdd=f"{vdd or kit.vdd_nominal:g}", bitline=bitline,
-                           wordline=wordline, preamble=list(preamble), nodeset=f"{kit.vdd_low:g}",
+    return template.render(cell=cells.cell_name(variant), vdd=f"{vdd:g}", bitline=bitline, wordline=wordline,
+                           preamble=list(preamble), runs=runs, nodeset=f"{kit.vdd_low:g}",
                            settle_us=SETTLE_US, hold_ns=WRITE_HOLD_NS, settle_ns=WRITE_SETTLE_NS,
                            steps=WRITE_STEPS, **context)
 
@@ -85,8 +114,9 @@ def standalone(kit_name, corner, temp, netlist=None):
     return lines
 
 
-def deck(bench, kit_name, corner, vdd, temp, netlist, variant="q10p", **levels):
-    return render(bench, kit_name, variant, vdd, preamble=standalone(kit_name, corner, temp, netlist), **levels)
+def deck(bench, kit_name, corner, conditions, netlist, variant="q10p", **levels):
+    preamble = standalone(kit_name, corner, conditions[0].temp, netlist)
+    return render(bench, kit_name, variant, preamble=preamble, conditions=conditions, **levels)
 
 
 def parse(text, expected):
@@ -135,32 +165,47 @@ def cell_netlist(folder, kit_name="sky130", variant="q10p"):
     return path
 
 
-def run(bench, folder, kit_name="sky130", corners=("tt",), vdd=None, temp=27, variant="q10p", netlist=None,
-        plot=False, **levels):
-    """Run the standalone deck at each corner and return its figures by corner."""
+def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), temps=(27,), variant="q10p",
+          netlist=None, plot=False, **levels):
+    """Run the standalone deck at each corner, and every supply and temperature within it.
+
+    Returns the figures by (corner, supply, temperature).
+    """
     _known(bench)
     kit = kits.get(kit_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = netlist or cell_netlist(folder, kit.name, variant)
-    vdd = vdd or kit.vdd_nominal
+    conditions = [Condition(vdd or kit.vdd_nominal, temp) for vdd in supplies for temp in temps]
 
-    # One run per corner, because ngspice reads a .lib only while it parses a circuit.
+    # One ngspice run per corner, because ngspice reads a .lib only while it parses a circuit.
     results = {}
     for corner in corners:
         if bench in SPLIT:
             from . import split
-            results[corner] = split.run(bench, folder / corner, kit.name, corner, vdd, temp, netlist,
-                                        cells.cell_name(variant), plot=plot, **levels)
-            continue
-        path = folder / f"{bench}_{corner}.sp"
-        path.write_text(deck(bench, kit.name, corner, vdd, temp, netlist, variant, **levels))
-        output = simulate(path, folder)
-        results[corner] = parse(output, FIGURES[bench])
-        if plot and bench == "wtrip":
-            from . import plots
-            plots.write_trials(output, folder / f"wtrip_{corner}.png")
+            figures = split.sweep(bench, folder / corner, kit.name, corner, conditions, netlist,
+                                  cells.cell_name(variant), plot=plot, **levels)
+        else:
+            path = folder / f"{bench}_{corner}.sp"
+            path.write_text(deck(bench, kit.name, corner, conditions, netlist, variant, **levels))
+            output = simulate(path, folder)
+            counts = FIGURES[bench]
+            printed = parse(output, {name: count * len(conditions) for name, count in counts.items()})
+            figures = [{name: values[index * counts[name]:(index + 1) * counts[name]]
+                        for name, values in printed.items()} for index in range(len(conditions))]
+            if plot and bench == "wtrip":
+                from . import plots
+                plots.write_trials(output, folder / f"wtrip_{corner}.png")
+        for condition, values in zip(conditions, figures):
+            results[corner, condition.vdd, condition.temp] = values
     return results
+
+
+def run(bench, folder, kit_name="sky130", corners=("tt",), vdd=None, temp=27, variant="q10p", netlist=None,
+        plot=False, **levels):
+    """Figures by corner at one supply and temperature."""
+    results = sweep(bench, folder, kit_name, corners, (vdd,), (temp,), variant, netlist, plot, **levels)
+    return {corner: figures for (corner, _, _), figures in results.items()}
 
 
 def worst(figures, name):

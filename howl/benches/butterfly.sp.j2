@@ -1,5 +1,6 @@
 pair-tied butterfly of {{ cell }}
 {%- from "_split.j2" import instances_of with context %}
+{%- from "_runs.j2" import conditions with context %}
 {%- for line in preamble %}
 {{ line }}
 {%- endfor %}
@@ -12,13 +13,16 @@ Vsweep sweep 0 0
 {{- instances_of(instances, cell) }}
 
 .control
-dc Vsweep 0 {{ vdd }} {{ step }}
+{%- for run in runs %}
+{{- conditions(run) }}
+dc Vsweep 0 {{ run.vdd }} {{ step }}
 {%- for instance in instances %}
-wrdata butterfly_{{ instance.name }}_up.dat v({{ instance.net(instance.probe) }})
+wrdata butterfly{{ run.tag }}_{{ instance.name }}_up.dat v({{ instance.net(instance.probe) }})
 {%- endfor %}
-dc Vsweep {{ vdd }} 0 -{{ step }}
+dc Vsweep {{ run.vdd }} 0 -{{ step }}
 {%- for instance in instances %}
-wrdata butterfly_{{ instance.name }}_down.dat v({{ instance.net(instance.probe) }})
+wrdata butterfly{{ run.tag }}_{{ instance.name }}_down.dat v({{ instance.net(instance.probe) }})
+{%- endfor %}
 {%- endfor %}
 .endc
 

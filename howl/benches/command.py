@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import FIGURES, SPLIT, BenchError
+from . import FIGURES, SPLIT, BenchError, signoff_run
 from . import split
 
 NEEDED = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD")
@@ -32,7 +32,8 @@ def main(argv=None, environ=None):
         except OSError as error:
             raise BenchError(f"{netlist}: {error}") from None
         preamble = [f".include {Path(environ['SIGNOFF_HEADER']).resolve()}"]
-        figures, notes = split.execute(args.bench, environ["SIGNOFF_DIR"], args.kit, vdd, preamble, text, args.cell)
+        [(figures, notes)] = split.execute(args.bench, environ["SIGNOFF_DIR"], args.kit, [signoff_run(vdd)],
+                                           preamble, text, args.cell)
     except BenchError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

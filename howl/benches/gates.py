@@ -32,9 +32,6 @@ class Core:
     def port(self, device):
         return f"G_{device}"
 
-    def state(self, high_node):
-        return next(state for state in self.states if high_node in state.high)
-
 
 Q10P = Core(
     devices=cells.Q10P,

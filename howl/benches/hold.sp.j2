@@ -1,4 +1,5 @@
 hold power of {{ cell }}
+{%- from "_runs.j2" import conditions with context %}
 {%- set levels = {"0": "0", "vdd": "{vdd}"} %}
 {%- set states = [("one", ("a", "d"), ("b", "c")), ("zero", ("b", "c"), ("a", "d"))] %}
 {%- for line in preamble %}
@@ -21,6 +22,8 @@ X{{ state }} {{ state }}_bl {{ state }}_blb {{ state }}_wl {{ state }}_vdd 0 {{ 
 {%- endfor %}
 
 .control
+{%- for run in runs %}
+{{- conditions(run) }}
 op
 
 * SUPPLY POWER
@@ -44,6 +47,7 @@ end
 let hold_nw = {{ state }}_nw
 let leak_na = hold_nw/v({{ state }}_vdd)
 print hold_nw leak_na
+{%- endfor %}
 {%- endfor %}
 .endc
 

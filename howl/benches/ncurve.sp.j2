@@ -1,5 +1,6 @@
 N-curve of {{ cell }}
 {%- from "_split.j2" import instances_of with context %}
+{%- from "_runs.j2" import conditions with context %}
 {%- for line in preamble %}
 {{ line }}
 {%- endfor %}
@@ -13,10 +14,13 @@ Vfall fall_{{ core.forced|lower }} 0 {vdd}
 
 .control
 * The current is what the source delivers into the node.
-dc Vrise 0 {{ vdd }} {{ step }}
-wrdata ncurve_rise.dat -i(Vrise)
-dc Vfall {{ vdd }} 0 -{{ step }}
-wrdata ncurve_fall.dat -i(Vfall)
+{%- for run in runs %}
+{{- conditions(run) }}
+dc Vrise 0 {{ run.vdd }} {{ step }}
+wrdata ncurve{{ run.tag }}_rise.dat -i(Vrise)
+dc Vfall {{ run.vdd }} 0 -{{ step }}
+wrdata ncurve{{ run.tag }}_fall.dat -i(Vfall)
+{%- endfor %}
 .endc
 
 .end

@@ -20,48 +20,48 @@ def _save(figure, path):
     return path
 
 
-def rsnm(folder, core, limits):
+def rsnm(folder, core, limits, tag=""):
     figure, axes = plt.subplots(1, len(core.states), figsize=(5 * len(core.states), 4), squeeze=False)
     for axis, state in zip(axes[0], core.states):
-        magnitude, nodes = measure.table(Path(folder) / f"rsnm_{state.name}.dat", core.storage)
+        magnitude, nodes = measure.table(Path(folder) / f"rsnm{tag}_{state.name}.dat", core.storage)
         for node in core.storage:
             axis.plot(magnitude * 1e3, nodes[node], label=node)
         axis.axvline(limits[state.name].volts * 1e3, color="k", linestyle=":")
         axis.set(title=f"stored {state.name}: {limits[state.name].volts * 1e3:.0f} mV",
                  xlabel="series noise (mV)", ylabel="node (V)")
         axis.legend()
-    return _save(figure, Path(folder) / "rsnm.png")
+    return _save(figure, Path(folder) / f"rsnm{tag}.png")
 
 
-def butterfly(folder, core, lobes):
+def butterfly(folder, core, lobes, tag=""):
     figure, axes = plt.subplots(1, 2, figsize=(10, 5))
     for axis, bias_name in zip(axes, ("hold", "read")):
         (_, first_node), (_, second_node) = core.halves
-        sweep, first = measure.table(Path(folder) / f"butterfly_{bias_name}1_up.dat", [first_node])
-        _, second = measure.table(Path(folder) / f"butterfly_{bias_name}2_up.dat", [second_node])
+        sweep, first = measure.table(Path(folder) / f"butterfly{tag}_{bias_name}1_up.dat", [first_node])
+        _, second = measure.table(Path(folder) / f"butterfly{tag}_{bias_name}2_up.dat", [second_node])
         axis.plot(sweep, first[first_node], label=f"{first_node} against the source on its half")
         axis.plot(second[second_node], sweep, label=f"{second_node} against the source on its half")
         axis.set_aspect("equal")
         axis.set(title=f"{bias_name}: smaller lobe {lobes[bias_name].smaller * 1e3:.0f} mV",
                  xlabel="V (V)", ylabel="V (V)")
         axis.legend(fontsize="small")
-    return _save(figure, Path(folder) / "butterfly.png")
+    return _save(figure, Path(folder) / f"butterfly{tag}.png")
 
 
-def ncurve(folder, core, curves):
+def ncurve(folder, core, curves, tag=""):
     figure, axis = plt.subplots(figsize=(6, 4))
     for direction in ("rise", "fall"):
-        voltage, data = measure.table(Path(folder) / f"ncurve_{direction}.dat", ["current"])
+        voltage, data = measure.table(Path(folder) / f"ncurve{tag}_{direction}.dat", ["current"])
         trips = "trips" if curves[direction].trips else "no trip"
         axis.plot(voltage, data["current"] * 1e6, label=f"{core.forced} swept {direction} ({trips})")
     axis.axhline(0, color="k", linewidth=0.5)
     axis.set(xlabel=f"V({core.forced}) (V)", ylabel="current into the node (uA)")
     axis.legend()
-    return _save(figure, Path(folder) / "ncurve.png")
+    return _save(figure, Path(folder) / f"ncurve{tag}.png")
 
 
-def write(bench, folder, core, details):
-    return {"rsnm": rsnm, "butterfly": butterfly, "ncurve": ncurve}[bench](folder, core, details)
+def write(bench, folder, core, details, tag=""):
+    return {"rsnm": rsnm, "butterfly": butterfly, "ncurve": ncurve}[bench](folder, core, details, tag)
 
 
 def trials(log):

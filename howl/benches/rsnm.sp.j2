@@ -1,5 +1,6 @@
 read static noise margin of {{ cell }}
 {%- from "_split.j2" import instances_of with context %}
+{%- from "_runs.j2" import conditions with context %}
 {%- for line in preamble %}
 {{ line }}
 {%- endfor %}
@@ -12,9 +13,12 @@ Vnoise noise 0 0
 {{- instances_of(instances, cell) }}
 
 .control
-dc Vnoise 0 {{ vdd }} {{ step }}
+{%- for run in runs %}
+{{- conditions(run) }}
+dc Vnoise 0 {{ run.vdd }} {{ step }}
 {%- for instance in instances %}
-wrdata rsnm_{{ instance.name }}.dat{% for node in core.storage %} v({{ instance.net(node) }}){% endfor %}
+wrdata rsnm{{ run.tag }}_{{ instance.name }}.dat{% for node in core.storage %} v({{ instance.net(node) }}){% endfor %}
+{%- endfor %}
 {%- endfor %}
 .endc
 

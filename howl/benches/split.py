@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import FIGURES, BenchError, environment, simulate, standalone
+from . import FIGURES, BenchError, Condition, environment, simulate, standalone
 from . import gates, measure
 
 STEP_V = 1e-3
@@ -84,24 +84,25 @@ def ncurve_instances(core):
     return instances
 
 
-def render(bench, vdd, preamble, split_cell, core=gates.Q10P, removed=(), bias="read"):
+def render(bench, runs, preamble, split_cell, core=gates.Q10P, removed=(), bias="read"):
     if bench == "rsnm":
         instances = rsnm_instances(core, removed, bias)
     elif bench == "butterfly":
         instances = butterfly_instances(core)
     else:
         instances = ncurve_instances(core)
+    vdd = runs[0]["vdd"]
     template = environment().get_template(f"{bench}.sp.j2")
-    return template.render(cell=split_cell, vdd=f"{vdd:g}", preamble=list(preamble), instances=instances,
-                           core=core, step=f"{STEP_V:g}", nodeset={"vdd": f"{vdd:g}", "0": "0"})
+    return template.render(cell=split_cell, vdd=vdd, preamble=list(preamble), instances=instances, runs=runs,
+                           core=core, step=f"{STEP_V:g}", nodeset={"vdd": vdd, "0": "0"})
 
 
 # FIGURES
 
-def rsnm_figures(folder, core=gates.Q10P):
+def rsnm_figures(folder, core=gates.Q10P, tag=""):
     figures, limits = {"rsnm_mv": []}, {}
     for state in core.states:
-        magnitude, nodes = measure.table(Path(folder) / f"rsnm_{state.name}.dat", core.storage)
+        magnitude, nodes = measure.table(Path(folder) / f"rsnm{tag}_{state.name}.dat", core.storage)
         held = np.ones(magnitude.shape, dtype=bool)
         for high, low in zip(state.high, state.low):
             held &= nodes[high] > nodes[low]
@@ -110,14 +111,14 @@ def rsnm_figures(folder, core=gates.Q10P):
     return figures, limits
 
 
-def butterfly_figures(folder, core=gates.Q10P):
+def butterfly_figures(folder, core=gates.Q10P, tag=""):
     figures, lobes = {}, {}
     for bias_name, figure in (("hold", "hsnm_mv"), ("read", "rsnm_pairs_mv")):
         curves = []
         for index, (_, node) in enumerate(core.halves):
             name = f"{bias_name}{index + 1}"
-            sweep, up = measure.table(Path(folder) / f"butterfly_{name}_up.dat", [node])
-            down_sweep, down = measure.table(Path(folder) / f"butterfly_{name}_down.dat", [node])
+            sweep, up = measure.table(Path(folder) / f"butterfly{tag}_{name}_up.dat", [node])
+            down_sweep, down = measure.table(Path(folder) / f"butterfly{tag}_{name}_down.dat", [node])
             if not np.allclose(sweep, down_sweep[::-1], atol=1e-9):
                 raise BenchError(f"butterfly {name}: the down sweep does not retrace the up sweep's points")
             measure.same_sweep(up[node], down[node][::-1])
@@ -127,11 +128,11 @@ def butterfly_figures(folder, core=gates.Q10P):
     return figures, lobes
 
 
-def ncurve_figures(folder, core=gates.Q10P):
+def ncurve_figures(folder, core=gates.Q10P, tag=""):
     figures = {name: [] for name in FIGURES["ncurve"]}
     curves = {}
     for direction in ("rise", "fall"):
-        voltage, data = measure.table(Path(folder) / f"ncurve_{direction}.dat", ["current"])
+        voltage, data = measure.table(Path(folder) / f"ncurve{tag}_{direction}.dat", ["current"])
         curves[direction] = curve = measure.ncurve(voltage, data["current"])
         for name, value, scale in (("svnm_mv", curve.svnm, 1e3), ("sinm_ua", curve.sinm, 1e6),
                                    ("wtv_mv", curve.wtv, 1e3), ("wti_ua", curve.wti, 1e6)):
@@ -163,9 +164,9 @@ def notes(bench, details, core=gates.Q10P):
 
 # RUNS
 
-def execute(bench, folder, kit_name, vdd, preamble, netlist_text, cell, core=gates.Q10P, removed=(), bias="read",
+def execute(bench, folder, kit_name, runs, preamble, netlist_text, cell, core=gates.Q10P, removed=(), bias="read",
             plot=False):
-    """Split the netlist, run the deck in folder and return the figures and log notes."""
+    """Split the netlist, run the deck in folder and return the figures and log notes of each run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = gates.split(netlist_text, cell, kit_name, core)
@@ -173,21 +174,32 @@ def execute(bench, folder, kit_name, vdd, preamble, netlist_text, cell, core=gat
     split_path = folder / f"{split_cell}.spice"
     split_path.write_text(text)
     deck = folder / f"{bench}.sp"
-    deck.write_text(render(bench, vdd, list(preamble) + [f".include {split_path.resolve()}"],
-                           split_cell, core, removed, bias))
+    deck.write_text(render(bench, runs, list(preamble) + [f".include {split_path.resolve()}"], split_cell, core,
+                           removed, bias))
     simulate(deck, folder)
-    figures, details = POST[bench](folder, core)
-    if plot:
-        from . import plots
-        plots.write(bench, folder, core, details)
-    return figures, notes(bench, details, core)
+    results = []
+    for run in runs:
+        figures, details = POST[bench](folder, core, run["tag"])
+        if plot:
+            from . import plots
+            plots.write(bench, folder, core, details, run["tag"])
+        results.append((figures, notes(bench, details, core)))
+    return results
+
+
+def sweep(bench, folder, kit_name, corner, conditions, netlist, cell, core=gates.Q10P, removed=(), bias="read",
+          plot=False):
+    """Figures at each condition, from one model load."""
+    preamble = standalone(kit_name, corner, conditions[0].temp)
+    results = execute(bench, folder, kit_name, [condition.run() for condition in conditions], preamble,
+                      Path(netlist).read_text(), cell, core, removed, bias, plot)
+    for condition, (_, lines) in zip(conditions, results):
+        for line in lines:
+            print(f"{line} ({condition.vdd:g} V, {condition.temp:g} C)" if len(conditions) > 1 else line)
+    return [figures for figures, _ in results]
 
 
 def run(bench, folder, kit_name, corner, vdd, temp, netlist, cell, core=gates.Q10P, removed=(), bias="read",
         plot=False):
-    preamble = standalone(kit_name, corner, temp)
-    figures, lines = execute(bench, folder, kit_name, vdd, preamble, Path(netlist).read_text(), cell, core,
-                             removed, bias, plot)
-    for line in lines:
-        print(line)
-    return figures
+    return sweep(bench, folder, kit_name, corner, [Condition(vdd, temp)], netlist, cell, core, removed, bias,
+                 plot)[0]

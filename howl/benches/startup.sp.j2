@@ -1,4 +1,5 @@
 start-up of {{ cell }}
+{%- from "_runs.j2" import conditions with context %}
 {%- for line in preamble %}
 {{ line }}
 {%- endfor %}
@@ -24,6 +25,8 @@ Cramp xramp.a 0 1f
 .ic v(xramp.a)=0 v(xramp.b)=0 v(xramp.c)=0 v(xramp.d)=0
 
 .control
+{%- for run in runs %}
+{{- conditions(run) }}
 tran 2n {{ settle_us }}u uic
 
 * FINAL STATES
@@ -39,6 +42,7 @@ let low = 0.1 * supply
 let valid = ((a gt high) and (d gt high) and (b lt low) and (c lt low)) or ((b gt high) and (c gt high) and (a lt low) and (d lt low))
 echo "{{ start }}: a $&a b $&b c $&c d $&d"
 print valid
+{%- endfor %}
 {%- endfor %}
 .endc
 

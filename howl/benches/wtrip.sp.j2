@@ -1,4 +1,5 @@
 write trip of {{ cell }}
+{%- from "_runs.j2" import conditions with context %}
 {%- set writes = [("one", ("a", "d"), ("b", "c"), "0", "{vdd}"), ("zero", ("b", "c"), ("a", "d"), "{vdd}", "0")] %}
 {%- for line in preamble %}
 {{ line }}
@@ -19,6 +20,8 @@ X{{ state }} {{ state }}_bl {{ state }}_blb {{ state }}_wl {{ state }}_vdd 0 {{ 
 .control
 * The search state lives in shell variables, because every tran starts a new plot and vectors
 * of the old plot are out of reach.
+{%- for run in runs %}
+{{- conditions(run) }}
 let supply = @vone_vdd[dc]
 set supply = "$&supply"
 
@@ -42,7 +45,7 @@ while $trial le {{ steps + 1 }}
 {%- for state, high, low, bl, blb in writes %}
   let written = {% for node in low %}(v(x{{ state }}.{{ node }})[last] gt 0.9*$supply) and {% endfor %}{% for node in high %}(v(x{{ state }}.{{ node }})[last] lt 0.1*$supply){{ " and " if not loop.last }}{% endfor %}
   set written = "$&written"
-  echo "wtrip trial {{ state }} $trial level ${{ state }}_level written $written"
+  echo "wtrip trial {{ state }}{{ run.tag }} $trial level ${{ state }}_level written $written"
   if $trial eq 0
     set {{ state }}_writes = $written
   end
@@ -87,6 +90,7 @@ if ${{ state }}_writes eq 0
   let wtrip_mv = 0
 end
 print wtrip_mv
+{%- endfor %}
 {%- endfor %}
 .endc
 

@@ -31,10 +31,10 @@ The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2).
 howl cell q10p --kit sky130 --out build/sky130    # schematic, layout, LEF, sizing table, symbol, tap cell
 howl cell q10p_cr2 --kit sky130                   # the cell-ratio-two study variant
 howl decks --kit sky130                           # the signoff decks of the plain benches
-howl bench rsnm --kit sky130 --corner ss --temp -45 --vdd 1.4 [--extracted]
+howl bench rsnm --kit sky130 --corner ss --temp -45 125 --vdd 1.4 1.95 [--extracted]
 ```
 
-`howl bench NAME` runs one bench on the schematic netlist (or, with `--extracted`, on the netlist that `signoff extract signoff/q10p_sky130.toml howl_q10p` wrote to build/extracted), prints its figures and writes a PNG of its curves into the run folder (build/work/bench by default).
+`howl bench NAME` runs one bench on the schematic netlist (or, with `--extracted`, on the netlist that `signoff extract signoff/q10p_sky130.toml howl_q10p` wrote to build/extracted), prints its figures and writes a PNG of its curves into the run folder (build/work/bench by default). The deck loads the models once for the corner and steps through every supply and temperature given, with `alterparam` and `reset`. Mismatch samples are not stepped there. They run under signoff (rows rsnm_mc and wtrip_mc), one sample to a run.
 
 | bench | figures | row |
 |---|---|---|

@@ -61,7 +61,7 @@ The hold figure on the schematic netlist is 0.212 nA in both states at the same 
 
 ## Margin benches
 
-The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks.
+The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by our own tests (tests/test_margins.py). In hold, on like-sized netlists, it equals the pair-tied butterfly within 0.2%, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 0.2%. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
 
 The pair-tied butterfly drives the gates fed by B and C from one source and reads A, and drives the gates fed by A and D from another and reads B. Each curve is swept up and down and must agree within 1 mV. Its smaller lobe is printed in hold (hsnm) and in read (rsnm_pairs) and gates nothing. It is not the read margin, because in a quiet read D stays at VDD, and the tied curve describes the cell only once D follows A.
 
