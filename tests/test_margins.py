@@ -236,3 +236,24 @@ def test_stepped_conditions_equal_separate_runs(tmp_path, bench, figure):
     assert stepped["tt", 1.4, -45][figure] == pytest.approx(cold, abs=0.5)
     assert stepped["tt", 1.4, 125][figure] == pytest.approx(hot, abs=0.5)
     assert abs(cold[0] - hot[0]) > 10
+
+
+def test_ncurve_trip_against_operating_points(tmp_path):
+    # A held 20 mV short of and past the rising curve's middle crossing for 2 us, from the stored zero
+    figures = run_split(tmp_path / "ncurve", "ncurve", netlist(tmp_path))
+    trip = figures["svnm_mv"][0] / 1e3
+    lines = benches.standalone("sky130", "tt", 27, tmp_path / "howl_q10p.spice") + [
+        ".param vdd=1.8", ".options num_threads=1 gmin=1e-18"]
+    for name, level in (("short", trip - 0.02), ("past", trip + 0.02)):
+        lines += [f"V{name}_vdd {name}_vdd 0 {{vdd}}", f"V{name}_wl {name}_wl 0 0", f"V{name}_bl {name}_bl 0 0",
+                  f"X{name} {name}_bl {name}_bl {name}_wl {name}_vdd 0 {name}_vdd 0 howl_q10p",
+                  f"V{name}_a x{name}.a 0 {level:.4f}",
+                  f".ic v(x{name}.b)=1.8 v(x{name}.c)=1.8 v(x{name}.d)=0"]
+    lines += [".control", "tran 1n 2u", "let last = length(time) - 1", "let short = v(xshort.b)[last]",
+              "let past = v(xpast.b)[last]", "echo \"short b $&short past b $&past\"", ".endc", ".end", ""]
+    deck = tmp_path / "points.sp"
+    deck.write_text("operating points of the N-curve trip\n" + "\n".join(lines))
+    output = benches.simulate(deck, tmp_path)
+    words = next(line for line in output.splitlines() if line.startswith("short b")).split()
+    # Short of the trip MN3 pulls B down part way (about 1.1 V at tt), past it B falls to VSS.
+    assert float(words[2]) > 0.5 * 1.8 and float(words[5]) < 0.1 * 1.8, words

@@ -97,7 +97,7 @@ The N-curve bench forces node A in read bias and records the current that the so
 | fs, 125 C | 1.40 | 884 | 10.1 | 78 | 6.1 |
 | ff, 125 C | 1.40 | 835 | 13.8 | 147 | 9.4 |
 
-These are the rising sweeps from `signoff sim signoff/q10p_sky130.toml ncurve --corner C --samples 0 --at vdd=1.4,1.95` on the extracted cell, at 1.4 V and at tt at both supply ends.
+These are the rising sweeps from `signoff sim signoff/q10p_sky130.toml ncurve --corner C --samples 0 --at vdd=1.4,1.95` on the extracted cell, at 1.4 V and at tt at both supply ends. The rising trip on the schematic was compared once with two transients at tt, 1.8 V (tests/test_margins.py). With A held 20 mV short of it for 2 us the stored zero stays (B at about 1.1 V), and 20 mV past it B falls to VSS.
 
 ## Open items
 
