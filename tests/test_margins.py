@@ -257,3 +257,12 @@ def test_ncurve_trip_against_operating_points(tmp_path):
     words = next(line for line in output.splitlines() if line.startswith("short b")).split()
     # Short of the trip MN3 pulls B down part way (about 1.1 V at tt), past it B falls to VSS.
     assert float(words[2]) > 0.5 * 1.8 and float(words[5]) < 0.1 * 1.8, words
+
+
+def test_stale_data_is_not_read_again(tmp_path, monkeypatch):
+    # A run whose deck writes no data must fail even where an earlier run left its files.
+    path = netlist(tmp_path)
+    run_split(tmp_path / "run", "rsnm", path)
+    monkeypatch.setattr(split, "render", lambda *args: "no data written\n.control\necho done\n.endc\n.end\n")
+    with pytest.raises(BenchError):
+        run_split(tmp_path / "run", "rsnm", path)

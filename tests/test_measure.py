@@ -41,8 +41,12 @@ def test_noise_limit_never_lost_says_so():
     assert limit.volts == pytest.approx(0.002) and not limit.lost
 
 
+def test_noise_limit_of_a_state_lost_without_noise_is_zero():
+    limit = measure.noise_limit([0.0, 0.001, 0.002], [False, False, True])
+    assert limit.volts == 0.0 and limit.lost
+
+
 @pytest.mark.parametrize("magnitude, held", [
-    ([0.0, 0.001], [False, False]),
     ([0.001, 0.002], [True, True]),
     ([0.0, 0.002, 0.001], [True, True, True]),
     ([0.0], [True]),

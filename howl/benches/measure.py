@@ -51,16 +51,19 @@ class Limit:
 
 
 def noise_limit(magnitude, held):
-    """The largest swept magnitude up to which the stored state held at every point."""
+    """The largest swept magnitude up to which the stored state held at every point.
+
+    A state that is already lost without noise (a read upset) gives 0, which fails any margin row.
+    """
     magnitude = np.asarray(magnitude, dtype=float)
     held = np.asarray(held, dtype=bool)
     if magnitude.size < 2 or magnitude.shape != held.shape:
         raise BenchError("the noise sweep is empty or its vectors differ in length")
     if magnitude[0] != 0 or np.any(np.diff(magnitude) <= 0):
         raise BenchError("the noise sweep must rise from 0")
-    if not held[0]:
-        raise BenchError("the stored state was not held without noise")
     lost = np.flatnonzero(~held)
+    if lost.size and lost[0] == 0:
+        return Limit(0.0, True)
     if lost.size == 0:
         return Limit(float(magnitude[-1]), False)
     return Limit(float(magnitude[lost[0] - 1]), True)

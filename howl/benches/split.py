@@ -150,6 +150,8 @@ def notes(bench, details, core=gates.Q10P):
         for state, limit in details.items():
             if not limit.lost:
                 lines.append(f"rsnm: stored {state} held to the end of the sweep, {limit.volts:g} V")
+            elif limit.volts == 0:
+                lines.append(f"rsnm: stored {state} is lost in read bias without noise")
     if bench == "ncurve":
         for direction, curve in details.items():
             if curve.jumps > 1:
@@ -173,6 +175,8 @@ def execute(bench, folder, kit_name, runs, preamble, netlist_text, cell, core=ga
     split_cell = gates.split_name(cell)
     split_path = folder / f"{split_cell}.spice"
     split_path.write_text(text)
+    for stale in folder.glob(f"{bench}*.dat"):
+        stale.unlink()
     deck = folder / f"{bench}.sp"
     deck.write_text(render(bench, runs, list(preamble) + [f".include {split_path.resolve()}"], split_cell, core,
                            removed, bias))
