@@ -266,3 +266,8 @@ def test_stale_data_is_not_read_again(tmp_path, monkeypatch):
     monkeypatch.setattr(split, "render", lambda *args: "no data written\n.control\necho done\n.endc\n.end\n")
     with pytest.raises(BenchError):
         run_split(tmp_path / "run", "rsnm", path)
+
+
+def test_split_bench_refuses_bitline_levels(tmp_path):
+    with pytest.raises(BenchError, match="sets its own bias"):
+        benches.run("rsnm", tmp_path, bitline="vdd")

@@ -182,9 +182,12 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
     results = {}
     for corner in corners:
         if bench in SPLIT:
+            # The split benches take their bias from the cell's own table, not from levels.
+            if levels:
+                raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
             from . import split
             figures = split.sweep(bench, folder / corner, kit.name, corner, conditions, netlist,
-                                  cells.cell_name(variant), plot=plot, **levels)
+                                  cells.cell_name(variant), plot=plot)
         else:
             path = folder / f"{bench}_{corner}.sp"
             path.write_text(deck(bench, kit.name, corner, conditions, netlist, variant, **levels))

@@ -87,9 +87,9 @@ def split(text, cell, kit_name="sky130", core=Q10P):
 
     ports = lines[start].split()[2:]
     upper = {port.upper() for port in ports}
-    missing = [node for node in core.storage if node in upper]
-    if missing:
-        raise BenchError(f"subcircuit {cell} already has ports {missing}")
+    clash = [node for node in core.storage if node in upper]
+    if clash:
+        raise BenchError(f"subcircuit {cell} already has ports {clash}")
 
     body, found = [], {}
     for line in lines[start + 1:ends]:
