@@ -33,7 +33,7 @@ Calibration and first review
      - 50 fC 1-to-0 strike on D with 0.42/2.0 um pull-ups on SKY130: D is still at 0.27 V after 2 ns
      - blocking
      - pull-ups start at 0.42/0.5 um, and strike recovery is part of the sizing loop
-     - strike_1to0 (pending q10p_sky130:spec:strike_1to0)
+     - strike bench, judged by strike_1to0 on the extracted cell at every corner and both supply ends: met at 16 of 18 points; at ss_cold and sf_cold, 1.4 V every node recovers but takes 2.01 to 2.57 ns (pending q10p_sky130:spec:strike_1to0, sizing issue)
    * - R2
      - a tapless bitcell signed off alone cannot tie its wells, so LVS cannot match bodies on VDD and VSS
      - blocking
@@ -58,7 +58,7 @@ Calibration and first review
      - a search with no flip leaves a failed measure, which voids the run, so a fault shows as a crash
      - serious
      - flip tests use measures that always evaluate, and expected misses are listed in may_fail
-     - wtrip bench, whose flags are vector tests in the control block and which prints 0 for a cell that is not written (tests/test_wtrip.py, and sf_cold at 1.4 V in signoff); strike bench not built yet (strike issue)
+     - wtrip, strike and qcrit benches, whose flags are vector tests in the control block, with no .meas that can miss (tests/test_wtrip.py, tests/test_strike.py, and sf_cold at 1.4 V in signoff, where wtrip prints 0 and strike_1to0 prints 0)
    * - R7
      - SG13G2 write trip at fs, -45 C, 1.0 V is 89 mV in calibration, and the pattern test skipped the skewed cold corners
      - serious
@@ -116,7 +116,7 @@ Second reading of the plan
      - a write-trip flip test on the sign of V(B) minus V(A) alone could credit a write that is not stored, if B passed A while D still held; a 0-to-1 strike that left A and B both high would count as no flip
      - serious
      - simulated on the current sizing, the case does not occur (the first V(B) > V(A) level and the highest level that stays written agree within one sweep step at five corners), and the A=B point is unstable, so it resolves; the write-trip and critical-charge benches require all four nodes at the new state after WL returns
-     - doc/second_review_study.md; the wtrip bench counts a write only with all four nodes in the new state after WL returns and the cell settles; qcrit bench not built yet (strike issue)
+     - doc/second_review_study.md; the wtrip bench counts a write only with all four nodes in the new state after WL returns and the cell settles; the qcrit bench counts an upset whenever any of the four nodes is not back within 10% of VDD of its stored value 5 ns after the strike (tests/test_strike.py)
    * - S2
      - a third state A=B=VDD, C=D=0 could hold itself, and no bench starts from it or from power-up
      - serious
@@ -164,6 +164,16 @@ cover them.
      - minor
      - the budget is restated device by device from the released sizing
      - not built yet (SG13G2 issue)
+   * - D4
+     - a 1-to-0 strike on D while WL is active and both bitlines sit at VSS: the access device holds A near 1.0 V, so MN2 and MN3 are weak and D alone keeps the state; the two-finger sizing flips at about 11 fC at tt and the study found no q10p sizing, writable or not, that recovers from 50 fC in read at every corner
+     - serious
+     - the binding strike_1to0 row stays in hold, where the documents judge this cell; read-bias strikes run at every corner in the same bench and are printed by the project's stretch row strike_read, and the read critical charge goes into the datasheet; the weakness belongs to the cell and is the target of the 14T cell of later work
+     - strike bench in read bias and the stretch row strike_read in signoff/q10p_sky130.toml (first landing's sizing, extracted: misses at 7 of 18 points: on C and D at ff_hot and fs_hot at both supply ends, at ss_cold, 1.4 V and at ss_hot, 1.95 V, and on all four nodes at sf_cold, 1.4 V); qcrit in read bias, 12.2 fC on C and D at fs_hot, 1.4 V (doc/q10p_sky130.md)
+   * - D5
+     - pull-downs halved by doubling their length raise the static series-noise read margin (299 to 347 mV at fs, 125 C, 1.4 V in the study), because with bitlines at VSS the pull-downs do not fight the read
+     - minor
+     - the fault stays in the list, is simulated and is listed as an expected miss with this reason; the cell is never weakened to catch it
+     - pulldowns_halved fault entry (not built yet; planted with the sizing closure, sizing issue)
    * - D6
      - a series-noise search in a transient window overstates the margin, because once MN2 and MN3 are cut off B and C move only by subthreshold current (sources of 309 mV flip the cell after 1.35 us, while the static limit is 299 mV)
      - serious

@@ -28,6 +28,20 @@ def main(argv=None):
     bench.add_argument("--extracted", action="store_true",
                        help="run the netlist that 'signoff extract' wrote to build/extracted")
 
+    strike = commands.add_parser("strike", help="critical charge of one node, edge and bias, and a strike at "
+                                                "the specification's charge")
+    strike.add_argument("variant", choices=sorted(sizing.VARIANTS))
+    strike.add_argument("--node", required=True, type=str.lower, choices=["a", "b", "c", "d"])
+    strike.add_argument("--edge", required=True, choices=["1to0", "0to1"])
+    strike.add_argument("--read", action="store_true", help="strike during a read (WL active, bitlines at VSS)")
+    strike.add_argument("--kit", default="sky130")
+    strike.add_argument("--corner", default="tt")
+    strike.add_argument("--temp", type=float, default=27.0)
+    strike.add_argument("--vdd", type=float)
+    strike.add_argument("--out", help="run folder (default build/work/strike)")
+    strike.add_argument("--extracted", action="store_true",
+                        help="run the netlist that 'signoff extract' wrote to build/extracted")
+
     decks = commands.add_parser("decks", help="write the signoff decks of every bench")
     decks.add_argument("--kit", default="sky130")
     decks.add_argument("--out")
@@ -48,8 +62,7 @@ def main(argv=None):
             for name, findings in result["drc"].items():
                 for rule, count in findings.items():
                     print(f"{name}: magic drc {count} x {rule}")
-        elif args.command == "bench":
-            folder = args.out or "build/work/bench"
+        elif args.command in ("bench", "strike"):
             netlist = None
             if args.extracted:
                 netlist = Path("build/extracted") / f"{cells.cell_name(args.variant)}.spice"
@@ -60,6 +73,10 @@ def main(argv=None):
                 build.kit_rules.get(kit.name)
             except build.kit_rules.NoRules:
                 raise benches.BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
+        if args.command == "strike":
+            return _strike(args, kit, netlist)
+        elif args.command == "bench":
+            folder = args.out or "build/work/bench"
             result = benches.sweep(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
                                    netlist, plot=True)
             for (corner, vdd, temp), figures in result.items():
@@ -73,6 +90,27 @@ def main(argv=None):
     except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules, benches.BenchError) as error:
         print(f"howl: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def _strike(args, kit, netlist):
+    from .benches import strike
+    each = strike.case(args.node, args.edge, "read" if args.read else "hold")
+    folder = Path(args.out or "build/work/strike")
+    condition = benches.Condition(args.vdd or kit.vdd_nominal, args.temp)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = netlist or benches.cell_netlist(folder, kit.name, args.variant)
+    result = strike.single(folder, kit.name, args.corner, condition, netlist, each, args.variant)
+    charge = strike.DEFAULT_STRIKE["strike_fc"]
+    print(f"{cells.cell_name(args.variant)} on {kit.name} {args.corner}, {condition.vdd:g} V, {condition.temp:g} C: "
+          f"{each.edge} strike on {each.node.upper()} in {each.bias}, stored {each.state}")
+    for line in result.notes:
+        print(line)
+    print(f"critical charge = {result.qcrit_fc:.6g} fC")
+    print(f"recovered at {charge:g} fC = {result.recovered:g}")
+    if result.settle_ns is not None:
+        print(f"settle_ns = {result.settle_ns:.4g}")
+    print(f"plot: {result.plot}")
     return 0
 
 

@@ -21,10 +21,14 @@ FIGURES = {
     "rsnm": {"rsnm_mv": 2},
     "butterfly": {"hsnm_mv": 1, "rsnm_pairs_mv": 1},
     "ncurve": {"svnm_mv": 2, "sinm_ua": 2, "wtv_mv": 2, "wti_ua": 2},
+    "strike": {"recovered": 4, "settle_ns": 8, "recovered_0to1": 8, "recovered_read": 4},
+    "qcrit": {"qcrit_1to0_fc": 4, "qcrit_0to1_fc": 4, "qcrit_read_1to0_fc": 4, "qcrit_read_0to1_fc": 4},
 }
 # These decks take the cell with the gates of its core devices as ports, so signoff runs them as a
 # command that splits the netlist it is given (howl/benches/command.py).
 SPLIT = ("rsnm", "butterfly", "ncurve")
+# These decks strike the storage nodes (howl/benches/strike.py) and set their own bias.
+STRIKE = ("strike", "qcrit")
 SETTLE_US = 100
 WRITE_HOLD_NS = 1000
 WRITE_SETTLE_NS = 500
@@ -87,6 +91,10 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
     else:
         vdd = vdd or kit.vdd_nominal
         runs = [signoff_run(vdd)]
+    if bench in STRIKE:
+        from . import strike
+        context = strike.context(context.pop("cases", strike.CASES), context.pop("strike", None)) | {
+            "waves": context.pop("waves", None)} | context
     template = environment().get_template(f"{bench}.sp.j2")
     # The node guesses are plain numbers, because ngspice expands a parameter in .nodeset with spaces
     # that its own parser then refuses. The lower supply end is a good guess at every supply.
@@ -140,6 +148,13 @@ def parse(text, expected):
     return figures
 
 
+def split_by_condition(output, counts, conditions):
+    """The figures that a standalone run printed, one dictionary for each condition in turn."""
+    printed = parse(output, {name: count * len(conditions) for name, count in counts.items()})
+    return [{name: values[index * counts[name]:(index + 1) * counts[name]] for name, values in printed.items()}
+            for index in range(len(conditions))]
+
+
 def simulate(path, folder):
     path, folder = Path(path), Path(folder)
     log = folder / f"{path.stem}.log"
@@ -189,13 +204,15 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
             figures = split.sweep(bench, folder / corner, kit.name, corner, conditions, netlist,
                                   cells.cell_name(variant), plot=plot)
         else:
+            if bench in STRIKE and levels:
+                raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
             path = folder / f"{bench}_{corner}.sp"
             path.write_text(deck(bench, kit.name, corner, conditions, netlist, variant, **levels))
             output = simulate(path, folder)
-            counts = FIGURES[bench]
-            printed = parse(output, {name: count * len(conditions) for name, count in counts.items()})
-            figures = [{name: values[index * counts[name]:(index + 1) * counts[name]]
-                        for name, values in printed.items()} for index in range(len(conditions))]
+            figures = split_by_condition(output, FIGURES[bench], conditions)
+            if bench == "qcrit":
+                from . import strike
+                strike.check_figures(output, strike.CASES, [condition.tag for condition in conditions], figures)
             if plot and bench == "wtrip":
                 from . import plots
                 plots.write_trials(output, folder / f"wtrip_{corner}.png")

@@ -90,3 +90,18 @@ def write_trials(log, path):
     axis.set(xlabel="trial", ylabel="WL level (mV), o written, x not written")
     axis.legend()
     return _save(figure, Path(path))
+
+
+def strike(waves, case, path):
+    """The four node voltages and the source current of one strike."""
+    from . import strike as strikes
+    time, data = strikes.waveform(waves)
+    figure, (nodes, current) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    for node in strikes.NODES:
+        nodes.plot(time * 1e9, data[node], label=node.upper())
+    nodes.set(ylabel="node (V)", title=f"{case.edge} strike on {case.node.upper()} in {case.bias}, "
+                                         f"stored {case.state}")
+    nodes.legend()
+    current.plot(time * 1e9, data["current"] * 1e6)
+    current.set(xlabel="time (ns)", ylabel="source current (uA)")
+    return _save(figure, path)

@@ -54,6 +54,8 @@ These figures come from `signoff run signoff/q10p_sky130.toml` on the extracted 
 | rsnm_mc | 453 mV (40 samples, sigma 8 mV) | at least 120 mV | tt, 1.4 V |
 | wtrip | 0 mV, not met | at least 100 mV | sf, -45 C, 1.4 V |
 | wtrip_mc | 112.5 mV (40 samples, sigma 10.8 mV) | at least 100 mV | tt, 1.4 V |
+| strike_1to0 | 0, not met: recovers, but in 2.01 to 2.57 ns | 1 (all four nodes back within 2 ns) | ss and sf, -45 C, 1.4 V |
+| strike_read (stretch) | 0 at 7 of 18 points | 1 | see below |
 
 drc (Magic's full rules and the KLayout deck, with the cell between two tap cells), lvs of howl_q10p, pex and lef pass in the same run. The extracted cell carries 8.28 fF of wiring capacitance.
 
@@ -99,8 +101,74 @@ The N-curve bench forces node A in read bias and records the current that the so
 
 These are the rising sweeps from `signoff sim signoff/q10p_sky130.toml ncurve --corner C --samples 0 --at vdd=1.4,1.95` on the extracted cell, at 1.4 V and at tt at both supply ends. The rising trip on the schematic was compared once with two transients at tt, 1.8 V (tests/test_margins.py). With A held 20 mV short of it for 2 us the stored zero stays (B at about 1.1 V), and 20 mV past it B falls to VSS.
 
+## Strike and critical-charge benches
+
+A strike is the ngspice source `EXP(0 I0 td tr td tf)` with I0 = Q/(tf - tr), rise 10 ps, fall 100 ps and Q from the limits file (50 fC). A 1-to-0 strike draws the current out of a node that holds 1 and a 0-to-1 strike pushes it into a node that holds 0. Each of the 16 cases (four nodes, two edges, two biases) is its own cell instance in one transient, with bitlines at VSS:
+
+- hold: WL at VDD, strike at 2 ns;
+- read: WL falls to 0 V with its 50% point at 1 ns, the strike comes at 2 ns, and WL starts back to VDD at 4 ns.
+
+The strike bench (howl/benches/strike.sp.j2) prints `recovered` for each 1-to-0 strike in hold, which the binding row strike_1to0 judges: 1 when 2 ns after the strike every node is within 10% of VDD of its value just before the strike. `recovered_read` is the same test in read bias, against the read-bias values while WL is still active, and feeds the project's stretch row strike_read. `recovered_0to1` is printed for every node in hold and then in read and gates nothing. `settle_ns` is the time from the strike to the last moment any node was outside that band, for each hold strike; a cell still outside at the end of the 10 ns run prints 8 ns and says so in its log.
+
+The qcrit bench (howl/benches/qcrit.sp.j2) bisects the charge of all 16 cases in the same transients: 0 fC first (a case upset there prints 0), then 500 fC (a case not upset there prints 500 and says so), then ten halvings, so the printed figure, the least charge seen to upset the cell, lies within 0.49 fC above the critical charge. An upset is any of the four nodes not back within 10% of VDD of its stored value 5 ns after the strike; in read the test comes 5 ns after WL is back at VDD, against the values before the WL edge. Both benches compute their flags from the node vectors in the control block and hold no .meas, so no measure can miss.
+
+### Results at 50 fC
+
+From `signoff run signoff/q10p_sky130.toml` on the extracted cell (logs under build/signoff/q10p_sky130/spec/strike). Flags are for nodes A, B, C, D; settle_ns for the 1-to-0 hold strikes on A, B, C, D.
+
+| corner | VDD (V) | recovered | recovered_read | settle_ns (hold, 1-to-0) |
+|---|---|---|---|---|
+| tt, 27 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.51 1.46 1.58 1.58 |
+| tt, 27 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.83 0.82 0.80 0.80 |
+| ss, -45 C | 1.40 | 0 0 0 0 | 1 1 0 0 | 2.09 2.01 2.36 2.36 |
+| ss, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.91 0.89 0.88 0.88 |
+| ss, 125 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.41 1.38 1.45 1.45 |
+| ss, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.89 0.88 0.86 0.86 |
+| ff, -45 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.58 1.53 1.68 1.68 |
+| ff, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.77 0.75 0.73 0.73 |
+| ff, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.12 1.10 1.13 1.13 |
+| ff, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.75 0.74 0.71 0.71 |
+| sf, -45 C | 1.40 | 0 0 0 0 | 0 0 0 0 | 2.43 2.33 2.57 2.57 |
+| sf, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.93 0.91 0.86 0.86 |
+| sf, 125 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.46 1.42 1.43 1.43 |
+| sf, 125 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.89 0.87 0.82 0.82 |
+| fs, -45 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.44 1.39 1.61 1.62 |
+| fs, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.76 0.74 0.75 0.75 |
+| fs, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.10 1.07 1.15 1.15 |
+| fs, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.75 0.74 0.74 0.74 |
+
+strike_1to0 is not met at ss and sf, -45 C, 1.4 V. The cell is not upset there (at ss_cold its hold 1-to-0 critical charge is above 500 fC, table below), but its nodes come back too slowly: A is still at 1.22 V of 1.4 V 2 ns after the strike at ss_cold. On the schematic netlist the same corner recovers in 1.22 to 1.50 ns (`howl bench strike --corner ss --temp -45 --vdd 1.4`). The schematic devices carry W and L only, no drain and source areas, so its nodes lack the junction capacitance and the 8.28 fF of wiring that the extracted cell adds. The row stands in signoff/pending for the sizing closure.
+
+A 0-to-1 strike on A or B flips the cell in hold at every point (recovered_0to1 is 0 there; C and D recover). A rising A turns on MN2 and MN3, which pull C and B down, and C then turns on MP1, which pulls A up. This edge is compared only; the specification binds the 1-to-0 edge in hold.
+
+In read, strike_read misses at 7 of 18 points, on C and D (all four nodes at sf, -45 C, 1.4 V). This is the cell's known weakness (design review, D4): the access device holds the 1 node below VDD (A at 0.96 to 1.44 V over the 18 points), so the state rests on D or C alone. At ss, -45 C, 1.4 V the read misses on C and D are slow recoveries, not flips (their read critical charge there is 281 to 287 fC against a test 5 ns after WL returns); at fs and ff, 125 C the read critical charge of C and D is 12.2 to 59.6 fC.
+
+### Critical charge
+
+From the same `signoff run signoff/q10p_sky130.toml` (logs under build/signoff/q10p_sky130/spec/qcrit), in fC for nodes A, B, C, D. 500 means not upset by 500 fC, the top of the search.
+
+| corner | VDD (V) | hold, 1-to-0 | hold, 0-to-1 | read, 1-to-0 | read, 0-to-1 |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.40 | 500 500 500 500 | 16.6 16.6 500 500 | 500 500 142.1 138.2 | 10.7 10.7 500 500 |
+| tt, 27 C | 1.95 | 500 500 500 500 | 27.3 27.3 500 500 | 500 500 105.5 102.0 | 15.6 15.6 500 500 |
+| ss, -45 C | 1.40 | 500 500 500 500 | 16.6 16.6 500 500 | 500 500 287.1 281.2 | 11.7 11.7 500 500 |
+| ss, -45 C | 1.95 | 500 500 500 500 | 29.3 29.3 500 500 | 500 500 194.3 188.0 | 17.1 17.1 500 500 |
+| fs, 125 C | 1.40 | 500 500 500 500 | 14.2 14.2 500 500 | 500 500 12.2 12.2 | 11.2 11.2 137.2 56.6 |
+| fs, 125 C | 1.95 | 500 500 500 500 | 22.9 22.9 500 500 | 500 500 25.4 22.5 | 14.6 14.6 500 500 |
+| ff, 125 C | 1.40 | 500 500 500 500 | 15.6 16.1 500 500 | 500 500 46.4 44.9 | 10.3 10.3 500 500 |
+| ff, 125 C | 1.95 | 500 500 500 500 | 24.9 24.9 500 500 | 500 500 59.6 33.7 | 14.2 13.7 500 500 |
+
+The least critical charge is 10.3 fC, a 0-to-1 strike on A or B during a read at ff, 125 C, 1.4 V. The 1-to-0 edge in hold, which the specification binds, is not upset by 500 fC at these corners. qcrit_ratio, the least 0-to-1 figure as a multiple of the 6T peer's, waits for the 6T peer.
+
+### Checks of the strike code
+
+tests/test_strike.py runs both decks on a behavioural stand-in whose node capacitances set known upset charges (C times VDD/2): the bisection lands within 0.5% below and one step above each node's charge, per node and in both orders of two unequal nodes; a node 0.8% past the top prints 500 and says so, one 0.7% under it is upset; a node under the first step is found at 0.49 fC; a cell that falls over with no charge prints 0 and says so; a missing node voids the run; garbled trial lines, a search off the bisection and a printed figure that differs from its own trials fail. On the cell at tt, 27 C, 1.8 V (schematic netlist), the source current integrated from the waveform carries 50 fC within 1% for a 1-to-0 strike on D and a 0-to-1 strike on C, and the struck node moves down and up in turn.
+
+Hand figure: the 0-to-1 critical charge of A in hold on the extracted cell at tt, 27 C, 1.8 V is 24.4 fC. C_A from the extracted netlist is 5.49 fF (wiring, gate oxide of MN2 and MN3, and zero-bias junctions from the extracted areas and perimeters with the kit's tt model values); MN1, which holds A at 0, carries 91.3 uA at VGS = VDS = 1.8 V. C_A times VDD/2 plus I_on times 100 ps is 14.1 fC, so the bench is 1.74 times the hand figure, inside the factor of two that the check allows. The hand figure counts the restoring current only over one fall constant, while the node stays raised for longer, so it reads low.
+
 ## Open items
 
 - The tap cell fails signoff's analog lvs because its schematic holds no device. It is on the pending list as a tool row, and tests/test_tap.py checks from Magic's extraction that the tap ties VPB to VDD and VNB to VSS.
 - wtrip misses at the cold corners at 1.4 V and stands in signoff/pending with its figures.
-- The strike rows, the peers and the faults are not built yet and stand in signoff/pending.
+- strike_1to0 misses at ss and sf, -45 C, 1.4 V (slow recovery, not a flip) and stands in signoff/pending with its figures.
+- qcrit_ratio needs the 6T peer. The peers and the faults are not built yet and are listed in signoff/pending.
