@@ -42,6 +42,27 @@ def table(path, columns):
     return scale, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 
+# TRIAL LINES OF A SEARCH
+
+def trial_lines(output, prefix, pattern, what):
+    """{name: [(trial, level, flag)]} from the lines of a control-block search that start with prefix.
+
+    pattern matches the whole line and captures the name, the trial's number, its level and a 0 or 1.
+    """
+    found = {}
+    for line in output.splitlines():
+        if not line.startswith(prefix):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise BenchError(f"unreadable {what} trial: {line.strip()!r}")
+        name, number, level, flag = match.groups()
+        found.setdefault(name, []).append((int(number), float(level), flag == "1"))
+    if not found:
+        raise BenchError(f"the {what} log holds no trial")
+    return found
+
+
 # SERIES-NOISE LIMIT
 
 @dataclass(frozen=True)

@@ -7,7 +7,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import BenchError  # noqa: E402
 from . import measure  # noqa: E402
 
 TRIAL = re.compile(r"^wtrip trial (\w+) (\d+) level ([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?) written ([01])\s*$")
@@ -66,17 +65,7 @@ def write(bench, folder, core, details, tag=""):
 
 def trials(log):
     """The write-trip trials that a deck echoed, by stored state."""
-    found = {}
-    for line in log.splitlines():
-        if line.startswith("wtrip trial"):
-            match = TRIAL.match(line)
-            if not match:
-                raise BenchError(f"unreadable write-trip trial: {line!r}")
-            state, number, level, written = match.groups()
-            found.setdefault(state, []).append((int(number), float(level), written == "1"))
-    if not found:
-        raise BenchError("the write-trip log holds no trial")
-    return found
+    return measure.trial_lines(log, "wtrip trial", TRIAL, "write-trip")
 
 
 def write_trials(log, path):

@@ -16,7 +16,7 @@ import re
 
 import numpy as np
 
-from . import BenchError
+from . import BenchError, measure
 
 NODES = ("a", "b", "c", "d")
 # The stored states by their high nodes. State "one" holds A=D=1, state "zero" B=C=1.
@@ -139,18 +139,7 @@ TRIAL = re.compile(r"^qcrit trial (\w+) (\d+) charge ([-+]?\d*\.?\d+(?:[eE][-+]?
 
 def trials(output):
     """{case and run tag: [(trial, charge in fC, upset)]} from the echo lines of a qcrit run."""
-    found = {}
-    for line in output.splitlines():
-        if not line.startswith("qcrit trial"):
-            continue
-        match = TRIAL.match(line)
-        if not match:
-            raise BenchError(f"garbled qcrit trial line: {line.strip()!r}")
-        name, trial, charge, upset = match.groups()
-        found.setdefault(name, []).append((int(trial), float(charge), upset == "1"))
-    if not found:
-        raise BenchError("the log holds no qcrit trial")
-    return found
+    return measure.trial_lines(output, "qcrit trial", TRIAL, "qcrit")
 
 
 def critical(history, top=QCRIT_MAX_FC):
@@ -216,7 +205,6 @@ WAVE_COLUMNS = ("a", "b", "c", "d", "current")
 
 def waveform(path):
     """Time and the four node voltages and the source current of a strike run."""
-    from . import measure
     return measure.table(Path(path), WAVE_COLUMNS)
 
 
