@@ -1,6 +1,8 @@
 VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
-HOWL := $(VENV)/bin/howl
+# The tree's own code runs from the working folder, also in a copy of the project that signoff
+# plants a fault in (the installed console script would import the original tree).
+HOWL := $(PYTHON) -m howl.cli
 CONFIGS := $(wildcard signoff/*_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

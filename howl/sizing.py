@@ -39,26 +39,37 @@ class Sizing:
     pulldown: Size
     drive: Size
     pullup: Size
+    fingers: int = 1  # of each access device, each its own instance of the access size
 
     def device(self, name):
         return getattr(self, ROLES[name])
 
+    def instances(self, name):
+        """How many instances of its size a device is drawn as."""
+        return self.fingers if ROLES[name] == "access" else 1
+
+    @property
+    def access_ratio(self):
+        """W/L of one whole access device, all its fingers together."""
+        return self.fingers * self.access.ratio
+
     def ratios(self):
         """The ratios that the rounded sizes give."""
         return {
-            "cell_ratio": self.pulldown.ratio / self.access.ratio,
+            "cell_ratio": self.pulldown.ratio / self.access_ratio,
             "drive_ratio": self.drive.ratio / self.pulldown.ratio,
-            "pullup_ratio": self.pullup.ratio / self.access.ratio,
+            "pullup_ratio": self.pullup.ratio / self.access_ratio,
         }
 
     def table(self):
         lines = [f"# q10p sizing for {self.kit} ({self.variant}), written by howl.sizing", "",
-                 "| device | role | W (um) | L (um) | W/L |", "|---|---|---|---|---|"]
+                 "| device | role | instances | W (um) | L (um) | W/L of each |", "|---|---|---|---|---|---|"]
         for name, role in ROLES.items():
             size = self.device(name)
-            lines.append(f"| {name} | {role} | {size.w:.3f} | {size.l:.3f} | {size.ratio:.3f} |")
+            lines.append(f"| {name} | {role} | {self.instances(name)} | {size.w:.3f} | {size.l:.3f} | {size.ratio:.3f} |")
         lines += ["", "| ratio | definition | value |", "|---|---|---|"]
-        meaning = {"cell_ratio": "MN1 over MP5", "drive_ratio": "MN2 over MN1", "pullup_ratio": "MP1 over MP5"}
+        meaning = {"cell_ratio": "MN1 over MP5 (all its fingers)", "drive_ratio": "MN2 over MN1",
+                   "pullup_ratio": "MP1 over MP5 (all its fingers)"}
         for key, value in self.ratios().items():
             lines.append(f"| {key} | {meaning[key]} | {value:.3f} |")
         return "\n".join(lines) + "\n"
@@ -89,12 +100,19 @@ def from_ratios(kit_name, data, variant="q10p"):
     if not isinstance(data["access"], dict):
         raise SizingError("sizing key 'access' must be a table with w and l")
     data = dict(data) | {key: kit.nmos.min_l if value is None else value for key, value in VARIANTS[variant].items()}
+    unknown = set(data["access"]) - {"w", "l", "fingers"}
+    if unknown:
+        raise SizingError(f"sizing key 'access' takes w, l and fingers, not {sorted(unknown)}")
+    fingers = data["access"].get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise SizingError(f"access fingers must be a whole number of at least 1, not {fingers!r}")
     access = _sized(kit, "p", _number(data["access"], "w"), _number(data["access"], "l"), "access")
+    whole = fingers * access.ratio
     pulldown_l, drive_l, pullup_l = (_number(data, key) for key in ("pulldown_l", "drive_l", "pullup_l"))
-    pulldown = _sized(kit, "n", _number(data, "cell_ratio") * access.ratio * pulldown_l, pulldown_l, "pulldown")
+    pulldown = _sized(kit, "n", _number(data, "cell_ratio") * whole * pulldown_l, pulldown_l, "pulldown")
     drive = _sized(kit, "n", _number(data, "drive_ratio") * pulldown.ratio * drive_l, drive_l, "drive")
-    pullup = _sized(kit, "p", _number(data, "pullup_ratio") * access.ratio * pullup_l, pullup_l, "pullup")
-    return Sizing(kit.name, variant, access, pulldown, drive, pullup)
+    pullup = _sized(kit, "p", _number(data, "pullup_ratio") * whole * pullup_l, pullup_l, "pullup")
+    return Sizing(kit.name, variant, access, pulldown, drive, pullup, fingers)
 
 
 def load(kit_name, variant="q10p", path=None):

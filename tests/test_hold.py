@@ -39,7 +39,9 @@ def _fake_ngspice(folder, monkeypatch, output, code=0):
 def test_hold_matches_hand_sum(hot, corner):
     for comparison in hot[corner]:
         assert comparison.agrees, comparison
-        assert {leak.device for leak in comparison.leaks} == OFF[comparison.state]
+        # every finger of an off access device leaks on its own
+        assert {leak.device.split("_")[0] for leak in comparison.leaks} == OFF[comparison.state]
+        assert {leak.device for leak in comparison.leaks} >= {"MP5_1", "MP5_2", "MP6_1", "MP6_2"}
 
 
 def test_power_sum_holds_at_either_bitline_level(short_access):

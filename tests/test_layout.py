@@ -55,3 +55,34 @@ def test_tap_shares_rails_and_well():
     assert rails(tap) == rails(layout)
     assert wells(tap) == wells(layout)
     assert tap.boundary.height == layout.boundary.height
+
+
+# Magic flags these on any cell without taps of its own; drc in signoff places the cell between taps.
+TAP_RULES = {"nwell.4", "LU.2", "LU.3"}
+
+
+@pytest.mark.parametrize("sizing_file", [None, CASES / "q10p_narrow_fingers.toml"])
+def test_two_finger_access_is_drc_clean(tmp_path, sizing_file):
+    from howl import build
+    result = build.cell("q10p", "sky130", tmp_path, sizing_file)
+    rules = {why.rsplit("(", 1)[-1].rstrip(")") for why in result["drc"]["howl_q10p"]}
+    assert rules <= TAP_RULES, result["drc"]["howl_q10p"]
+
+
+def test_access_too_narrow_for_its_fingers_fails():
+    import dataclasses
+    sizes = dataclasses.replace(sizing.load("sky130"), access=sizing.Size(0.5, 0.2))
+    with pytest.raises(ValueError, match="no room"):
+        q10p_layout.draw(sizes, "sky130", "howl_q10p")
+
+
+def test_fingers_stack_along_the_height():
+    import dataclasses
+    two = sizing.load("sky130")
+    one = dataclasses.replace(two, fingers=1)
+    _, tall = q10p_layout.draw(two, "sky130", "howl_q10p")
+    _, short = q10p_layout.draw(one, "sky130", "howl_q10p")
+    rules_ = rules.get("sky130")
+    pitch = two.access.l + 2 * rules_["gate_to_contact"] + rules_["cut"]
+    assert tall.width == short.width
+    assert tall.height - short.height == pytest.approx(pitch, abs=GRID)

@@ -89,12 +89,9 @@ def test_series_noise_equals_butterfly_in_hold(like_halves):
     assert abs(series - square) <= AGREE * square, (series, square)
 
 
-def test_swapped_sign_on_d_fed_sources_is_seen(like_halves, request):
-    if like_halves["name"] == "released":
-        # Listed miss: with the released devices (pull-ups 0.42/0.5) the D-fed sources act on weak
-        # pull-ups, and the wrong sign moves the hold figure by 2% (708 to 722 mV), inside 5%.
-        request.applymarker(pytest.mark.xfail(reason="listed miss: swapped sign moves the figure by 2%",
-                                              strict=False))
+def test_swapped_sign_on_d_fed_sources_is_seen(like_halves):
+    # With the first landing's pull-ups (0.42/0.5) the released case moved by only 2% and was a
+    # listed miss; the closed sizing's 0.42/0.25 pull-ups make the wrong sign show.
     square = like_halves["butterfly"]["hsnm_mv"][0]
     assert abs(min(like_halves["swapped"]["rsnm_mv"]) - square) > AGREE * square, like_halves["swapped"]
 
@@ -131,15 +128,16 @@ def test_removing_a_source_never_lowers_the_figure(removals, device):
 
 
 def test_unequal_states_in_both_orders(tmp_path):
-    # A wider MP1 keeps A up in the stored one, and a wider MP3 keeps B up in the stored zero.
+    # Without its second finger MP5 pulls A down less in a read, which helps the stored one, and
+    # MP6 without its second finger helps the stored zero.
     base = cells.netlist("sky130")
     jobs = []
-    for device in ("MP1", "MP3"):
+    for device in ("MP5", "MP6"):
         folder = tmp_path / device
         folder.mkdir()
-        line = next(line for line in base.splitlines() if line.startswith(f"X{device} "))
+        line = next(line for line in base.splitlines() if line.startswith(f"X{device}_2 "))
         path = folder / "howl_q10p.spice"
-        path.write_text(base.replace(line, line.replace("W=0.420", "W=0.840")))
+        path.write_text(base.replace(line + "\n", ""))
         jobs.append((run_split, folder, "rsnm", path))
     stronger_one, stronger_zero = (figures["rsnm_mv"] for figures in parallel(jobs))
     assert stronger_one[0] > stronger_one[1] + 3 and stronger_zero[1] > stronger_zero[0] + 3
@@ -154,7 +152,7 @@ def test_split_gives_every_gate_its_port():
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == ["BL", "BLB", "WL", "VDD", "VSS", "VPB", "VNB", "A", "B", "C", "D",
                                   "G_MN1", "G_MN2", "G_MN3", "G_MN4", "G_MP1", "G_MP2", "G_MP3", "G_MP4"]
-    assert "XMN1 A G_MN1 VSS VNB" in text and "XMP5 A WL BL VPB" in text
+    assert "XMN1 A G_MN1 VSS VNB" in text and "XMP5_1 A WL BL VPB" in text and "XMP5_2 A WL BL VPB" in text
 
 
 def test_split_reads_an_extracted_netlist():
@@ -217,13 +215,14 @@ def test_howl_bench_equals_signoff_schematic_run(tmp_path):
 
 # N-CURVE
 
-def test_ncurve_trips_only_from_the_low_side(tmp_path, capsys):
+def test_ncurve_trips_from_the_high_side_only_near_vss(tmp_path):
     figures = run_split(tmp_path, "ncurve", netlist(tmp_path))
     # A forced up from the stored zero pulls B and C down through MN3 and MN2 and trips the cell.
-    # A forced down from the stored one leaves C low, so MP4 keeps D high and nothing flips.
     assert figures["svnm_mv"][0] > 100 and figures["wtv_mv"][0] > 0
-    assert [figures[name][1] for name in ("svnm_mv", "sinm_ua", "wtv_mv", "wti_ua")] == [-1.0] * 4
-    assert "swept fall crosses zero current 1 times" in capsys.readouterr().out
+    # A forced down from the stored one leaves C low, so MP4 keeps D high; the DC solution flips only
+    # once A is within a few tens of millivolts of VSS and B, held by no on device, follows leakage.
+    svnm, wtv = figures["svnm_mv"][1], figures["wtv_mv"][1]
+    assert svnm == -1.0 or (svnm > 1000 and 0 < wtv < 50), figures
 
 
 # ONE MODEL LOAD FOR SEVERAL CONDITIONS

@@ -30,16 +30,42 @@ def test_ten_devices_as_tabled(kit):
     name, ports, devices = parse(cells.netlist(kit))
     assert name == "howl_q10p"
     assert ports == ["BL", "BLB", "WL", "VDD", "VSS", "VPB", "VNB"]
-    assert set(devices) == set(ARCHITECTURE)
     sizes = sizing.load(kit)
-    for device, (kind, drain, gate, source) in ARCHITECTURE.items():
-        model, *nets, body, params = devices[device]
+    # A device of several fingers is one instance a finger, DEVICE_1, DEVICE_2 and so on.
+    expected = {device if sizes.instances(device) == 1 else f"{device}_{index + 1}": device
+                for device in ARCHITECTURE for index in range(sizes.instances(device))}
+    assert set(devices) == set(expected)
+    for instance, device in expected.items():
+        kind, drain, gate, source = ARCHITECTURE[device]
+        model, *nets, body, params = devices[instance]
         assert model == MODELS[kit][kind]
         assert nets == [drain, gate, source]
         assert body == ("VNB" if kind == "n" else "VPB")
         assert set(params) == {"W", "L"}
         assert float(params["W"]) == pytest.approx(sizes.device(device).w)
         assert float(params["L"]) == pytest.approx(sizes.device(device).l)
+
+
+def test_access_fingers_are_instances():
+    sizes = sizing.load("sky130")
+    assert sizes.fingers == 2
+    _, _, devices = parse(cells.netlist("sky130"))
+    assert sorted(name for name in devices if name.startswith("MP5")) == ["MP5_1", "MP5_2"]
+    assert sizes.ratios()["cell_ratio"] == pytest.approx(sizes.pulldown.ratio / (2 * sizes.access.ratio))
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5, True, "2"])
+def test_garbled_finger_count_fails(fingers):
+    data = sizing.tomllib.loads(sizing.SIZES.joinpath("q10p.toml").read_text())["sky130"]
+    data = dict(data, access=dict(data["access"], fingers=fingers))
+    with pytest.raises(sizing.SizingError):
+        sizing.from_ratios("sky130", data)
+
+
+def test_unknown_access_key_fails():
+    data = sizing.tomllib.loads(sizing.SIZES.joinpath("q10p.toml").read_text())["sky130"]
+    with pytest.raises(sizing.SizingError):
+        sizing.from_ratios("sky130", dict(data, access=dict(data["access"], m=2)))
 
 
 def test_no_multiplier():

@@ -55,7 +55,7 @@ def _probe(kit, state, device, part):
     return f"@m.x{state}.x{device.lower()}.m{_model(kit, device)}[{part}]"
 
 
-def _deck(kit, corner, vdd, temp, netlist, cell, bitline, wordline):
+def _deck(kit, corner, vdd, temp, netlist, cell, bitline, wordline, devices):
     levels = {"0": "0", "vdd": "{vdd}"}
     lines = [f"hand sum of off-device leakage in {cell}",
              f".lib {kit.path(kit.model_lib)} {corner}",
@@ -82,7 +82,7 @@ def _deck(kit, corner, vdd, temp, netlist, cell, bitline, wordline):
         for source in SOURCES:
             names.append(f"{state}_i_{source}")
             lines.append(f"let {names[-1]} = -i(v{state}_{source})")
-        for device, _, _, _ in cells.Q10P:
+        for device, *_ in devices:
             for part in PARTS:
                 names.append(f"{state}_{device.lower()}_{part}")
                 lines.append(f"let {names[-1]} = {_probe(kit, state, device, part)}")
@@ -115,7 +115,8 @@ def hand_sum(folder, kit_name="sky130", corner="tt", vdd=None, temp=27, netlist=
     folder.mkdir(parents=True, exist_ok=True)
     netlist = netlist or cell_netlist(folder, kit.name, variant)
     vdd = vdd or kit.vdd_nominal
-    text, names = _deck(kit, corner, vdd, temp, netlist, cells.cell_name(variant), bitline, wordline)
+    devices = [(instance, drain, gate, source) for instance, _, drain, gate, source in cells.instances(kit.name, variant)]
+    text, names = _deck(kit, corner, vdd, temp, netlist, cells.cell_name(variant), bitline, wordline, devices)
     path = folder / f"holdcheck_{corner}.sp"
     path.write_text(text)
     values = {name: numbers[0] for name, numbers in parse(simulate(path, folder), dict.fromkeys(names, 1)).items()}
@@ -125,7 +126,7 @@ def hand_sum(folder, kit_name="sky130", corner="tt", vdd=None, temp=27, netlist=
         voltage = {node: 0.0 if net == "0" else values[f"{state}_v_{node.lower()}"]
                    for node, net in _nets(state).items()}
         leaks = []
-        for device, drain, gate, source in cells.Q10P:
+        for device, drain, gate, source in devices:
             body = "VNB" if device.startswith("MN") else "VPB"
             parts = {part: values[f"{state}_{device.lower()}_{part}"] for part in PARTS}
             leak = _leak(device, [voltage[node] for node in (drain, gate, source, body)], parts, vdd)

@@ -32,8 +32,21 @@ def cell_name(variant):
     return f"howl_{variant}"
 
 
+def instances(kit_name, variant="q10p", sizes=None):
+    """(instance, device, drain, gate, source) of each schematic instance; a device of several
+    fingers is one instance a finger, named DEVICE_1, DEVICE_2 and so on."""
+    sizes = sizes or sizing.load(kit_name, variant)
+    found = []
+    for device, drain, gate, source in Q10P:
+        count = sizes.instances(device)
+        for index in range(count):
+            found.append((device if count == 1 else f"{device}_{index + 1}", device, drain, gate, source))
+    return found
+
+
 def netlist(kit_name, variant="q10p", sizes=None):
     kit = kits.get(kit_name)
     sizes = sizes or sizing.load(kit.name, variant)
     template = environment().get_template("q10p.spice.j2")
-    return template.render(cell=cell_name(variant), kit=kit, sizing=sizes, devices=Q10P)
+    return template.render(cell=cell_name(variant), kit=kit, sizing=sizes,
+                           instances=instances(kit.name, variant, sizes))

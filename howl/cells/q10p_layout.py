@@ -3,6 +3,7 @@ import math
 from dataclasses import dataclass
 
 from ..kits import rules as kit_rules
+from ..sizing import SizingError
 from ..prims.draw import Drawer
 from ..prims.geometry import GRID, Layout, Rect, snap
 
@@ -36,7 +37,12 @@ def draw(sizes, kit_name, name):
     cut, half = r["cut"], r["cut"] / 2
     to_gate = r["gate_to_contact"]
 
-    pd, dr, pu, acc = sizes.pulldown, sizes.drive, sizes.pullup, sizes.access
+    pd, dr, pu = sizes.pulldown, sizes.drive, sizes.pullup
+    # The two access devices share the WL lines, so they share their length.
+    acc_bl, acc_blb = sizes.device("MP5"), sizes.device("MP6")
+    if abs(acc_bl.l - acc_blb.l) > 1e-9:
+        raise SizingError(f"the access devices share WL lines and need one length, not {acc_bl.l} and {acc_blb.l}")
+    acc_l = acc_bl.l
 
     # COLUMNS
     # Left half from the edge: [A] MN1/MP1 [VSS/VDD] MN4/MP4 [D]. The right half mirrors it with
@@ -58,9 +64,9 @@ def draw(sizes, kit_name, name):
     x_s = (slot1_x[1] + slot2_x[0]) / 2
     x_d = slot2_x[1] + to_gate + half
     half_width = x_d + half + r["diff_enclose"] + r["diff_space"] / 2
-    access_span = edge + acc.w
+    spans = (edge + acc_bl.w, edge + acc_blb.w)  # from each side's edge to the inner end of its access device
     wl_contact_room = 2 * r["pc_to_pdiff"] + cut
-    width = _up(max(2 * half_width, 2 * access_span + wl_contact_room) / 2 / GRID) * 2 * GRID
+    width = _up(max(2 * half_width, 2 * max(spans) + wl_contact_room) / 2 / GRID) * 2 * GRID
     mirror = lambda x: width - x
 
     # ROWS
@@ -77,9 +83,15 @@ def draw(sizes, kit_name, name):
     p_top = p_bottom + pu.w
     vdd_y = snap((p_bottom + p_top) / 2)
     a_bottom = _up(max(p_top + r["diff_space"], p_top + r["poly_endcap"] + r["poly_to_diff"]))
-    wl_y1 = a_bottom + r["diff_enclose_end"] + cut + to_gate
-    wl_y2 = wl_y1 + acc.l
-    a_top = wl_y2 + to_gate + cut + r["diff_enclose_end"]
+    # Each access device is `fingers` gates stacked along the height between contact rows. The rows
+    # alternate, the storage node first: A, BL, A, ... on the left and B, BLB, B, ... on the right.
+    fingers = sizes.fingers
+    rows, gate_lines = [a_bottom + r["diff_enclose_end"] + half], []
+    for _ in range(fingers):
+        y1 = rows[-1] + half + to_gate
+        gate_lines.append((y1, y1 + acc_l))
+        rows.append(y1 + acc_l + to_gate + half)
+    a_top = rows[-1] + half + r["diff_enclose_end"]
     height = _up(a_top + r["nwell_over_pdiff"])
     nwell_y = _up(n_top + r["nwell_to_ndiff"] + 0.1)
 
@@ -165,8 +177,14 @@ def draw(sizes, kit_name, name):
     d.poly_contact(x_b, pc2_y)                                        # gate B, into the B strap
     x_c_pad = x_d - li_half - r["li_space"] - half - 0.01
     x_d_pad = mirror(x_c_pad)
-    d.poly_contact(x_c_pad, pc3_y, mcon=True)                        # gate C
-    d.poly_contact(x_d_pad, pc3_y, mcon=True)                        # gate D
+    pad_c = d.poly_contact(x_c_pad, pc3_y, mcon=True)                # gate C
+    pad_d = d.poly_contact(x_d_pad, pc3_y, mcon=True)                # gate D
+    # With short pull-ups the pad can stand closer to the outer pull-up gate of its own net than
+    # the poly spacing; the gap is filled.
+    for pad, gate in ((pad_c, p_left[0]), (pad_d, p_right[0])):
+        x1, x2 = (gate.x2, pad.x1) if pad.x1 > gate.x2 else (pad.x2, gate.x1)
+        if 0 < x2 - x1 < r["poly_space"]:
+            d.paint("poly", Rect(x1, pad.y1, x2, pad.y2))
 
     # CROSSINGS ON METAL 1
     m1 = r["m1_width"]
@@ -189,24 +207,45 @@ def draw(sizes, kit_name, name):
     d.paint("m1", Rect(0, vdd_y - rail, width, vdd_y + rail))
 
     # ACCESS DEVICES
-    # WL is one poly line across the cell, with a contact in the middle where no strap runs.
-    for side, x1, x2 in (("BL", edge, access_span), ("BLB", mirror(access_span), mirror(edge))):
+    # Every bitline row has a via to the bitline on metal 2. Where a device has more than one finger,
+    # its node rows are joined by a bar of local interconnect over the end of the diffusion, and the
+    # bitline rows leave room for it. The WL gates are poly lines across the cell, joined in the
+    # middle, where no strap runs, by a poly bar that carries the WL contact.
+    li_bar = r["li_width"] / 2
+    for side, x1, x2 in (("BL", edge, spans[0]), ("BLB", mirror(spans[1]), mirror(edge))):
         d.paint("pdiff", Rect(x1, a_bottom, x2, a_top))
         inner = (x1 + r["diff_enclose_end"], x2 - r["diff_enclose_end"])
-        d.diff_row("p", *inner, a_bottom + r["diff_enclose_end"] + half)
-        top_row = a_top - r["diff_enclose_end"] - half
-        d.diff_row("p", *inner, top_row)
-        x_via = (x1 + x2) / 2
-        d.mcon(x_via, top_row)
-        d.via1(x_via, top_row)
+        x_node = x_a if side == "BL" else x_b
+        # A bitline row stops short of the node bar where a node row lies above it, and its via
+        # sits in the middle of the part that every bitline row has.
+        room = li_bar + r["li_space"] + r["li_enclose_end"]
+        short = (x_node + room, inner[1]) if side == "BL" else (inner[0], x_node - room)
+        x_via = snap((short[0] + short[1]) / 2) if fingers > 1 else (x1 + x2) / 2
+        if short[1] - short[0] < cut:
+            raise SizingError(f"access width {x2 - x1:g} um leaves no room for the {side} contacts beside the node bar")
+        for index, y in enumerate(rows):
+            if index % 2 == 0:
+                d.diff_row("p", *inner, y)
+                continue
+            d.diff_row("p", *(short if index + 1 < len(rows) else inner), y)
+            d.mcon(x_via, y)
+            d.via1(x_via, y)
+        if fingers > 1:
+            d.paint("li", Rect(x_node - li_bar, rows[0], x_node + li_bar, rows[-1 if fingers % 2 == 0 else -2]))
         d.vwire("m2", x_via, 0 + r["m2_width"] / 2, height - r["m2_width"] / 2)
         d.layout.label(side, r["m2"], Rect(x_via - 0.07, height / 2 - 0.07, x_via + 0.07, height / 2 + 0.07),
                        use="SIGNAL", direction="bidirectional")
-    d.paint("poly", Rect(0, wl_y1, width, wl_y2))
-    wl_pc = ((wl_y1 + wl_y2) / 2)
+    for y1, y2 in gate_lines:
+        d.paint("poly", Rect(0, y1, width, y2))
+    if fingers > 1:
+        wl_pc = rows[1]
+        pad_half = half + r["pc_poly_enclose"]
+        d.paint("poly", Rect(width / 2 - pad_half, gate_lines[0][0], width / 2 + pad_half, gate_lines[-1][1]))
+    else:
+        wl_pc = sum(gate_lines[0]) / 2
     d.poly_contact(width / 2, wl_pc, wide_x=False)
     pad = d.mcon(width / 2, wl_pc)
-    y_wl = a_bottom + r["diff_enclose_end"] + half
+    y_wl = rows[0]
     d.paint("m1", Rect(pad.x1, y_wl, pad.x2, pad.y2))
     d.paint("m1", Rect(0, y_wl - m1 / 2, width, y_wl + m1 / 2))
 

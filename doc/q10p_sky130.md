@@ -11,9 +11,9 @@ The cell is drawn in four bands, from the VSS rail up.
 | NMOS row | `[A] MN1 [VSS] MN4 [D]` on the left and `[C] MN2 [VSS] MN3 [B]` on the right, top-aligned |
 | gate lines | line 1 joins the gates of MN2 and MN3 (A), line 2 joins MN1 and MN4 (B) and runs under the straps to the B column, line 3 joins MP1 and MP4 (C) and MP2 and MP3 (D) |
 | pull-up row | `[A] MP1 [VDD] MP4 [D]` and `[C] MP2 [VDD] MP3 [B]`, bottom-aligned, with the VDD rail over the supply contacts |
-| access row | MP5 and MP6 with one horizontal WL poly line as their gate, A and B contacts below it and BL and BLB contacts above it |
+| access rows | MP5 and MP6, each two fingers stacked along the height: an A (B) contact row, a WL poly line, a BL (BLB) contact row, a second WL line and a second A (B) row. The two node rows are joined by a local-interconnect bar over the outer end of the diffusion, and the BL rows stop short of it |
 
-The two device rows share their contact columns, so A, B, C and D are straight vertical straps on local interconnect. The A gate reaches the A strap on metal 1 over the NMOS row. The C and D gates cross the middle on two short metal 1 jumpers at different heights, so neither crosses the other. WL is contacted in the middle of the cell, where no strap runs, and runs across the cell on metal 1. BL and BLB run vertically on metal 2.
+The two device rows share their contact columns, so A, B, C and D are straight vertical straps on local interconnect. The A gate reaches the A strap on metal 1 over the NMOS row. The C and D gates cross the middle on two short metal 1 jumpers at different heights, so neither crosses the other. The two WL lines run across the cell in poly and are joined in the middle, where no strap runs, by a poly bar that carries the WL contact; from there WL runs across the cell on metal 1 over the lower node row. BL and BLB run vertically on metal 2, with a via at the BL row.
 
 Every shape lies inside the outline, including the n-well and the rails, so the area that signoff measures is the pitch of the cell in an array. The layout is computed from the sizing. A wider access device widens the cell, and longer or wider devices move the columns and rows (tests/test_layout.py draws the default, the cell-ratio-two variant and tests/cases/q10p_wide_access.toml).
 
@@ -31,16 +31,16 @@ The storage nodes A, B, C and D carry labels in the layout, so that benches can 
 
 ## Sizing
 
-The sizes are the calibration starting points of the architecture, as `howl cell` writes them to build/sky130/howl_q10p_sizing.md.
+The sizes are closed against every binding row on the extracted cell (see the sizing attempts below), as `howl cell` writes them to build/sky130/howl_q10p_sizing.md from howl/sizes/q10p.toml.
 
 | devices | W/L (um) |
 |---|---|
 | MN1, MN3 | 0.42/0.50 |
-| MN2, MN4 | 0.84/0.15 |
-| MP1 to MP4 | 0.42/0.50 |
-| MP5, MP6 | 1.26/0.25 |
+| MN2, MN4 | 0.50/0.15 |
+| MP1 to MP4 | 0.42/0.25 |
+| MP5, MP6 | two fingers of 1.60/0.20 each, each finger its own schematic instance (MP5_1, MP5_2, MP6_1, MP6_2) |
 
-The resulting cell ratio (MN1 over MP5) is 0.167, not the documents' two, for the reason given in the design review (C1). The sizing is closed against every row in a later issue.
+The resulting cell ratio (MN1 over both fingers of MP5) is 0.0525, not the documents' two, for the reason given in the design review (C1); the drive ratio (MN2 over MN1) is 3.97 and the pull-up ratio (MP1 over MP5) 0.105.
 
 ## Results
 

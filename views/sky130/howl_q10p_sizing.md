@@ -1,20 +1,20 @@
 # q10p sizing for sky130 (q10p), written by howl.sizing
 
-| device | role | W (um) | L (um) | W/L |
-|---|---|---|---|---|
-| MN1 | pulldown | 0.420 | 0.500 | 0.840 |
-| MN3 | pulldown | 0.420 | 0.500 | 0.840 |
-| MN2 | drive | 0.840 | 0.150 | 5.600 |
-| MN4 | drive | 0.840 | 0.150 | 5.600 |
-| MP1 | pullup | 0.420 | 0.500 | 0.840 |
-| MP2 | pullup | 0.420 | 0.500 | 0.840 |
-| MP3 | pullup | 0.420 | 0.500 | 0.840 |
-| MP4 | pullup | 0.420 | 0.500 | 0.840 |
-| MP5 | access | 1.260 | 0.250 | 5.040 |
-| MP6 | access | 1.260 | 0.250 | 5.040 |
+| device | role | instances | W (um) | L (um) | W/L of each |
+|---|---|---|---|---|---|
+| MN1 | pulldown | 1 | 0.420 | 0.500 | 0.840 |
+| MN3 | pulldown | 1 | 0.420 | 0.500 | 0.840 |
+| MN2 | drive | 1 | 0.500 | 0.150 | 3.333 |
+| MN4 | drive | 1 | 0.500 | 0.150 | 3.333 |
+| MP1 | pullup | 1 | 0.420 | 0.250 | 1.680 |
+| MP2 | pullup | 1 | 0.420 | 0.250 | 1.680 |
+| MP3 | pullup | 1 | 0.420 | 0.250 | 1.680 |
+| MP4 | pullup | 1 | 0.420 | 0.250 | 1.680 |
+| MP5 | access | 2 | 1.600 | 0.200 | 8.000 |
+| MP6 | access | 2 | 1.600 | 0.200 | 8.000 |
 
 | ratio | definition | value |
 |---|---|---|
-| cell_ratio | MN1 over MP5 | 0.167 |
-| drive_ratio | MN2 over MN1 | 6.667 |
-| pullup_ratio | MP1 over MP5 | 0.167 |
+| cell_ratio | MN1 over MP5 (all its fingers) | 0.052 |
+| drive_ratio | MN2 over MN1 | 3.968 |
+| pullup_ratio | MP1 over MP5 (all its fingers) | 0.105 |
