@@ -28,12 +28,12 @@ Calibration and first review
      - q10p read with bitlines precharged to VDD at ff, 125 C, 1.95 V: the cell flips with long pull-ups
      - blocking
      - bitlines are precharged and held at VSS
-     - hold bench at VSS bitlines; rsnm bench in read bias with both bitlines at VSS, met at all nine corners and both supply ends (380 mV at fs_hot, 1.4 V, the least)
+     - hold bench at VSS bitlines; rsnm bench in read bias with both bitlines at VSS, met at all nine corners and both supply ends on the released cell (253 mV at fs_hot, 1.4 V, the least)
    * - R1
      - 50 fC 1-to-0 strike on D with 0.42/2.0 um pull-ups on SKY130: D is still at 0.27 V after 2 ns
      - blocking
      - pull-ups start at 0.42/0.5 um, and strike recovery is part of the sizing loop
-     - strike bench, judged by strike_1to0 on the extracted cell at every corner and both supply ends: met at 16 of 18 points; at ss_cold and sf_cold, 1.4 V every node recovers but takes 2.01 to 2.57 ns (pending q10p_sky130:spec:strike_1to0, sizing issue)
+     - strike bench, judged by strike_1to0 on the extracted cell at every corner and both supply ends. The first landing missed at ss_cold and sf_cold, 1.4 V (2.01 to 2.57 ns); the released cell, with 0.42/0.25 pull-ups, is back within 1.79 ns everywhere (doc/q10p_sky130.md, sizing attempts); the feedback_rewired fault is caught by this row
    * - R2
      - a tapless bitcell signed off alone cannot tie its wells, so LVS cannot match bodies on VDD and VSS
      - blocking
@@ -53,7 +53,7 @@ Calibration and first review
      - pull-downs halved with bitlines at VSS: RSNM moves only through the halves' trip points and may stay above the row
      - serious
      - the fault is kept and simulated, and a miss is listed; the cell is never weakened to catch it
-     - pulldowns_halved fault (not built yet, listed in signoff/pending)
+     - pulldowns_halved fault in signoff/q10p_sky130.toml: simulated, rsnm stays at 253 mV, so it is an expected miss listed in signoff/pending (see D5)
    * - R6
      - a search with no flip leaves a failed measure, which voids the run, so a fault shows as a crash
      - serious
@@ -88,7 +88,7 @@ Calibration and first review
      - SKY130 write at sf, -45 C, 1.4 V needs about three times the access W/L, which pushes the cell towards 19 to 20 um2
      - serious
      - write trip, area and leakage are swept together before the sizing is frozen; the layout reflows with the access width
-     - tests/test_layout.py (reflow); wtrip and area rows
+     - tests/test_layout.py (reflow, two-finger access drawn DRC-clean); the released cell stacks two access fingers along the height and writes 110.4 mV at sf_cold at 17.598 um2 (wtrip and area rows)
    * - R13
      - tap rows spaced by distance alone leave a short last group, so removing one tap row breaks no rule
      - serious
@@ -143,7 +143,7 @@ cover them.
      - the first landing's SKY130 sizing (access device 1.26/0.25) is not written at sf, -45 C, 1.4 V and writes only 25 mV at ff, -45 C, 1.4 V; one access finger wide enough for 100 mV makes the cell at least 18.74 um2
      - blocking
      - each access device is drawn as two fingers stacked along the cell height, each its own schematic instance
-     - wtrip at every corner on the extracted cell, which shows the miss (0 mV at sf_cold, 24.6 mV at ss_cold and 37.6 mV at ff_cold, all at 1.4 V, pending q10p_sky130:spec:wtrip); the two-finger sizing is not built yet (sizing issue)
+     - wtrip at every corner on the extracted cell: the first landing wrote 0 mV at sf_cold, 24.6 mV at ss_cold and 37.6 mV at ff_cold (1.4 V); the released two-finger cell (2 x 1.6/0.2, MN2 and MN4 at 0.50/0.15 to keep the height) writes 110.4 mV at sf_cold at 17.598 um2; the access_shrunk fault is caught by this row (21.2 mV)
    * - C4
      - SG13G2 hold counted by power is 10.43 nA for the calibration sizing, not 5.07 nA, because a signed sum let the bitline cancel the access device; every clamped sizing that writes leaks at least 5.05 nA
      - blocking
@@ -168,12 +168,12 @@ cover them.
      - a 1-to-0 strike on D while WL is active and both bitlines sit at VSS: the access device holds A near 1.0 V, so MN2 and MN3 are weak and D alone keeps the state; the two-finger sizing flips at about 11 fC at tt and the study found no q10p sizing, writable or not, that recovers from 50 fC in read at every corner
      - serious
      - the binding strike_1to0 row stays in hold, where the documents judge this cell; read-bias strikes run at every corner in the same bench and are printed by the project's stretch row strike_read, and the read critical charge goes into the datasheet; the weakness belongs to the cell and is the target of the 14T cell of later work
-     - strike bench in read bias and the stretch row strike_read in signoff/q10p_sky130.toml (first landing's sizing, extracted: misses at 7 of 18 points: on C and D at ff_hot and fs_hot at both supply ends, at ss_cold, 1.4 V and at ss_hot, 1.95 V, and on all four nodes at sf_cold, 1.4 V); qcrit in read bias, 12.2 fC on C and D at fs_hot, 1.4 V (doc/q10p_sky130.md)
+     - strike bench in read bias and the stretch row strike_read in signoff/q10p_sky130.toml: the first landing missed at 7 of 18 points; the released cell misses on C and D at 16 of 18 points (all but sf_cold), and its least read critical charge is 8.8 fC for 1-to-0 and 5.9 fC for 0-to-1 (doc/q10p_sky130.md)
    * - D5
      - pull-downs halved by doubling their length raise the static series-noise read margin (299 to 347 mV at fs, 125 C, 1.4 V in the study), because with bitlines at VSS the pull-downs do not fight the read
      - minor
      - the fault stays in the list, is simulated and is listed as an expected miss with this reason; the cell is never weakened to catch it
-     - pulldowns_halved fault entry (not built yet; planted with the sizing closure, sizing issue)
+     - pulldowns_halved fault entry, run by signoff's fault check: 253 mV at fs_hot, 1.4 V, as the released cell, so not caught; listed in signoff/pending
    * - D6
      - a series-noise search in a transient window overstates the margin, because once MN2 and MN3 are cut off B and C move only by subthreshold current (sources of 309 mV flip the cell after 1.35 us, while the static limit is 299 mV)
      - serious
@@ -183,7 +183,7 @@ cover them.
      - a cross-check on a 6T alone cannot see a wrong sign on the D-fed sources or a transient window
      - serious
      - the series-noise code is also run in hold on a q10p whose A and D, and B and C, halves are sized alike, where it must equal the pair-tied butterfly within 5%, and removing any one source must never lower the figure
-     - tests/test_margins.py: series noise equals the hold butterfly within 0.2% on two like-sized netlists and the 6T read butterfly within 0.2%, and no removal lowers the figure. A wrong sign on the D-fed sources moves the figure by 8.5% on the balanced netlist but only 2% on the released devices made like-sized, whose pull-ups are weak; that case is a listed miss in signoff/pending
+     - tests/test_margins.py: series noise equals the hold butterfly within 5% on two like-sized netlists and the 6T read butterfly within 5%, and no removal lowers the figure. A wrong sign on the D-fed sources moves the figure by more than 5% on both like-sized netlists; with the first landing's 0.42/0.5 pull-ups it moved the released devices' figure by only 2% and was a listed miss; with the released 0.42/0.25 pull-ups that case passes
    * - D8
      - the locked rsnm rows still described the figure as the smaller butterfly lobe
      - serious

@@ -44,62 +44,92 @@ The resulting cell ratio (MN1 over both fingers of MP5) is 0.0525, not the docum
 
 ## Results
 
-These figures come from `signoff run signoff/q10p_sky130.toml` on the extracted cell.
+These figures come from `signoff run signoff/q10p_sky130.toml` on the extracted cell of commit 4502f8d's sizing (the run of this closure; verdict SIGNOFF OPEN, open only for the tap cell's lvs tool row and the pulldowns_halved expected miss).
 
 | row | figure | limit | worst corner |
 |---|---|---|---|
-| area | 17.425 um2 (4.25 by 4.10 um) | at most 18 um2 | |
-| hold_leakage | 0.288 nA in both states | at most 5 nA | ff, 125 C, 1.95 V |
-| rsnm | 380 mV | at least 120 mV | fs, 125 C, 1.4 V |
-| rsnm_mc | 453 mV (40 samples, sigma 8 mV) | at least 120 mV | tt, 1.4 V |
-| wtrip | 0 mV, not met | at least 100 mV | sf, -45 C, 1.4 V |
-| wtrip_mc | 112.5 mV (40 samples, sigma 10.8 mV) | at least 100 mV | tt, 1.4 V |
-| strike_1to0 | 0, not met: recovers, but in 2.01 to 2.57 ns | 1 (all four nodes back within 2 ns) | ss and sf, -45 C, 1.4 V |
-| strike_read (stretch) | 0 at 7 of 18 points | 1 | see below |
+| area | 17.598 um2 (4.20 by 4.19 um) | at most 18 um2 | |
+| hold_leakage | 2.56 nA in both states | at most 5 nA | ff, 125 C, 1.95 V |
+| rsnm | 253 mV | at least 120 mV | fs, 125 C, 1.4 V |
+| rsnm_mc | 378 mV, the least of 40 samples and both states | at least 120 mV | tt, 1.4 V |
+| wtrip | 110.4 mV | at least 100 mV | sf, -45 C, 1.4 V |
+| wtrip_mc | 315.8 mV, the least of 40 samples and both directions | at least 100 mV | tt, 1.4 V |
+| strike_1to0 | 1 at every corner and supply end; the slowest node is back 1.79 ns after the strike | 1 (all four nodes back within 2 ns) | sf, -45 C, 1.4 V |
+| startup | 1 at every corner and supply end | 1 | |
+| strike_read (stretch) | 0 on C and D at 16 of 18 points | 1 | see below |
 
-drc (Magic's full rules and the KLayout deck, with the cell between two tap cells), lvs of howl_q10p, pex and lef pass in the same run. The extracted cell carries 8.28 fF of wiring capacitance.
+drc (Magic's full rules and the KLayout deck, with the cell between two tap cells), lvs of howl_q10p, pex and lef pass in the same run. The extracted cell carries 8.79 fF of wiring capacitance.
 
-The hold figure on the schematic netlist is 0.212 nA in both states at the same corner (`howl bench hold --kit sky130 --corner ff --temp 125 --vdd 1.95`). The extracted figure is higher because the extracted devices carry their drain and source junction areas, which leak at 125 C. On the schematic, the hold figure agrees with the sum of the leakage of the devices that are off, taken from a separate operating point, within 0.1% (howl/benches/holdcheck.py). That cross-check was not run on the extracted netlist, whose device names differ.
+The three cell faults run in the same run, each a patch in tests/faults/ planted in a copy, which rebuilds layout and schematic together (`make all`) and re-runs its own row on the extracted copy:
+
+| fault | row | result |
+|---|---|---|
+| feedback_rewired: MP1's gate taken off C and tied to VDD | strike_1to0 | caught: 0 at 18 of 36 values, first at tt, 1.4 V |
+| access_shrunk: MP6 at half the width of MP5 | wtrip | caught: 21.2 mV at sf, -45 C, 1.4 V |
+| pulldowns_halved: MN1 and MN3 at 0.42/1.0 | rsnm | not caught: 253 mV at fs, 125 C, 1.4 V, as the released cell. With the bitlines at VSS the pull-downs do not fight the read (design review, D5). Listed in signoff/pending |
+
+The feedback_rewired copy is not DRC-clean (its new gate contact stands closer than the spacing rules to the A strap and the C pad, as its patch says); the fault check simulates it only, and Magic extracts MP1 with its gate on VDD.
+
+## Sizing attempts
+
+Each attempt is one sizing, judged on write trip at sf, ss and ff, -45 C, 1.4 V and strike recovery at ss and sf, -45 C, 1.4 V, the corners where the first landing missed. Attempts 1 to 3 were not drawn: each ran the standalone strike and wtrip decks (`howl.benches.sweep`) on a netlist made from the first landing's extracted cell, with the device sizes replaced, the drain and source areas and perimeters scaled with W, the two access fingers each carrying the full node-side area of a finger, and the wiring capacitors kept. Attempt 3 was then drawn and run through signoff.
+
+| attempt | access | MN2, MN4 | pull-ups | wtrip sf / ss / ff, -45 C, 1.4 V (mV) | strike settle at ss / sf, -45 C, 1.4 V (ns, A B C D) | result |
+|---|---|---|---|---|---|---|
+| 0, first landing, drawn (`signoff run`, commit bf73969) | 1.26/0.25 | 0.84/0.15 | 0.42/0.50 | 0 / 24.6 / 37.6 | 2.09 2.01 2.36 2.36 / 2.43 2.33 2.57 2.57 | wtrip and strike_1to0 missed; rsnm 380 mV, hold 0.288 nA, 17.425 um2 |
+| 1, the architecture's two-finger sizing | 2 x 1.60/0.20 | 0.50/0.15 | 0.42/0.50 | 117.2 / 192.8 / 232.8 | 2.33 2.23 2.32 2.32 / 2.76 2.64 2.49 2.49 | strike_1to0 missed: the second finger adds node capacitance on A and B |
+| 2 | 2 x 1.60/0.20 | 0.50/0.15 | 0.42/0.35 | 113.5 / 188.3 / 228.3 | 1.71 1.64 1.60 1.61 / 2.11 2.02 1.80 1.81 | strike_1to0 missed on A and B at sf_cold |
+| 3, released, drawn | 2 x 1.60/0.20 | 0.50/0.15 | 0.42/0.25 | 110.4 / 185.3 / 224.2 | 1.35 1.29 1.22 1.23 / 1.72 1.65 1.42 1.42 | every row met |
+
+The drawn attempt 3 gives, in `signoff run`, wtrip 110.4 mV at sf_cold (the same as the estimate) and settle times of 1.37 1.32 1.15 1.16 ns at ss_cold and 1.79 1.72 1.37 1.37 ns at sf_cold, 1.4 V.
+
+Why these knobs: at the write trip at sf, -45 C, 1.4 V the access device has little overdrive against MN3, so only a stronger access device helps (the architecture's sizing study); two fingers of 1.6/0.2 stacked along the height double it without widening the cell, whose width stays set by the core at 4.20 um. The extra finger adds a contact row, 0.48 um of height, which MN2 and MN4 pay back by going from 0.84 to 0.50 um wide (the NMOS row is as tall as its widest device). The second finger's diffusion slows the recharge of A and B after a strike, so the pull-ups are shortened from 0.5 to 0.25 um, which also narrows the second gate slot. Each shorter pull-up step costs 3 to 4 mV of write trip (117.2, 113.5, 110.4 mV). The released cell holds 2.56 nA against the first landing's 0.288 nA, with shorter pull-ups and wider, shorter access devices; every PMOS length stays at 0.2 um or more, as the architecture's sizing study advises for the kit's PMOS bins. The write row has 10.4 mV to spare at sf_cold and is the row nearest its limit.
 
 ## Margin benches
 
-The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by our own tests (tests/test_margins.py). In hold, on like-sized netlists, it equals the pair-tied butterfly within 0.2%, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 0.2%. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
+## Margin benches
+
+The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by our own tests (tests/test_margins.py). In hold, on two netlists whose halves are sized alike, it equals the pair-tied butterfly within the 5% that the test allows, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 5%; a wrong sign on the four D-fed sources moves it by more than 5% on both netlists. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
 
 The pair-tied butterfly drives the gates fed by B and C from one source and reads A, and drives the gates fed by A and D from another and reads B. Each curve is swept up and down and must agree within 1 mV. Its smaller lobe is printed in hold (hsnm) and in read (rsnm_pairs) and gates nothing. It is not the read margin, because in a quiet read D stays at VDD, and the tied curve describes the cell only once D follows A.
 
 The write trip (wtrip) holds WL at a trial level for 1 us with the write data on the bitlines, returns WL to VDD and waits 500 ns. A write counts only when all four nodes then hold the new state. The first trial is at 0 V (a cell that is not written there prints 0), the second at VDD (a write there voids the run), and 12 more bisect the level to 0.48 mV or better. The figure is the highest level that wrote, once per write direction.
 
-The table comes from `signoff sim signoff/q10p_sky130.toml BENCH --corner C --samples 0 --at vdd=1.4,1.95` for rsnm, butterfly and wtrip on the extracted cell. Each figure is the lesser of the two states or write directions. Every pair-tied figure is above 120 mV at these corners.
+The table comes from `signoff run signoff/q10p_sky130.toml` (rsnm and wtrip, the closure's run) and `signoff sim signoff/q10p_sky130.toml butterfly ncurve --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --samples 0 --at vdd=1.4,1.95` (butterfly), on the extracted cell. Each figure is the lesser of the two states or write directions.
 
 | corner | VDD (V) | rsnm (mV) | rsnm_pairs (mV) | hsnm (mV) | wtrip (mV) |
 |---|---|---|---|---|---|
-| tt, 27 C | 1.40 | 482 | 360 | 555 | 142.9 |
-| tt, 27 C | 1.95 | 627 | 394 | 753 | 432.3 |
-| ss, -45 C | 1.40 | 498 | 397 | 541 | 24.6 |
-| ss, -45 C | 1.95 | 678 | 472 | 766 | 293.7 |
-| sf, -45 C | 1.40 | 447 | 427 | 465 | 0 |
-| sf, -45 C | 1.95 | 639 | 539 | 690 | 197.6 |
-| fs, 125 C | 1.40 | 380 | 201 | 610 | 398.2 |
-| fs, 125 C | 1.95 | 512 | 207 | 760 | 715.5 |
-| ff, 125 C | 1.40 | 437 | 266 | 567 | 310.7 |
-| ff, 125 C | 1.95 | 549 | 278 | 718 | 625.6 |
+| tt, 27 C | 1.40 | 423 | 301 | 594 | 339.1 |
+| tt, 27 C | 1.95 | 558 | 269 | 774 | 744.6 |
+| ss, -45 C | 1.40 | 449 | 376 | 571 | 183.5 |
+| ss, -45 C | 1.95 | 619 | 388 | 796 | 579.4 |
+| sf, -45 C | 1.40 | 460 | 407 | 484 | 110.4 |
+| sf, -45 C | 1.95 | 652 | 469 | 711 | 507.0 |
+| fs, 125 C | 1.40 | 253 | 78 | 584 | 617.3 |
+| fs, 125 C | 1.95 | 367 | 74 | 736 | 1028.8 |
+| ff, 125 C | 1.40 | 344 | 153 | 578 | 553.0 |
+| ff, 125 C | 1.95 | 459 | 101 | 718 | 968.3 |
 
-The write row misses at the three cold corners at 1.4 V (ff_cold gives 37.6 mV in the signoff run), as the design review expected for this sizing (C3). The sizing closure sizes the access devices for it.
+The pair-tied figure in read falls to 74 to 101 mV at fs and ff, 125 C. It describes the cell once D follows A, which a quiet read does not do, and it gates nothing (design review, D1); the same weakness shows as the read-bias strikes below.
 
 ### N-curve
 
-The N-curve bench forces node A in read bias and records the current that the source delivers. Forced up from the stored zero, A pulls B and C down through MN3 and MN2, and the cell flips once A passes about 0.77 to 1.1 V. The flip shows as one jump in the curve, which stands for the middle crossing. Forced down from the stored one, C stays low, MP4 keeps D high and MP1 keeps sourcing current into A, so the curve crosses zero once and the cell does not trip from A. The bench then prints -1 for that direction and says so in its log. At sf, -45 C, 1.95 V the cell does trip from that side, but only once A is within a few tens of millivolts of VSS (40 mV in `howl bench ncurve --extracted --corner sf --temp -45 --vdd 1.95`, 2 mV in the signoff run). At ss and sf, -45 C, 1.4 V the falling sweep hops between two DC solutions of the loop through B, C and D, so that curve is not defined and also prints -1. The N-curve figures gate nothing.
+The N-curve bench forces node A in read bias and records the current that the source delivers, swept up from the stored zero and down from the stored one. A sweep that does not trip prints -1 for its four figures and says so in its log. With the released sizing, which sweep trips depends on the corner: at tt both do; at ss and sf, -45 C the rising sweep trips and the falling one does not, except at ss, -45 C, 1.95 V; at fs, 125 C and at ff, 125 C, 1.4 V only the falling sweep trips; at ff, 125 C, 1.95 V both do. At tt, at ss, -45 C, 1.95 V and at ff, 125 C, 1.95 V the falling trip comes only with A within 2 to 16 mV of VSS (WTV). The N-curve figures gate nothing.
 
-| corner | VDD (V) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
+| corner | VDD (V) | SVNM rise / fall (mV) | SINM rise / fall (uA) | WTV rise / fall (mV) | WTI rise / fall (uA) |
 |---|---|---|---|---|---|
-| tt, 27 C | 1.40 | 868 | 17.8 | 218 | 7.2 |
-| tt, 27 C | 1.95 | 1113 | 36.7 | 220 | 21.8 |
-| ss, -45 C | 1.40 | 883 | 21.8 | 285 | 4.4 |
-| sf, -45 C | 1.40 | 769 | 35.0 | 420 | 3.6 |
-| fs, 125 C | 1.40 | 884 | 10.1 | 78 | 6.1 |
-| ff, 125 C | 1.40 | 835 | 13.8 | 147 | 9.4 |
+| tt, 27 C | 1.40 | 933 / 1006 | 13.8 / 16.3 | 88.6 / 16.0 | 10.5 / 1.0 |
+| tt, 27 C | 1.95 | 1112 / 1195 | 32.4 / 50.6 | 98.7 / 16.0 | 26.9 / 1.5 |
+| ss, -45 C | 1.40 | 971 / -1 | 18.5 / -1 | 154.7 / -1 | 8.4 / -1 |
+| ss, -45 C | 1.95 | 1167 / 1107 | 35.4 / 41.3 | 148.8 / 1.9 | 32.2 / 22.2 |
+| sf, -45 C | 1.40 | 814 / -1 | 30.4 / -1 | 328.4 / -1 | 6.2 / -1 |
+| sf, -45 C | 1.95 | 1084 / -1 | 51.3 / -1 | 245.6 / -1 | 31.9 / -1 |
+| fs, 125 C | 1.40 | -1 / 599 | -1 / 26.8 | -1 / 277.0 | -1 / 4.2 |
+| fs, 125 C | 1.95 | -1 / 801 | -1 / 64.7 | -1 / 271.0 | -1 / 10.0 |
+| ff, 125 C | 1.40 | -1 / 788 | -1 / 26.0 | -1 / 103.0 | -1 / 4.3 |
+| ff, 125 C | 1.95 | 1065 / 973 | 49.1 / 64.4 | 18.4 / 2.0 | 6.3 / 7.2 |
 
-These are the rising sweeps from `signoff sim signoff/q10p_sky130.toml ncurve --corner C --samples 0 --at vdd=1.4,1.95` on the extracted cell, at 1.4 V and at tt at both supply ends. The rising trip on the schematic was compared once with two transients at tt, 1.8 V (tests/test_margins.py). With A held 20 mV short of it for 2 us the stored zero stays (B at about 1.1 V), and 20 mV past it B falls to VSS.
+These come from the same `signoff sim ... butterfly ncurve` run on the extracted cell. The rising trip on the schematic was compared once with two transients at tt, 1.8 V (tests/test_margins.py): with A held 20 mV short of it for 2 us the stored zero stays, and 20 mV past it B falls to VSS.
 
 ## Strike and critical-charge benches
 
@@ -114,34 +144,34 @@ The qcrit bench (howl/benches/qcrit.sp.j2) bisects the charge of all 16 cases in
 
 ### Results at 50 fC
 
-From `signoff run signoff/q10p_sky130.toml` on the extracted cell (logs under build/signoff/q10p_sky130/spec/strike). Flags are for nodes A, B, C, D; settle_ns for the 1-to-0 hold strikes on A, B, C, D.
+From the closure's `signoff run signoff/q10p_sky130.toml` on the extracted cell (logs under build/signoff/q10p_sky130/spec/strike). Flags are for nodes A, B, C, D; settle_ns for the 1-to-0 hold strikes on A, B, C, D.
 
 | corner | VDD (V) | recovered | recovered_read | settle_ns (hold, 1-to-0) |
 |---|---|---|---|---|
-| tt, 27 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.51 1.46 1.58 1.58 |
-| tt, 27 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.83 0.82 0.80 0.80 |
-| ss, -45 C | 1.40 | 0 0 0 0 | 1 1 0 0 | 2.09 2.01 2.36 2.36 |
-| ss, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.91 0.89 0.88 0.88 |
-| ss, 125 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.41 1.38 1.45 1.45 |
-| ss, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.89 0.88 0.86 0.86 |
-| ff, -45 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.58 1.53 1.68 1.68 |
-| ff, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.77 0.75 0.73 0.73 |
-| ff, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.12 1.10 1.13 1.13 |
-| ff, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.75 0.74 0.71 0.71 |
-| sf, -45 C | 1.40 | 0 0 0 0 | 0 0 0 0 | 2.43 2.33 2.57 2.57 |
-| sf, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.93 0.91 0.86 0.86 |
-| sf, 125 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.46 1.42 1.43 1.43 |
-| sf, 125 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.89 0.87 0.82 0.82 |
-| fs, -45 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.44 1.39 1.61 1.62 |
-| fs, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.76 0.74 0.75 0.75 |
-| fs, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.10 1.07 1.15 1.15 |
-| fs, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.75 0.74 0.74 0.74 |
+| tt, 27 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.03 1.01 0.84 0.85 |
+| tt, 27 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.65 0.64 0.52 0.52 |
+| ss, -45 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.37 1.32 1.15 1.16 |
+| ss, -45 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.72 0.70 0.57 0.58 |
+| ss, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 0.98 0.96 0.78 0.78 |
+| ss, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.68 0.67 0.54 0.54 |
+| ff, -45 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.12 1.09 0.94 0.94 |
+| ff, -45 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.64 0.63 0.52 0.52 |
+| ff, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 0.79 0.78 0.66 0.66 |
+| ff, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.57 0.57 0.47 0.47 |
+| sf, -45 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.79 1.72 1.37 1.37 |
+| sf, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.79 0.78 0.60 0.60 |
+| sf, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.04 1.02 0.79 0.79 |
+| sf, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.69 0.68 0.53 0.53 |
+| fs, -45 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 0.96 0.93 0.85 0.85 |
+| fs, -45 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.59 0.58 0.50 0.50 |
+| fs, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 0.77 0.75 0.68 0.68 |
+| fs, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.56 0.56 0.48 0.48 |
 
-strike_1to0 is not met at ss and sf, -45 C, 1.4 V. The cell is not upset there (at ss_cold its hold 1-to-0 critical charge is above 500 fC, table below), but its nodes come back too slowly: A is still at 1.22 V of 1.4 V 2 ns after the strike at ss_cold. On the schematic netlist the same corner recovers in 1.22 to 1.50 ns (`howl bench strike --corner ss --temp -45 --vdd 1.4`). The schematic devices carry W and L only, no drain and source areas, so its nodes lack the junction capacitance and the 8.28 fF of wiring that the extracted cell adds. The row stands in signoff/pending for the sizing closure.
+strike_1to0 is met at every corner and both supply ends. The first landing missed it at ss and sf, -45 C, 1.4 V (settle 2.01 to 2.57 ns, sizing attempt 0); the schematic of that sizing recovered there in 1.22 to 1.50 ns (`howl bench strike --corner ss --temp -45 --vdd 1.4`), because schematic devices carry W and L only, no drain and source areas, so its nodes lack the junction capacitance and wiring of the extracted cell. Sizing is therefore judged on the extracted cell.
 
 A 0-to-1 strike on A or B flips the cell in hold at every point (recovered_0to1 is 0 there; C and D recover). A rising A turns on MN2 and MN3, which pull C and B down, and C then turns on MP1, which pulls A up. This edge is compared only; the specification binds the 1-to-0 edge in hold.
 
-In read, strike_read misses at 7 of 18 points, on C and D (all four nodes at sf, -45 C, 1.4 V). This is the cell's known weakness (design review, D4): the access device holds the 1 node below VDD (A at 0.96 to 1.44 V over the 18 points), so the state rests on D or C alone. At ss, -45 C, 1.4 V the read misses on C and D are slow recoveries, not flips (their read critical charge there is 281 to 287 fC against a test 5 ns after WL returns); at fs and ff, 125 C the read critical charge of C and D is 12.2 to 59.6 fC.
+In read, strike_read misses on C and D at 16 of 18 points; only sf, -45 C recovers at both supply ends. This is the cell's known weakness (design review, D4): the access devices hold the 1 node below VDD (A at 0.88 to 1.33 V over the 18 points), so the state rests on D or C alone. The released sizing trades read-strike charge for write margin: the first landing recovered in read at 11 of 18 points.
 
 ### Critical charge
 
@@ -149,26 +179,26 @@ From the same `signoff run signoff/q10p_sky130.toml` (logs under build/signoff/q
 
 | corner | VDD (V) | hold, 1-to-0 | hold, 0-to-1 | read, 1-to-0 | read, 0-to-1 |
 |---|---|---|---|---|---|
-| tt, 27 C | 1.40 | 500 500 500 500 | 16.6 16.6 500 500 | 500 500 142.1 138.2 | 10.7 10.7 500 500 |
-| tt, 27 C | 1.95 | 500 500 500 500 | 27.3 27.3 500 500 | 500 500 105.5 102.0 | 15.6 15.6 500 500 |
-| ss, -45 C | 1.40 | 500 500 500 500 | 16.6 16.6 500 500 | 500 500 287.1 281.2 | 11.7 11.7 500 500 |
-| ss, -45 C | 1.95 | 500 500 500 500 | 29.3 29.3 500 500 | 500 500 194.3 188.0 | 17.1 17.1 500 500 |
-| fs, 125 C | 1.40 | 500 500 500 500 | 14.2 14.2 500 500 | 500 500 12.2 12.2 | 11.2 11.2 137.2 56.6 |
-| fs, 125 C | 1.95 | 500 500 500 500 | 22.9 22.9 500 500 | 500 500 25.4 22.5 | 14.6 14.6 500 500 |
-| ff, 125 C | 1.40 | 500 500 500 500 | 15.6 16.1 500 500 | 500 500 46.4 44.9 | 10.3 10.3 500 500 |
-| ff, 125 C | 1.95 | 500 500 500 500 | 24.9 24.9 500 500 | 500 500 59.6 33.7 | 14.2 13.7 500 500 |
+| tt, 27 C | 1.40 | 500 500 500 500 | 17.6 17.6 500 500 | 500 500 9.3 9.3 | 13.2 13.2 500 500 |
+| tt, 27 C | 1.95 | 500 500 500 500 | 28.8 28.3 500 500 | 500 500 17.1 17.1 | 21.5 21.5 500 500 |
+| ss, -45 C | 1.40 | 500 500 500 500 | 18.1 18.1 500 500 | 500 500 14.6 14.6 | 12.7 12.2 500 500 |
+| ss, -45 C | 1.95 | 500 500 500 500 | 30.8 30.8 500 500 | 500 500 18.1 18.1 | 19.5 19.5 500 500 |
+| fs, 125 C | 1.40 | 500 500 196.3 190.4 | 15.6 15.6 500 500 | 500 500 9.8 9.8 | 37.1 37.1 5.9 5.9 |
+| fs, 125 C | 1.95 | 500 500 500 500 | 24.4 24.4 500 500 | 500 500 16.6 17.1 | 46.9 46.9 500 500 |
+| ff, 125 C | 1.40 | 500 500 500 500 | 17.1 16.6 500 500 | 500 500 10.3 10.3 | 19.0 19.0 500 500 |
+| ff, 125 C | 1.95 | 500 500 500 500 | 26.4 25.9 500 500 | 500 500 17.6 18.1 | 27.8 27.8 500 500 |
 
-The least critical charge is 10.3 fC, a 0-to-1 strike on A or B during a read at ff, 125 C, 1.4 V. The 1-to-0 edge in hold, which the specification binds, is not upset by 500 fC at these corners. qcrit_ratio, the least 0-to-1 figure as a multiple of the 6T peer's, waits for the 6T peer.
+Over all 18 points the least figures are 190.4 fC for a 1-to-0 strike in hold (D at fs, 125 C, 1.4 V), 15.1 fC for 0-to-1 in hold (ss, 125 C, 1.4 V), 8.8 fC for 1-to-0 in read (fs, -45 C, 1.4 V) and 5.9 fC for 0-to-1 in read (C and D at fs, 125 C, 1.4 V). The architecture's sizing study expected read figures of 4.7 to 9 fC for writable sizings. qcrit_ratio, the least 0-to-1 figure as a multiple of the 6T peer's, waits for the 6T peer.
 
 ### Checks of the strike code
 
-tests/test_strike.py runs both decks on a behavioural stand-in whose node capacitances set known upset charges (C times VDD/2): the bisection lands within 0.5% below and one step above each node's charge, per node and in both orders of two unequal nodes; a node 0.8% past the top prints 500 and says so, one 0.7% under it is upset; a node under the first step is found at 0.49 fC; a cell that falls over with no charge prints 0 and says so; a missing node voids the run; garbled trial lines, a search off the bisection and a printed figure that differs from its own trials fail. On the cell at tt, 27 C, 1.8 V (schematic netlist), the source current integrated from the waveform carries 50 fC within 1% for a 1-to-0 strike on D and a 0-to-1 strike on C, and the struck node moves down and up in turn.
+tests/test_strike.py runs both decks on a behavioural stand-in whose node capacitances set known upset charges (C times VDD/2): the bisection lands within 0.5% below and one step above each node's charge, per node and in both orders of two unequal nodes; a node 0.8% past the top prints 500 and says so, one 0.7% under it is upset; a node under the first step is found at 0.49 fC; a cell that falls over with no charge prints 0 and says so; a missing node voids the run; garbled trial lines, a search off the bisection and a printed figure that differs from its own trials fail. On the stand-in the settle time equals its hand figure (1 ns of floating plus 50 ps times ln(0.5/0.18)) within 10 ps. On the cell at tt, 27 C, 1.8 V (schematic netlist), the source current integrated from the waveform carries 50 fC within 1% for a 1-to-0 strike on D and a 0-to-1 strike on C, and the struck node moves down and up in turn.
 
-Hand figure: the 0-to-1 critical charge of A in hold on the extracted cell at tt, 27 C, 1.8 V is 24.4 fC. C_A from the extracted netlist is 5.49 fF (wiring, gate oxide of MN2 and MN3, and zero-bias junctions from the extracted areas and perimeters with the kit's tt model values); MN1, which holds A at 0, carries 91.3 uA at VGS = VDS = 1.8 V. C_A times VDD/2 plus I_on times 100 ps is 14.1 fC, so the bench is 1.74 times the hand figure, inside the factor of two that the check allows. The hand figure counts the restoring current only over one fall constant, while the node stays raised for longer, so it reads low.
+Hand figure: the 0-to-1 critical charge of A in hold on the extracted released cell at tt, 27 C, 1.8 V is 25.4 fC (`pytest tests/test_strike.py -k hand -s`). C_A from the extracted netlist is 6.24 fF (wiring, gate oxide of MN2 and MN3, and zero-bias junctions from the extracted areas and perimeters with the kit's tt model values); MN1, which holds A at 0, carries 91.3 uA at VGS = VDS = 1.8 V. C_A times VDD/2 plus I_on times 100 ps is 14.7 fC, so the bench is 1.72 times the hand figure, inside the factor of two that the check allows. The hand figure counts the restoring current only over one fall constant, while the node stays raised for longer, so it reads low. (On the first landing's cell the same check gave 24.4 fC against 14.1 fC.)
 
 ## Open items
 
 - The tap cell fails signoff's analog lvs because its schematic holds no device. It is on the pending list as a tool row, and tests/test_tap.py checks from Magic's extraction that the tap ties VPB to VDD and VNB to VSS.
-- wtrip misses at the cold corners at 1.4 V and stands in signoff/pending with its figures.
-- strike_1to0 misses at ss and sf, -45 C, 1.4 V (slow recovery, not a flip) and stands in signoff/pending with its figures.
-- qcrit_ratio needs the 6T peer. The peers and the faults are not built yet and are listed in signoff/pending.
+- The pulldowns_halved fault is not caught by rsnm (expected, design review D5) and stands in signoff/pending with its figure.
+- strike_read, a stretch row, misses on C and D at 16 of 18 points; it gates nothing and is the cell's known weakness.
+- qcrit_ratio needs the 6T peer. The peers are not built yet and are listed in signoff/pending.
