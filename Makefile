@@ -19,14 +19,18 @@ install: $(VENV)/.installed
 
 cells: install
 	$(HOWL) cell q10p --kit sky130 --out build/sky130
+	$(HOWL) cell q10p --kit ihp-sg13g2 --out build/sg13g2
 
 decks: install
 	$(HOWL) decks --kit sky130 --out build/sky130
+	$(HOWL) decks --kit ihp-sg13g2 --out build/sg13g2
 
 # The committed views are copies of what cells writes, and signoff's rebuilt check compares them.
 views: cells
-	mkdir -p views/sky130
-	cp build/sky130/*.lef build/sky130/*.sym build/sky130/*_sizing.md build/sky130/*.spice views/sky130/
+	for kit in sky130 sg13g2; do \
+		mkdir -p views/$$kit && \
+		cp build/$$kit/*.lef build/$$kit/*.sym build/$$kit/*_sizing.md build/$$kit/*.spice views/$$kit/ || exit 1; \
+	done
 
 # Every configuration runs even when one fails, and the target fails if any did.
 signoff: all
@@ -34,7 +38,33 @@ signoff: all
 
 test: all
 	$(PYTHON) -m pytest -q; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
+	$(MAKE) --no-print-directory rules lvs-klayout
 	$(MAKE) --no-print-directory signoff
+
+# LU.b and wide-line spacing are written for SG13G2 layer numbers, so another kit is refused.
+# Each cell is checked in its row, between two taps, as the array places it.
+KIT ?= ihp-sg13g2
+
+.PHONY: rules
+rules: install
+	@[ "$(KIT)" = ihp-sg13g2 ] || { echo "rules: the checks in howl/rules are written for ihp-sg13g2, not $(KIT)" >&2; exit 2; }
+	@folder=$$($(PYTHON) -c "from howl import kits; print(kits.get('$(KIT)').build)") || exit 2; \
+	files=$$(find $$folder -maxdepth 1 -name '*_row.gds' 2>/dev/null | sort); \
+	[ -n "$$files" ] || { echo "rules: no row GDS in $$folder, so nothing was checked" >&2; exit 1; }; \
+	status=0; for file in $$files; do $(PYTHON) -m howl.rules $$file || status=1; done; exit $$status
+
+# The kit's own KLayout LVS on the cell between two taps, beside signoff's netgen LVS. Its reader
+# takes MOS devices as M elements, so the subcircuit calls are renamed for it.
+LVS_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+.PHONY: lvs-klayout
+lvs-klayout: cells
+	rm -rf build/sg13g2/lvs_klayout && mkdir -p build/sg13g2/lvs_klayout
+	sed -E 's/^X(M[A-Z0-9_]+) /M\1 /' build/sg13g2/howl_q10p_row.spice > build/sg13g2/lvs_klayout/howl_q10p_row.cdl
+	$(PYTHON) $(LVS_KLAYOUT) --layout=build/sg13g2/howl_q10p_row.gds --netlist=build/sg13g2/lvs_klayout/howl_q10p_row.cdl \
+		--topcell=howl_q10p_row --run_dir=build/sg13g2/lvs_klayout > build/sg13g2/lvs_klayout/run.out 2>&1; \
+		status=$$?; grep -E 'Outcome' build/sg13g2/lvs_klayout/run.out; \
+		grep -q 'netlists match' build/sg13g2/lvs_klayout/run.out && [ $$status -eq 0 ]
 
 clean:
 	rm -rf build/sky130 build/sg13g2 build/signoff build/work

@@ -63,7 +63,7 @@ Calibration and first review
      - SG13G2 write trip at fs, -45 C, 1.0 V is 89 mV in calibration, and the pattern test skipped the skewed cold corners
      - serious
      - SG13G2 write trip is a named risk, and the pattern row runs at sf_cold and fs_cold
-     - locked pattern row; wtrip on SG13G2 (pending, SG13G2 issue)
+     - locked pattern row; wtrip on SG13G2 is met on the extracted cell (110.6 mV at fs_cold, 1.0 V), and wtrip_mc misses by 2.3 mV in one sample (pending q10p_sg13g2:spec:wtrip_mc, doc/q10p_sg13g2.md)
    * - R8
      - sense-amplifier offset only at tt would never see a latch that cannot resolve at ss, -45 C, 1.4 V
      - serious
@@ -83,7 +83,7 @@ Calibration and first review
      - SG13G2 hold with A at 1: five devices at full VDS give about 5.0 nA against a 5 nA row
      - serious
      - the budget counts all five; a hold bias with the access device off full VDS is the one knob left
-     - hold_leakage on SG13G2 (pending, SG13G2 issue)
+     - hold_leakage on SG13G2: 5.49 nA at ff_hot, 1.32 V with clamped bitlines (pending q10p_sg13g2:spec:hold_leakage)
    * - R12
      - SKY130 write at sf, -45 C, 1.4 V needs about three times the access W/L, which pushes the cell towards 19 to 20 um2
      - serious
@@ -148,7 +148,7 @@ cover them.
      - SG13G2 hold counted by power is 10.43 nA for the calibration sizing, not 5.07 nA, because a signed sum let the bitline cancel the access device; every clamped sizing that writes leaks at least 5.05 nA
      - blocking
      - SG13G2 bitlines float in hold and are precharged to VSS before each access, and the hold bench is a 16-cell column at its operating point
-     - not built yet (SG13G2 issue); the power sum itself is tested in tests/test_hold.py
+     - the SG13G2 cell is drawn and its hold row is judged on the clamped single cell, 5.49 nA by power at ff_hot, 1.32 V (pending q10p_sg13g2:spec:hold_leakage); the column bench with floating bitlines is not built yet; the power sum itself is tested in tests/test_hold.py
    * - D1
      - the pair-tied butterfly in read gives 97 mV at fs, 125 C, 1.4 V for the two-finger sizing while a series-noise check gives several times more, so a row and its check disagree; in a quiet read D stays within 1 mV of VDD, so the tied butterfly is not the read margin
      - blocking
@@ -158,12 +158,12 @@ cover them.
      - floating bitlines on SG13G2 with mixed data: half the cells storing each value leave both bitlines near 1.3 V, and the cells storing 0 then see almost full VDS across their access devices, 5.04 nA a cell
      - blocking
      - the hold figure is the worst data split of a column with the precharge device that is drawn
-     - not built yet (SG13G2 issue)
+     - not built yet: the column bench is open under q10p_sg13g2:spec:hold_leakage
    * - D3
      - the SG13G2 leakage budget added to 5.12 nA, but the released sizing measures 5.51 nA clamped, because the shorter MP2 and MP4 leak more
      - minor
      - the budget is restated device by device from the released sizing
-     - not built yet (SG13G2 issue)
+     - not restated yet; the drawn SG13G2 cell measures 5.49 nA clamped by power at ff_hot, 1.32 V, and the schematic 5.51 nA (`howl bench hold --kit ihp-sg13g2 --corner ff --temp 125 --vdd 1.32`)
    * - D4
      - a 1-to-0 strike on D while WL is active and both bitlines sit at VSS: the access device holds A near 1.0 V, so MN2 and MN3 are weak and D alone keeps the state; the two-finger sizing flips at about 11 fC at tt and the study found no q10p sizing, writable or not, that recovers from 50 fC in read at every corner
      - serious

@@ -7,10 +7,11 @@ from . import kits
 
 SIZES = Path(__file__).parent / "sizes"
 KEYS = {"access", "cell_ratio", "drive_ratio", "pullup_ratio", "pulldown_l", "drive_l", "pullup_l"}
+OPTIONAL = {"pullup_cd_l"}  # length of MP2 and MP4, the C and D pull-ups, where it differs from MP1 and MP3
 ROLES = {
     "MN1": "pulldown", "MN3": "pulldown",
     "MN2": "drive", "MN4": "drive",
-    "MP1": "pullup", "MP2": "pullup", "MP3": "pullup", "MP4": "pullup",
+    "MP1": "pullup", "MP2": "pullup_cd", "MP3": "pullup", "MP4": "pullup_cd",
     "MP5": "access", "MP6": "access",
 }
 # The study variant keeps the documents' cell ratio of two on every pull-down, at minimum length.
@@ -40,9 +41,13 @@ class Sizing:
     drive: Size
     pullup: Size
     fingers: int = 1  # of each access device, each its own instance of the access size
+    pullup_cd: Size = None  # MP2 and MP4 where they differ from MP1 and MP3
 
     def device(self, name):
-        return getattr(self, ROLES[name])
+        role = ROLES[name]
+        if role == "pullup_cd":
+            return self.pullup_cd or self.pullup
+        return getattr(self, role)
 
     def instances(self, name):
         """How many instances of its size a device is drawn as."""
@@ -94,7 +99,7 @@ def _sized(kit, kind, w, l, role):
 
 def from_ratios(kit_name, data, variant="q10p"):
     kit = kits.get(kit_name)
-    unknown = set(data) - KEYS
+    unknown = set(data) - KEYS - OPTIONAL
     if unknown or KEYS - set(data):
         raise SizingError(f"sizing for {kit_name}: unknown keys {sorted(unknown)}, missing keys {sorted(KEYS - set(data))}")
     if not isinstance(data["access"], dict):
@@ -112,7 +117,10 @@ def from_ratios(kit_name, data, variant="q10p"):
     pulldown = _sized(kit, "n", _number(data, "cell_ratio") * whole * pulldown_l, pulldown_l, "pulldown")
     drive = _sized(kit, "n", _number(data, "drive_ratio") * pulldown.ratio * drive_l, drive_l, "drive")
     pullup = _sized(kit, "p", _number(data, "pullup_ratio") * whole * pullup_l, pullup_l, "pullup")
-    return Sizing(kit.name, variant, access, pulldown, drive, pullup, fingers)
+    pullup_cd = None
+    if "pullup_cd_l" in data:
+        pullup_cd = _sized(kit, "p", pullup.w, _number(data, "pullup_cd_l"), "pullup_cd")
+    return Sizing(kit.name, variant, access, pulldown, drive, pullup, fingers, pullup_cd)
 
 
 def load(kit_name, variant="q10p", path=None):

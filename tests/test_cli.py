@@ -2,6 +2,7 @@ import subprocess
 import sys
 
 from howl import cli
+from howl.kits import rules as kit_rules
 
 
 def test_unknown_kit_names_the_kits(capsys):
@@ -32,9 +33,16 @@ def test_garbled_sizing_file_exits_non_zero(tmp_path, capsys):
     assert "howl:" in capsys.readouterr().err
 
 
-def test_kit_without_layout_rules_exits_non_zero(tmp_path, capsys):
+def test_kit_without_layout_rules_exits_non_zero(tmp_path, capsys, monkeypatch):
+    monkeypatch.delitem(kit_rules.RULES, "ihp-sg13g2")
     assert cli.main(["cell", "q10p", "--kit", "ihp-sg13g2", "--out", str(tmp_path), "--no-drc"]) == 1
     assert "ihp-sg13g2" in capsys.readouterr().err
+
+
+def test_sg13g2_cell_is_drawn(tmp_path, capsys):
+    assert cli.main(["cell", "q10p", "--kit", "ihp-sg13g2", "--out", str(tmp_path), "--no-drc"]) == 0
+    assert (tmp_path / "howl_q10p.gds").is_file() and (tmp_path / "howl_q10p_row.gds").is_file()
+    assert "W=0.200u" in (tmp_path / "howl_q10p.spice").read_text()
 
 
 def test_bench_with_unknown_corner_exits_non_zero(tmp_path, capsys):
@@ -42,7 +50,8 @@ def test_bench_with_unknown_corner_exits_non_zero(tmp_path, capsys):
     assert "unknown corner 'xx'" in capsys.readouterr().err
 
 
-def test_bench_on_an_undrawn_kit_stops_with_one_line(tmp_path, capsys):
+def test_bench_on_an_undrawn_kit_stops_with_one_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.delitem(kit_rules.RULES, "ihp-sg13g2")
     argv = ["bench", "rsnm", "--kit", "ihp-sg13g2", "--corner", "ss", "--temp", "-45", "--vdd", "1.08",
             "--out", str(tmp_path)]
     assert cli.main(argv) == 1

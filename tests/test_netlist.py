@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from howl import cells, sizing
+from howl import cells, kits, sizing
 
 # The bitcell as the architecture tables it: device, type, drain, gate, source.
 ARCHITECTURE = {
@@ -42,8 +42,11 @@ def test_ten_devices_as_tabled(kit):
         assert nets == [drain, gate, source]
         assert body == ("VNB" if kind == "n" else "VPB")
         assert set(params) == {"W", "L"}
-        assert float(params["W"]) == pytest.approx(sizes.device(device).w)
-        assert float(params["L"]) == pytest.approx(sizes.device(device).l)
+        # SG13G2's models take metres, so its sizes carry the u suffix
+        unit = kits.get(kit).size_unit
+        assert params["W"].endswith(unit) and params["L"].endswith(unit)
+        assert float(params["W"].removesuffix(unit) if unit else params["W"]) == pytest.approx(sizes.device(device).w)
+        assert float(params["L"].removesuffix(unit) if unit else params["L"]) == pytest.approx(sizes.device(device).l)
 
 
 def test_access_fingers_are_instances():

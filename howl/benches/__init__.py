@@ -116,7 +116,7 @@ def standalone(kit_name, corner, temp, netlist=None):
     kit = kits.get(kit_name)
     if corner not in kit.corners:
         raise BenchError(f"unknown corner '{corner}' for {kit.name}; known corners: {', '.join(kit.corners)}")
-    lines = [f".lib {kit.path(kit.model_lib)} {corner}", f".temp {temp:g}", ".options seed=1"]
+    lines = [kit.models(corner), f".temp {temp:g}", ".options seed=1"]
     if netlist:
         lines.insert(1, f".include {Path(netlist).resolve()}")
     return lines
@@ -155,6 +155,13 @@ def split_by_condition(output, counts, conditions):
             for index in range(len(conditions))]
 
 
+def spiceinit(folder, kit_name):
+    """The kit's .spiceinit in the run folder, where ngspice reads it (SG13G2 loads its OSDI models there)."""
+    text = kits.get(kit_name).spiceinit()
+    if text:
+        (Path(folder) / ".spiceinit").write_text(text)
+
+
 def simulate(path, folder):
     path, folder = Path(path), Path(folder)
     log = folder / f"{path.stem}.log"
@@ -191,6 +198,7 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = netlist or cell_netlist(folder, kit.name, variant)
+    spiceinit(folder, kit.name)
     conditions = [Condition(vdd or kit.vdd_nominal, temp) for vdd in supplies for temp in temps]
 
     # One ngspice run per corner, because ngspice reads a .lib only while it parses a circuit.

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, kits
-from . import LEVELS, BenchError, cell_netlist, parse, run, simulate
+from . import LEVELS, BenchError, cell_netlist, parse, run, simulate, spiceinit
 
 TOLERANCE = 0.15
 STATES = (("one", ("A", "D"), ("B", "C")), ("zero", ("B", "C"), ("A", "D")))
@@ -58,7 +58,7 @@ def _probe(kit, state, device, part):
 def _deck(kit, corner, vdd, temp, netlist, cell, bitline, wordline, devices):
     levels = {"0": "0", "vdd": "{vdd}"}
     lines = [f"hand sum of off-device leakage in {cell}",
-             f".lib {kit.path(kit.model_lib)} {corner}",
+             kit.models(corner),
              f".include {Path(netlist).resolve()}",
              f".temp {temp:g}",
              f".param vdd={vdd:g}",
@@ -116,6 +116,7 @@ def hand_sum(folder, kit_name="sky130", corner="tt", vdd=None, temp=27, netlist=
     netlist = netlist or cell_netlist(folder, kit.name, variant)
     vdd = vdd or kit.vdd_nominal
     devices = [(instance, drain, gate, source) for instance, _, drain, gate, source in cells.instances(kit.name, variant)]
+    spiceinit(folder, kit.name)
     text, names = _deck(kit, corner, vdd, temp, netlist, cells.cell_name(variant), bitline, wordline, devices)
     path = folder / f"holdcheck_{corner}.sp"
     path.write_text(text)

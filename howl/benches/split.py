@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import FIGURES, BenchError, Condition, environment, simulate, standalone
+from . import FIGURES, BenchError, Condition, environment, simulate, spiceinit, standalone
 from . import gates, measure
 
 STEP_V = 1e-3
@@ -195,6 +195,8 @@ def sweep(bench, folder, kit_name, corner, conditions, netlist, cell, core=gates
           plot=False):
     """Figures at each condition, from one model load."""
     preamble = standalone(kit_name, corner, conditions[0].temp)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, kit_name)
     results = execute(bench, folder, kit_name, [condition.run() for condition in conditions], preamble,
                       Path(netlist).read_text(), cell, core, removed, bias, plot)
     for condition, (_, lines) in zip(conditions, results):

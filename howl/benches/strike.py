@@ -228,9 +228,10 @@ class Single:
 
 def single(folder, kit_name, corner, condition, netlist, each, variant="q10p", plot=True):
     """The critical charge of one case, and the strike bench's flag and waveforms for it."""
-    from . import deck, simulate, split_by_condition
+    from . import deck, simulate, spiceinit, split_by_condition
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, kit_name)
     found = {}
     for bench in ("qcrit", "strike"):
         path = folder / f"{bench}_{each.name}.sp"

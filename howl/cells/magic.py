@@ -44,3 +44,18 @@ def write(layout, kit_name, folder, drc=True):
     if not total:
         raise MagicError("magic printed no DRC count")
     return {why: int(count) for count, why in re.findall(r"^DRC_RULE (\d+) (.*)$", output, re.M)}
+
+
+def row(kit_name, folder, name, placements):
+    """A cell of instances side by side, (cell, x in um) each, saved as .mag and GDS beside them."""
+    # erase clears paint but keeps instances, so an old row is removed first
+    (Path(folder) / f"{name}.mag").unlink(missing_ok=True)
+    lines = [f"load {name} -silent", "snap internal"]
+    for cell, x in placements:
+        lines += [f"box {x:.3f}um 0um {x + 0.01:.3f}um 0.01um", f"getcell {cell}"]
+    lines += [f"save {name}", f"gds write {name}.gds"]
+    run(kit_name, "\n".join(lines) + "\n", folder, name)
+    path = Path(folder) / f"{name}.gds"
+    if not path.is_file():
+        raise MagicError(f"magic wrote no {path}")
+    return path

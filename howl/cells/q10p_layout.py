@@ -18,6 +18,9 @@ class Frame:
     nwell_y: float
 
 
+JUMPER_SLACK = 0.06  # extra room between the C and D jumpers on metal 1
+
+
 def _up(value):
     """Round up to the manufacturing grid."""
     return snap(math.ceil(value / GRID - 1e-6) * GRID)
@@ -37,7 +40,7 @@ def draw(sizes, kit_name, name):
     cut, half = r["cut"], r["cut"] / 2
     to_gate = r["gate_to_contact"]
 
-    pd, dr, pu = sizes.pulldown, sizes.drive, sizes.pullup
+    pd, dr, pu, pu_cd = sizes.pulldown, sizes.drive, sizes.device("MP1"), sizes.device("MP2")
     # The two access devices share the WL lines, so they share their length.
     acc_bl, acc_blb = sizes.device("MP5"), sizes.device("MP6")
     if abs(acc_bl.l - acc_blb.l) > 1e-9:
@@ -50,19 +53,24 @@ def draw(sizes, kit_name, name):
     # Every shape stays inside the outline, so the n-well edge sets the margin of the PMOS rows.
     edge = max(r["diff_space"] / 2, r["nwell_over_pdiff"])
     x_a = edge + r["diff_enclose"] + half
-    slot1 = (x_a + half + to_gate, max(pd.l, pu.l))
-    slot2_l = max(dr.l, pu.l)
+    # A dog-boned contact column must also keep the gate's end cap clear of its wider diffusion.
+    contact_w = cut + 2 * r["diff_enclose_end"]  # least diffusion width under a contact
+    core_to_gate = to_gate
+    if min(pd.w, dr.w, pu.w, pu_cd.w) < contact_w:
+        core_to_gate = max(to_gate, r["diff_enclose"] + r["poly_to_diff"])
+    slot1 = (x_a + half + core_to_gate, max(pd.l, pu.l))
+    slot2_l = max(dr.l, pu_cd.l)
     inset = lambda length, slot: (slot - length) / 2
-    contact_region = cut + 2 * to_gate
+    contact_region = cut + 2 * core_to_gate
     jog_region = r["diff_past_gate"] + r["poly_to_diff"]
     middle = max(contact_region,
                  _gate_gap((pd.w, inset(pd.l, slot1[1])), (dr.w, inset(dr.l, slot2_l)), contact_region, jog_region),
-                 _gate_gap((pu.w, inset(pu.l, slot1[1])), (pu.w, inset(pu.l, slot2_l)), contact_region, jog_region))
+                 _gate_gap((pu.w, inset(pu.l, slot1[1])), (pu_cd.w, inset(pu_cd.l, slot2_l)), contact_region, jog_region))
     middle = _up(middle / 2) * 2  # keeps the supply column on the grid
     slot1_x = (slot1[0], slot1[0] + slot1[1])
     slot2_x = (slot1_x[1] + middle, slot1_x[1] + middle + slot2_l)
     x_s = (slot1_x[1] + slot2_x[0]) / 2
-    x_d = slot2_x[1] + to_gate + half
+    x_d = slot2_x[1] + core_to_gate + half
     half_width = x_d + half + r["diff_enclose"] + r["diff_space"] / 2
     spans = (edge + acc_bl.w, edge + acc_blb.w)  # from each side's edge to the inner end of its access device
     wl_contact_room = 2 * r["pc_to_pdiff"] + cut
@@ -72,15 +80,28 @@ def draw(sizes, kit_name, name):
     # ROWS
     rail = r["rail"] / 2
     vss_y = rail
-    n_top = _up(r["diff_space"] / 2 + max(pd.w, dr.w))
+    n_top = _up(r["diff_space"] / 2 + max(pd.w, dr.w, contact_w))
     line1 = (n_top + r["poly_to_diff"], n_top + r["poly_to_diff"] + r["poly_width"])
-    pc1_y = n_top + r["pc_to_ndiff"] + half
+    # The gate A contact also keeps its interconnect pad clear of the NMOS contacts below it.
+    pc_li_half = d.poly_contact_li(0, 0, mcon=True).height / 2
+    pc1_y = _up(max(n_top + r["pc_to_ndiff"] + half, n_top - r["diff_enclose_end"] + r["li_space"] + pc_li_half
+                         + (GRID if "li_min_area" in r else 0)))  # a grown pad may round up one grid step
     pad1_top = pc1_y + half + r["pc_poly_enclose"]
     line2 = (pad1_top + r["poly_space"], pad1_top + r["poly_space"] + r["poly_width"])
-    line3 = (line2[1] + r["poly_space"], line2[1] + r["poly_space"] + r["poly_width"])
+    # The D jumper runs on metal 1 under the C and D contacts and must clear the A jumper below it.
+    m1_pad_y = r.get("mcon_cut", cut) / 2 + r["m1_enclose"]
+    m1_half = max(m1_pad_y, r["m1_width"] / 2)
+    y_a = vss_y + r["rail"] / 2 + r["m1_space"] + m1_half
+    a_jumper_top = max(y_a, pc1_y) + m1_half
+    pc3_low = a_jumper_top + 2 * r["m1_space"] + r["m1_width"] + m1_half + JUMPER_SLACK
+    line3_low = max(line2[1] + r["poly_space"], pc3_low - half - r["pc_poly_enclose"])
+    line3 = (_up(line3_low), _up(line3_low) + r["poly_width"])
     pc3_y = line3[0] + r["pc_poly_enclose"] + half
-    p_bottom = _up(pc3_y + half + r["pc_to_pdiff"])
-    p_top = p_bottom + pu.w
+    # The VDD rail runs over the middle of the pull-up row and must clear the C and D jumpers.
+    m1_clear = m1_half + r["m1_space"]
+    p_row = max(pu.w, cut + 2 * r["diff_enclose_end"])
+    p_bottom = _up(max(pc3_y + half + r["pc_to_pdiff"], pc3_y + m1_clear + r["rail"] / 2 - p_row / 2))
+    p_top = p_bottom + max(pu.w, contact_w)
     vdd_y = snap((p_bottom + p_top) / 2)
     a_bottom = _up(max(p_top + r["diff_space"], p_top + r["poly_endcap"] + r["poly_to_diff"]))
     # Each access device is `fingers` gates stacked along the height between contact rows. The rows
@@ -118,10 +139,12 @@ def draw(sizes, kit_name, name):
             rects = [Rect(left_end, span(w1)[0], step, span(w1)[1]), Rect(step, span(w2)[0], right_end, span(w2)[1])]
         for rect in rects:
             d.paint(layer, mirror_side(rect))
-        lo, hi = span(narrow)
+        # A device narrower than a contact gets a wider diffusion at each contact column (a dog bone),
+        # grown away from the gate lines.
         for x, w in ((x_a, w1), (x_s, narrow), (x_d, w2)):
-            y1, y2 = span(w)
-            y1, y2 = (lo, hi) if x == x_s else (y1, y2)
+            y1, y2 = span(max(w, contact_w))
+            if w < contact_w:
+                d.paint(layer, mirror_side(Rect(x - half - r["diff_enclose"], y1, x + half + r["diff_enclose"], y2)))
             d.diff_contact(kind, mirror_side(Rect(x - half, 0, x + half, 1)).cx, y1 + r["diff_enclose_end"], y2 - r["diff_enclose_end"])
         gates = []
         for g, w in ((g1, w1), (g2, w2)):
@@ -136,8 +159,8 @@ def draw(sizes, kit_name, name):
 
     n_left = device_row("n", True, n_top, (pd.w, pd.l), (dr.w, dr.l), slots, left)      # MN1, MN4
     n_right = device_row("n", True, n_top, (pd.w, pd.l), (dr.w, dr.l), slots, right)    # MN3, MN2
-    p_left = device_row("p", False, p_bottom, (pu.w, pu.l), (pu.w, pu.l), slots, left)  # MP1, MP4
-    p_right = device_row("p", False, p_bottom, (pu.w, pu.l), (pu.w, pu.l), slots, right)  # MP3, MP2
+    p_left = device_row("p", False, p_bottom, (pu.w, pu.l), (pu_cd.w, pu_cd.l), slots, left)  # MP1, MP4
+    p_right = device_row("p", False, p_bottom, (pu.w, pu.l), (pu_cd.w, pu_cd.l), slots, right)  # MP3, MP2
 
     # GATE LINES
     # Track 1 joins MN2 and MN3 (gate A), track 2 joins MN1 and MN4 (gate B) and runs under the
@@ -164,7 +187,10 @@ def draw(sizes, kit_name, name):
     strap_y = (n_top + p_bottom) / 2
     for node, x in (("A", x_a), ("D", x_d), ("C", x_c), ("B", mirror(x_a))):
         layout.label(node, r["li"], Rect(x - half, strap_y - half, x + half, strap_y + half), port=False)
-    y_a = vss_y + r["rail"] / 2 + r["m1_space"] + half + r["m1_enclose"]
+    m1 = r["m1_width"]
+    mcon_half = r.get("mcon_cut", cut) / 2
+    mcon_li_x = mcon_half + r["mcon_li_enclose_end"] if "mcon_li_enclose" in r else 0
+    m1_pad_x = mcon_half + r["m1_enclose_end"]
     end = r["diff_enclose_end"]
     for x, y1, y2 in ((x_a, min(n_top - pd.w + end, y_a - half), a_bottom + 0.2), (x_d, n_top - dr.w + end, p_top - end),
                       (x_c, n_top - dr.w + end, p_top - end), (x_b, n_top - pd.w + end, a_bottom + 0.2)):
@@ -175,7 +201,8 @@ def draw(sizes, kit_name, name):
     d.poly_contact(x_s_right, pc1_y, mcon=True)                       # gate A
     pc2_y = line2[1] - r["pc_poly_enclose"] - half
     d.poly_contact(x_b, pc2_y)                                        # gate B, into the B strap
-    x_c_pad = x_d - li_half - r["li_space"] - half - 0.01
+    x_c_pad = x_d - max(max(li_half, mcon_li_x) + r["li_space"] + max(half, mcon_li_x) + 0.01,
+                        m1_pad_x + r["m1_space"] + max(m1_pad_x, m1 / 2))
     x_d_pad = mirror(x_c_pad)
     pad_c = d.poly_contact(x_c_pad, pc3_y, mcon=True)                # gate C
     pad_d = d.poly_contact(x_d_pad, pc3_y, mcon=True)                # gate D
@@ -187,13 +214,12 @@ def draw(sizes, kit_name, name):
             d.paint("poly", Rect(x1, pad.y1, x2, pad.y2))
 
     # CROSSINGS ON METAL 1
-    m1 = r["m1_width"]
     d.vwire("m1", x_s_right, y_a, pc1_y)
     d.hwire("m1", x_a, x_s_right, y_a)
     d.mcon(x_a, y_a)
     d.hwire("m1", x_c_pad, x_c, pc3_y)
     d.mcon(x_c, pc3_y)
-    y_down = pc3_y - (half + r["m1_enclose"]) - r["m1_space"] - m1 / 2 - 0.06
+    y_down = pc3_y - m1_half - r["m1_space"] - m1 / 2 - JUMPER_SLACK
     d.vwire("m1", x_d_pad, y_down, pc3_y)
     d.hwire("m1", x_d, x_d_pad, y_down)
     d.mcon(x_d, y_down)
@@ -201,8 +227,8 @@ def draw(sizes, kit_name, name):
     # SUPPLY CONTACTS
     for x in (x_s, x_s_right):
         d.paint("li", Rect(x - half, vss_y - half, x + half, n_top - min(pd.w, dr.w) + 0.06))
-        d.mcon(x, vss_y)
-        d.mcon(x, vdd_y)
+        d.mcon(x, vss_y, grow=True)
+        d.mcon(x, vdd_y, grow=True)
     d.paint("m1", Rect(0, vss_y - rail, width, vss_y + rail))
     d.paint("m1", Rect(0, vdd_y - rail, width, vdd_y + rail))
 
@@ -221,15 +247,15 @@ def draw(sizes, kit_name, name):
         room = li_bar + r["li_space"] + r["li_enclose_end"]
         short = (x_node + room, inner[1]) if side == "BL" else (inner[0], x_node - room)
         x_via = snap((short[0] + short[1]) / 2) if fingers > 1 else (x1 + x2) / 2
-        if short[1] - short[0] < cut:
+        if fingers > 1 and short[1] - short[0] < cut:
             raise SizingError(f"access width {x2 - x1:g} um leaves no room for the {side} contacts beside the node bar")
         for index, y in enumerate(rows):
             if index % 2 == 0:
                 d.diff_row("p", *inner, y)
                 continue
             d.diff_row("p", *(short if index + 1 < len(rows) else inner), y)
-            d.mcon(x_via, y)
-            d.via1(x_via, y)
+            d.mcon(x_via, y, grow=True)
+            d.via1(x_via, y, grow=True)
         if fingers > 1:
             d.paint("li", Rect(x_node - li_bar, rows[0], x_node + li_bar, rows[-1 if fingers % 2 == 0 else -2]))
         d.vwire("m2", x_via, 0 + r["m2_width"] / 2, height - r["m2_width"] / 2)

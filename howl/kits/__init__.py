@@ -30,6 +30,8 @@ class Kit:
     magic_rc: str
     corners: tuple = ("tt", "ss", "ff", "sf", "fs")
     spice_init: str = ""
+    size_unit: str = ""  # suffix of W and L in a netlist, where the models take metres
+    lib_section: str = "{corner}"  # the model library's section of a process corner
     extra: dict = field(default_factory=dict)
 
     @property
@@ -38,6 +40,17 @@ class Kit:
 
     def path(self, relative):
         return self.root / relative
+
+    def models(self, corner):
+        """The .lib line of a process corner."""
+        return f".lib {self.path(self.model_lib)} {self.lib_section.format(corner=corner)}"
+
+    def spiceinit(self):
+        """The kit's .spiceinit with its paths made absolute, or "" where the kit has none."""
+        if not self.spice_init:
+            return ""
+        text = self.path(self.spice_init).read_text()
+        return text.replace("$PDK_ROOT/$PDK", str(self.root)).replace("$PDK_ROOT", str(self.root.parent))
 
     def snap(self, value):
         """Round a dimension to the kit's manufacturing grid."""

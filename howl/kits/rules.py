@@ -37,9 +37,60 @@ SKY130 = {
     "nwell_over_ntap": 0.18,
     "ptap_to_nwell": 0.13,
     "rail": 0.30,            # m1 supply rail width
+    "tap_width": 0.7,
 }
 
-RULES = {"sky130": SKY130}
+# SG13G2 has no local interconnect: the contacts land on Metal1. The roles of the SKY130 stack move
+# up one level, so the straps are Metal1, the crossings and rails Metal2 and the bitlines Metal3.
+# Magic's Via1 and Via2 types are drawn 0.2 um square with the Metal2 and Metal3 enclosure inside.
+SG13G2 = {
+    "ndiff": "ndiff", "pdiff": "pdiff", "ndc": "ndc", "pdc": "pdc", "ptap": "psd", "ntap": "nsd",
+    "ptapc": "psc", "ntapc": "nsc", "poly": "poly", "pc": "pc", "li": "metal1", "mcon": "via1",
+    "m1": "metal2", "via1": "via2", "m2": "metal3", "nwell": "nwell", "pwell": "pwell",
+    "cut": 0.16,             # Cont
+    "cut_space": 0.18,
+    "diff_enclose": 0.07,
+    "diff_enclose_end": 0.07,
+    "diff_space": 0.21,
+    "gate_to_contact": 0.11,
+    "poly_width": 0.13,
+    "poly_space": 0.18,
+    "poly_endcap": 0.18,
+    "poly_to_diff": 0.07,
+    "diff_past_gate": 0.23,
+    "pc_to_ndiff": 0.14,
+    "pc_to_pdiff": 0.14,
+    "pc_poly_enclose": 0.07,
+    "pc_poly_enclose_end": 0.07,
+    "li_width": 0.16,
+    "li_space": 0.18,
+    "li_enclose_end": 0.05,
+    "mcon_cut": 0.20,        # Via1 with its Metal2 enclosure
+    "mcon_li_enclose": 0.005,
+    "mcon_li_enclose_end": 0.05,
+    "mcon_space": 0.21,
+    "m1_enclose": 0.0,
+    "m1_enclose_end": 0.05,
+    "m1_width": 0.20,
+    "m1_space": 0.21,
+    "via": 0.20,             # Via2 with its Metal3 enclosure
+    "via_enclose": 0.0,
+    "via_enclose_end": 0.05,
+    "m2_width": 0.20,
+    "m2_space": 0.21,
+    "nwell_over_pdiff": 0.31,
+    "nwell_to_ndiff": 0.31,
+    "nwell_over_ntap": 0.24,
+    "ptap_to_nwell": 0.24,
+    "rail": 0.30,            # Metal2 supply rail width
+    "tap_width": 1.1,        # the substrate tie's pSD reaches 0.25 um2 (pSD.k)
+    "tie_inset": 0.07,       # Activ over Cont in the ties
+    "li_min_area": 0.09,     # M1.d
+    "m1_min_area": 0.144,    # M2.d
+    "m2_min_area": 0.144,    # M3.d
+}
+
+RULES = {"sky130": SKY130, "ihp-sg13g2": SG13G2}
 
 
 class NoRules(ValueError):

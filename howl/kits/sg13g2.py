@@ -13,4 +13,6 @@ KIT = Kit(
     model_lib="libs.tech/ngspice/models/cornerMOSlv.lib",
     magic_rc="libs.tech/magic/ihp-sg13g2.magicrc",
     spice_init="libs.tech/ngspice/.spiceinit",
+    size_unit="u",
+    lib_section="mos_{corner}",
 )

@@ -1,4 +1,15 @@
-from .geometry import Rect, centred
+from .geometry import Rect, centred, snap
+
+
+def _least_area(rect, area, along_x):
+    """The rectangle grown along one axis, about its centre, to at least the given area."""
+    if not area or rect.width * rect.height >= area - 1e-9:
+        return rect
+    if along_x:
+        grow = snap((area / rect.height - rect.width) / 2 + 0.0025)
+        return rect.grown(grow, 0)
+    grow = snap((area / rect.width - rect.height) / 2 + 0.0025)
+    return rect.grown(0, grow)
 
 
 class Drawer:
@@ -37,27 +48,50 @@ class Drawer:
         pad = cut.grown(end, side) if wide_x else cut.grown(side, end)
         self.paint("poly", pad)
         self.paint("pc", cut)
-        self.paint("li", cut.grown(0, r["li_enclose_end"]))
+        self.paint("li", self.poly_contact_li(x, y, mcon))
         if mcon:
             self.mcon(x, y)
         return pad
 
-    # METAL
-    def mcon(self, x, y, wide_x=True):
+    def poly_contact_li(self, x, y, mcon=False):
+        """The local interconnect that a poly contact paints, with its mcon's pad where the kit has one."""
         r = self.rules
-        cut = centred(x, y, r["cut"], r["cut"])
-        self.paint("mcon", cut)
-        end, side = r["m1_enclose_end"], r["m1_enclose"]
-        return self.paint("m1", cut.grown(end, side) if wide_x else cut.grown(side, end))
+        li = centred(x, y, r["cut"], r["cut"]).grown(0, r["li_enclose_end"])
+        if mcon and "mcon_li_enclose" in r:
+            li = li.union(self._mcon_li(x, y, True))
+        return _least_area(li, r.get("li_min_area"), False)
 
-    def via1(self, x, y, wide_y=True):
+    # METAL
+    def _mcon_li(self, x, y, wide_x):
+        r = self.rules
+        size = r.get("mcon_cut", r["cut"])
+        cut = centred(x, y, size, size)
+        end, side = r["mcon_li_enclose_end"], r["mcon_li_enclose"]
+        return cut.grown(end, side) if wide_x else cut.grown(side, end)
+
+    def mcon(self, x, y, wide_x=True, grow=False):
+        """An mcon with its metal pads; grow makes a lone top pad reach the least metal area."""
+        r = self.rules
+        size = r.get("mcon_cut", r["cut"])
+        cut = centred(x, y, size, size)
+        self.paint("mcon", cut)
+        if "mcon_li_enclose" in r:
+            li = self._mcon_li(x, y, wide_x)
+            self.paint("li", _least_area(li, r.get("li_min_area"), wide_x) if grow else li)
+        end, side = r["m1_enclose_end"], r["m1_enclose"]
+        pad = cut.grown(end, side) if wide_x else cut.grown(side, end)
+        return self.paint("m1", _least_area(pad, r.get("m1_min_area"), wide_x) if grow else pad)
+
+    def via1(self, x, y, wide_y=True, grow=False):
         r = self.rules
         cut = centred(x, y, r["via"], r["via"])
         # Magic's via type carries its minimum metal enclosure, and the cut is generated inside it.
         self.paint("via1", cut.grown(r["via_enclose"]))
         end, side = r["via_enclose_end"], r["via_enclose"]
-        self.paint("m1", cut.grown(end, side))
-        return self.paint("m2", cut.grown(side, end) if wide_y else cut.grown(end, side))
+        lower = cut.grown(end, side)
+        upper = cut.grown(side, end) if wide_y else cut.grown(end, side)
+        self.paint("m1", _least_area(lower, r.get("m1_min_area"), True) if grow else lower)
+        return self.paint("m2", _least_area(upper, r.get("m2_min_area"), not wide_y) if grow else upper)
 
     def hwire(self, layer, x1, x2, y, width=None):
         width = width or self.rules[f"{layer}_width"]

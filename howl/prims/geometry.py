@@ -38,6 +38,10 @@ class Rect:
         dy = dx if dy is None else dy
         return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
 
+    def union(self, other):
+        """The bounding box of both."""
+        return Rect(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
     def snapped(self):
         return Rect(snap(self.x1), snap(self.y1), snap(self.x2), snap(self.y2))
 
@@ -91,7 +95,9 @@ class Layout:
                 if label.direction:
                     lines.append(f"port class {label.direction}")
         if self.boundary:
-            lines.append(f"property FIXED_BBOX {{{' '.join(str(round(v / GRID)) for v in (self.boundary.x1, self.boundary.y1, self.boundary.x2, self.boundary.y2))}}}")
+            # Magic's internal unit differs between tech files, so the box is set in microns first.
+            lines.append(f"box {_box(self.boundary)}")
+            lines.append("property FIXED_BBOX [box values]")
         return "\n".join(lines) + "\n"
 
 

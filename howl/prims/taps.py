@@ -13,12 +13,15 @@ def tap_row(name, rules, width, frame, tie_height=0.42):
         raise ValueError(f"tap row {name}: {width} um is too narrow for a contacted tie")
 
     # SUBSTRATE TIE
+    # The tie is as tall as the room under the n-well allows, up to tie_height.
+    inset_y = rules.get("tie_inset", 0.12)
     p_bottom = frame.vss_y - rules["rail"] / 2 + rules["diff_space"] / 2
-    p_top = p_bottom + tie_height
-    if p_top > frame.nwell_y - rules["ptap_to_nwell"]:
+    p_top = min(p_bottom + tie_height, frame.nwell_y - rules["ptap_to_nwell"])
+    if p_top - p_bottom < rules["cut"] + 2 * inset_y - 1e-9:
         raise ValueError(f"tap row {name}: the substrate tie reaches the n-well")
     d.paint("ptap", Rect(x1, p_bottom, x2, p_top))
-    cut = Rect(x1 + rules["li_enclose_end"], p_bottom + 0.12, x2 - rules["li_enclose_end"], p_top - 0.12)
+    inset_x = max(rules["li_enclose_end"], rules["diff_enclose"])
+    cut = Rect(x1 + inset_x, p_bottom + inset_y, x2 - inset_x, p_top - inset_y)
     d.paint("ptapc", cut)
     d.paint("li", Rect(cut.x1 - rules["li_enclose_end"], frame.vss_y - half, cut.x2 + rules["li_enclose_end"], cut.y2))
     d.mcon(width / 2, frame.vss_y)
@@ -29,7 +32,7 @@ def tap_row(name, rules, width, frame, tie_height=0.42):
     if n_bottom < frame.nwell_y + rules["nwell_over_ntap"]:
         raise ValueError(f"tap row {name}: the n-well tie leaves the n-well")
     d.paint("ntap", Rect(x1, n_bottom, x2, n_top))
-    cut = Rect(x1 + rules["li_enclose_end"], n_bottom + 0.12, x2 - rules["li_enclose_end"], n_top - 0.12)
+    cut = Rect(x1 + inset_x, n_bottom + inset_y, x2 - inset_x, n_top - inset_y)
     d.paint("ntapc", cut)
     d.paint("li", cut.grown(rules["li_enclose_end"], 0))
     d.mcon(width / 2, frame.vdd_y)

@@ -1,4 +1,5 @@
-LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2"}
+LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2",  # SKY130
+              "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3"}  # SG13G2
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "bidirectional": "INOUT"}
 
 

@@ -9,6 +9,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 ```
 make         # installs the package in build/venv and builds every layout, netlist and bench deck
 make test    # pytest, then signoff run on every configuration in signoff/
+make rules   # the own SG13G2 rule script (LU.b, wide-line spacing) on each cell between two taps
+make lvs-klayout  # the SG13G2 kit's KLayout LVS on the bitcell between two taps
 ```
 
 `.ci/run` calls exactly these and then prints `signoff/pending`.
@@ -52,7 +54,7 @@ howl strike q10p --node A --edge 0to1 --kit sky130 [--read] [--corner fs --temp 
 
 rsnm, butterfly and ncurve drive the core gates apart from their nodes, so they rebuild the cell with its gates as ports from the netlist they are given. signoff runs them as commands (`python -m howl.benches.command BENCH`) on the netlist it hands over. The others are plain decks that `howl decks` writes to build/sky130/benches.
 
-Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the known kits. The layout of the SG13G2 cell is not drawn yet, so `--kit ihp-sg13g2` writes the netlist and sizing table and then stops with an error.
+Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the known kits. `--kit ihp-sg13g2` builds into build/sg13g2; its benches load the kit's OSDI models through a `.spiceinit` written into the run folder.
 
 ## Layout of the repository
 
@@ -63,6 +65,7 @@ Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the k
 | howl/templates | Jinja2 netlist templates |
 | howl/prims | layout primitives that write Magic Tcl (`tap_row`, contacts and wires) |
 | howl/cells | cell netlists, the q10p layout, Magic runs, the own well-tie check |
+| howl/rules | the own SG13G2 rule script (KLayout Python) |
 | howl/benches | bench templates and their runner, and the hold cross-check |
 | howl/views | LEF and xschem symbol writers |
 | signoff | signoff configurations, the locked limits copies and the pending list |
