@@ -126,3 +126,10 @@ def test_signoff_deck(tmp_path):
 def test_unknown_level():
     with pytest.raises(benches.BenchError):
         benches.render("hold", bitline="vss")
+
+
+def test_sg13g2_bench_loads_the_kit_models(tmp_path):
+    # The OSDI models come in through the .spiceinit that the run folder gets.
+    figures = benches.run("hold", tmp_path, "ihp-sg13g2", ("tt",), 1.2, 27)["tt"]
+    assert (tmp_path / ".spiceinit").is_file()
+    assert all(0 < value < 5 for value in figures["leak_na"]), figures
