@@ -6,9 +6,9 @@ HOWL := $(PYTHON) -m howl.cli
 CONFIGS := $(wildcard signoff/*_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install cells decks views signoff test clean
+.PHONY: all install cells array decks views signoff test clean
 
-all: cells decks
+all: cells array decks
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -20,6 +20,9 @@ install: $(VENV)/.installed
 cells: install
 	$(HOWL) cell q10p --kit sky130 --out build/sky130
 	$(HOWL) cell q10p --kit ihp-sg13g2 --out build/sg13g2
+
+array: install
+	$(HOWL) array q10p --rows 16 --cols 16 --kit sky130 --out build/sky130
 
 decks: install
 	$(HOWL) decks --kit sky130 --out build/sky130

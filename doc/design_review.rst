@@ -73,12 +73,12 @@ Calibration and first review
      - read-split cross-check from an operating point is capped by the weak pull-up and disagrees by more than 2
      - minor
      - the hand figure uses the initial read current with the 1 node at VDD
-     - read bench cross-check (pending, array issue)
+     - charge sharing from C_A (about 6.2 fF) into C_BL (24.3 fF from the extracted array) moves the bitline about 370 mV at tt, 1.8 V, so the split comes as the access device turns on; tests/test_read.py compares the array bench with one extracted cell on a lumped bitline, 0.050 ns each (doc/array_sky130.md)
    * - R10
      - about 450 ngspice runs a kit and the array transients do not fit 60 minutes of CI on two cores
      - blocking
      - mismatch rows run at the lower supply only, the pattern is kept short, faults re-run one row each, and CI wall time is measured under ``taskset -c 0,1``
-     - .ci/run prints its wall time
+     - .ci/run prints its wall time; the read bench runs on the extracted array cut down to row 0 and the two bitlines read, because the whole array took 59 min of CPU for its 18 points
    * - R11
      - SG13G2 hold with A at 1: five devices at full VDS give about 5.0 nA against a 5 nA row
      - serious
@@ -93,12 +93,12 @@ Calibration and first review
      - tap rows spaced by distance alone leave a short last group, so removing one tap row breaks no rule
      - serious
      - tap rows are spaced evenly with the fewest groups
-     - tap-row fault (not built yet, array issue)
+     - tap columns between 6, 5 and 5 cell columns from LU.2 and LU.3 (tap_groups in howl/prims/tile.py, tests/test_array.py); the tap_column_removed fault in signoff/array_sky130.toml
    * - R14
      - read-split budget at ss, -45 C, 1.4 V from an operating point gives about 2 ns against tens of picoseconds simulated
      - minor
      - the cross-check uses charge sharing with C_A and C_BL from the extracted netlist
-     - read bench cross-check (pending, array issue)
+     - read_split on the extracted array is 35 to 195 ps at every corner and supply end; the charge-sharing figure and the lumped-bitline simulation are in doc/array_sky130.md
 
 Second reading of the plan
 --------------------------

@@ -2,7 +2,7 @@
 from pathlib import Path
 
 from . import benches, cells, kits, sizing
-from .cells import magic, q10p_layout
+from .cells import array as array_layout, magic, q10p_layout
 from .kits import rules as kit_rules
 from .prims import tap_row
 from .views import lef, symbol
@@ -59,4 +59,26 @@ def bench_decks(kit_name, out):
     """The signoff decks of every bench that signoff runs as a deck."""
     out = Path(out) / "benches"
     return [benches.write(bench, out / f"{bench}.sp", kit_name) for bench in benches.FIGURES
-            if bench not in benches.SPLIT]
+            if bench not in benches.SPLIT + benches.ARRAY]
+
+
+def array(variant, kit_name, out, rows, cols, drc=True):
+    """Layout, schematic and LEF of the cell tiled rows by cols with its tap columns."""
+    kit = kits.get(kit_name)
+    out = Path(out)
+    built = cell(variant, kit.name, out, drc=False)
+    sizes = built["sizing"]
+    rules = kit_rules.get(kit.name)
+    bitcell, frame = q10p_layout.draw(sizes, kit.name, built["cell"])
+    name = array_layout.array_name(variant, rows, cols)
+    layout, columns = array_layout.draw(bitcell, frame, built["tap"], rules, rows, cols, name)
+    ports = array_layout.ports(rows, cols)
+    template = cells.environment().get_template("array.spice.j2")
+    (out / f"{name}.spice").write_text(template.render(
+        name=name, rows=rows, cols=cols, taps=columns.taps, kit=kit, ports=ports, cell=built["cell"], tap=built["tap"],
+        cell_text=cells.netlist(kit.name, variant, sizes).split("\n\n", 1)[1].strip(),
+        tap_text=tap_netlist(built["tap"]).split("\n\n", 1)[1].strip()))
+    (out / f"{name}.lef").write_text(lef.block_abstract(layout, ports, [rules[layer] for layer in ("li", "m1", "m2")]))
+    findings = magic.write(layout, kit.name, out, drc=drc)
+    return {"name": name, "columns": columns, "width": layout.boundary.width, "height": layout.boundary.height,
+            "drc": findings}

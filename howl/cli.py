@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import benches, build, cells, kits, sizing
+from .prims import TileError
 
 
 def main(argv=None):
@@ -41,6 +42,14 @@ def main(argv=None):
     strike.add_argument("--out", help="run folder (default build/work/strike)")
     strike.add_argument("--extracted", action="store_true",
                         help="run the netlist that 'signoff extract' wrote to build/extracted")
+
+    array = commands.add_parser("array", help="tile a bitcell into an array with its tap columns")
+    array.add_argument("variant", choices=sorted(sizing.VARIANTS))
+    array.add_argument("--rows", type=int, default=16)
+    array.add_argument("--cols", type=int, default=16)
+    array.add_argument("--kit", default="sky130")
+    array.add_argument("--out")
+    array.add_argument("--no-drc", action="store_true", help="skip Magic's DRC report")
 
     decks = commands.add_parser("decks", help="write the signoff decks of every bench")
     decks.add_argument("--kit", default="sky130")
@@ -84,10 +93,19 @@ def main(argv=None):
                     print(f"{corner}, {vdd:g} V, {temp:g} C:")
                 for name, values in figures.items():
                     print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
+        elif args.command == "array":
+            result = build.array(args.variant, kit.name, out, args.rows, args.cols, drc=not args.no_drc)
+            bits = args.rows * args.cols
+            area = result["width"] * result["height"]
+            print(f"{result['name']}: {result['width']:.3f} x {result['height']:.3f} um = {area:.1f} um2, "
+                  f"{area / bits:.3f} um2 a bit, tap columns between groups of {result['columns'].groups} cells in {out}")
+            for rule, count in result["drc"].items():
+                print(f"{result['name']}: magic drc {count} x {rule}")
         elif args.command == "decks":
             for path in build.bench_decks(kit.name, out):
                 print(path)
-    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules, benches.BenchError) as error:
+    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules, benches.BenchError,
+            TileError) as error:
         print(f"howl: {error}", file=sys.stderr)
         return 1
     return 0

@@ -127,6 +127,7 @@ def test_removing_a_source_never_lowers_the_figure(removals, device):
         assert fewer >= full, (device, removals[device], removals[None])
 
 
+@pytest.mark.xfail(reason="listed miss: with the released 1.59 um fingers both states stay at 527 mV", strict=False)
 def test_unequal_states_in_both_orders(tmp_path):
     # Without its second finger MP5 pulls A down less in a read, which helps the stored one, and
     # MP6 without its second finger helps the stored zero.

@@ -23,7 +23,15 @@ FIGURES = {
     "ncurve": {"svnm_mv": 2, "sinm_ua": 2, "wtv_mv": 2, "wti_ua": 2},
     "strike": {"recovered": 4, "settle_ns": 8, "recovered_0to1": 8, "recovered_read": 4},
     "qcrit": {"qcrit_1to0_fc": 4, "qcrit_0to1_fc": 4, "qcrit_read_1to0_fc": 4, "qcrit_read_0to1_fc": 4},
+    "read": {"split_ns": 2},
 }
+# These decks drive a whole array (howl_<variant>_<rows>x<cols>).
+ARRAY = ("read",)
+ARRAY_SIZE = (16, 16)
+# The run ends 2.1 ns after the WL edge, past the read_split limit of 2 ns, so that a column that
+# does not split prints more than the limit.
+READ = {"wl_edge_ps": 100, "wl_start": 0.5, "pch_start": 0.2, "pch_edge_ps": 50, "pch_w": 1.0, "pch_l": 0.15,
+        "split_mv": 50, "stop_ns": 2.65, "step_ps": 5, "max_step_ps": 10}
 # These decks take the cell with the gates of its core devices as ports, so signoff runs them as a
 # command that splits the netlist it is given (howl/benches/command.py).
 SPLIT = ("rsnm", "butterfly", "ncurve")
@@ -91,6 +99,18 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
     else:
         vdd = vdd or kit.vdd_nominal
         runs = [signoff_run(vdd)]
+    if bench in ARRAY:
+        from .. import cells as cell_views
+        rows, cols = context.pop("rows", ARRAY_SIZE[0]), context.pop("cols", ARRAY_SIZE[1])
+        read = dict(READ)
+        wl_end = read["wl_start"] + read["wl_edge_ps"] / 1000
+        context = {"array": f"howl_{variant}_{rows}x{cols}", "rows": rows, "cols": cols, "nmos": kit.nmos.model,
+                   "unit": kit.size_unit, "wl_end": round(wl_end, 6), "wl_mid": round((read["wl_start"] + wl_end) / 2, 6),
+                   "pch_end": round(read["pch_start"] + read["pch_edge_ps"] / 1000, 6),
+                   "release_ns": round(read["wl_start"] - read["pch_start"] - read["pch_edge_ps"] / 1000, 6),
+                   "kept": context.pop("kept", None), "separator": context.pop("separator", "."),
+                   "stored": lambda row, column: (row == 0) == (column == 0) if column in (0, cols - 1) else (row + column) % 2 == 0,
+                   } | read | context
     if bench in STRIKE:
         from . import strike
         context = strike.context(context.pop("cases", strike.CASES), context.pop("strike", None)) | {
@@ -212,6 +232,9 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
             figures = split.sweep(bench, folder / corner, kit.name, corner, conditions, netlist,
                                   cells.cell_name(variant), plot=plot)
         else:
+            if bench in ARRAY:
+                raise BenchError(f"{bench} runs on the extracted array under signoff "
+                                 f"(python -m howl.benches.command {bench})")
             if bench in STRIKE and levels:
                 raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
             path = folder / f"{bench}_{corner}.sp"

@@ -1,18 +1,19 @@
 """The split benches as signoff runs them, on the netlist that it hands over."""
 import argparse
+import re
 import os
 import sys
 from pathlib import Path
 
-from . import FIGURES, SPLIT, BenchError, signoff_run
-from . import split
+from . import ARRAY, FIGURES, SPLIT, BenchError, parse, render, signoff_run, simulate
+from . import split, trim
 
 NEEDED = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD")
 
 
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(prog="python -m howl.benches.command")
-    parser.add_argument("bench", choices=SPLIT)
+    parser.add_argument("bench", choices=SPLIT + ARRAY)
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--cell", default="howl_q10p")
     args = parser.parse_args(argv)
@@ -32,8 +33,11 @@ def main(argv=None, environ=None):
         except OSError as error:
             raise BenchError(f"{netlist}: {error}") from None
         preamble = [f".include {Path(environ['SIGNOFF_HEADER']).resolve()}"]
-        [(figures, notes)] = split.execute(args.bench, environ["SIGNOFF_DIR"], args.kit, [signoff_run(vdd)],
-                                           preamble, text, args.cell)
+        if args.bench in ARRAY:
+            figures, notes = array_bench(args.bench, environ["SIGNOFF_DIR"], args.kit, vdd, preamble, text, args.cell)
+        else:
+            [(figures, notes)] = split.execute(args.bench, environ["SIGNOFF_DIR"], args.kit, [signoff_run(vdd)],
+                                               preamble, text, args.cell)
     except BenchError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
@@ -47,6 +51,33 @@ def main(argv=None, environ=None):
         for value in figures[name]:
             print(f"{name} = {value:.6g}")
     return 0
+
+
+def read_cells(rows, cols):
+    """Row 0 whole, for the load on its wordline, and columns 0 and cols - 1 whole, the bitlines read."""
+    return {(0, column) for column in range(cols)} | {(row, column) for row in range(rows) for column in (0, cols - 1)}
+
+
+def array_bench(bench, folder, kit_name, vdd, preamble, netlist_text, array):
+    """An array bench on the extracted array cut down to the cells it reads."""
+    match = re.fullmatch(r"howl_(\w+)_(\d+)x(\d+)", array)
+    if not match:
+        raise BenchError(f"{array} is not named as an array, howl_<variant>_<rows>x<cols>")
+    variant, rows, cols = match.group(1), int(match.group(2)), int(match.group(3))
+    cells = read_cells(rows, cols)
+    text, devices, capacitors = trim.trim(netlist_text, array, cells, set(range(cols)))
+    folder = Path(folder)
+    netlist = folder / f"{array}_read.spice"
+    netlist.write_text(text)
+    deck = folder / f"{bench}.sp"
+    # An extracted array is flat (xr0c0_a); a schematic keeps the cell instances (xr0c0.a).
+    separator = "_" if re.search(r"(?im)^\S+(\s+\S+)*\s+xr0c0_a(\s|$)", text) else "."
+    deck.write_text(render(bench, kit_name, variant, vdd=vdd, preamble=[*preamble, f".include {netlist.resolve()}"],
+                           rows=rows, cols=cols, kept=cells, separator=separator))
+    output = simulate(deck, folder)
+    notes = [f"{bench}: {array} cut to {len(cells)} cells, {devices} devices and {capacitors} capacitors"]
+    notes += [line.strip() for line in output.splitlines() if line.startswith("read column")]
+    return parse(output, FIGURES[bench]), notes
 
 
 if __name__ == "__main__":

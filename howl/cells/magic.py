@@ -31,6 +31,8 @@ def run(kit_name, script, folder, name):
 
 def write(layout, kit_name, folder, drc=True):
     """Draw the layout, save .mag and .gds in folder, and return the DRC findings as {rule: count}."""
+    # erase clears paint but keeps instances, so an old view is removed first
+    (Path(folder) / f"{layout.name}.mag").unlink(missing_ok=True)
     script = layout.tcl() + f"save {layout.name}\ngds write {layout.name}.gds\n"
     if drc:
         script += ("select top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"

@@ -80,7 +80,9 @@ def draw(sizes, kit_name, name):
     # ROWS
     rail = r["rail"] / 2
     vss_y = rail
-    n_top = _up(r["diff_space"] / 2 + max(pd.w, dr.w, contact_w))
+    # Rows of an array are mirrored about the VSS edge, so every shape keeps half its spacing from it;
+    # the NMOS gates' end caps reach furthest down.
+    n_top = _up(max(r["diff_space"] / 2, r["poly_space"] / 2 + r["poly_endcap"]) + max(pd.w, dr.w, contact_w))
     line1 = (n_top + r["poly_to_diff"], n_top + r["poly_to_diff"] + r["poly_width"])
     # The gate A contact also keeps its interconnect pad clear of the NMOS contacts below it.
     pc_li_half = d.poly_contact_li(0, 0, mcon=True).height / 2
@@ -91,7 +93,11 @@ def draw(sizes, kit_name, name):
     # The D jumper runs on metal 1 under the C and D contacts and must clear the A jumper below it.
     m1_pad_y = r.get("mcon_cut", cut) / 2 + r["m1_enclose"]
     m1_half = max(m1_pad_y, r["m1_width"] / 2)
-    y_a = vss_y + r["rail"] / 2 + r["m1_space"] + m1_half
+    # The VSS contacts sit high enough in the rail that mirrored rows keep their spacing; the A
+    # jumper above clears both the rail and their pads.
+    mcon_size = r.get("mcon_cut", cut)
+    mcon_vss_y = max(vss_y, r["mcon_space"] / 2 + mcon_size / 2, r["li_space"] / 2 + mcon_size / 2)
+    y_a = max(vss_y + r["rail"] / 2, mcon_vss_y + m1_pad_y) + r["m1_space"] + m1_half
     a_jumper_top = max(y_a, pc1_y) + m1_half
     pc3_low = a_jumper_top + 2 * r["m1_space"] + r["m1_width"] + m1_half + JUMPER_SLACK
     line3_low = max(line2[1] + r["poly_space"], pc3_low - half - r["pc_poly_enclose"])
@@ -216,6 +222,10 @@ def draw(sizes, kit_name, name):
     # CROSSINGS ON METAL 1
     d.vwire("m1", x_s_right, y_a, pc1_y)
     d.hwire("m1", x_a, x_s_right, y_a)
+    # A gap narrower than the spacing between the A jumper and the pad of gate A is filled.
+    gap = (pc1_y - m1_pad_y) - (y_a + m1 / 2)
+    if 0 < gap < r["m1_space"]:
+        d.paint("m1", Rect(x_s_right - m1_pad_x, y_a - m1 / 2, x_s_right + m1_pad_x, pc1_y + m1_pad_y))
     d.mcon(x_a, y_a)
     d.hwire("m1", x_c_pad, x_c, pc3_y)
     d.mcon(x_c, pc3_y)
@@ -225,9 +235,12 @@ def draw(sizes, kit_name, name):
     d.mcon(x_d, y_down)
 
     # SUPPLY CONTACTS
+    # Where the kit puts an interconnect pad under the mcon, the column is as wide as the contact's
+    # pad, so that no notch opens between them.
+    column = half + (r["li_enclose_end"] if "mcon_li_enclose" in r else 0)
     for x in (x_s, x_s_right):
-        d.paint("li", Rect(x - half, vss_y - half, x + half, n_top - min(pd.w, dr.w) + 0.06))
-        d.mcon(x, vss_y, grow=True)
+        d.paint("li", Rect(x - column, mcon_vss_y - mcon_size / 2, x + column, n_top - min(pd.w, dr.w) + 0.06))
+        d.mcon(x, mcon_vss_y, grow=True)
         d.mcon(x, vdd_y, grow=True)
     d.paint("m1", Rect(0, vss_y - rail, width, vss_y + rail))
     d.paint("m1", Rect(0, vdd_y - rail, width, vdd_y + rail))

@@ -38,6 +38,7 @@ SKY130 = {
     "ptap_to_nwell": 0.13,
     "rail": 0.30,            # m1 supply rail width
     "tap_width": 0.7,
+    "tap_reach": 15.0,       # LU.2 and LU.3: every diffusion within 15 um of a tie
 }
 
 # SG13G2 has no local interconnect: the contacts land on Metal1. The roles of the SKY130 stack move
@@ -84,6 +85,7 @@ SG13G2 = {
     "ptap_to_nwell": 0.24,
     "rail": 0.30,            # Metal2 supply rail width
     "tap_width": 1.1,        # the substrate tie's pSD reaches 0.25 um2 (pSD.k)
+    "tap_reach": 20.0,       # LU.a and LU.b: every diffusion within 20 um of a tie
     "tie_inset": 0.07,       # Activ over Cont in the ties
     "li_min_area": 0.09,     # M1.d
     "m1_min_area": 0.144,    # M2.d

@@ -1,5 +1,6 @@
 """Layout primitives that write Magic Tcl for the kit's own devices."""
-from .geometry import Layout, Rect
+from .geometry import Instance, Layout, Rect
 from .taps import tap_row
+from .tile import Columns, TileError, tap_groups, tile
 
-__all__ = ["Layout", "Rect", "tap_row"]
+__all__ = ["Columns", "Instance", "Layout", "Rect", "TileError", "tap_groups", "tap_row", "tile"]

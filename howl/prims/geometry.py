@@ -53,6 +53,15 @@ def centred(x, y, width, height):
     return Rect(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
+@dataclass(frozen=True)
+class Instance:
+    cell: str
+    name: str
+    x: float
+    y: float
+    flipped: bool = False  # upside down, in place
+
+
 @dataclass
 class Label:
     text: str
@@ -70,6 +79,7 @@ class Layout:
         self.name = name
         self.shapes = []
         self.labels = []
+        self.instances = []
         self.boundary = None
 
     def add(self, layer, rect):
@@ -80,8 +90,19 @@ class Layout:
     def label(self, text, layer, rect, port=True, use="", direction=""):
         self.labels.append(Label(text, layer, rect.snapped(), port, use, direction))
 
+    def place(self, instance):
+        self.instances.append(instance)
+        return instance
+
     def tcl(self):
         lines = [f"load {self.name} -silent", "select top cell", "erase *", "snap internal"]
+        # getcell puts the cell's lower left at the box's, and upsidedown flips it within its own box
+        for instance in self.instances:
+            lines += [f"box {_um(instance.x)} {_um(instance.y)} {_um(instance.x + 0.01)} {_um(instance.y + 0.01)}",
+                      f"getcell {instance.cell}"]
+            if instance.flipped:
+                lines.append("upsidedown")
+            lines.append(f"identify {instance.name}")
         for layer, rect in self.shapes:
             lines.append(f"box {_box(rect)}")
             lines.append(f"paint {layer}")

@@ -2,12 +2,17 @@ from .draw import Drawer
 from .geometry import Layout, Rect
 
 
+def tie_inset(rules):
+    """From the tap cell's side to its tie diffusion."""
+    return max(rules["diff_space"] / 2, rules["nwell_over_ntap"])
+
+
 def tap_row(name, rules, width, frame, tie_height=0.42):
     """A strip of substrate and n-well ties that abuts a row of cells and shares its rails and n-well."""
     layout = Layout(name)
     d = Drawer(layout, rules)
     half = rules["cut"] / 2
-    inset = max(rules["diff_space"] / 2, rules["nwell_over_ntap"])
+    inset = tie_inset(rules)
     x1, x2 = inset, width - inset
     if x2 - x1 < rules["cut"] + 2 * rules["li_enclose_end"] - 1e-9:
         raise ValueError(f"tap row {name}: {width} um is too narrow for a contacted tie")
@@ -23,8 +28,11 @@ def tap_row(name, rules, width, frame, tie_height=0.42):
     inset_x = max(rules["li_enclose_end"], rules["diff_enclose"])
     cut = Rect(x1 + inset_x, p_bottom + inset_y, x2 - inset_x, p_top - inset_y)
     d.paint("ptapc", cut)
-    d.paint("li", Rect(cut.x1 - rules["li_enclose_end"], frame.vss_y - half, cut.x2 + rules["li_enclose_end"], cut.y2))
-    d.mcon(width / 2, frame.vss_y)
+    # Mirrored rows meet at the VSS edge, so the contact keeps half its spacing from it.
+    mcon_half = rules.get("mcon_cut", rules["cut"]) / 2
+    mcon_y = max(frame.vss_y, rules["mcon_space"] / 2 + mcon_half, rules["li_space"] / 2 + mcon_half)
+    d.paint("li", Rect(cut.x1 - rules["li_enclose_end"], mcon_y - mcon_half, cut.x2 + rules["li_enclose_end"], cut.y2))
+    d.mcon(width / 2, mcon_y)
 
     # N-WELL TIE
     n_bottom = frame.vdd_y - tie_height / 2

@@ -1,0 +1,64 @@
+read split of {{ array }}
+{%- from "_runs.j2" import conditions with context %}
+{%- for line in preamble %}
+{{ line }}
+{%- endfor %}
+.param vdd={{ vdd }}
+.options num_threads=1 gmin=1e-18
+{%- set last = cols - 1 %}
+
+* SUPPLY, WORDLINES AND PRECHARGE
+* Row 0, the farthest from the bitline ports, is read. Its WL0 is driven at the array's left edge
+* with a {{ wl_edge_ps }} ps fall; the precharge devices (NMOS {{ pch_w }}/{{ pch_l }} um) hold every bitline at
+* VSS and are turned off {{ release_ns }} ns before the WL edge.
+Vvdd vdd 0 {vdd}
+Vwl0 wl0 0 PWL(0 {vdd} {{ wl_start }}n {vdd} {{ wl_end }}n 0)
+Vpch pch 0 PWL(0 {vdd} {{ pch_start }}n {vdd} {{ pch_end }}n 0)
+{%- for column in range(cols) %}
+XPbl{{ column }} bl{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+XPblb{{ column }} blb{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+{%- endfor %}
+
+* ARRAY
+* The extracted array is cut down to row 0 and the two columns read (howl/benches/trim.py).
+* Column 0 of row 0 stores 1 and column {{ last }} stores 0; every other cell of those two columns stores
+* the opposite of its read cell, so that their access leakage works against the split.
+Xarr {% for column in range(cols) %}bl{{ column }} {% endfor %}{% for column in range(cols) %}blb{{ column }} {% endfor %}wl0 {% for row in range(1, rows) %}vdd {% endfor %}vdd 0 {{ array }}
+{%- for row in range(rows) %}
+{%- for column in range(cols) %}
+{%- if kept is none or (row, column) in kept %}
+{%- set one = stored(row, column) %}
+.ic v(xarr.xr{{ row }}c{{ column }}{{ separator }}a)={{ "{vdd}" if one else 0 }} v(xarr.xr{{ row }}c{{ column }}{{ separator }}d)={{ "{vdd}" if one else 0 }} v(xarr.xr{{ row }}c{{ column }}{{ separator }}b)={{ 0 if one else "{vdd}" }} v(xarr.xr{{ row }}c{{ column }}{{ separator }}c)={{ 0 if one else "{vdd}" }}
+{%- endif %}
+{%- endfor %}
+{%- endfor %}
+
+.control
+{%- for run in runs %}
+{{- conditions(run) }}
+tran {{ step_ps }}p {{ stop_ns }}n 0 {{ max_step_ps }}p
+
+* FIGURES
+* split_ns: from the 50% point of the WL edge to the first time that BL and BLB differ by {{ split_mv }} mV.
+* A column that never splits in the run prints the whole window after the edge and says so.
+{%- for column, value in ((0, 1), (last, 0)) %}
+let gap = abs(v(bl{{ column }}) - v(blb{{ column }}))
+let hit = (gap ge {{ split_mv / 1000 }}) and (time ge {{ wl_mid }}e-9)
+let first = vecmin(time + (1 - hit))
+let split_ns = (first - {{ wl_mid }}e-9)*1e9
+if first gt {{ stop_ns }}e-9
+  echo "read column {{ column }}{{ run.tag }}: no {{ split_mv }} mV split within the run"
+  let split_ns = {{ "%g"|format(stop_ns - wl_mid) }}
+end
+let rising = v({{ "bl" if value else "blb" }}{{ column }})
+let falling = v({{ "blb" if value else "bl" }}{{ column }})
+let high_mv = 1000*rising[length(time) - 1]
+let low_mv = 1000*falling[length(time) - 1]
+echo "read column {{ column }} stores {{ value }}{{ run.tag }}: split at $&first s; at the end the {{ 'BL' if value else 'BLB' }} side is $&high_mv mV and the other $&low_mv mV"
+print split_ns
+{%- endfor %}
+destroy all
+{%- endfor %}
+.endc
+
+.end

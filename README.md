@@ -35,6 +35,7 @@ howl cell q10p_cr2 --kit sky130                   # the cell-ratio-two study var
 howl decks --kit sky130                           # the signoff decks of the plain benches
 howl bench rsnm --kit sky130 --corner ss --temp -45 125 --vdd 1.4 1.95 [--extracted]
 howl strike q10p --node A --edge 0to1 --kit sky130 [--read] [--corner fs --temp 125 --vdd 1.4] [--extracted]
+howl array q10p --rows 16 --cols 16 --kit sky130 [--out DIR]   # layout, schematic and LEF of the array
 ```
 
 `howl bench NAME` runs one bench on the schematic netlist (or, with `--extracted`, on the netlist that `signoff extract signoff/q10p_sky130.toml howl_q10p` wrote to build/extracted), prints its figures and writes a PNG of its curves into the run folder (build/work/bench by default). The deck loads the models once for the corner and steps through every supply and temperature given, with `alterparam` and `reset`. Mismatch samples are not stepped there. They run under signoff (rows rsnm_mc and wtrip_mc), one sample to a run.
@@ -49,6 +50,7 @@ howl strike q10p --node A --edge 0to1 --kit sky130 [--read] [--corner fs --temp 
 | wtrip | wtrip_mv, once per write direction (0 where WL at 0 V does not write) | wtrip, wtrip_mc |
 | strike | recovered (1-to-0 in hold), recovered_read (1-to-0 in read), once per node; recovered_0to1, once per node in hold and then in read; settle_ns, once per hold strike | strike_1to0, strike_read (project stretch row) |
 | qcrit | qcrit_1to0_fc, qcrit_0to1_fc (hold), qcrit_read_1to0_fc, qcrit_read_0to1_fc, once per node, A to D | qcrit_ratio (stretch; needs the 6T peer) |
+| read | split_ns, WL edge to a 50 mV bitline split on the extracted array, for columns 0 and 15 of row 0 | read_split (array) |
 
 `howl strike` runs the qcrit and strike decks for one node, edge and bias, prints the critical charge and whether the cell recovers from the specification's 50 fC strike, and writes a PNG of the four node voltages and the source current.
 

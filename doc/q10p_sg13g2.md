@@ -47,18 +47,18 @@ From `signoff run signoff/q10p_sg13g2.toml` on the extracted cell (SIGNOFF FAIL 
 
 | row | figure | limit | worst corner |
 |---|---|---|---|
-| area | 24.141 um2 (6.19 by 3.90 um), not met | at most 12 um2 | |
+| area | 25.162 um2 (6.19 by 4.065 um), not met | at most 12 um2 | |
 | hold_leakage | 5.49 nA with bitlines at VSS, not met | at most 5 nA | ff, 125 C, 1.32 V |
 | rsnm | 212 mV | at least 120 mV | sf, 125 C, 1.0 V |
-| rsnm_mc | 241 mV, the least of 40 samples and both states | at least 120 mV | tt, 1.0 V |
+| rsnm_mc | 244 mV, the least of 40 samples and both states | at least 120 mV | tt, 1.0 V |
 | wtrip | 110.6 mV | at least 100 mV | fs, -45 C, 1.0 V |
-| wtrip_mc | 97.66 mV in sample 38 (the next least 109.86 mV), not met | at least 100 mV | tt, 1.0 V |
-| strike_1to0 | 0 at 1.0 V at tt and every 125 C corner, not met | 1 | ss, 125 C, 1.0 V (all four nodes) |
+| wtrip_mc | 94.24 mV in sample 38 (the next least 116.21 mV), not met | at least 100 mV | tt, 1.0 V |
+| strike_1to0 | 0 at 1.0 V at tt and every 125 C corner, not met | 1 | ss, 125 C, 1.0 V (A, B and C) |
 | startup | 1 at every corner and supply end | 1 | |
 
 drc (signoff's SG13G2 checks, which include the kit's KLayout deck, with the cell between two tap cells), lvs of howl_q10p (netgen), pex and lef pass in the same run. Magic's own SG13G2 rules, which `howl cell` runs, report only the tap-distance rules on the lone cell. The tap cell fails signoff's lvs only because its schematic holds no device, as on SKY130.
 
-The 1-to-0 strikes that miss are slow recoveries, not flips: every node is back within 2.86 ns (A at ss, 125 C, 1.0 V), and qcrit finds no 1-to-0 upset up to 500 fC in hold. A is the slowest node, because its pull-up MP1 is 1.0 um long.
+The 1-to-0 strikes that miss are slow recoveries, not flips: every node is back within 2.80 ns (A at ss, 125 C, 1.0 V), and qcrit finds no 1-to-0 upset up to 500 fC in hold. A is the slowest node, because its pull-up MP1 is 1.0 um long.
 
 | fault | row | result |
 |---|---|---|
@@ -68,7 +68,7 @@ The 1-to-0 strikes that miss are slow recoveries, not flips: every node is back 
 
 ## Sizing attempts
 
-Attempt A ran through `signoff run`. Attempts B to D each changed howl/sizes/q10p.toml in a copy of the tree, drew and extracted the cell, and ran `signoff sim signoff/q10p_sg13g2.toml strike wtrip [hold] --corner tt,ss_hot,fs_hot,fs_cold,sf_hot,ff_hot --samples 0 --at vdd=1.0` (B without sf_hot and ff_hot).
+Attempt A ran through `signoff run`, and its figures here are of the cell as released. Attempts B to D were run on the cell before the array's edge rule made it 0.165 um taller; each changed howl/sizes/q10p.toml in a copy of the tree, drew and extracted the cell, and ran `signoff sim signoff/q10p_sg13g2.toml strike wtrip [hold] --corner tt,ss_hot,fs_hot,fs_cold,sf_hot,ff_hot --samples 0 --at vdd=1.0` (B without sf_hot and ff_hot).
 
 | attempt | MP1, MP3 | MN1, MN3 | wtrip at 1.0 V (mV) | strike_1to0 at 1.0 V | hold |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ MP1 and MP3 set both rows against each other. After a 1-to-0 strike on A, MP1 al
 
 The hold row with bitlines clamped at VSS has five devices at full VDS (MN1, MN4, MP2, MP3 and the access device to the bitline at VSS); the two NMOS at the kit minimum already leak about 3.4 nA (the architecture's sizing study). The floating-bitline column bench of the operating scheme, which takes the access device's share away for uniform data, is not built yet.
 
-The area row misses by a factor of two because the SKY130 floorplan, one device per gate slot, is drawn unchanged, and the 1.0 um MP1 and MP3 widen both halves. The architecture estimates about 14.6 um2 even for a compact floorplan with folded long devices.
+The area row misses by a factor of two because the SKY130 floorplan, one device per gate slot, is drawn unchanged, and the 1.0 um MP1 and MP3 widen both halves. The cell is also 0.165 um taller than it needs to be alone, because every shape keeps half its spacing from the VSS edge, where the array's mirrored rows meet. The architecture estimates about 14.6 um2 even for a compact floorplan with folded long devices.
 
 The write-trip deck stopped with "time step too small" at fs, -45 C, 1.0 V in attempts B and D. The released sizing does not hit it, but a void run there fails its row, so a sizing change on SG13G2 must look at that corner first.
 

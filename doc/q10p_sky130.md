@@ -38,23 +38,23 @@ The sizes are closed against every binding row on the extracted cell (see the si
 | MN1, MN3 | 0.42/0.50 |
 | MN2, MN4 | 0.50/0.15 |
 | MP1 to MP4 | 0.42/0.25 |
-| MP5, MP6 | two fingers of 1.60/0.20 each, each finger its own schematic instance (MP5_1, MP5_2, MP6_1, MP6_2) |
+| MP5, MP6 | two fingers of 1.59/0.20 each, each finger its own schematic instance (MP5_1, MP5_2, MP6_1, MP6_2) |
 
-The resulting cell ratio (MN1 over both fingers of MP5) is 0.0525, not the documents' two, for the reason given in the design review (C1); the drive ratio (MN2 over MN1) is 3.97 and the pull-up ratio (MP1 over MP5) 0.105.
+The resulting cell ratio (MN1 over both fingers of MP5) is 0.0528, not the documents' two, for the reason given in the design review (C1); the drive ratio (MN2 over MN1) is 3.97 and the pull-up ratio (MP1 over MP5) 0.106.
 
 ## Results
 
-These figures come from `signoff run signoff/q10p_sky130.toml` on the extracted cell of commit 4502f8d's sizing (the run of this closure; verdict SIGNOFF OPEN, open only for the tap cell's lvs tool row and the pulldowns_halved expected miss).
+These figures come from `signoff run signoff/q10p_sky130.toml` on the extracted released cell, run on the tree that adds the array (verdict SIGNOFF OPEN, open only for the tap cell's lvs tool row and the pulldowns_halved expected miss).
 
 | row | figure | limit | worst corner |
 |---|---|---|---|
-| area | 17.598 um2 (4.20 by 4.19 um) | at most 18 um2 | |
+| area | 17.932 um2 (4.18 by 4.29 um) | at most 18 um2 | |
 | hold_leakage | 2.56 nA in both states | at most 5 nA | ff, 125 C, 1.95 V |
 | rsnm | 253 mV | at least 120 mV | fs, 125 C, 1.4 V |
-| rsnm_mc | 378 mV, the least of 40 samples and both states | at least 120 mV | tt, 1.4 V |
-| wtrip | 110.4 mV | at least 100 mV | sf, -45 C, 1.4 V |
-| wtrip_mc | 315.8 mV, the least of 40 samples and both directions | at least 100 mV | tt, 1.4 V |
-| strike_1to0 | 1 at every corner and supply end; the slowest node is back 1.79 ns after the strike | 1 (all four nodes back within 2 ns) | sf, -45 C, 1.4 V |
+| rsnm_mc | 374 mV, the least of 40 samples and both states | at least 120 mV | tt, 1.4 V |
+| wtrip | 109.7 mV | at least 100 mV | sf, -45 C, 1.4 V |
+| wtrip_mc | 315.1 mV, the least of 40 samples and both directions | at least 100 mV | tt, 1.4 V |
+| strike_1to0 | 1 at every corner and supply end; the slowest node is back 1.78 ns after the strike | 1 (all four nodes back within 2 ns) | sf, -45 C, 1.4 V |
 | startup | 1 at every corner and supply end | 1 | |
 | strike_read (stretch) | 0 on C and D at 16 of 18 points | 1 | see below |
 
@@ -65,7 +65,7 @@ The three cell faults run in the same run, each a patch in tests/faults/ planted
 | fault | row | result |
 |---|---|---|
 | feedback_rewired: MP1's gate taken off C and tied to VDD | strike_1to0 | caught: 0 at 18 of 36 values, first at tt, 1.4 V |
-| access_shrunk: MP6 at half the width of MP5 | wtrip | caught: 21.2 mV at sf, -45 C, 1.4 V |
+| access_shrunk: MP6 at half the width of MP5 | wtrip | caught: 20.2 mV at sf, -45 C, 1.4 V |
 | pulldowns_halved: MN1 and MN3 at 0.42/1.0 | rsnm | not caught: 253 mV at fs, 125 C, 1.4 V, as the released cell. With the bitlines at VSS the pull-downs do not fight the read (design review, D5). Listed in signoff/pending |
 
 The feedback_rewired copy is not DRC-clean (its new gate contact stands closer than the spacing rules to the A strap and the C pad, as its patch says); the fault check simulates it only, and Magic extracts MP1 with its gate on VDD.
@@ -79,11 +79,11 @@ Each attempt is one sizing, judged on write trip at sf, ss and ff, -45 C, 1.4 V 
 | 0, first landing, drawn (`signoff run`, commit bf73969) | 1.26/0.25 | 0.84/0.15 | 0.42/0.50 | 0 / 24.6 / 37.6 | 2.09 2.01 2.36 2.36 / 2.43 2.33 2.57 2.57 | wtrip and strike_1to0 missed; rsnm 380 mV, hold 0.288 nA, 17.425 um2 |
 | 1, the architecture's two-finger sizing | 2 x 1.60/0.20 | 0.50/0.15 | 0.42/0.50 | 117.2 / 192.8 / 232.8 | 2.33 2.23 2.32 2.32 / 2.76 2.64 2.49 2.49 | strike_1to0 missed: the second finger adds node capacitance on A and B |
 | 2 | 2 x 1.60/0.20 | 0.50/0.15 | 0.42/0.35 | 113.5 / 188.3 / 228.3 | 1.71 1.64 1.60 1.61 / 2.11 2.02 1.80 1.81 | strike_1to0 missed on A and B at sf_cold |
-| 3, released, drawn | 2 x 1.60/0.20 | 0.50/0.15 | 0.42/0.25 | 110.4 / 185.3 / 224.2 | 1.35 1.29 1.22 1.23 / 1.72 1.65 1.42 1.42 | every row met |
+| 3, released, drawn | 2 x 1.60/0.20 | 0.50/0.15 | 0.42/0.25 | 110.4 / 185.3 / 224.2 | 1.35 1.29 1.22 1.23 / 1.72 1.65 1.42 1.42 | every row met; drawn at 17.598 um2 |
 
-The drawn attempt 3 gives, in `signoff run`, wtrip 110.4 mV at sf_cold (the same as the estimate) and settle times of 1.37 1.32 1.15 1.16 ns at ss_cold and 1.79 1.72 1.37 1.37 ns at sf_cold, 1.4 V.
+The drawn attempt 3 gave, in `signoff run`, wtrip 110.4 mV at sf_cold (the same as the estimate) and settle times of 1.37 1.32 1.15 1.16 ns at ss_cold and 1.79 1.72 1.37 1.37 ns at sf_cold, 1.4 V. The array then needed every shape of the cell half its spacing from the VSS edge, where mirrored rows meet (doc/array_sky130.md). The NMOS gates' end caps set that, which raised the cell to 4.29 um and 18.018 um2, so each access finger was narrowed to 1.59 um, which narrows the cell to 4.18 um. The figures in the tables of this note are of that released cell: wtrip 109.7 mV at sf_cold, settle 1.78 ns at most.
 
-Why these knobs: at the write trip at sf, -45 C, 1.4 V the access device has little overdrive against MN3, so only a stronger access device helps (the architecture's sizing study); two fingers of 1.6/0.2 stacked along the height double it without widening the cell, whose width stays set by the core at 4.20 um. The extra finger adds a contact row, 0.48 um of height, which MN2 and MN4 pay back by going from 0.84 to 0.50 um wide (the NMOS row is as tall as its widest device). The second finger's diffusion slows the recharge of A and B after a strike, so the pull-ups are shortened from 0.5 to 0.25 um, which also narrows the second gate slot. Each shorter pull-up step costs 3 to 4 mV of write trip (117.2, 113.5, 110.4 mV). The released cell holds 2.56 nA against the first landing's 0.288 nA, with shorter pull-ups and wider, shorter access devices; every PMOS length stays at 0.2 um or more, as the architecture's sizing study advises for the kit's PMOS bins. The write row has 10.4 mV to spare at sf_cold and is the row nearest its limit.
+Why these knobs: at the write trip at sf, -45 C, 1.4 V the access device has little overdrive against MN3, so only a stronger access device helps (the architecture's sizing study); two fingers of 1.6/0.2 stacked along the height double it without widening the cell, whose width is set by the two access devices and the WL contact between them (2 times 0.18 um plus W, plus 0.64 um). The extra finger adds a contact row, 0.48 um of height, which MN2 and MN4 pay back by going from 0.84 to 0.50 um wide (the NMOS row is as tall as its widest device). The second finger's diffusion slows the recharge of A and B after a strike, so the pull-ups are shortened from 0.5 to 0.25 um, which also narrows the second gate slot. Each shorter pull-up step costs 3 to 4 mV of write trip (117.2, 113.5, 110.4 mV). The released cell holds 2.56 nA against the first landing's 0.288 nA, with shorter pull-ups and wider, shorter access devices; every PMOS length stays at 0.2 um or more, as the architecture's sizing study advises for the kit's PMOS bins. The write row has 9.7 mV to spare at sf_cold and is the row nearest its limit.
 
 ## Margin benches
 
@@ -95,20 +95,20 @@ The pair-tied butterfly drives the gates fed by B and C from one source and read
 
 The write trip (wtrip) holds WL at a trial level for 1 us with the write data on the bitlines, returns WL to VDD and waits 500 ns. A write counts only when all four nodes then hold the new state. The first trial is at 0 V (a cell that is not written there prints 0), the second at VDD (a write there voids the run), and 12 more bisect the level to 0.48 mV or better. The figure is the highest level that wrote, once per write direction.
 
-The table comes from `signoff run signoff/q10p_sky130.toml` (rsnm and wtrip, the closure's run) and `signoff sim signoff/q10p_sky130.toml butterfly ncurve --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --samples 0 --at vdd=1.4,1.95` (butterfly), on the extracted cell. Each figure is the lesser of the two states or write directions.
+The table comes from `signoff run signoff/q10p_sky130.toml` (rsnm and wtrip, the same run) and `signoff sim signoff/q10p_sky130.toml butterfly ncurve --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --samples 0 --at vdd=1.4,1.95` (butterfly), on the extracted cell. Each figure is the lesser of the two states or write directions.
 
 | corner | VDD (V) | rsnm (mV) | rsnm_pairs (mV) | hsnm (mV) | wtrip (mV) |
 |---|---|---|---|---|---|
-| tt, 27 C | 1.40 | 423 | 301 | 594 | 339.1 |
-| tt, 27 C | 1.95 | 558 | 269 | 774 | 744.6 |
-| ss, -45 C | 1.40 | 449 | 376 | 571 | 183.5 |
-| ss, -45 C | 1.95 | 619 | 388 | 796 | 579.4 |
-| sf, -45 C | 1.40 | 460 | 407 | 484 | 110.4 |
-| sf, -45 C | 1.95 | 652 | 469 | 711 | 507.0 |
-| fs, 125 C | 1.40 | 253 | 78 | 584 | 617.3 |
-| fs, 125 C | 1.95 | 367 | 74 | 736 | 1028.8 |
-| ff, 125 C | 1.40 | 344 | 153 | 578 | 553.0 |
-| ff, 125 C | 1.95 | 459 | 101 | 718 | 968.3 |
+| tt, 27 C | 1.40 | 423 | 301 | 594 | 338.4 |
+| tt, 27 C | 1.95 | 558 | 269 | 774 | 743.6 |
+| ss, -45 C | 1.40 | 449 | 376 | 571 | 182.9 |
+| ss, -45 C | 1.95 | 619 | 388 | 796 | 578.0 |
+| sf, -45 C | 1.40 | 460 | 407 | 484 | 109.7 |
+| sf, -45 C | 1.95 | 652 | 469 | 711 | 505.6 |
+| fs, 125 C | 1.40 | 253 | 78 | 584 | 616.9 |
+| fs, 125 C | 1.95 | 367 | 74 | 736 | 1027.8 |
+| ff, 125 C | 1.40 | 344 | 154 | 578 | 552.3 |
+| ff, 125 C | 1.95 | 459 | 101 | 718 | 967.4 |
 
 The pair-tied figure in read falls to 74 to 101 mV at fs and ff, 125 C. It describes the cell once D follows A, which a quiet read does not do, and it gates nothing (design review, D1); the same weakness shows as the read-bias strikes below.
 
@@ -118,16 +118,16 @@ The N-curve bench forces node A in read bias and records the current that the so
 
 | corner | VDD (V) | SVNM rise / fall (mV) | SINM rise / fall (uA) | WTV rise / fall (mV) | WTI rise / fall (uA) |
 |---|---|---|---|---|---|
-| tt, 27 C | 1.40 | 933 / 1006 | 13.8 / 16.3 | 88.6 / 16.0 | 10.5 / 1.0 |
-| tt, 27 C | 1.95 | 1112 / 1195 | 32.4 / 50.6 | 98.7 / 16.0 | 26.9 / 1.5 |
-| ss, -45 C | 1.40 | 971 / -1 | 18.5 / -1 | 154.7 / -1 | 8.4 / -1 |
-| ss, -45 C | 1.95 | 1167 / 1107 | 35.4 / 41.3 | 148.8 / 1.9 | 32.2 / 22.2 |
-| sf, -45 C | 1.40 | 814 / -1 | 30.4 / -1 | 328.4 / -1 | 6.2 / -1 |
-| sf, -45 C | 1.95 | 1084 / -1 | 51.3 / -1 | 245.6 / -1 | 31.9 / -1 |
+| tt, 27 C | 1.40 | 933 / 1006 | 13.9 / 16.3 | 88.8 / 16.0 | 10.5 / 1.0 |
+| tt, 27 C | 1.95 | 1112 / 1196 | 32.4 / 50.6 | 99.3 / 16.0 | 27.0 / 1.5 |
+| ss, -45 C | 1.40 | 971 / -1 | 18.6 / -1 | 154.9 / -1 | 8.4 / -1 |
+| ss, -45 C | 1.95 | 1167 / 1108 | 35.5 / 41.3 | 149.3 / 1.9 | 32.2 / 22.2 |
+| sf, -45 C | 1.40 | 814 / -1 | 30.5 / -1 | 328.6 / -1 | 6.2 / -1 |
+| sf, -45 C | 1.95 | 1084 / -1 | 51.4 / -1 | 246.1 / -1 | 31.9 / -1 |
 | fs, 125 C | 1.40 | -1 / 599 | -1 / 26.8 | -1 / 277.0 | -1 / 4.2 |
-| fs, 125 C | 1.95 | -1 / 801 | -1 / 64.7 | -1 / 271.0 | -1 / 10.0 |
+| fs, 125 C | 1.95 | -1 / 802 | -1 / 64.7 | -1 / 271.0 | -1 / 10.0 |
 | ff, 125 C | 1.40 | -1 / 788 | -1 / 26.0 | -1 / 103.0 | -1 / 4.3 |
-| ff, 125 C | 1.95 | 1065 / 973 | 49.1 / 64.4 | 18.4 / 2.0 | 6.3 / 7.2 |
+| ff, 125 C | 1.95 | 1065 / 971 | 49.0 / 64.4 | 19.1 / 2.0 | 6.6 / 7.4 |
 
 These come from the same `signoff sim ... butterfly ncurve` run on the extracted cell. The rising trip on the schematic was compared once with two transients at tt, 1.8 V (tests/test_margins.py): with A held 20 mV short of it for 2 us the stored zero stays, and 20 mV past it B falls to VSS.
 
@@ -144,23 +144,23 @@ The qcrit bench (howl/benches/qcrit.sp.j2) bisects the charge of all 16 cases in
 
 ### Results at 50 fC
 
-From the closure's `signoff run signoff/q10p_sky130.toml` on the extracted cell (logs under build/signoff/q10p_sky130/spec/strike). Flags are for nodes A, B, C, D; settle_ns for the 1-to-0 hold strikes on A, B, C, D.
+From the same `signoff run signoff/q10p_sky130.toml` on the extracted cell (logs under build/signoff/q10p_sky130/spec/strike). Flags are for nodes A, B, C, D; settle_ns for the 1-to-0 hold strikes on A, B, C, D.
 
 | corner | VDD (V) | recovered | recovered_read | settle_ns (hold, 1-to-0) |
 |---|---|---|---|---|
-| tt, 27 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.03 1.01 0.84 0.85 |
+| tt, 27 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.03 1.01 0.84 0.84 |
 | tt, 27 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.65 0.64 0.52 0.52 |
-| ss, -45 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.37 1.32 1.15 1.16 |
+| ss, -45 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.37 1.32 1.15 1.15 |
 | ss, -45 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.72 0.70 0.57 0.58 |
 | ss, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 0.98 0.96 0.78 0.78 |
-| ss, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.68 0.67 0.54 0.54 |
+| ss, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.67 0.67 0.54 0.54 |
 | ff, -45 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.12 1.09 0.94 0.94 |
 | ff, -45 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.64 0.63 0.52 0.52 |
 | ff, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 0.79 0.78 0.66 0.66 |
 | ff, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.57 0.57 0.47 0.47 |
-| sf, -45 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.79 1.72 1.37 1.37 |
+| sf, -45 C | 1.40 | 1 1 1 1 | 1 1 1 1 | 1.78 1.72 1.37 1.37 |
 | sf, -45 C | 1.95 | 1 1 1 1 | 1 1 1 1 | 0.79 0.78 0.60 0.60 |
-| sf, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.04 1.02 0.79 0.79 |
+| sf, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 1.04 1.01 0.79 0.79 |
 | sf, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.69 0.68 0.53 0.53 |
 | fs, -45 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 0.96 0.93 0.85 0.85 |
 | fs, -45 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.59 0.58 0.50 0.50 |
@@ -183,10 +183,10 @@ From the same `signoff run signoff/q10p_sky130.toml` (logs under build/signoff/q
 | tt, 27 C | 1.95 | 500 500 500 500 | 28.8 28.3 500 500 | 500 500 17.1 17.1 | 21.5 21.5 500 500 |
 | ss, -45 C | 1.40 | 500 500 500 500 | 18.1 18.1 500 500 | 500 500 14.6 14.6 | 12.7 12.2 500 500 |
 | ss, -45 C | 1.95 | 500 500 500 500 | 30.8 30.8 500 500 | 500 500 18.1 18.1 | 19.5 19.5 500 500 |
-| fs, 125 C | 1.40 | 500 500 196.3 190.4 | 15.6 15.6 500 500 | 500 500 9.8 9.8 | 37.1 37.1 5.9 5.9 |
-| fs, 125 C | 1.95 | 500 500 500 500 | 24.4 24.4 500 500 | 500 500 16.6 17.1 | 46.9 46.9 500 500 |
+| fs, 125 C | 1.40 | 500 500 195.8 190.4 | 15.6 15.6 500 500 | 500 500 9.8 9.8 | 37.1 37.1 5.9 5.9 |
+| fs, 125 C | 1.95 | 500 500 500 500 | 24.4 24.4 500 500 | 500 500 16.6 16.6 | 46.9 46.9 500 500 |
 | ff, 125 C | 1.40 | 500 500 500 500 | 17.1 16.6 500 500 | 500 500 10.3 10.3 | 19.0 19.0 500 500 |
-| ff, 125 C | 1.95 | 500 500 500 500 | 26.4 25.9 500 500 | 500 500 17.6 18.1 | 27.8 27.8 500 500 |
+| ff, 125 C | 1.95 | 500 500 500 500 | 26.4 25.9 500 500 | 500 500 17.6 18.1 | 27.8 27.3 500 500 |
 
 Over all 18 points the least figures are 190.4 fC for a 1-to-0 strike in hold (D at fs, 125 C, 1.4 V), 15.1 fC for 0-to-1 in hold (ss, 125 C, 1.4 V), 8.8 fC for 1-to-0 in read (fs, -45 C, 1.4 V) and 5.9 fC for 0-to-1 in read (C and D at fs, 125 C, 1.4 V). The architecture's sizing study expected read figures of 4.7 to 9 fC for writable sizings. qcrit_ratio, the least 0-to-1 figure as a multiple of the 6T peer's, waits for the 6T peer.
 

@@ -10,11 +10,11 @@
 | MP2 | pullup_cd | 1 | 0.420 | 0.250 | 1.680 |
 | MP3 | pullup | 1 | 0.420 | 0.250 | 1.680 |
 | MP4 | pullup_cd | 1 | 0.420 | 0.250 | 1.680 |
-| MP5 | access | 2 | 1.600 | 0.200 | 8.000 |
-| MP6 | access | 2 | 1.600 | 0.200 | 8.000 |
+| MP5 | access | 2 | 1.590 | 0.200 | 7.950 |
+| MP6 | access | 2 | 1.590 | 0.200 | 7.950 |
 
 | ratio | definition | value |
 |---|---|---|
-| cell_ratio | MN1 over MP5 (all its fingers) | 0.052 |
+| cell_ratio | MN1 over MP5 (all its fingers) | 0.053 |
 | drive_ratio | MN2 over MN1 | 3.968 |
-| pullup_ratio | MP1 over MP5 (all its fingers) | 0.105 |
+| pullup_ratio | MP1 over MP5 (all its fingers) | 0.106 |
