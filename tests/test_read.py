@@ -1,4 +1,3 @@
-import re
 import subprocess
 from pathlib import Path
 
@@ -7,36 +6,15 @@ import pytest
 from howl import benches
 from howl.benches import command
 
+from extracted import net_capacitance
+
 ROOT = Path(__file__).parent.parent
 VDD = 1.8
-# The kit's tt pfet_01v8 card: zero-bias junction capacitance per area and per perimeter.
-CJS, CJSWS = 7.380194454e-4, 9.888892e-11
-DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__([np]fet)_01v8 (.*)$")
-
-
 def extract(config, cell, folder):
     done = subprocess.run(["signoff", "extract", config, cell, "--out", str(folder)], cwd=ROOT, capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return next(Path(folder).rglob(f"{cell}.spice"))
-
-
-def bitline_capacitance(extracted, net, skip):
-    """Wiring on the net plus the zero-bias junctions of every device on it, less the devices of one cell."""
-    total = 0.0
-    for line in Path(extracted).read_text().splitlines():
-        words = line.split()
-        if line.startswith("C") and net in words[1:3]:
-            total += float(words[3])
-        match = DEVICE.match(line)
-        if not match or skip in match.group(1) + match.group(3):
-            continue
-        drain, _, source, _, rest = match.groups()
-        size = {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", rest)}
-        for side, node in (("d", drain), ("s", source)):
-            if node == net:
-                total += CJS * size[f"a{side}"] * 1e-12 + CJSWS * size[f"p{side}"] * 1e-6
-    return total
 
 
 LUMPED = """lumped read of one cell
@@ -84,7 +62,8 @@ def test_array_read_against_a_lumped_bitline(extracted, tmp_path):
     split_array = figures["split_ns"][0]
 
     # one extracted cell on a bitline of lumped capacitance: wiring and the other fifteen cells' junctions
-    cbl, cblb = (bitline_capacitance(array, net, "xr0c0_") for net in ("BL0", "BLB0"))
+    # wiring and the junctions of the other fifteen cells; the read cell is in the lumped deck
+    cbl, cblb = (net_capacitance(array, net, gates=False, skip="xr0c0_") for net in ("BL0", "BLB0"))
     assert 5e-15 < cbl < 200e-15 and 5e-15 < cblb < 200e-15, (cbl, cblb)
     lumped = tmp_path / "lumped.sp"
     lumped.write_text(LUMPED.format(models=benches.kits.get("sky130").models("tt"), cell=cell, vdd=VDD,

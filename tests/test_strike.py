@@ -8,6 +8,8 @@ import pytest
 from howl import benches, cli
 from howl.benches import BenchError, strike
 
+from extracted import DEVICE, net_capacitance
+
 ROOT = Path(__file__).parent.parent
 VDD = 1.8
 STEP_FC = strike.QCRIT_MAX_FC / 2 ** strike.QCRIT_STEPS
@@ -244,35 +246,6 @@ def test_garbled_waveform_fails(tmp_path):
         strike.waveform(tmp_path / "missing.dat")
 
 
-# The kit's tt model cards (sky130_fd_pr__nfet_01v8 and __pfet_01v8): oxide thickness toxe, and
-# zero-bias junction capacitance per area (cjs) and per perimeter (cjsws).
-EPS_OX = 3.9 * 8.854e-12
-TOXE = {"nfet": 4.148e-9, "pfet": 4.23e-9}
-CJS = {"nfet": 1.339749237e-3, "pfet": 7.380194454e-4}
-CJSWS = {"nfet": 3.67354204e-11, "pfet": 9.888892e-11}
-DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__([np]fet)_01v8 (.*)$")
-
-
-def node_capacitance(extracted, node):
-    """Wire capacitance, gate oxide and zero-bias junctions on one net of an extracted cell, in F."""
-    total = 0.0
-    for line in Path(extracted).read_text().splitlines():
-        words = line.split()
-        if line.startswith("C") and node in words[1:3]:
-            total += float(words[3])
-        match = DEVICE.match(line)
-        if not match:
-            continue
-        drain, gate, source, kind, rest = match.groups()
-        size = {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", rest)}
-        if gate == node:
-            total += EPS_OX / TOXE[kind] * size["w"] * size["l"] * 1e-12
-        for side, net in (("d", drain), ("s", source)):
-            if net == node:
-                total += CJS[kind] * size[f"a{side}"] * 1e-12 + CJSWS[kind] * size[f"p{side}"] * 1e-6
-    return total
-
-
 def on_current(folder, width, length):
     deck = Path(folder) / "ion.sp"
     deck.write_text("\n".join(["on-current of the restoring device", *benches.standalone("sky130", "tt", 27),
@@ -289,7 +262,7 @@ def test_critical_charge_against_a_hand_figure(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     extracted = next(tmp_path.rglob("howl_q10p.spice"))
-    capacitance = node_capacitance(extracted, "a")
+    capacitance = net_capacitance(extracted, "a")
     assert 2e-15 < capacitance < 20e-15, capacitance
     text = extracted.read_text()
     restoring = next(line for line in text.splitlines()

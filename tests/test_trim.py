@@ -28,6 +28,11 @@ def test_kept_cells_and_redirected_loads():
     assert lines[0].startswith(".subckt arr") and lines[-1].startswith(".ends")
 
 
+def test_other_subcircuits_stay():
+    text, _, _ = trim.trim(".subckt cell a b\nR1 a b 1k\n.ends cell\n" + ARRAY, "arr", {(0, 0)}, {0, 1})
+    assert text.startswith(".subckt cell a b\nR1 a b 1k\n.ends cell\n.subckt arr")
+
+
 def test_dropped_bitline_drops_its_devices():
     text, devices, _ = trim.trim(ARRAY, "arr", {(0, 0), (0, 1), (1, 0), (1, 1)}, {0})
     assert devices == 3 and "C0 BL0 0 1f" in text  # X0, X2 on BL0 and X4, on no bitline

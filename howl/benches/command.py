@@ -71,7 +71,7 @@ def array_bench(bench, folder, kit_name, vdd, preamble, netlist_text, array):
     netlist.write_text(text)
     deck = folder / f"{bench}.sp"
     # An extracted array is flat (xr0c0_a); a schematic keeps the cell instances (xr0c0.a).
-    separator = "_" if re.search(r"(?im)^\S+(\s+\S+)*\s+xr0c0_a(\s|$)", text) else "."
+    separator = "_" if re.search(r"(?i)(?<![\w.])xr0c0_a(?!\w)", text) else "."
     deck.write_text(render(bench, kit_name, variant, vdd=vdd, preamble=[*preamble, f".include {netlist.resolve()}"],
                            rows=rows, cols=cols, kept=cells, separator=separator))
     output = simulate(deck, folder)

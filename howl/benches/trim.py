@@ -61,4 +61,5 @@ def trim(text, subckt, cells, bitlines):
             raise BenchError(f"unexpected element in {subckt}: {line!r}")
     if not devices:
         raise BenchError(f"no device of {subckt} is kept")
-    return "\n".join([lines[start[0]], *body, lines[end]]) + "\n", devices, capacitors
+    # the netlist's other subcircuits (the cells of a schematic array) stay as they are
+    return "\n".join([*lines[:start[0]], lines[start[0]], *body, lines[end], *lines[end + 1:]]) + "\n", devices, capacitors
