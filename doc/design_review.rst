@@ -78,7 +78,7 @@ Calibration and first review
      - about 450 ngspice runs a kit and the array transients do not fit 60 minutes of CI on two cores
      - blocking
      - mismatch rows run at the lower supply only, the pattern is kept short, faults re-run one row each, and CI wall time is measured under ``taskset -c 0,1``
-     - .ci/run prints its wall time; the read bench runs on the extracted array cut down to row 0 and the two bitlines read, because the whole array took 59 min of CPU for its 18 points
+     - .ci/run prints its wall time; the read bench runs on the extracted array cut down to row 0 and the two bitlines read, because the whole array took 59 min of CPU for its 18 points, and the pattern bench on the corner rows and columns, eight cycles
    * - R11
      - SG13G2 hold with A at 1: five devices at full VDS give about 5.0 nA against a 5 nA row
      - serious

@@ -24,9 +24,10 @@ FIGURES = {
     "strike": {"recovered": 4, "settle_ns": 8, "recovered_0to1": 8, "recovered_read": 4},
     "qcrit": {"qcrit_1to0_fc": 4, "qcrit_0to1_fc": 4, "qcrit_read_1to0_fc": 4, "qcrit_read_0to1_fc": 4},
     "read": {"split_ns": 2},
+    "pattern": {"failed_bits": 1},
 }
 # These decks drive a whole array (howl_<variant>_<rows>x<cols>).
-ARRAY = ("read",)
+ARRAY = ("read", "pattern")
 ARRAY_SIZE = (16, 16)
 # The run ends 2.1 ns after the WL edge, past the read_split limit of 2 ns, so that a column that
 # does not split prints more than the limit.
@@ -111,6 +112,13 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
                    "kept": context.pop("kept", None), "separator": context.pop("separator", "."),
                    "stored": lambda row, column: (row == 0) == (column == 0) if column in (0, cols - 1) else (row + column) % 2 == 0,
                    } | read | context
+        if bench == "pattern":
+            from . import pattern
+            cycles = pattern.plan(rows, cols)
+            context |= {"cycles": cycles, "initial": lambda row, column: pattern.initial(rows, cols, row, column),
+                        "gap": pattern.GAP_NS, "edge_ps": pattern.EDGE_PS, "split_mv": pattern.SPLIT_MV,
+                        "stop": round(cycles[-1].end + pattern.GAP_NS + pattern.EDGE_PS / 1000, 6),
+                        "step_ps": 10, "max_step_ps": 20}
     if bench in STRIKE:
         from . import strike
         context = strike.context(context.pop("cases", strike.CASES), context.pop("strike", None)) | {

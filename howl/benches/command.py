@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import ARRAY, FIGURES, SPLIT, BenchError, parse, render, signoff_run, simulate
-from . import split, trim
+from . import pattern, split, trim
 
 NEEDED = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD")
 
@@ -58,13 +58,19 @@ def read_cells(rows, cols):
     return {(0, column) for column in range(cols)} | {(row, column) for row in range(rows) for column in (0, cols - 1)}
 
 
+def pattern_cells(rows, cols):
+    """The corner rows and the corner columns whole."""
+    return ({(row, column) for row in (0, rows - 1) for column in range(cols)} |
+            {(row, column) for row in range(rows) for column in (0, cols - 1)})
+
+
 def array_bench(bench, folder, kit_name, vdd, preamble, netlist_text, array):
     """An array bench on the extracted array cut down to the cells it reads."""
     match = re.fullmatch(r"howl_(\w+)_(\d+)x(\d+)", array)
     if not match:
         raise BenchError(f"{array} is not named as an array, howl_<variant>_<rows>x<cols>")
     variant, rows, cols = match.group(1), int(match.group(2)), int(match.group(3))
-    cells = read_cells(rows, cols)
+    cells = read_cells(rows, cols) if bench == "read" else pattern_cells(rows, cols)
     text, devices, capacitors = trim.trim(netlist_text, array, cells, set(range(cols)))
     folder = Path(folder)
     netlist = folder / f"{array}_read.spice"
@@ -76,8 +82,11 @@ def array_bench(bench, folder, kit_name, vdd, preamble, netlist_text, array):
                            rows=rows, cols=cols, kept=cells, separator=separator))
     output = simulate(deck, folder)
     notes = [f"{bench}: {array} cut to {len(cells)} cells, {devices} devices and {capacitors} capacitors"]
-    notes += [line.strip() for line in output.splitlines() if line.startswith("read column")]
-    return parse(output, FIGURES[bench]), notes
+    notes += [line.strip() for line in output.splitlines() if line.startswith(("read column", "pattern read"))]
+    figures = parse(output, FIGURES[bench])
+    if bench == "pattern":
+        pattern.check(output, rows, cols, int(figures["failed_bits"][0]))
+    return figures, notes
 
 
 if __name__ == "__main__":

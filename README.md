@@ -51,6 +51,7 @@ howl array q10p --rows 16 --cols 16 --kit sky130 [--out DIR]   # layout, schemat
 | strike | recovered (1-to-0 in hold), recovered_read (1-to-0 in read), once per node; recovered_0to1, once per node in hold and then in read; settle_ns, once per hold strike | strike_1to0, strike_read (project stretch row) |
 | qcrit | qcrit_1to0_fc, qcrit_0to1_fc (hold), qcrit_read_1to0_fc, qcrit_read_0to1_fc, once per node, A to D | qcrit_ratio (stretch; needs the 6T peer) |
 | read | split_ns, WL edge to a 50 mV bitline split on the extracted array, for columns 0 and 15 of row 0 | read_split (array) |
+| pattern | failed_bits, corner words written and read back both ways on the extracted array | pattern (array) |
 
 `howl strike` runs the qcrit and strike decks for one node, edge and bias, prints the critical charge and whether the cell recovers from the specification's 50 fC strike, and writes a PNG of the four node voltages and the source current.
 

@@ -35,7 +35,7 @@ Charge sharing alone would move the bitline far past 50 mV: C_A of about 6.2 fF 
 
 ## Results
 
-From `signoff run signoff/array_sky130.toml` (SIGNOFF OPEN): drc (Magic's full rules, which hold LU.2 and LU.3, and the KLayout deck), lvs of the whole array against its schematic, pex and lef pass.
+From `signoff run signoff/array_sky130.toml` (SIGNOFF PASS once the pattern row below was added): drc (Magic's full rules, which hold LU.2 and LU.3, and the KLayout deck), lvs of the whole array against its schematic, pex and lef pass.
 
 | corner | read.split_ns at 1.40 V (ns) | at 1.95 V (ns) |
 |---|---|---|
@@ -51,6 +51,20 @@ From `signoff run signoff/array_sky130.toml` (SIGNOFF OPEN): drc (Magic's full r
 
 read_split is met at every corner and both supply ends, at most 0.185 ns at sf, -45 C, 1.4 V against 2 ns. Columns 0 and 15 split at the same time at every point to the 5 ps output step, so the wordline's delay to the far end does not show.
 
-The pattern row, the transistor-level write and read back of the corner words, has no bench yet and stands in signoff/pending.
+## Pattern bench
+
+The pattern bench writes and reads back the corner words at the transistor level, on the extracted array cut down to rows 0 and 15 and columns 0 and 15 (60 cells, 720 devices). Rows 0 and 15 are written with a word whose corner bits (columns 0 and 15) are 1 and whose other bits are 0, read back, written with the inverse word and read back again: eight cycles. Before the first write every cell of those rows holds the opposite of the first word, so each corner cell is written both ways, and its row neighbours hold the opposite value in every write. The cells between the corners of a column hold 0 throughout, the opposite of the first write only.
+
+Every cycle precharges all bitlines to VSS for 1 ns, releases them, and drives the row's WL low with a 50 ps edge: for 10 ns in a write, while bench switches of 100 ohm put the data on every bitline, and for 2 ns in a read, the read_split limit. A bit is read by the sign of BL minus BLB at the end of the read window, and a split under 50 mV counts as failed, so an undecided read is never a pass. The deck prints pattern.failed_bits and a line per read; howl/benches/pattern.py counts the failed bits again from those lines and refuses a run whose count differs or whose reads are not all there (tests/test_pattern.py).
+
+| corner | failed bits at 1.40 V | least split (mV) | failed bits at 1.95 V | least split (mV) |
+|---|---|---|---|---|
+| tt, 27 C | 0 | 785 | 0 | 1718 |
+| ss, -45 C | 0 | 472 | 0 | 1647 |
+| ff, 125 C | 0 | 1094 | 0 | 1781 |
+| sf, -45 C | 0 | 344 | 0 | 1559 |
+| fs, -45 C | 0 | 825 | 0 | 1779 |
+
+The pattern row is met at its five corners and both supply ends. The least split, 344 mV at sf, -45 C, 1.4 V, is where the access device is weakest. Each run takes under a minute.
 
 The tap_column_removed fault (tests/faults/tap_column_removed.patch) leaves the second tap column out of the array's instances and schematic together. signoff's drc catches it: Magic reports LU.3 at 768 places and LU.2 at 512 for the cells beside the gap, and both decks also report the n-well and metal-1 spacing across the empty 0.7 um gap.
