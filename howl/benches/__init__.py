@@ -101,11 +101,11 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
         vdd = vdd or kit.vdd_nominal
         runs = [signoff_run(vdd)]
     if bench in ARRAY:
-        from .. import cells as cell_views
+        from ..cells.array import array_name
         rows, cols = context.pop("rows", ARRAY_SIZE[0]), context.pop("cols", ARRAY_SIZE[1])
         read = dict(READ)
         wl_end = read["wl_start"] + read["wl_edge_ps"] / 1000
-        context = {"array": f"howl_{variant}_{rows}x{cols}", "rows": rows, "cols": cols, "nmos": kit.nmos.model,
+        context = {"array": array_name(variant, rows, cols), "rows": rows, "cols": cols, "nmos": kit.nmos.model,
                    "unit": kit.size_unit, "wl_end": round(wl_end, 6), "wl_mid": round((read["wl_start"] + wl_end) / 2, 6),
                    "pch_end": round(read["pch_start"] + read["pch_edge_ps"] / 1000, 6),
                    "release_ns": round(read["wl_start"] - read["pch_start"] - read["pch_edge_ps"] / 1000, 6),
@@ -231,20 +231,17 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
 
     # One ngspice run per corner, because ngspice reads a .lib only while it parses a circuit.
     results = {}
+    # The split and strike benches set their own bias, and the array benches need the array.
+    if levels and bench in SPLIT + STRIKE:
+        raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
+    if bench in ARRAY:
+        raise BenchError(f"{bench} runs on the extracted array under signoff (python -m howl.benches.command {bench})")
     for corner in corners:
         if bench in SPLIT:
-            # The split benches take their bias from the cell's own table, not from levels.
-            if levels:
-                raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
             from . import split
             figures = split.sweep(bench, folder / corner, kit.name, corner, conditions, netlist,
                                   cells.cell_name(variant), plot=plot)
         else:
-            if bench in ARRAY:
-                raise BenchError(f"{bench} runs on the extracted array under signoff "
-                                 f"(python -m howl.benches.command {bench})")
-            if bench in STRIKE and levels:
-                raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
             path = folder / f"{bench}_{corner}.sp"
             path.write_text(deck(bench, kit.name, corner, conditions, netlist, variant, **levels))
             output = simulate(path, folder)

@@ -105,9 +105,9 @@ def draw(sizes, kit_name, name):
     pc3_y = line3[0] + r["pc_poly_enclose"] + half
     # The VDD rail runs over the middle of the pull-up row and must clear the C and D jumpers.
     m1_clear = m1_half + r["m1_space"]
-    p_row = max(pu.w, cut + 2 * r["diff_enclose_end"])
+    p_row = max(pu.w, contact_w)
     p_bottom = _up(max(pc3_y + half + r["pc_to_pdiff"], pc3_y + m1_clear + r["rail"] / 2 - p_row / 2))
-    p_top = p_bottom + max(pu.w, contact_w)
+    p_top = p_bottom + p_row
     vdd_y = snap((p_bottom + p_top) / 2)
     a_bottom = _up(max(p_top + r["diff_space"], p_top + r["poly_endcap"] + r["poly_to_diff"]))
     # Each access device is `fingers` gates stacked along the height between contact rows. The rows
