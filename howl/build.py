@@ -82,3 +82,20 @@ def array(variant, kit_name, out, rows, cols, drc=True):
     findings = magic.write(layout, kit.name, out, drc=drc)
     return {"name": name, "columns": columns, "width": layout.boundary.width, "height": layout.boundary.height,
             "drc": findings}
+
+
+def sense_amplifier(kit_name, out, sizing_file=None, drc=True):
+    """Schematic, layout, LEF, symbol and sizing table of the latch sense amplifier."""
+    from .cells import sa, sa_layout
+    kit = kits.get(kit_name)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    sizes = sa.load(kit.name, sizing_file)
+    (out / f"{sa.NAME}.spice").write_text(sa.netlist(kit.name, sizes))
+    (out / f"{sa.NAME}_sizing.md").write_text(sizes.table())
+    (out / f"{sa.NAME}.sym").write_text(symbol.xschem_symbol(sa.PORTS, {"OUTP", "OUTN"}))
+    layout = sa_layout.draw(sizes, kit.name)
+    rules = kit_rules.get(kit.name)
+    (out / f"{sa.NAME}.lef").write_text(lef.block_abstract(layout, list(sa.PORTS), [rules[layer] for layer in ("li", "m1", "m2")]))
+    findings = magic.write(layout, kit.name, out, drc=drc)
+    return {"name": sa.NAME, "width": layout.boundary.width, "height": layout.boundary.height, "drc": findings}

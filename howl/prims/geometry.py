@@ -45,6 +45,9 @@ class Rect:
     def snapped(self):
         return Rect(snap(self.x1), snap(self.y1), snap(self.x2), snap(self.y2))
 
+    def moved(self, dx, dy):
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
     def mirrored(self, axis):
         return Rect(2 * axis - self.x2, self.y1, 2 * axis - self.x1, self.y2)
 
@@ -89,6 +92,16 @@ class Layout:
 
     def label(self, text, layer, rect, port=True, use="", direction=""):
         self.labels.append(Label(text, layer, rect.snapped(), port, use, direction))
+
+    def move(self, dx, dy):
+        """Shift every shape, label and the boundary; instances are not moved."""
+        if self.instances:
+            raise ValueError(f"{self.name}: a layout with instances cannot be moved")
+        self.shapes = [(layer, rect.moved(dx, dy).snapped()) for layer, rect in self.shapes]
+        for label in self.labels:
+            label.rect = label.rect.moved(dx, dy).snapped()
+        if self.boundary:
+            self.boundary = self.boundary.moved(dx, dy).snapped()
 
     def place(self, instance):
         self.instances.append(instance)

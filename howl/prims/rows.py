@@ -1,0 +1,190 @@
+"""Geometry of finger rows, guard rings and the metal tracks that join them."""
+from dataclasses import dataclass, field
+
+from .draw import Drawer
+from .geometry import Rect, snap
+
+TRACK_PITCH = 0.42  # metal 2 tracks, a via pad wide and its spacing
+TRACK_WIDTH = 0.26
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    xs: list = field(default_factory=list)  # where a via lands on it
+
+    @property
+    def x1(self):
+        return min(self.xs)
+
+    @property
+    def x2(self):
+        return max(self.xs)
+
+
+@dataclass
+class RowGeometry:
+    name: str
+    kind: str
+    box: Rect  # everything the row draws, tracks included
+    diffusion: Rect
+    tracks: list  # gate tracks below the diffusion, then source and drain tracks over it
+    gates: list  # (x1, x2, net) of every gate, left to right
+    columns: list  # (x, net) of every contact column
+
+
+def _gap(rules, left, right):
+    """Gate to gate distance across a shared contact column; a jog in the diffusion needs more."""
+    shared = rules["cut"] + 2 * rules["gate_to_contact"]
+    if abs(left.w - right.w) < 1e-9:
+        return shared
+    return max(shared, rules["diff_past_gate"] + rules["poly_to_diff"])
+
+
+def place(row, rules):
+    """x of every gate and column, from the row's left diffusion edge at 0."""
+    half, to_gate = rules["cut"] / 2, rules["gate_to_contact"]
+    end = half + rules["diff_enclose"]
+    islands, x = [], 0.0
+    for island in row.islands:
+        start = x
+        columns = [x + end]
+        gates = []
+        for index, gate in enumerate(island.gates):
+            if index == 0:
+                x1 = columns[0] + half + to_gate
+            else:
+                x1 = gates[-1][1] + _gap(rules, island.gates[index - 1], gate)
+                columns.append(gates[-1][1] + (x1 - gates[-1][1]) / 2)
+            gates.append((snap(x1), snap(x1 + gate.l)))
+        columns.append(gates[-1][1] + to_gate + half)
+        x = columns[-1] + end
+        islands.append((start, x, [snap(c) for c in columns], gates))
+        x += rules["diff_space"]
+    return islands, snap(x - rules["diff_space"])
+
+
+def width(row, rules):
+    return place(row, rules)[1]
+
+
+def draw(layout, row, rules, x0, y0, gate_nets, column_nets):
+    """Draw the row with its left diffusion edge at x0 and the bottom of its lowest gate track band
+    at y0. gate_nets and column_nets give the order of the tracks below and over the diffusion."""
+    d = Drawer(layout, rules)
+    half, cut = rules["cut"] / 2, rules["cut"]
+    islands, total = place(row, rules)
+    layer = "ndiff" if row.kind == "n" else "pdiff"
+    pc_to_diff = rules["pc_to_ndiff"] if row.kind == "n" else rules["pc_to_pdiff"]
+
+    # LEVELS
+    # Gate contacts alternate between two levels under the diffusion, so that the poly pads of
+    # neighbouring gates at the least pitch keep their spacing.
+    pad_half_y = half + rules["pc_poly_enclose_end"]
+    li_low = rules["li_enclose_end"] - rules["diff_enclose_end"]  # column interconnect below the diffusion
+    level_a = max(pc_to_diff + half, li_low + rules["li_space"] + half + rules["li_enclose_end"])
+    level_b = level_a + 2 * pad_half_y + rules["poly_space"]
+    m1_pad = half + rules["m1_enclose_end"]
+    first_gate_track = level_b + m1_pad + TRACK_PITCH
+    # Rows abut at the edge of their track bands, where the via pads of both rows must keep apart.
+    margin = max(TRACK_WIDTH / 2 + rules["m2_space"] / 2, rules["via"] / 2 + rules["via_enclose_end"] + rules["m1_space"] / 2)
+    gate_band = first_gate_track + (len(gate_nets) - 1) * TRACK_PITCH + margin
+    y_diff = snap(y0 + gate_band)
+    gate_track_y = {net: snap(y_diff - first_gate_track - index * TRACK_PITCH) for index, net in enumerate(gate_nets)}
+    w_max = max(gate.w for gate in row.gates)
+    column_track_y = {net: snap(y_diff + 0.2 + index * TRACK_PITCH) for index, net in enumerate(column_nets)}
+    top = max([y_diff + w_max + rules["poly_endcap"]] +
+              [y + margin for y in column_track_y.values()])
+
+    tracks = {("gate", net): Track(net, y) for net, y in gate_track_y.items()}
+    tracks |= {("column", net): Track(net, y) for net, y in column_track_y.items()}
+    gates_out, columns_out = [], []
+    count = 0
+    for (start, stop, columns, gates), island in zip(islands, row.islands):
+        # DIFFUSION
+        for index, ((g1, g2), gate) in enumerate(zip(gates, island.gates)):
+            left = x0 + (start if index == 0 else columns[index])
+            right = x0 + (stop if index == len(gates) - 1 else columns[index + 1])
+            if index > 0 and abs(island.gates[index - 1].w - gate.w) > 1e-9 and gate.w > island.gates[index - 1].w:
+                left = x0 + g1 - rules["diff_past_gate"]
+            if index < len(gates) - 1 and abs(island.gates[index + 1].w - gate.w) > 1e-9 and gate.w > island.gates[index + 1].w:
+                right = x0 + g2 + rules["diff_past_gate"]
+            d.paint(layer, Rect(left, y_diff, right, y_diff + gate.w))
+
+        # CONTACT COLUMNS
+        for index, (x, net) in enumerate(zip(columns, island.columns)):
+            x += x0
+            near = [island.gates[i].w for i in (index - 1, index) if 0 <= i < len(island.gates)]
+            y1, y2 = y_diff + rules["diff_enclose_end"], y_diff + min(near) - rules["diff_enclose_end"]
+            span = Rect(x - half, y1, x + half, y2)
+            d.paint("ndc" if row.kind == "n" else "pdc", span)
+            d.paint("li", span.grown(0, rules["li_enclose_end"]))
+            d.paint("mcon", span)
+            track = tracks[("column", net)]
+            strap = half + rules["m1_enclose"]
+            d.paint("m1", Rect(x - strap, y1 - rules["m1_enclose_end"], x + strap,
+                               max(y2 + rules["m1_enclose_end"], track.y + m1_pad)))
+            via(d, rules, x, track.y)
+            track.xs.append(x)
+            columns_out.append((x, net))
+
+        # GATES
+        for (g1, g2), gate in zip(gates, island.gates):
+            x = (g1 + g2) / 2 + x0
+            level = level_a if count % 2 == 0 else level_b
+            count += 1
+            pad_y = y_diff - level
+            d.paint("poly", Rect(x0 + g1, pad_y, x0 + g2, y_diff + gate.w + rules["poly_endcap"]))
+            d.poly_contact(x, pad_y, wide_x=False)
+            d.mcon(x, pad_y, wide_x=False)
+            track = tracks[("gate", gate.net)]
+            strap = half + rules["m1_enclose"]
+            d.paint("m1", Rect(x - strap, track.y - m1_pad, x + strap, pad_y + m1_pad))
+            via(d, rules, x, track.y)
+            track.xs.append(x)
+            gates_out.append((x0 + g1, x0 + g2, gate.net))
+
+    # TRACKS
+    for track in tracks.values():
+        if track.xs:
+            d.hwire("m2", track.x1, track.x2, track.y, TRACK_WIDTH)
+    box = Rect(x0, y0, x0 + total, snap(top))
+    diffusion = Rect(x0, y_diff, x0 + total, y_diff + w_max)
+    return RowGeometry(row.name, row.kind, box, diffusion, [t for t in tracks.values() if t.xs], gates_out, columns_out)
+
+
+def via(d, rules, x, y):
+    """A via from a vertical metal 1 strap to a horizontal metal 2 track."""
+    cut = rules["via"]
+    side, end = rules["via_enclose"], rules["via_enclose_end"]
+    square = Rect(x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+    # Magic's via type carries its least metal enclosure, and the cut is generated inside it.
+    d.paint("via1", square.grown(side))
+    d.paint("m1", square.grown(side, end))
+    d.paint("m2", square.grown(end, side))
+
+
+def guard_ring(layout, rules, kind, inner, gap=None):
+    """A closed ring of substrate (kind "p") or n-well (kind "n") ties around inner, contacted along
+    all four sides. Returns the ring's outer box and its four sides."""
+    d = Drawer(layout, rules)
+    cut = rules["cut"]
+    inset = rules.get("tie_inset", 0.12)
+    ring = snap(cut + 2 * inset)
+    gap = rules["diff_space"] if gap is None else gap
+    x1, y1, x2, y2 = inner.x1 - gap - ring, inner.y1 - gap - ring, inner.x2 + gap + ring, inner.y2 + gap + ring
+    sides = [Rect(x1, y1, x2, y1 + ring), Rect(x1, y2 - ring, x2, y2),
+             Rect(x1, y1, x1 + ring, y2), Rect(x2 - ring, y1, x2, y2)]
+    tap, contact = ("ptap", "ptapc") if kind == "p" else ("ntap", "ntapc")
+    for side in sides:
+        d.paint(tap, side)
+    # Each side's contacts stop short of the corners, where the sides meet.
+    for index, side in enumerate(sides):
+        if index < 2:
+            run = Rect(side.x1 + ring + inset, side.y1 + inset, side.x2 - ring - inset, side.y2 - inset)
+        else:
+            run = Rect(side.x1 + inset, side.y1 + ring + inset, side.x2 - inset, side.y2 - ring - inset)
+        d.paint(contact, run)
+        d.paint("li", Rect(side.x1 + inset, side.y1 + inset, side.x2 - inset, side.y2 - inset))
+    return Rect(x1, y1, x2, y2), sides
