@@ -97,9 +97,9 @@ def load(kit_name, path=None):
     return from_table(kit.name, data[kit.name])
 
 
-def _device(sizes, role, name, drain, gate, source, top=False):
+def _device(sizes, role, name, drain, gate, source):
     part = sizes[role]
-    return Device(name, drain, gate, source, part.size.w, part.size.l, part.fingers, top)
+    return Device(name, drain, gate, source, part.size.w, part.size.l, part.fingers)
 
 
 def devices(sizes):
@@ -108,9 +108,9 @@ def devices(sizes):
     d = lambda *args, **kwargs: _device(sizes, *args, **kwargs)
     found = [
         d("tail", "MPT", "T", "CLKB", "VDD"),
-        d("input", "MPI1", "P", "INP", "T"), d("input", "MPI2", "Q", "INN", "T", top=True),
-        d("cross_p", "MPC1", "X", "Y", "P"), d("cross_p", "MPC2", "Y", "X", "Q", top=True),
-        d("cross_n", "MNC1", "X", "Y", "VSS"), d("cross_n", "MNC2", "Y", "X", "VSS", top=True),
+        d("input", "MPI1", "P", "INP", "T"), d("input", "MPI2", "Q", "INN", "T"),
+        d("cross_p", "MPC1", "X", "Y", "P"), d("cross_p", "MPC2", "Y", "X", "Q"),
+        d("cross_n", "MNC1", "X", "Y", "VSS"), d("cross_n", "MNC2", "Y", "X", "VSS"),
         d("reset", "MNR1", "P", "CLKB", "VSS"), d("reset", "MNR2", "X", "CLKB", "VSS"),
         d("reset", "MNR3", "Y", "CLKB", "VSS"), d("reset", "MNR4", "Q", "CLKB", "VSS"),
         d("first_p", "MPB1", "XB", "X", "VDD"), d("first_n", "MNB1", "XB", "X", "VSS"),

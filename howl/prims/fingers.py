@@ -15,7 +15,6 @@ class Device:
     w: float  # of each finger
     l: float
     fingers: int = 2
-    top: bool = False  # gate contacted above the diffusion rather than below
 
 
 @dataclass(frozen=True)
@@ -24,7 +23,6 @@ class Gate:
     net: str
     w: float
     l: float
-    top: bool = False
     dummy: bool = False
 
 
@@ -91,7 +89,7 @@ def strip(device, fingers=None, reverse=False):
     columns = [device.source if index % 2 == 0 else device.drain for index in range(fingers + 1)]
     if reverse:
         columns.reverse()
-    gates = [Gate(device.name, device.gate, device.w, device.l, device.top)] * fingers
+    gates = [Gate(device.name, device.gate, device.w, device.l)] * fingers
     return Island(tuple(columns), tuple(gates))
 
 
@@ -110,8 +108,8 @@ def join(islands):
 def dummies(islands, net, name):
     """A dummy finger at each end of the row, its outer column on the net of the column it shares."""
     first, last = islands[0], islands[-1]
-    left = Gate(name, net, first.gates[0].w, first.gates[0].l, first.gates[0].top, dummy=True)
-    right = Gate(name, net, last.gates[-1].w, last.gates[-1].l, last.gates[-1].top, dummy=True)
+    left = Gate(name, net, first.gates[0].w, first.gates[0].l, dummy=True)
+    right = Gate(name, net, last.gates[-1].w, last.gates[-1].l, dummy=True)
     islands = list(islands)
     islands[0] = Island((first.columns[0],) + first.columns, (left,) + first.gates)
     last = islands[-1]
