@@ -1,0 +1,73 @@
+import pytest
+
+from howl import kits
+from howl.cells import sa
+from howl.sizing import SizingError
+
+SIZES = sa.load("sky130")
+
+
+def table(**changes):
+    import tomllib
+    data = tomllib.loads(sa.SIZES.read_text())["sky130"]
+    return data | changes
+
+
+def test_ratios_are_over_one_input_device():
+    ratios = SIZES.ratios()
+    whole = SIZES["input"].fingers * SIZES["input"].size.w / SIZES["input"].size.l
+    tail = SIZES["tail"]
+    assert ratios["tail"] == pytest.approx(tail.fingers * tail.size.w / tail.size.l / whole)
+    assert "| cross_n |" in SIZES.table()
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"reset": {"ratio": 0.01, "l": 0.15, "fingers": 2}}, "under the sky130 minimum"),
+    ({"input": {"w": 1.0, "l": 0.5}}, "takes w, l and fingers"),
+    ({"tail": {"ratio": 1.0, "l": 0.15, "fingers": 0}}, "whole number"),
+    ({"tail": {"ratio": "big", "l": 0.15, "fingers": 2}}, "positive number"),
+    ({"extra": {"w": 1, "l": 1, "fingers": 1}}, "unknown"),
+])
+def test_bad_sizing_is_refused(changes, words):
+    with pytest.raises(SizingError, match=words):
+        sa.from_table("sky130", table(**changes))
+
+
+def test_missing_role_is_refused():
+    data = table()
+    del data["tail"]
+    with pytest.raises(SizingError, match="missing"):
+        sa.from_table("sky130", data)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(kits.UnknownKit):
+        sa.load("nokit")
+
+
+def test_netlist_has_one_instance_a_finger():
+    text = sa.netlist("sky130", SIZES)
+    assert " m=" not in text.lower()
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert sum(line.startswith("XMPI1_") for line in lines) == SIZES["input"].fingers
+    assert sum(line.startswith("XMPI2_") for line in lines) == SIZES["input"].fingers
+    assert f".subckt {sa.NAME} {' '.join(sa.PORTS)}" in text
+
+
+def test_rows_mirror_the_two_halves():
+    partner = {"P": "Q", "Q": "P", "X": "Y", "Y": "X", "XB": "YB", "YB": "XB", "OUTN": "OUTP", "OUTP": "OUTN",
+               "INP": "INN", "INN": "INP"}
+    for row in sa.rows(SIZES):
+        columns = [net for island in row.islands for net in island.columns]
+        if row.name in ("input", "cross_n"):
+            assert columns == columns[::-1], row.name  # common centroid: each device mirrors itself
+        elif row.name == "cross_p":
+            assert columns.count("P") == columns.count("Q") and columns.count("X") == columns.count("Y")
+        else:
+            assert columns == [partner.get(net, net) for net in reversed(columns)], row.name
+
+
+def test_inputs_are_pmos_in_one_row():
+    rows = {row.name: row for row in sa.rows(SIZES)}
+    assert rows["input"].kind == "p"
+    assert {gate.net for gate in rows["input"].gates} == {"INP", "INN", "VDD"}
