@@ -6,9 +6,9 @@ HOWL := $(PYTHON) -m howl.cli
 CONFIGS := $(wildcard signoff/*_*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install cells array decks views signoff test clean
+.PHONY: all install cells array sa decks views signoff test clean
 
-all: cells array decks
+all: cells array sa decks
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -23,6 +23,9 @@ cells: install
 
 array: install
 	$(HOWL) array q10p --rows 16 --cols 16 --kit sky130 --out build/sky130
+
+sa: install
+	$(HOWL) cell sa_latch --kit sky130 --out build/sky130
 
 decks: install
 	$(HOWL) decks --kit sky130 --out build/sky130

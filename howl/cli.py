@@ -11,8 +11,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="howl")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    cell = commands.add_parser("cell", help="build one bitcell's views")
-    cell.add_argument("variant", choices=sorted(sizing.VARIANTS))
+    cell = commands.add_parser("cell", help="build one cell's views (a bitcell or the sense amplifier)")
+    cell.add_argument("variant", choices=sorted(sizing.VARIANTS) + ["sa_latch"])
     cell.add_argument("--kit", default="sky130")
     cell.add_argument("--out")
     cell.add_argument("--sizing", help="a sizing file in place of the default")
@@ -64,7 +64,13 @@ def main(argv=None):
     out = args.out or kit.build
 
     try:
-        if args.command == "cell":
+        if args.command == "cell" and args.variant == "sa_latch":
+            result = build.sense_amplifier(kit.name, out, args.sizing, drc=not args.no_drc)
+            area = result["width"] * result["height"]
+            print(f"{result['name']}: {result['width']:.3f} x {result['height']:.3f} um = {area:.1f} um2 in {out}")
+            for rule, count in result["drc"].items():
+                print(f"{result['name']}: magic drc {count} x {rule}")
+        elif args.command == "cell":
             result = build.cell(args.variant, kit.name, out, args.sizing, drc=not args.no_drc)
             frame = result["frame"]
             print(f"{result['cell']}: {frame.width:.3f} x {frame.height:.3f} um = {frame.width * frame.height:.3f} um2 in {out}")
