@@ -22,6 +22,19 @@ def _ordered(nets):
     return [net for net in ORDER if net in nets]
 
 
+def _banded(nets):
+    """Track order in a band: the halves mirror each other with X and Y in the middle, and the
+    shared nets split between the two ends, so that partners have like neighbours."""
+    inner = ("X", "P", "INP", "XB", "OUTN")
+    left = [net for net in inner if net in nets][::-1]
+    right = [RIGHT[LEFT.index(net)] for net in inner if RIGHT[LEFT.index(net)] in nets]
+    shared = [net for net in SHARED if net in nets]
+    if len(shared) == 1:
+        return shared + left + right + shared
+    middle = len(shared) // 2
+    return shared[:middle] + left + right + shared[middle:]
+
+
 def _sides(net):
     if net in LEFT:
         return ("left",)
@@ -48,8 +61,8 @@ def draw(sizes, kit_name):
 
     def stack(block, y):
         for row in block:
-            gate_nets = _ordered({gate.net for gate in row.gates})
-            column_nets = _ordered({net for island in row.islands for net in island.columns})
+            gate_nets = _banded({gate.net for gate in row.gates})
+            column_nets = _banded({net for island in row.islands for net in island.columns})
             x = snap(x_core + (core - row_prims.width(row, r)) / 2)
             geometry = row_prims.draw(layout, row, r, x, y, gate_nets, column_nets)
             drawn.append(geometry)
@@ -98,7 +111,12 @@ def draw(sizes, kit_name):
         for track in geometry.tracks:
             for side in _sides(track.net):
                 x = column_x[side, track.net]
-                d.hwire("m2", min(x, track.x1), max(x, track.x2), track.y, row_prims.TRACK_WIDTH)
+                # A track of one half runs on across the whole row, so that its partner, which
+                # lands elsewhere in a common-centroid row, is as long.
+                far = geometry.box.x2 if side == "left" else geometry.box.x1
+                if len(_sides(track.net)) == 2:
+                    far = track.x2 if side == "left" else track.x1
+                d.hwire("m2", min(x, far), max(x, far), track.y, row_prims.TRACK_WIDTH)
                 row_prims.via(d, r, x, track.y)
                 low, high = spans.get((side, track.net), (track.y, track.y))
                 spans[side, track.net] = (min(low, track.y), max(high, track.y))

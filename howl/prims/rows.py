@@ -91,14 +91,16 @@ def draw(layout, row, rules, x0, y0, gate_nets, column_nets):
     margin = max(TRACK_WIDTH / 2 + rules["m2_space"] / 2, rules["via"] / 2 + rules["via_enclose_end"] + rules["m1_space"] / 2)
     gate_band = first_gate_track + (len(gate_nets) - 1) * TRACK_PITCH + margin
     y_diff = snap(y0 + gate_band)
-    gate_track_y = {net: snap(y_diff - first_gate_track - index * TRACK_PITCH) for index, net in enumerate(gate_nets)}
+    # A net may be listed twice in a band, as a shield on both sides of a differential pair; its
+    # terminals land on every track of the net.
     w_max = max(gate.w for gate in row.gates)
-    column_track_y = {net: snap(y_diff + 0.2 + index * TRACK_PITCH) for index, net in enumerate(column_nets)}
-    top = max([y_diff + w_max + rules["poly_endcap"]] +
-              [y + margin for y in column_track_y.values()])
-
-    tracks = {("gate", net): Track(net, y) for net, y in gate_track_y.items()}
-    tracks |= {("column", net): Track(net, y) for net, y in column_track_y.items()}
+    gate_tracks = [Track(net, snap(y_diff - first_gate_track - index * TRACK_PITCH)) for index, net in enumerate(gate_nets)]
+    column_tracks = [Track(net, snap(y_diff + 0.2 + index * TRACK_PITCH)) for index, net in enumerate(column_nets)]
+    top = max([y_diff + w_max + rules["poly_endcap"]] + [track.y + margin for track in column_tracks])
+    tracks = {}
+    for band, listed in (("gate", gate_tracks), ("column", column_tracks)):
+        for track in listed:
+            tracks.setdefault((band, track.net), []).append(track)
     gates_out, columns_out = [], []
     count = 0
     for (start, stop, columns, gates), island in zip(islands, row.islands):
@@ -121,12 +123,13 @@ def draw(layout, row, rules, x0, y0, gate_nets, column_nets):
             d.paint("ndc" if row.kind == "n" else "pdc", span)
             d.paint("li", span.grown(0, rules["li_enclose_end"]))
             d.paint("mcon", span)
-            track = tracks[("column", net)]
+            landing = tracks[("column", net)]
             strap = half + rules["m1_enclose"]
             d.paint("m1", Rect(x - strap, y1 - rules["m1_enclose_end"], x + strap,
-                               max(y2 + rules["m1_enclose_end"], track.y + m1_pad)))
-            via(d, rules, x, track.y)
-            track.xs.append(x)
+                               max([y2 + rules["m1_enclose_end"]] + [track.y + m1_pad for track in landing])))
+            for track in landing:
+                via(d, rules, x, track.y)
+                track.xs.append(x)
             columns_out.append((x, net))
 
         # GATES
@@ -138,20 +141,21 @@ def draw(layout, row, rules, x0, y0, gate_nets, column_nets):
             d.paint("poly", Rect(x0 + g1, pad_y, x0 + g2, y_diff + gate.w + rules["poly_endcap"]))
             d.poly_contact(x, pad_y, wide_x=False)
             d.mcon(x, pad_y, wide_x=False)
-            track = tracks[("gate", gate.net)]
+            landing = tracks[("gate", gate.net)]
             strap = half + rules["m1_enclose"]
-            d.paint("m1", Rect(x - strap, track.y - m1_pad, x + strap, pad_y + m1_pad))
-            via(d, rules, x, track.y)
-            track.xs.append(x)
+            d.paint("m1", Rect(x - strap, min(track.y for track in landing) - m1_pad, x + strap, pad_y + m1_pad))
+            for track in landing:
+                via(d, rules, x, track.y)
+                track.xs.append(x)
             gates_out.append((x0 + g1, x0 + g2, gate.net))
 
     # TRACKS
-    for track in tracks.values():
-        if track.xs:
-            d.hwire("m2", track.x1, track.x2, track.y, TRACK_WIDTH)
+    listed = [track for track in gate_tracks + column_tracks if track.xs]
+    for track in listed:
+        d.hwire("m2", track.x1, track.x2, track.y, TRACK_WIDTH)
     box = Rect(x0, y0, x0 + total, snap(top))
     diffusion = Rect(x0, y_diff, x0 + total, y_diff + w_max)
-    return RowGeometry(row.name, row.kind, box, diffusion, [t for t in tracks.values() if t.xs], gates_out, columns_out)
+    return RowGeometry(row.name, row.kind, box, diffusion, listed, gates_out, columns_out)
 
 
 def via(d, rules, x, y):
