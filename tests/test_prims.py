@@ -159,3 +159,18 @@ def test_ring_check_finds_a_gap():
     left = taps[2]
     split = [Rect(left.x1, left.y1, left.x2, 1.0), Rect(left.x1, 1.1, left.x2, left.y2)]
     assert not ring_closed(taps[:2] + split + taps[3:], box, width)
+
+
+# MAGIC
+def test_mirror_in_a_ring_is_drawn_with_kit_devices(tmp_path):
+    from howl.cells import magic, ties
+    row = mirror("n", Device("MREF", "G", "G", "VSS", 1.0, 1.0, 2), Device("MOUT", "OUT", "G", "VSS", 1.0, 1.0, 4))
+    layout = Layout("mirror_test")
+    geometry = draw_row(layout, row, RULES, 0.0, 0.0, ["VSS", "G"], ["VSS", "G", "OUT"])
+    guard_ring(layout, RULES, "p", geometry.box)
+    assert magic.write(layout, "sky130", tmp_path) == {}
+    devices = [line.split() for line in ties.extract("sky130", tmp_path, "mirror_test").splitlines()
+               if line.startswith("device")]
+    assert len(devices) == 8  # six fingers and two dummies
+    # Magic's SKY130 unit is 5 nm
+    assert {(fields[2], fields[7], fields[8]) for fields in devices} == {("sky130_fd_pr__nfet_01v8", "l=200", "w=200")}
