@@ -43,6 +43,17 @@ def main(argv=None):
     strike.add_argument("--extracted", action="store_true",
                         help="run the netlist that 'signoff extract' wrote to build/extracted")
 
+    sense = commands.add_parser("sa", help="input offset of the sense amplifier on its schematic netlist")
+    sense.add_argument("cell", choices=["latch"])
+    sense.add_argument("--kit", default="sky130")
+    sense.add_argument("--mc", type=int, metavar="N", help="mismatch samples with seeds 1 to N")
+    sense.add_argument("--corner", default="tt")
+    sense.add_argument("--temp", type=float, default=27.0)
+    sense.add_argument("--vdd", type=float, help="one supply (default: both ends of the kit's range)")
+    sense.add_argument("--out", help="run folder (default build/work/sa)")
+    sense.add_argument("--extracted", action="store_true",
+                       help="run the netlist that 'signoff extract' wrote to build/extracted")
+
     array = commands.add_parser("array", help="tile a bitcell into an array with its tap columns")
     array.add_argument("variant", choices=sorted(sizing.VARIANTS))
     array.add_argument("--rows", type=int, default=16)
@@ -90,6 +101,8 @@ def main(argv=None):
                 raise benches.BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
         if args.command == "strike":
             return _strike(args, kit, netlist)
+        elif args.command == "sa":
+            return _sense(args, kit)
         elif args.command == "bench":
             folder = args.out or "build/work/bench"
             result = benches.sweep(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
@@ -135,6 +148,54 @@ def _strike(args, kit, netlist):
     if result.settle_ns is not None:
         print(f"settle_ns = {result.settle_ns:.4g}")
     print(f"plot: {result.plot}")
+    return 0
+
+
+def _sense(args, kit):
+    from .benches import offset, plots
+    from .cells import sa
+    folder = Path(args.out or "build/work/sa")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = None
+    if args.extracted:
+        netlist = Path("build/extracted") / f"{sa.NAME}.spice"
+        if not netlist.is_file():
+            raise benches.BenchError(f"{netlist} is missing; run signoff's extraction of {sa.NAME} first")
+    supplies = [args.vdd] if args.vdd else [kit.vdd_low, kit.vdd_high]
+    if args.mc is not None:
+        if args.corner != "tt":
+            raise benches.BenchError("mismatch samples are run at tt only, as in the specification")
+        samples, spreads = offset.monte_carlo(folder, kit.name, args.mc, supplies, temp=args.temp, netlist=netlist)
+        print(f"{sa.NAME} on {kit.name} tt, {args.temp:g} C: {args.mc} mismatch samples (seeds 1 to {args.mc})")
+        hand = offset.pelgrom_3sigma(kit.name)
+        for spread in spreads:
+            print(f"{spread.vdd:g} V, vcm {spread.vcm:g} V: mean {spread.mean:.4g} mV, sigma {spread.sigma:.4g} mV, "
+                  f"mean - 3 sigma {spread.low:.4g} mV, mean + 3 sigma {spread.high:.4g} mV, "
+                  f"3 sigma over the Pelgrom hand figure of {hand:.4g} mV: {3 * spread.sigma / hand:.3g}")
+        failed = sum(result.offsets[position].failed for result in samples.values()
+                     for position in range(len(offset.COMMON_MODES)))
+        print(f"plot: {plots.offset_histogram(spreads, folder / 'offset_histogram.png')}")
+        if failed:
+            raise benches.BenchError(f"{failed} offsets of the samples could not be measured (see the logs in {folder})")
+        return 0
+    conditions = [benches.Condition(vdd, args.temp) for vdd in supplies]
+    runs = offset.run(folder, kit.name, args.corner, conditions, netlist)
+    output = (folder / f"offset_{args.corner}.log").read_text()
+    failed = False
+    for result in runs:
+        condition = result.condition
+        print(f"{sa.NAME} on {kit.name} {args.corner}, {condition.vdd:g} V, {condition.temp:g} C "
+              f"({result.trials} transients):")
+        for note in result.notes:
+            print(f"  {note}")
+        for each in result.offsets:
+            failed |= each.failed
+            print(f"  vcm {each.vcm:g} V: offset_mv = {each.offset_mv:.4g}  hysteresis_mv = {each.hysteresis_mv:.4g}  "
+                  f"resolve_ns = {each.resolve_ns:.4g}")
+        trials = [trial for trial in offset.trials(output) if trial[0].endswith(condition.tag)]
+        print(f"  plot: {plots.offset_trials(trials, folder / f'offset_{args.corner}{condition.tag}.png')}")
+    if failed:
+        raise benches.BenchError("the offset could not be measured at every condition; the notes above say why")
     return 0
 
 

@@ -25,6 +25,7 @@ FIGURES = {
     "qcrit": {"qcrit_1to0_fc": 4, "qcrit_0to1_fc": 4, "qcrit_read_1to0_fc": 4, "qcrit_read_0to1_fc": 4},
     "read": {"split_ns": 2},
     "pattern": {"failed_bits": 1},
+    "offset": {"offset_mv": 2, "hysteresis_mv": 2, "resolve_ns": 2},
 }
 # These decks drive a whole array (howl_<variant>_<rows>x<cols>).
 ARRAY = ("read", "pattern")
@@ -38,6 +39,8 @@ READ = {"wl_edge_ps": 100, "wl_start": 0.5, "pch_start": 0.2, "pch_edge_ps": 50,
 SPLIT = ("rsnm", "butterfly", "ncurve")
 # These decks strike the storage nodes (howl/benches/strike.py) and set their own bias.
 STRIKE = ("strike", "qcrit")
+# These decks drive the latch sense amplifier (howl/benches/offset.py).
+SENSE = ("offset",)
 SETTLE_US = 100
 WRITE_HOLD_NS = 1000
 WRITE_SETTLE_NS = 500
@@ -123,10 +126,16 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
         from . import strike
         context = strike.context(context.pop("cases", strike.CASES), context.pop("strike", None)) | {
             "waves": context.pop("waves", None)} | context
+    cell = cells.cell_name(variant)
+    if bench in SENSE:
+        from ..cells import sa
+        from . import offset
+        cell = sa.NAME
+        context = offset.context(context.pop("common_modes", offset.COMMON_MODES)) | context
     template = environment().get_template(f"{bench}.sp.j2")
     # The node guesses are plain numbers, because ngspice expands a parameter in .nodeset with spaces
     # that its own parser then refuses. The lower supply end is a good guess at every supply.
-    return template.render(cell=cells.cell_name(variant), vdd=f"{vdd:g}", bitline=bitline, wordline=wordline,
+    return template.render(cell=cell, vdd=f"{vdd:g}", bitline=bitline, wordline=wordline,
                            preamble=list(preamble), runs=runs, nodeset=f"{kit.vdd_low:g}",
                            settle_us=SETTLE_US, hold_ns=WRITE_HOLD_NS, settle_ns=WRITE_SETTLE_NS,
                            steps=WRITE_STEPS, **context)
@@ -236,6 +245,8 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
         raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
     if bench in ARRAY:
         raise BenchError(f"{bench} runs on the extracted array under signoff (python -m howl.benches.command {bench})")
+    if bench in SENSE:
+        raise BenchError(f"{bench} runs on the sense amplifier (howl sa latch)")
     for corner in corners:
         if bench in SPLIT:
             from . import split

@@ -1,0 +1,289 @@
+"""Input offset of the latch sense amplifier, searched from both previous decisions."""
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+import math
+import os
+import re
+import statistics
+
+from .. import kits
+from ..cells import sa
+from . import BenchError, Condition, render, signoff_run, simulate, spiceinit, split_by_condition, standalone
+
+# TRIAL TIMING
+RESET_NS = 1.0
+EDGE_PS = 50
+EVALUATE_NS = 2.0
+STEP_PS = 20
+LOAD_FF = 5
+
+# SEARCH
+COMMON_MODES = (0.0, 0.05)  # bitline precharge level and 50 mV above it (V)
+RANGE_MV = 200.0
+FULL_STEPS = 12  # 400 mV / 2**12 < 0.1 mV
+SEEDED_STEPS = 6
+SEEDED_MV = RANGE_MV / 2 ** SEEDED_STEPS  # half the high side's bracket, so that it ends as narrow as the full one
+RESOLVE_MV = 50.0
+RESOLVED = 0.8  # part of VDD past which an output counts as resolved
+FAILED = 1000.0  # printed for every figure of a common mode that could not be measured
+NAMES = ("offset_mv", "hysteresis_mv", "resolve_ns")
+
+# MISMATCH
+COEFFICIENT = "sw_mm_vth0_sky130_fd_pr__pfet_01v8"
+MODELS_GLOBAL = "libs.tech/combined/continuous/models_global.spice"
+FACTOR = 2.0  # a measured 3 sigma must be within this factor of the hand figure
+
+TRIAL = re.compile(r"^offset trial (\w+) (\d+) vcm (\S+) previous ([01]) vdiff (\S+) decision ([01]) resolved ([01])\s*$")
+TRIALS = re.compile(r"^offset trials(\w*) (\d+)\s*$")
+NOTE = re.compile(r"^offset(\w*): (.*)$")
+
+
+def context(common_modes=COMMON_MODES):
+    edge_mid = RESET_NS + EDGE_PS / 2000
+    return {"t": {"reset_ns": f"{RESET_NS:g}", "edge_ps": f"{EDGE_PS:g}", "step_ps": f"{STEP_PS:g}",
+                  "stop_ns": f"{RESET_NS + EDGE_PS / 1000 + EVALUATE_NS:g}", "edge_mid_ns": f"{edge_mid:g}"},
+            "load_ff": f"{LOAD_FF:g}", "common_modes": [f"{vcm:g}" for vcm in common_modes],
+            "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{SEEDED_MV / 1000:g}", "bracket_mv": f"{2 * SEEDED_MV:g}",
+            "full_steps": FULL_STEPS, "seeded_steps": SEEDED_STEPS, "resolve": f"{RESOLVE_MV / 1000:g}",
+            "resolve_mv": f"{RESOLVE_MV:g}", "resolved": f"{RESOLVED:g}", "unresolved": f"{1 - RESOLVED:g}", "failed": f"{FAILED:g}"}
+
+
+def budget(common_modes=COMMON_MODES):
+    """Transients of one run when the high side's bracket holds its flip point."""
+    return len(common_modes) * (2 + FULL_STEPS + 2 + SEEDED_STEPS + 1)
+
+
+# FIGURES OF A RUN
+
+@dataclass(frozen=True)
+class Offset:
+    vcm: float
+    offset_mv: float
+    hysteresis_mv: float
+    resolve_ns: float
+
+    @property
+    def failed(self):
+        return self.offset_mv == FAILED
+
+
+@dataclass
+class Run:
+    condition: Condition
+    offsets: list  # one Offset for each common mode
+    trials: int
+    notes: list = field(default_factory=list)
+
+
+def parse(output, conditions, common_modes=COMMON_MODES, tagged=True):
+    """The figures of a run, one Run for each condition in the order run.
+
+    A deck with conditions tags its echo lines with theirs, and a deck that signoff completes does
+    not (tagged=False). A figure line that is missing, repeated or not a number, a trial line that does not read, or a
+    missing trial count raises BenchError.
+    """
+    counts = {name: len(common_modes) for name in NAMES}
+    printed = split_by_condition(output, counts, conditions)
+    for line in output.splitlines():
+        if line.startswith("offset trial ") and not TRIAL.match(line):
+            raise BenchError(f"unreadable offset trial: {line.strip()!r}")
+    totals = {}
+    for line in output.splitlines():
+        if line.startswith("offset trials"):
+            match = TRIALS.match(line)
+            if not match or match.group(1) in totals:
+                raise BenchError(f"unreadable or repeated offset trial count: {line.strip()!r}")
+            totals[match.group(1)] = int(match.group(2))
+    notes = [NOTE.match(line) for line in output.splitlines()]
+    runs = []
+    for condition, figures in zip(conditions, printed):
+        tag = condition.tag if tagged else ""
+        if tag not in totals:
+            raise BenchError(f"the offset run printed no trial count for {condition.vdd:g} V, {condition.temp:g} C")
+        offsets = [Offset(vcm, *(figures[name][position] for name in NAMES))
+                   for position, vcm in enumerate(common_modes)]
+        runs.append(Run(condition, offsets, totals[tag],
+                        [note.group(2) for note in notes if note and note.group(1) == tag]))
+    return runs
+
+
+def trials(output):
+    """(kind, number, vcm, previous, vdiff in mV, decision, resolved) of every trial, in order."""
+    found = []
+    for line in output.splitlines():
+        if line.startswith("offset trial "):
+            match = TRIAL.match(line)
+            if not match:
+                raise BenchError(f"unreadable offset trial: {line.strip()!r}")
+            kind, number, vcm, previous, vdiff, decision, resolved = match.groups()
+            found.append((kind, int(number), float(vcm), int(previous), float(vdiff) * 1000, int(decision),
+                          int(resolved)))
+    return found
+
+
+# STANDALONE RUNS
+
+def netlist_file(folder, kit_name):
+    path = Path(folder) / f"{sa.NAME}.spice"
+    path.write_text(sa.netlist(kit_name))
+    return path
+
+
+def run(folder, kit_name="sky130", corner="tt", conditions=(Condition(1.8, 27),), netlist=None,
+        common_modes=COMMON_MODES):
+    """Offset figures at one corner without mismatch, for each condition in one ngspice run."""
+    kit = kits.get(kit_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = netlist or netlist_file(folder, kit.name)
+    spiceinit(folder, kit.name)
+    preamble = standalone(kit.name, corner, conditions[0].temp, netlist)
+    path = folder / f"offset_{corner}.sp"
+    path.write_text(render("offset", kit.name, preamble=preamble, conditions=list(conditions),
+                           common_modes=common_modes))
+    return parse(simulate(path, folder), list(conditions), common_modes)
+
+
+def mismatch_header(kit_name, corner, seed):
+    """The model lines of one SKY130 mismatch sample, as signoff writes them: the corner's _mm
+    section of the model library with its calls written out, and the seed."""
+    kit = kits.get(kit_name)
+    if kit.name != "sky130":
+        raise BenchError(f"mismatch samples are written for sky130 only, not for {kit.name}")
+    library = kit.path(kit.model_lib)
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise BenchError(f"{library}: {error}") from error
+    section = re.search(rf"^\.lib {corner}_mm[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not section:
+        raise BenchError(f"{library} has no section {corner}_mm")
+    lines = []
+    for line in section.group(1).split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".include "):
+            lines.append(f".include {library.parent / words[1]}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines + [f".option seed={seed}"]
+
+
+@dataclass(frozen=True)
+class Spread:
+    vdd: float
+    vcm: float
+    values: tuple  # offset of every sample (mV)
+
+    @property
+    def mean(self):
+        return statistics.fmean(self.values)
+
+    @property
+    def sigma(self):
+        return statistics.stdev(self.values)
+
+    @property
+    def low(self):
+        return self.mean - 3 * self.sigma
+
+    @property
+    def high(self):
+        return self.mean + 3 * self.sigma
+
+    @property
+    def failed(self):
+        return sum(value == FAILED for value in self.values)
+
+
+def spreads(samples, common_modes=COMMON_MODES):
+    """Spread of the offset by supply and common mode, from {(seed, vdd): Run}."""
+    supplies = sorted({vdd for _, vdd in samples})
+    found = []
+    for vdd in supplies:
+        runs = [result for (_, each), result in sorted(samples.items()) if each == vdd]
+        if len(runs) < 2:
+            raise BenchError(f"a spread needs 2 samples or more, and {vdd:g} V has {len(runs)}")
+        for position, vcm in enumerate(common_modes):
+            found.append(Spread(vdd, vcm, tuple(result.offsets[position].offset_mv for result in runs)))
+    return found
+
+
+def monte_carlo(folder, kit_name, samples, supplies, corner="tt", temp=27.0, netlist=None,
+                common_modes=COMMON_MODES, jobs=None):
+    """Offset of mismatch samples 1 to samples at each supply, one ngspice run for each.
+
+    Every sample and supply is a run of its own, because reset draws a new mismatch sample.
+    Returns ({(seed, vdd): Run}, [Spread]).
+    """
+    kit = kits.get(kit_name)
+    if kit.name != "sky130":
+        raise BenchError(f"mismatch samples are written for sky130 only, not for {kit.name}")
+    if samples < 2:
+        raise BenchError(f"a Monte Carlo run needs 2 samples or more, not {samples}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(netlist or netlist_file(folder, kit.name)).resolve()
+    spiceinit(folder, kit.name)
+    jobs = jobs or len(os.sched_getaffinity(0))
+
+    def one(point):
+        seed, vdd = point
+        preamble = mismatch_header(kit.name, corner, seed) + [f".temp {temp:g}", f".param vdd={vdd:g}",
+                                                               f".include {netlist}"]
+        condition = Condition(vdd, temp)
+        path = folder / f"offset_{corner}{condition.tag}_sample_{seed}.sp"
+        path.write_text(render("offset", kit.name, vdd=vdd, preamble=preamble, common_modes=common_modes))
+        return parse(simulate(path, folder), [condition], common_modes, tagged=False)[0]
+
+    points = [(seed, vdd) for vdd in supplies for seed in range(1, samples + 1)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(points, pool.map(one, points)))
+    return results, spreads(results, common_modes)
+
+
+# HAND FIGURE
+
+def pelgrom_coefficient(kit_name="sky130", path=None):
+    """A_VT of the input devices' model in mV um, read from the kit's mismatch parameters."""
+    kit = kits.get(kit_name)
+    if kit.name != "sky130":
+        raise BenchError(f"the hand figure reads the sky130 mismatch parameters, and {kit.name} has none here")
+    path = Path(path) if path else kit.path(MODELS_GLOBAL)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    found = re.findall(rf"(?m)^\+?\s*{COEFFICIENT}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise BenchError(f"{path}: {COEFFICIENT} is given {len(found)} times, not once")
+    try:
+        volts_um = float(found[0])
+    except ValueError:
+        raise BenchError(f"{path}: {COEFFICIENT} = {found[0]!r} is not a number") from None
+    if not math.isfinite(volts_um) or volts_um <= 0:
+        raise BenchError(f"{path}: {COEFFICIENT} = {found[0]} is not a positive number")
+    return volts_um * 1000
+
+
+def pelgrom_3sigma(kit_name="sky130", sizes=None, path=None):
+    """3 sigma of the input pair's threshold difference (mV), 3 sqrt(2) A_VT / sqrt(W L).
+
+    W is the whole device, every finger. The other devices' mismatch is left out.
+    """
+    sizes = sizes or sa.load(kit_name)
+    part = sizes["input"]
+    width = part.fingers * part.size.w
+    return 3 * math.sqrt(2) * pelgrom_coefficient(kit_name, path) / math.sqrt(width * part.size.l)
+
+
+def against_hand(measured, hand, factor=FACTOR):
+    """The measured 3 sigma over the hand figure. Raises BenchError when it is off by more than factor."""
+    for name, value in (("measured 3 sigma", measured), ("hand figure", hand)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"the {name} must be a positive number, not {value!r}")
+    ratio = measured / hand
+    if not 1 / factor <= ratio <= factor:
+        raise BenchError(f"the measured 3 sigma of {measured:.4g} mV is {ratio:.3g} times the Pelgrom hand figure "
+                         f"of {hand:.4g} mV, outside a factor of {factor:g}")
+    return ratio

@@ -1,0 +1,189 @@
+input offset of {{ cell }}
+{%- from "_runs.j2" import conditions with context %}
+{%- for line in preamble %}
+{{ line }}
+{%- endfor %}
+.param vdd={{ vdd }}
+.options num_threads=1
+Vdd vdd 0 {vdd}
+Vclk clk 0 PULSE(0 {vdd} {{ t.reset_ns }}n {{ t.edge_ps }}p {{ t.edge_ps }}p 1 2)
+Vinp inp 0 0
+Vinn inn 0 0
+Xdut inp inn clk outp outn vdd 0 {{ cell }}
+Cloadp outp 0 {{ load_ff }}f
+Cloadn outn 0 {{ load_ff }}f
+
+* PREVIOUS DECISION
+* X and Y are held at the previous decision through 1 ohm during the operating point, and let go
+* within 1 ps. This does what .ic does, but its level can be changed by alter between trials. A
+* .ic can only be changed by parsing the circuit again, which draws a new mismatch sample.
+Vprevious previous 0 0
+Vpreset preset 0 PULSE(1 0 0 1p 1p 1 2)
+Bpreset_x xdut.x 0 I = v(preset)*(v(xdut.x) - v(vdd)*(1 - v(previous)))
+Bpreset_y xdut.y 0 I = v(preset)*(v(xdut.y) - v(vdd)*v(previous))
+{%- macro trial(tag) %}
+    let inp = $vcm + ($vdiff)/2
+    let inn = $vcm - ($vdiff)/2
+    set inp = "$&inp"
+    set inn = "$&inn"
+    alter vinp dc = $inp
+    alter vinn dc = $inn
+    alter vprevious dc = $previous
+    destroy all
+    tran {{ t.step_ps }}p {{ t.stop_ns }}n
+    let last = length(time) - 1
+    let supply = v(vdd)[last]
+    let decided = v(xdut.y)[last] gt v(xdut.x)[last]
+    let resolved = (v(outp)[last] gt {{ resolved }}*supply and v(outn)[last] lt {{ unresolved }}*supply) or (v(outn)[last] gt {{ resolved }}*supply and v(outp)[last] lt {{ unresolved }}*supply)
+    set decision = "$&decided"
+    set resolved = "$&resolved"
+    echo "offset trial {{ tag }} $trials vcm $vcm previous $previous vdiff $vdiff decision $decision resolved $resolved"
+    let following = $trials + 1
+    set trials = "$&following"
+{%- endmacro %}
+
+.control
+{%- for run in runs %}
+{{- conditions(run) }}
+set trials = 0
+foreach vcm {{ common_modes|join(" ") }}
+  set failed = 0
+
+* SIDES
+* The low side starts every trial from decision 0, the high side from decision 1. The low side
+* bisects the whole range. The high side bisects {{ bracket_mv }} mV about the flip point of the low side when
+* its ends decide 0 and 1, and the whole range otherwise.
+  foreach previous 0 1
+    if $failed eq 0
+      set full = 1
+      if $previous eq 1
+        set full = 0
+        let low = $flip_low - {{ seeded }}
+        let high = $flip_low + {{ seeded }}
+        set low = "$&low"
+        set high = "$&high"
+        if $low lt -{{ range }}
+          set low = -{{ range }}
+        end
+        if $high gt {{ range }}
+          set high = {{ range }}
+        end
+        set vdiff = $low
+{{ trial("seed_low" ~ run.tag) }}
+        if $decision eq 1
+          set full = 1
+        end
+        if $full eq 0
+          set vdiff = $high
+{{ trial("seed_high" ~ run.tag) }}
+          if $decision eq 0
+            set full = 1
+          end
+        end
+        if $full eq 1
+          echo "offset{{ run.tag }}: vcm $vcm V, previous decision 1: the bracket about the flip point of the low side does not hold the flip, so the whole range is searched"
+        end
+      end
+      set steps = {{ seeded_steps }}
+      if $full eq 1
+        set steps = {{ full_steps }}
+        set low = -{{ range }}
+        set high = {{ range }}
+
+* RANGE ENDS
+        set vdiff = $low
+{{ trial("end_low" ~ run.tag) }}
+        if $decision eq 1
+          echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: -{{ range_mv }} mV decides 1, so the latch does not flip in the range"
+          set failed = 1
+        end
+        if $resolved eq 0
+          echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: the outputs are not resolved at -{{ range_mv }} mV"
+          set failed = 1
+        end
+        if $failed eq 0
+          set vdiff = $high
+{{ trial("end_high" ~ run.tag) }}
+          if $decision eq 0
+            echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: +{{ range_mv }} mV decides 0, so the latch does not flip in the range"
+            set failed = 1
+          end
+          if $resolved eq 0
+            echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: the outputs are not resolved at +{{ range_mv }} mV"
+            set failed = 1
+          end
+        end
+      end
+
+* BISECTION
+      if $failed eq 0
+        set step = 0
+        while $step lt $steps
+          let middle = ($low + $high)/2
+          set vdiff = "$&middle"
+{{ trial("bisect" ~ run.tag) }}
+          if $decision eq 1
+            set high = $vdiff
+          else
+            set low = $vdiff
+          end
+          let following = $step + 1
+          set step = "$&following"
+        end
+        let flip = ($low + $high)/2
+        if $previous eq 0
+          set flip_low = "$&flip"
+        else
+          set flip_high = "$&flip"
+        end
+      end
+    end
+  end
+
+* RESOLVE TIME
+* One trial {{ resolve_mv }} mV above the offset, from decision 0, so that OUTP must win. The time runs
+* from the CLK edge's 50% point to OUTP crossing VDD/2.
+  if $failed eq 0
+    set previous = 0
+    let target = ($flip_low + $flip_high)/2 + {{ resolve }}
+    set vdiff = "$&target"
+{{ trial("resolve" ~ run.tag) }}
+    if $decision eq 0
+      echo "offset{{ run.tag }}: vcm $vcm V, the resolve trial {{ resolve_mv }} mV above the offset decides 0"
+      set failed = 1
+    end
+  end
+  if $failed eq 0
+    let index = vector(length(time))
+    let after = (time gt {{ t.edge_mid_ns }}e-9) and (v(outp) gt supply/2)
+    let first = vecmin(index + (1 - after)*1e9)
+    set first = "$&first"
+    if $first ge 1e9
+      echo "offset{{ run.tag }}: vcm $vcm V, OUTP does not cross VDD/2 within the evaluation phase in the resolve trial"
+      set failed = 1
+    end
+  end
+  if $failed eq 0
+    let before = $first - 1
+    set before = "$&before"
+    let rise = v(outp)[$first] - v(outp)[$before]
+    let crossing = time[$before] + (supply/2 - v(outp)[$before])*(time[$first] - time[$before])/rise
+    let offset_mv = 1000*($flip_low + $flip_high)/2
+    let hysteresis_mv = 1000*($flip_high - $flip_low)
+    let resolve_ns = crossing*1e9 - {{ t.edge_mid_ns }}
+  else
+    let offset_mv = {{ failed }}
+    let hysteresis_mv = {{ failed }}
+    let resolve_ns = {{ failed }}
+  end
+
+* FIGURES
+  print offset_mv
+  print hysteresis_mv
+  print resolve_ns
+end
+echo "offset trials{{ run.tag }} $trials"
+{%- endfor %}
+.endc
+
+.end

@@ -1,0 +1,276 @@
+import json
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from howl import benches, cli, kits
+from howl.benches import BenchError, offset, pelgrom
+from howl.cells import sa
+
+CASES = Path(__file__).parent / "cases"
+STANDIN = CASES / "sa_standin.spice"
+CONDITION = benches.Condition(1.8, 27)
+BRACKET_MV = 2 * offset.RANGE_MV / 2 ** offset.FULL_STEPS  # last bracket of a search
+HAND_MV = 3 * math.sqrt(2) * 5.856 / math.sqrt(4 * 2.0 * 0.5)
+
+
+def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=offset.COMMON_MODES):
+    """One run of the deck on the stand-in latch, at 1.8 V."""
+    preamble = [f".include {STANDIN}",
+                f".param standin_offset={offset_v} standin_hysteresis={hysteresis_v} standin_tau={tau}"]
+    path = Path(folder) / "offset.sp"
+    path.write_text(benches.render("offset", "sky130", preamble=preamble, conditions=[CONDITION],
+                                   common_modes=common_modes))
+    output = benches.simulate(path, folder)
+    return offset.parse(output, [CONDITION], common_modes)[0], output
+
+
+# SEARCH ON THE STAND-IN
+
+@pytest.mark.parametrize("offset_mv, hysteresis_mv", [(12.3, 0.0), (12.3, 2.0), (12.3, -2.0), (-7.0, 20.0),
+                                                      (-7.0, -20.0), (199.8, 0.0), (-199.8, 0.0)])
+def test_offset_is_the_midpoint_of_both_flip_points(tmp_path, offset_mv, hysteresis_mv):
+    result, output = run_standin(tmp_path, offset_mv / 1000, hysteresis_mv / 1000)
+    for each in result.offsets:
+        assert each.offset_mv == pytest.approx(offset_mv, abs=BRACKET_MV / 2)
+        assert each.hysteresis_mv == pytest.approx(hysteresis_mv, abs=BRACKET_MV)
+        assert 0 < each.resolve_ns < offset.EVALUATE_NS
+    wide = abs(hysteresis_mv) > offset.SEEDED_MV
+    assert ("the whole range is searched" in output) == wide
+    if not wide:
+        assert result.trials == offset.budget() <= 50
+    assert not result.notes or wide
+
+
+@pytest.mark.parametrize("offset_mv, words", [(200.05, "+200 mV decides 0"), (-200.05, "-200 mV decides 1")])
+def test_flip_just_past_a_range_end_prints_the_failing_figure(tmp_path, offset_mv, words):
+    result, _ = run_standin(tmp_path, offset_mv / 1000)
+    assert [each.offset_mv for each in result.offsets] == [offset.FAILED] * 2
+    assert [each.resolve_ns for each in result.offsets] == [offset.FAILED] * 2
+    assert any(words in note for note in result.notes)
+
+
+def test_outputs_that_never_flip_print_the_failing_figure(tmp_path):
+    result, _ = run_standin(tmp_path, tau="1")
+    assert all(each.failed for each in result.offsets)
+    assert any("not resolved at -200 mV" in note for note in result.notes)
+
+
+def test_resolve_time_follows_the_regeneration(tmp_path):
+    # The stand-in's Y - X is e (exp(t/tau) - 1) from the CLK edge's 50% point, so OUTP crosses
+    # VDD/2 at tau ln(0.9 V / e + 1) with e = 50 mV.
+    tau_ns = 0.1
+    result, _ = run_standin(tmp_path, tau=f"{tau_ns}n", common_modes=(0.0,))
+    assert result.offsets[0].resolve_ns == pytest.approx(tau_ns * math.log(0.9 / 0.05 + 1), rel=0.05)
+
+
+@pytest.mark.parametrize("tau_ns, resolves", [(0.6, True), (0.8, False)])
+def test_latch_too_slow_for_the_resolve_trial_prints_the_failing_figure(tmp_path, tau_ns, resolves):
+    # With tau = 0.8 ns the ends at 200 mV resolve fully within 2 ns and 50 mV does not reach VDD/2.
+    result, _ = run_standin(tmp_path, tau=f"{tau_ns}n", common_modes=(0.0,))
+    assert result.offsets[0].failed != resolves
+    assert any("does not cross VDD/2" in note for note in result.notes) != resolves
+
+
+def test_signoff_deck_runs_untagged(tmp_path):
+    path = tmp_path / "offset.sp"
+    path.write_text(benches.render("offset", "sky130", vdd=1.4, preamble=[
+        f".include {STANDIN}", ".param standin_offset=-0.003 standin_hysteresis=0 standin_tau=20p"]))
+    result = offset.parse(benches.simulate(path, tmp_path), [benches.Condition(1.4, 27)], tagged=False)[0]
+    assert [each.offset_mv for each in result.offsets] == [pytest.approx(-3.0, abs=BRACKET_MV / 2)] * 2
+
+
+# SIGNOFF DECK
+
+def test_signoff_deck_instantiates_the_sense_amplifier(tmp_path):
+    text = benches.write("offset", tmp_path / "offset.sp").read_text()
+    assert re.search(rf"(?m)^Xdut inp inn clk outp outn vdd 0 {sa.NAME}$", text)
+    assert "howl_q10p" not in text
+    for word in (".lib", ".include", "alterparam", "setseed", ".meas", "MC_MM_SWITCH"):
+        assert word not in text
+    assert not re.search(r"(?m)^\s*reset\s*$", text)
+    assert "Vdd vdd 0 {vdd}" in text
+    assert benches.FIGURES["offset"] == {name: len(offset.COMMON_MODES) for name in offset.NAMES}
+
+
+def test_offset_is_not_a_bitcell_bench(tmp_path):
+    with pytest.raises(BenchError, match="howl sa latch"):
+        benches.sweep("offset", tmp_path)
+
+
+# PARSING
+
+def _printed(tmp_path):
+    return run_standin(tmp_path, 0.004)[1]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("offset_mv =", "offset_mv :", 1),
+    lambda text: re.sub(r"(?m)^offset_mv = \S+$", "offset_mv = 4.0.1", text, count=1),
+    lambda text: re.sub(r"(?m)^resolve_ns = \S+$", "resolve_ns = nan", text, count=1),
+    lambda text: text + "hysteresis_mv = 0\n",
+    lambda text: re.sub(r"(?m)^offset trials.*$", "", text),
+    lambda text: re.sub(r"(?m)^offset trials(\S*) \d+$", r"offset trials\1 many", text),
+    lambda text: re.sub(r"(?m)^(offset trial bisect\S* \d+) vcm", r"\1 vcm?", text, count=1),
+])
+def test_missing_or_garbled_result_line_raises(tmp_path, change):
+    text = _printed(tmp_path)
+    assert offset.parse(text, [CONDITION])[0].offsets[0].offset_mv == pytest.approx(4.0, abs=BRACKET_MV / 2)
+    with pytest.raises(BenchError):
+        offset.parse(change(text), [CONDITION])
+
+
+def test_trials_read_back(tmp_path):
+    trials = offset.trials(_printed(tmp_path))
+    assert len(trials) == offset.budget()
+    assert [trial[1] for trial in trials] == list(range(len(trials)))
+    assert {trial[3] for trial in trials if trial[0].startswith("seed")} == {1}
+
+
+# MONTE CARLO
+
+def test_spread_of_samples():
+    def sample(value):
+        return offset.Run(CONDITION, [offset.Offset(vcm, value, 0.0, 0.3) for vcm in offset.COMMON_MODES], 46)
+
+    values = [1.0, -3.0, 2.0, 4.0]
+    spreads = offset.spreads({(seed, 1.8): sample(value) for seed, value in enumerate(values, 1)})
+    assert len(spreads) == 2
+    assert spreads[0].mean == pytest.approx(1.0)
+    assert spreads[0].sigma == pytest.approx(math.sqrt(26 / 3))
+    assert spreads[0].high == pytest.approx(1.0 + 3 * math.sqrt(26 / 3))
+    failed = offset.spreads({(1, 1.8): sample(1.0), (2, 1.8): sample(offset.FAILED)})
+    assert failed[0].failed == 1 and failed[0].high > 1000
+    with pytest.raises(BenchError, match="2 samples"):
+        offset.spreads({(1, 1.8): sample(1.0)})
+
+
+def test_mismatch_header_is_the_kit_mismatch_section():
+    lines = offset.mismatch_header("sky130", "tt", 7)
+    assert lines[0] == ".param MC_MM_SWITCH=1"
+    assert lines[-1] == ".option seed=7"
+    assert any(line.endswith("continuous/models_fet.spice") for line in lines)
+    assert all(Path(line.split()[1]).is_file() for line in lines if line.startswith(".include"))
+
+
+def test_mismatch_is_refused_where_it_is_not_written(tmp_path):
+    with pytest.raises(BenchError, match="sky130 only"):
+        offset.monte_carlo(tmp_path, "ihp-sg13g2", 4, [1.2])
+    with pytest.raises(BenchError, match="no section xx_mm"):
+        offset.mismatch_header("sky130", "xx", 1)
+    with pytest.raises(kits.UnknownKit):
+        offset.monte_carlo(tmp_path, "nokit", 4, [1.2])
+
+
+def test_sense_command_refuses_bad_input(tmp_path, capsys, monkeypatch):
+    assert cli.main(["sa", "latch", "--kit", "nokit"]) == 2
+    assert cli.main(["sa", "latch", "--kit", "ihp-sg13g2", "--mc", "4", "--out", str(tmp_path)]) == 1
+    assert "sky130 only" in capsys.readouterr().err
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["sa", "latch", "--extracted"]) == 1
+    assert "build/extracted/howl_sa_latch.spice is missing" in capsys.readouterr().err
+
+
+# SCHEMATIC CROSS-CHECK
+
+def shifted_netlist(millivolts):
+    """The latch with a DC source of millivolts in series with the gate of every MPI1 finger."""
+    text = sa.netlist("sky130")
+    fingers = re.findall(r"(?m)^XMPI1_\d+ P INP T VDD ", text)
+    assert len(fingers) == sa.load("sky130")["input"].fingers
+    text = re.sub(r"(?m)^(XMPI1_\d+ P) INP ", r"\1 INP_SHIFTED ", text)
+    return text.replace(f".ends {sa.NAME}", f"Vshift INP_SHIFTED INP {millivolts / 1000:g}\n.ends {sa.NAME}")
+
+
+def test_imposed_gate_shift_moves_the_offset(tmp_path, capsys):
+    # The INP-side gate sits 20 mV above INP, so the latch flips 20 mV lower.
+    shifted = tmp_path / "shifted"
+    shifted.mkdir()
+    (shifted / "latch.spice").write_text(shifted_netlist(20))
+
+    def plain():
+        assert cli.main(["sa", "latch", "--vdd", "1.8", "--out", str(tmp_path / "plain")]) == 0
+        return offset.parse((tmp_path / "plain" / "offset_tt.log").read_text(), [CONDITION])[0]
+
+    with ThreadPoolExecutor(2) as pool:
+        base = pool.submit(plain)
+        moved = pool.submit(offset.run, shifted, "sky130", "tt", [CONDITION], shifted / "latch.spice", (0.0,))
+        base, moved = base.result(), moved.result()[0]
+    printed = capsys.readouterr().out
+    assert "vcm 0 V: offset_mv = " in printed
+    assert (tmp_path / "plain" / "offset_tt_1p8v_27c.png").is_file()
+    difference = moved.offsets[0].offset_mv - base.offsets[0].offset_mv
+    assert difference == pytest.approx(-20.0, rel=0.1)
+    assert base.trials <= 50
+
+
+# HAND FIGURE
+
+def test_pelgrom_hand_figure_from_the_sizing_and_the_kit():
+    assert offset.pelgrom_coefficient("sky130") == pytest.approx(5.856)
+    assert offset.pelgrom_3sigma("sky130") == pytest.approx(HAND_MV)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace(offset.COEFFICIENT, "sw_mm_vth0_elsewhere"), "0 times"),
+    (lambda text: re.sub(rf"({offset.COEFFICIENT} = )\S+", r"\g<1>5.856e-0x3", text), "not a number"),
+    (lambda text: re.sub(rf"({offset.COEFFICIENT} = )\S+", r"\g<1>-5.856e-03", text), "not a positive"),
+])
+def test_missing_or_garbled_coefficient_fails(tmp_path, change, words):
+    path = tmp_path / "models_global.spice"
+    path.write_text(change(kits.get("sky130").path(offset.MODELS_GLOBAL).read_text()))
+    with pytest.raises(BenchError, match=words):
+        offset.pelgrom_3sigma("sky130", path=path)
+    with pytest.raises(BenchError):
+        offset.pelgrom_coefficient("sky130", tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("ratio, within", [(2.001, False), (1.999, True), (0.5005, True), (0.4995, False)])
+def test_measured_3sigma_against_the_hand_figure(ratio, within):
+    if within:
+        assert offset.against_hand(ratio * HAND_MV, HAND_MV) == pytest.approx(ratio)
+    else:
+        with pytest.raises(BenchError, match="outside a factor of 2"):
+            offset.against_hand(ratio * HAND_MV, HAND_MV)
+
+
+@pytest.mark.parametrize("measured", [float("nan"), 0.0, -3.0, "12", None, True])
+def test_garbled_measured_3sigma_fails(measured):
+    with pytest.raises(BenchError, match="positive number"):
+        offset.against_hand(measured, HAND_MV)
+
+
+# REPORT READER
+
+@pytest.mark.parametrize("name, code, words", [
+    ("pass", 0, "ratio 1.01"),
+    ("high", 1, "outside a factor of 2"),
+    ("low", 1, "outside a factor of 2"),
+    ("norow", 1, "no spec figure sa_offset"),
+    ("garbled", 1, "does not read as a 3 sigma row"),
+])
+def test_report_reader(name, code, words, capsys):
+    assert pelgrom.main([str(CASES / f"sa_report_{name}.json")]) == code
+    captured = capsys.readouterr()
+    assert words in (captured.out if code == 0 else captured.err)
+
+
+def test_report_halves_the_spread():
+    report = json.loads((CASES / "sa_report_high.json").read_text())
+    measured, _ = pelgrom.measured_3sigma(report)
+    assert measured == pytest.approx(24.85)
+    assert measured / HAND_MV > 2 > 24.8 / HAND_MV
+
+
+def test_report_that_cannot_be_read_fails(tmp_path, capsys):
+    assert pelgrom.main([str(tmp_path / "missing.json")]) == 1
+    (tmp_path / "cut.json").write_text('{"figures": {')
+    assert pelgrom.main([str(tmp_path / "cut.json")]) == 1
+    report = json.loads((CASES / "sa_report_pass.json").read_text())
+    report["figures"]["spec.sa_offset"] = 40.0
+    (tmp_path / "other.json").write_text(json.dumps(report))
+    assert pelgrom.main([str(tmp_path / "other.json")]) == 1
+    assert "neither end" in capsys.readouterr().err
