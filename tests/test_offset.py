@@ -17,10 +17,11 @@ BRACKET_MV = 2 * offset.RANGE_MV / 2 ** offset.FULL_STEPS  # last bracket of a s
 HAND_MV = 3 * math.sqrt(2) * 5.856 / math.sqrt(4 * 2.0 * 0.5)
 
 
-def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=offset.COMMON_MODES):
+def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=offset.COMMON_MODES, slope=0.0):
     """One run of the deck on the stand-in latch, at 1.8 V."""
     preamble = [f".include {STANDIN}",
-                f".param standin_offset={offset_v} standin_hysteresis={hysteresis_v} standin_tau={tau}"]
+                f".param standin_offset={offset_v} standin_hysteresis={hysteresis_v} standin_tau={tau} "
+                f"standin_slope={slope}"]
     path = Path(folder) / "offset.sp"
     path.write_text(benches.render("offset", "sky130", preamble=preamble, conditions=[CONDITION],
                                    common_modes=common_modes))
@@ -49,6 +50,7 @@ def test_offset_is_the_midpoint_of_both_flip_points(tmp_path, offset_mv, hystere
 def test_flip_just_past_a_range_end_prints_the_failing_figure(tmp_path, offset_mv, words):
     result, _ = run_standin(tmp_path, offset_mv / 1000)
     assert [each.offset_mv for each in result.offsets] == [offset.FAILED] * 2
+    assert result.offset_mv == offset.FAILED
     assert [each.resolve_ns for each in result.offsets] == [offset.FAILED] * 2
     assert any(words in note for note in result.notes)
 
@@ -78,9 +80,31 @@ def test_latch_too_slow_for_the_resolve_trial_prints_the_failing_figure(tmp_path
 def test_signoff_deck_runs_untagged(tmp_path):
     path = tmp_path / "offset.sp"
     path.write_text(benches.render("offset", "sky130", vdd=1.4, preamble=[
-        f".include {STANDIN}", ".param standin_offset=-0.003 standin_hysteresis=0 standin_tau=20p"]))
+        f".include {STANDIN}", ".param standin_offset=-0.003 standin_hysteresis=0 standin_tau=20p standin_slope=0"]))
     result = offset.parse(benches.simulate(path, tmp_path), [benches.Condition(1.4, 27)], tagged=False)[0]
     assert [each.offset_mv for each in result.offsets] == [pytest.approx(-3.0, abs=BRACKET_MV / 2)] * 2
+
+
+@pytest.mark.parametrize("slope, larger_mv", [(-40.0, -10.0), (100.0, -8.0), (0.0, -8.0)])
+def test_row_reads_the_offset_of_larger_magnitude(tmp_path, slope, larger_mv):
+    # Offsets of -8 mV at 0 V and -8 + 50 slope mV at 50 mV of common mode: -10 mV is the larger
+    # with a slope of -40 mV/V (second common mode), -8 mV with +100 mV/V (first), and the first
+    # of two equal ones with no slope.
+    result, _ = run_standin(tmp_path, -0.008, slope=slope / 1000)
+    assert [each.offset_mv for each in result.offsets] == [pytest.approx(-8.0, abs=BRACKET_MV / 2),
+                                                           pytest.approx(-8.0 + 0.05 * slope, abs=BRACKET_MV / 2)]
+    assert result.offset_mv == pytest.approx(larger_mv, abs=BRACKET_MV / 2)
+    assert result.offset_mv == result.larger()
+
+
+def test_larger_picks_by_magnitude_in_both_orders():
+    def run_of(values):
+        return offset.Run(CONDITION, [offset.Offset(0.05 * index, value, 0.0, 0.3) for index, value in enumerate(values)], 46)
+
+    assert run_of([3.0, -5.0]).larger() == -5.0
+    assert run_of([-5.0, 3.0]).larger() == -5.0
+    assert run_of([offset.FAILED, 4.0]).larger() == offset.FAILED
+    assert run_of([4.0, offset.FAILED]).larger() == offset.FAILED
 
 
 # SIGNOFF DECK
@@ -93,7 +117,7 @@ def test_signoff_deck_instantiates_the_sense_amplifier(tmp_path):
         assert word not in text
     assert not re.search(r"(?m)^\s*reset\s*$", text)
     assert "Vdd vdd 0 {vdd}" in text
-    assert benches.FIGURES["offset"] == {name: len(offset.COMMON_MODES) for name in offset.NAMES}
+    assert benches.FIGURES["offset"] == {name: len(offset.COMMON_MODES) for name in offset.NAMES} | {offset.ROW: 1}
 
 
 def test_offset_is_not_a_bitcell_bench(tmp_path):
@@ -109,6 +133,8 @@ def _printed(tmp_path):
 
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("offset_mv =", "offset_mv :", 1),
+    lambda text: text.replace("offset_cm_mv =", "offset_cm_mv :", 1),
+    lambda text: re.sub(r"(?m)^offset_mv = \S+$", "offset_mv = 4.5", text),
     lambda text: re.sub(r"(?m)^offset_mv = \S+$", "offset_mv = 4.0.1", text, count=1),
     lambda text: re.sub(r"(?m)^resolve_ns = \S+$", "resolve_ns = nan", text, count=1),
     lambda text: text + "hysteresis_mv = 0\n",
@@ -134,11 +160,13 @@ def test_trials_read_back(tmp_path):
 
 def test_spread_of_samples():
     def sample(value):
-        return offset.Run(CONDITION, [offset.Offset(vcm, value, 0.0, 0.3) for vcm in offset.COMMON_MODES], 46)
+        return offset.Run(CONDITION, [offset.Offset(vcm, value, 0.0, 0.3) for vcm in offset.COMMON_MODES], 46,
+                          offset_mv=value)
 
     values = [1.0, -3.0, 2.0, 4.0]
     spreads = offset.spreads({(seed, 1.8): sample(value) for seed, value in enumerate(values, 1)})
-    assert len(spreads) == 2
+    assert len(spreads) == 3 and spreads[-1].vcm is None
+    assert spreads[-1].values == tuple(values)
     assert spreads[0].mean == pytest.approx(1.0)
     assert spreads[0].sigma == pytest.approx(math.sqrt(26 / 3))
     assert spreads[0].high == pytest.approx(1.0 + 3 * math.sqrt(26 / 3))

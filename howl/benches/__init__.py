@@ -25,7 +25,7 @@ FIGURES = {
     "qcrit": {"qcrit_1to0_fc": 4, "qcrit_0to1_fc": 4, "qcrit_read_1to0_fc": 4, "qcrit_read_0to1_fc": 4},
     "read": {"split_ns": 2},
     "pattern": {"failed_bits": 1},
-    "offset": {"offset_mv": 2, "hysteresis_mv": 2, "resolve_ns": 2},
+    "offset": {"offset_mv": 1, "offset_cm_mv": 2, "hysteresis_mv": 2, "resolve_ns": 2},
 }
 # These decks drive a whole array (howl_<variant>_<rows>x<cols>).
 ARRAY = ("read", "pattern")

@@ -27,7 +27,8 @@ SEEDED_MV = RANGE_MV / 2 ** SEEDED_STEPS  # half the high side's bracket, so tha
 RESOLVE_MV = 50.0
 RESOLVED = 0.8  # part of VDD past which an output counts as resolved
 FAILED = 1000.0  # printed for every figure of a common mode that could not be measured
-NAMES = ("offset_mv", "hysteresis_mv", "resolve_ns")
+NAMES = ("offset_cm_mv", "hysteresis_mv", "resolve_ns")  # printed once for each common mode
+ROW = "offset_mv"  # printed once a run: the offset of the larger magnitude
 
 # MISMATCH
 COEFFICIENT = "sw_mm_vth0_sky130_fd_pr__pfet_01v8"
@@ -74,6 +75,11 @@ class Run:
     offsets: list  # one Offset for each common mode
     trials: int
     notes: list = field(default_factory=list)
+    offset_mv: float = None  # the row's figure
+
+    def larger(self):
+        """The common mode's offset of the larger magnitude, the first where two are equal."""
+        return max((each.offset_mv for each in self.offsets), key=abs)
 
 
 def parse(output, conditions, common_modes=COMMON_MODES, tagged=True):
@@ -83,7 +89,7 @@ def parse(output, conditions, common_modes=COMMON_MODES, tagged=True):
     not (tagged=False). A figure line that is missing, repeated or not a number, a trial line that does not read, or a
     missing trial count raises BenchError.
     """
-    counts = {name: len(common_modes) for name in NAMES}
+    counts = {name: len(common_modes) for name in NAMES} | {ROW: 1}
     printed = split_by_condition(output, counts, conditions)
     for line in output.splitlines():
         if line.startswith("offset trial ") and not TRIAL.match(line):
@@ -103,8 +109,12 @@ def parse(output, conditions, common_modes=COMMON_MODES, tagged=True):
             raise BenchError(f"the offset run printed no trial count for {condition.vdd:g} V, {condition.temp:g} C")
         offsets = [Offset(vcm, *(figures[name][position] for name in NAMES))
                    for position, vcm in enumerate(common_modes)]
-        runs.append(Run(condition, offsets, totals[tag],
-                        [note.group(2) for note in notes if note and note.group(1) == tag]))
+        result = Run(condition, offsets, totals[tag], [note.group(2) for note in notes if note and note.group(1) == tag],
+                     figures[ROW][0])
+        if result.offset_mv != result.larger():
+            raise BenchError(f"the run printed {ROW} = {result.offset_mv:g}, and the larger of its common modes' "
+                             f"offsets is {result.larger():g}")
+        runs.append(result)
     return runs
 
 
@@ -172,7 +182,7 @@ def mismatch_header(kit_name, corner, seed):
 @dataclass(frozen=True)
 class Spread:
     vdd: float
-    vcm: float
+    vcm: float  # None for the row's figure, the larger of the common modes
     values: tuple  # offset of every sample (mV)
 
     @property
@@ -206,6 +216,7 @@ def spreads(samples, common_modes=COMMON_MODES):
             raise BenchError(f"a spread needs 2 samples or more, and {vdd:g} V has {len(runs)}")
         for position, vcm in enumerate(common_modes):
             found.append(Spread(vdd, vcm, tuple(result.offsets[position].offset_mv for result in runs)))
+        found.append(Spread(vdd, None, tuple(result.offset_mv for result in runs)))
     return found
 
 

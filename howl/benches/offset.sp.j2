@@ -46,6 +46,7 @@ Bpreset_y xdut.y 0 I = v(preset)*(v(xdut.y) - v(vdd)*v(previous))
 {%- for run in runs %}
 {{- conditions(run) }}
 set trials = 0
+let larger_mv = 0
 foreach vcm {{ common_modes|join(" ") }}
   set failed = 0
 
@@ -168,20 +169,29 @@ foreach vcm {{ common_modes|join(" ") }}
     set before = "$&before"
     let rise = v(outp)[$first] - v(outp)[$before]
     let crossing = time[$before] + (supply/2 - v(outp)[$before])*(time[$first] - time[$before])/rise
-    let offset_mv = 1000*($flip_low + $flip_high)/2
+    let offset_cm_mv = 1000*($flip_low + $flip_high)/2
     let hysteresis_mv = 1000*($flip_high - $flip_low)
     let resolve_ns = crossing*1e9 - {{ t.edge_mid_ns }}
   else
-    let offset_mv = {{ failed }}
+    let offset_cm_mv = {{ failed }}
     let hysteresis_mv = {{ failed }}
     let resolve_ns = {{ failed }}
   end
 
 * FIGURES
-  print offset_mv
+  print offset_cm_mv
   print hysteresis_mv
   print resolve_ns
+  if abs(offset_cm_mv) gt abs(larger_mv)
+    let larger_mv = offset_cm_mv
+  end
 end
+
+* ROW FIGURE
+* signoff's statistic takes one value a sample, so the row reads the offset of the larger magnitude
+* of the common modes.
+let offset_mv = larger_mv
+print offset_mv
 echo "offset trials{{ run.tag }} $trials"
 {%- endfor %}
 .endc
