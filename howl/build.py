@@ -96,6 +96,6 @@ def sense_amplifier(kit_name, out, sizing_file=None, drc=True):
     (out / f"{sa.NAME}.sym").write_text(symbol.xschem_symbol(sa.PORTS, {"OUTP", "OUTN"}))
     layout = sa_layout.draw(sizes, kit.name)
     rules = kit_rules.get(kit.name)
-    (out / f"{sa.NAME}.lef").write_text(lef.block_abstract(layout, list(sa.PORTS), [rules[layer] for layer in ("li", "m1", "m2")]))
+    (out / f"{sa.NAME}.lef").write_text(lef.block_abstract(layout, list(sa.PORTS), [rules[layer] for layer in ("li", "m1", "m2", "m3")]))
     findings = magic.write(layout, kit.name, out, drc=drc)
     return {"name": sa.NAME, "width": layout.boundary.width, "height": layout.boundary.height, "drc": findings}

@@ -14,7 +14,9 @@ CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "sa_standin.spice"
 CONDITION = benches.Condition(1.8, 27)
 BRACKET_MV = 2 * offset.RANGE_MV / 2 ** offset.FULL_STEPS  # last bracket of a search
-HAND_MV = 3 * math.sqrt(2) * 5.856 / math.sqrt(4 * 2.0 * 0.5)
+INPUT = sa.load("sky130")["input"]
+HAND_MV = 3 * math.sqrt(2) * 5.856 / math.sqrt(INPUT.fingers * INPUT.size.w * INPUT.size.l)
+REPORT_HAND_MV = 12.42  # the hand figure that the report excerpts in tests/cases were written for
 
 
 def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=offset.COMMON_MODES, slope=0.0):
@@ -69,10 +71,16 @@ def test_resolve_time_follows_the_regeneration(tmp_path):
     assert result.offsets[0].resolve_ns == pytest.approx(tau_ns * math.log(0.9 / 0.05 + 1), rel=0.05)
 
 
-@pytest.mark.parametrize("tau_ns, resolves", [(0.6, True), (0.8, False)])
+# The stand-in's OUTP crosses VDD/2 at tau ln(0.9 V / 50 mV + 1) after the CLK edge's 50% point, so
+# the slowest tau that resolves the 50 mV trial within the evaluation phase is:
+WINDOW_NS = offset.EDGE_PS / 2000 + offset.EVALUATE_NS
+SLOWEST_TAU_NS = WINDOW_NS / math.log(0.9 / 0.05 + 1)
+
+
+@pytest.mark.parametrize("tau_ns, resolves", [(0.97 * SLOWEST_TAU_NS, True), (1.03 * SLOWEST_TAU_NS, False)])
 def test_latch_too_slow_for_the_resolve_trial_prints_the_failing_figure(tmp_path, tau_ns, resolves):
-    # With tau = 0.8 ns the ends at 200 mV resolve fully within 2 ns and 50 mV does not reach VDD/2.
-    result, _ = run_standin(tmp_path, tau=f"{tau_ns}n", common_modes=(0.0,))
+    # Just past the limit the 200 mV ends still resolve fully, and the 50 mV trial does not reach VDD/2.
+    result, _ = run_standin(tmp_path, tau=f"{tau_ns:.4f}n", common_modes=(0.0,))
     assert result.offsets[0].failed != resolves
     assert any("does not cross VDD/2" in note for note in result.notes) != resolves
 
@@ -280,7 +288,8 @@ def test_garbled_measured_3sigma_fails(measured):
     ("norow", 1, "no spec figure sa_offset"),
     ("garbled", 1, "does not read as a 3 sigma row"),
 ])
-def test_report_reader(name, code, words, capsys):
+def test_report_reader(name, code, words, capsys, monkeypatch):
+    monkeypatch.setattr(pelgrom, "pelgrom_3sigma", lambda kit: REPORT_HAND_MV)
     assert pelgrom.main([str(CASES / f"sa_report_{name}.json")]) == code
     captured = capsys.readouterr()
     assert words in (captured.out if code == 0 else captured.err)
@@ -290,7 +299,7 @@ def test_report_halves_the_spread():
     report = json.loads((CASES / "sa_report_high.json").read_text())
     measured, _ = pelgrom.measured_3sigma(report)
     assert measured == pytest.approx(24.85)
-    assert measured / HAND_MV > 2 > 24.8 / HAND_MV
+    assert measured / REPORT_HAND_MV > 2 > 24.8 / REPORT_HAND_MV
 
 
 def test_report_that_cannot_be_read_fails(tmp_path, capsys):

@@ -1,7 +1,7 @@
 import pytest
 
 from howl.kits import rules as kit_rules
-from howl.prims import Device, FingerError, Layout, Rect, draw_row, guard_ring, mirror, pair
+from howl.prims import Device, FingerError, Layout, Rect, cross_quad, draw_row, guard_ring, mirror, pair
 
 RULES = kit_rules.get("sky130")
 A = Device("MA", "DA", "GA", "S", 1.0, 0.5, 4)
@@ -63,6 +63,21 @@ def test_finger_count_must_fit_the_pattern():
         pair("p", Device("MA", "D", "G", "S", 1, 0.5, 2), B, "ABBA")
     with pytest.raises(FingerError):
         pair("p", A, B, "AAAA")
+
+
+def test_cross_quad_puts_half_of_each_device_in_each_row():
+    first, second = cross_quad("p", A, B, name="input")
+    assert devices(first)[1:-1] == ["MA"] * 2 + ["MB"] * 2
+    assert devices(second)[1:-1] == ["MB"] * 2 + ["MA"] * 2
+    with pytest.raises(FingerError):
+        cross_quad("p", Device("MA", "DA", "GA", "S", 1.0, 0.5, 2), B)
+
+
+def test_cross_quad_has_a_common_centroid():
+    first, second = (drawn(row)[1] for row in cross_quad("p", A, B, name="input"))
+    for net in ("GA", "GB"):
+        assert (centroid(first.gates, net) + centroid(second.gates, net)) / 2 == pytest.approx(
+            (first.box.x1 + first.box.x2) / 2, abs=1e-6)
 
 
 # MIRROR

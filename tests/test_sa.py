@@ -59,15 +59,16 @@ def test_rows_mirror_the_two_halves():
                "INP": "INN", "INN": "INP"}
     for row in sa.rows(SIZES):
         columns = [net for island in row.islands for net in island.columns]
-        if row.name in ("input", "cross_n"):
-            assert columns == columns[::-1], row.name  # common centroid: each device mirrors itself
-        elif row.name == "cross_p":
-            assert columns.count("P") == columns.count("Q") and columns.count("X") == columns.count("Y")
-        else:
-            assert columns == [partner.get(net, net) for net in reversed(columns)], row.name
+        gates = [gate.net for gate in row.gates]
+        assert columns == [partner.get(net, net) for net in reversed(columns)], row.name
+        assert gates == [partner.get(net, net) for net in reversed(gates)], row.name
 
 
-def test_inputs_are_pmos_in_one_row():
+def test_inputs_are_a_pmos_cross_quad():
     rows = {row.name: row for row in sa.rows(SIZES)}
-    assert rows["input"].kind == "p"
-    assert {gate.net for gate in rows["input"].gates} == {"INP", "INN", "VDD"}
+    first, second = rows["input_a"], rows["input_b"]
+    assert first.kind == second.kind == "p"
+    inner = lambda row: [gate.net for gate in row.gates if not gate.dummy]
+    half = SIZES["input"].fingers // 2
+    assert inner(first) == ["INP"] * half + ["INN"] * half
+    assert inner(second) == ["INN"] * half + ["INP"] * half

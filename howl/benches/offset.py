@@ -14,7 +14,7 @@ from . import BenchError, Condition, render, signoff_run, simulate, spiceinit, s
 # TRIAL TIMING
 RESET_NS = 1.0
 EDGE_PS = 50
-EVALUATE_NS = 2.0
+EVALUATE_NS = 3.0
 STEP_PS = 20
 LOAD_FF = 5
 

@@ -3,7 +3,7 @@
 SKY130 = {
     "ndiff": "ndiff", "pdiff": "pdiff", "ndc": "ndc", "pdc": "pdc", "ptap": "psd", "ntap": "nsd",
     "ptapc": "psc", "ntapc": "nsc", "poly": "poly", "pc": "pc", "li": "li", "mcon": "mcon",
-    "m1": "m1", "via1": "via", "m2": "m2", "nwell": "nwell", "pwell": "pwell",
+    "m1": "m1", "via1": "via", "m2": "m2", "via2": "via2", "m3": "m3", "nwell": "nwell", "pwell": "pwell",
     "cut": 0.17,             # licon and mcon
     "cut_space": 0.17,
     "diff_enclose": 0.04,
@@ -32,6 +32,11 @@ SKY130 = {
     "via_enclose_end": 0.085,
     "m2_width": 0.14,
     "m2_space": 0.14,
+    "via2_size": 0.28,       # Magic's via2 type, the cut with its least Metal2 enclosure
+    "via2_m2_end": 0.045,    # more Metal2 in one direction
+    "via2_m3": 0.025,        # Metal3 round Magic's via2 type
+    "m3_width": 0.30,
+    "m3_space": 0.30,
     "nwell_over_pdiff": 0.18,
     "nwell_to_ndiff": 0.34,
     "nwell_over_ntap": 0.18,

@@ -1,5 +1,5 @@
 """Rows of MOS fingers on one diffusion strip: the device description that layout and schematic share."""
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 
 class FingerError(ValueError):
@@ -130,6 +130,18 @@ def pair(kind, a, b, pattern="ABBA", dummy_net=None, name="pair"):
     islands = join([strip({"A": a, "B": b}[letter], 2) for letter in pattern])
     dummy_net = dummy_net or ("VDD" if kind == "p" else "VSS")
     return Row(name, kind, dummies(islands, dummy_net, f"{name.upper()}_DUMMY"))
+
+
+def cross_quad(kind, a, b, dummy_net=None, name="quad"):
+    """A common-centroid pair in two rows, A beside B over B beside A, each device with half its
+    fingers in each row. Each row is the mirror of itself with A and B exchanged."""
+    for device in (a, b):
+        if device.fingers % 4:
+            raise FingerError(f"cross quad {name}: {device.name} needs a multiple of 4 fingers, not {device.fingers}")
+    groups = a.fingers // 4
+    half_a, half_b = replace(a, fingers=a.fingers // 2), replace(b, fingers=b.fingers // 2)
+    return [pair(kind, half_a, half_b, "A" * groups + "B" * groups, dummy_net, f"{name}_a"),
+            pair(kind, half_a, half_b, "B" * groups + "A" * groups, dummy_net, f"{name}_b")]
 
 
 def mirror(kind, reference, output, dummy_net=None, name="mirror"):

@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 from .draw import Drawer
 from .geometry import Rect, snap
 
-TRACK_PITCH = 0.42  # metal 2 tracks, a via pad wide and its spacing
-TRACK_WIDTH = 0.26
+TRACK_PITCH = 0.46  # metal 2 tracks, a via pad high and its spacing
+TRACK_WIDTH = 0.32  # as high as a via pad, so that no pad leaves a notch beside the track
 
 
 @dataclass
@@ -69,9 +69,23 @@ def width(row, rules):
     return place(row, rules)[1]
 
 
-def draw(layout, row, rules, x0, y0, gate_nets, column_nets):
+def connections(row, rules):
+    """x of every gate and contact column of each net, from the row's left diffusion edge, as
+    {("gate" or "column", net): [x, ...]}."""
+    islands, _ = place(row, rules)
+    found = {}
+    for (_, _, columns, gates), island in zip(islands, row.islands):
+        for x, net in zip(columns, island.columns):
+            found.setdefault(("column", net), []).append(x)
+        for (g1, g2), gate in zip(gates, island.gates):
+            found.setdefault(("gate", gate.net), []).append((g1 + g2) / 2)
+    return found
+
+
+def draw(layout, row, rules, x0, y0, gate_levels, column_levels):
     """Draw the row with its left diffusion edge at x0 and the bottom of its lowest gate track band
-    at y0. gate_nets and column_nets give the order of the tracks below and over the diffusion."""
+    at y0. gate_levels and column_levels give the tracks below and over the diffusion, nearest
+    first: each level is a net, or a tuple of nets that share the level side by side."""
     d = Drawer(layout, rules)
     half, cut = rules["cut"] / 2, rules["cut"]
     islands, total = place(row, rules)
@@ -89,13 +103,16 @@ def draw(layout, row, rules, x0, y0, gate_nets, column_nets):
     first_gate_track = level_b + m1_pad + TRACK_PITCH
     # Rows abut at the edge of their track bands, where the via pads of both rows must keep apart.
     margin = max(TRACK_WIDTH / 2 + rules["m2_space"] / 2, rules["via"] / 2 + rules["via_enclose_end"] + rules["m1_space"] / 2)
-    gate_band = first_gate_track + (len(gate_nets) - 1) * TRACK_PITCH + margin
+    gate_band = first_gate_track + (len(gate_levels) - 1) * TRACK_PITCH + margin
     y_diff = snap(y0 + gate_band)
     # A net may be listed twice in a band, as a shield on both sides of a differential pair; its
     # terminals land on every track of the net.
     w_max = max(gate.w for gate in row.gates)
-    gate_tracks = [Track(net, snap(y_diff - first_gate_track - index * TRACK_PITCH)) for index, net in enumerate(gate_nets)]
-    column_tracks = [Track(net, snap(y_diff + 0.2 + index * TRACK_PITCH)) for index, net in enumerate(column_nets)]
+    level = lambda entry: (entry,) if isinstance(entry, str) else tuple(entry)
+    gate_tracks = [Track(net, snap(y_diff - first_gate_track - index * TRACK_PITCH))
+                   for index, entry in enumerate(gate_levels) for net in level(entry)]
+    column_tracks = [Track(net, snap(y_diff + 0.2 + index * TRACK_PITCH))
+                     for index, entry in enumerate(column_levels) for net in level(entry)]
     top = max([y_diff + w_max + rules["poly_endcap"]] + [track.y + margin for track in column_tracks])
     tracks = {}
     for band, listed in (("gate", gate_tracks), ("column", column_tracks)):
@@ -152,10 +169,17 @@ def draw(layout, row, rules, x0, y0, gate_nets, column_nets):
     # TRACKS
     listed = [track for track in gate_tracks + column_tracks if track.xs]
     for track in listed:
-        d.hwire("m2", track.x1, track.x2, track.y, TRACK_WIDTH)
+        paint_track(d, rules, track.x1, track.x2, track.y)
     box = Rect(x0, y0, x0 + total, snap(top))
     diffusion = Rect(x0, y_diff, x0 + total, y_diff + w_max)
     return RowGeometry(row.name, row.kind, box, diffusion, listed, gates_out, columns_out)
+
+
+def paint_track(d, rules, x1, x2, y):
+    """A metal-2 track from the via at x1 to the via at x2, ending with their pads, so that the two
+    halves of a split level keep their spacing."""
+    end = rules["via"] / 2 + rules["via_enclose"]
+    d.paint("m2", Rect(x1 - end, y - TRACK_WIDTH / 2, x2 + end, y + TRACK_WIDTH / 2))
 
 
 def via(d, rules, x, y):
@@ -165,8 +189,9 @@ def via(d, rules, x, y):
     square = Rect(x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
     # Magic's via type carries its least metal enclosure, and the cut is generated inside it.
     d.paint("via1", square.grown(side))
+    # Both pads stand upright, so that vias of neighbouring fingers on one level keep apart.
     d.paint("m1", square.grown(side, end))
-    d.paint("m2", square.grown(end, side))
+    d.paint("m2", square.grown(side, end))
 
 
 def guard_ring(layout, rules, kind, inner, gap=None):

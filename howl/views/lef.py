@@ -1,5 +1,5 @@
-LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2",  # SKY130
-              "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3"}  # SG13G2
+LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3",  # SKY130
+              "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4"}  # SG13G2
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "bidirectional": "INOUT"}
 
 
