@@ -45,7 +45,14 @@ signoff: all
 test: all
 	$(PYTHON) -m pytest -q; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
 	$(MAKE) --no-print-directory rules lvs-klayout
-	$(MAKE) --no-print-directory signoff
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+		$(MAKE) --no-print-directory pelgrom || status=1; exit $$status
+
+# The sense amplifier's offset spread from the last signoff run against the Pelgrom hand figure of
+# its input pair, at each supply end.
+.PHONY: pelgrom
+pelgrom: install
+	$(PYTHON) -m howl.benches.pelgrom build/signoff/sa_sky130/spec/values.csv
 
 # LU.b and wide-line spacing are written for SG13G2 layer numbers, so another kit is refused.
 # Each cell is checked in its row, between two taps, as the array places it.

@@ -1,4 +1,3 @@
-import json
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +15,7 @@ CONDITION = benches.Condition(1.8, 27)
 BRACKET_MV = 2 * offset.RANGE_MV / 2 ** offset.FULL_STEPS  # last bracket of a search
 INPUT = sa.load("sky130")["input"]
 HAND_MV = 3 * math.sqrt(2) * 5.856 / math.sqrt(INPUT.fingers * INPUT.size.w * INPUT.size.l)
-REPORT_HAND_MV = 12.42  # the hand figure that the report excerpts in tests/cases were written for
+REPORT_HAND_MV = 12.42  # the hand figure that the spread excerpts in tests/cases were written for
 
 
 def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=offset.COMMON_MODES, slope=0.0):
@@ -279,35 +278,35 @@ def test_garbled_measured_3sigma_fails(measured):
         offset.against_hand(measured, HAND_MV)
 
 
-# REPORT READER
+# SPREAD READER
 
 @pytest.mark.parametrize("name, code, words", [
-    ("pass", 0, "ratio 1.01"),
-    ("high", 1, "outside a factor of 2"),
+    ("pass", 0, "ratio 1.9"),
+    ("high", 1, "1.95 V: the measured 3 sigma"),
+    ("high_first", 1, "1.4 V: the measured 3 sigma"),
     ("low", 1, "outside a factor of 2"),
-    ("norow", 1, "no spec figure sa_offset"),
-    ("garbled", 1, "does not read as a 3 sigma row"),
+    ("norow", 1, "holds no sa_offset figure"),
+    ("garbled", 1, "is not a number"),
+    ("single", 1, "has 1 values"),
 ])
-def test_report_reader(name, code, words, capsys, monkeypatch):
+def test_spread_reader(name, code, words, capsys, monkeypatch):
+    # The excerpts in tests/cases were written for a hand figure of 12.42 mV: 1.31 and 1.90 times
+    # it pass, 2.01 times it fails at either supply, and 0.49 times it fails.
     monkeypatch.setattr(pelgrom, "pelgrom_3sigma", lambda kit: REPORT_HAND_MV)
-    assert pelgrom.main([str(CASES / f"sa_report_{name}.json")]) == code
+    assert pelgrom.main([str(CASES / f"sa_values_{name}.csv")]) == code
     captured = capsys.readouterr()
     assert words in (captured.out if code == 0 else captured.err)
 
 
-def test_report_halves_the_spread():
-    report = json.loads((CASES / "sa_report_high.json").read_text())
-    measured, _ = pelgrom.measured_3sigma(report)
-    assert measured == pytest.approx(24.85)
-    assert measured / REPORT_HAND_MV > 2 > 24.8 / REPORT_HAND_MV
+def test_spread_reader_takes_half_of_each_supply():
+    spreads = pelgrom.measured_3sigma((CASES / "sa_values_pass.csv").read_text())
+    assert spreads == {1.4: pytest.approx(1.31 * REPORT_HAND_MV), 1.95: pytest.approx(1.90 * REPORT_HAND_MV)}
 
 
-def test_report_that_cannot_be_read_fails(tmp_path, capsys):
-    assert pelgrom.main([str(tmp_path / "missing.json")]) == 1
-    (tmp_path / "cut.json").write_text('{"figures": {')
-    assert pelgrom.main([str(tmp_path / "cut.json")]) == 1
-    report = json.loads((CASES / "sa_report_pass.json").read_text())
-    report["figures"]["spec.sa_offset"] = 40.0
-    (tmp_path / "other.json").write_text(json.dumps(report))
-    assert pelgrom.main([str(tmp_path / "other.json")]) == 1
-    assert "neither end" in capsys.readouterr().err
+def test_spread_that_cannot_be_read_fails(tmp_path, capsys):
+    assert pelgrom.main([str(tmp_path / "missing.csv")]) == 1
+    (tmp_path / "empty.csv").write_text("")
+    assert pelgrom.main([str(tmp_path / "empty.csv")]) == 1
+    (tmp_path / "other.csv").write_text("name,value\nsa_offset,3\n")
+    assert pelgrom.main([str(tmp_path / "other.csv")]) == 1
+    assert "no row, where, value and unit" in capsys.readouterr().err

@@ -1,8 +1,9 @@
-"""Compare the sense amplifier's offset spread in a signoff report with the Pelgrom hand figure.
+"""Compare the sense amplifier's offset spread from a signoff run with the Pelgrom hand figure.
 
-    python -m howl.benches.pelgrom build/signoff/sa_sky130/report.json
+    python -m howl.benches.pelgrom build/signoff/sa_sky130/spec/values.csv
 """
-import json
+import csv
+import io
 import math
 import re
 import sys
@@ -12,10 +13,7 @@ from . import BenchError
 from .offset import against_hand, pelgrom_3sigma
 
 ROW = "sa_offset"
-# The report keeps only the worst value and the least and greatest of mean - 3 sigma and mean + 3
-# sigma over every supply, so half that spread is taken. It is at least the 3 sigma of either supply.
-TEXT = re.compile(r"^(?P<worst>\S+) mV \([^)]*\) at (?P<where>.+?), 3sigma of (?P<samples>\d+) samples"
-                  r"; (?P<count>\d+) values from (?P<least>\S+) to (?P<greatest>\S+)(?:, \d+ outside)?$")
+WHERE = re.compile(r"^(?P<corner>\w+) vdd=(?P<vdd>[0-9.]+), 3sigma of (?P<samples>\d+) samples$")
 
 
 def _number(text, what):
@@ -28,50 +26,59 @@ def _number(text, what):
     return value
 
 
-def measured_3sigma(report):
-    """Half the spread of the sa_offset row's mean +- 3 sigma values (mV), and its item text."""
+def measured_3sigma(text):
+    """3 sigma of the sa_offset row at each supply (mV), by supply, from signoff's values.csv, which
+    holds mean - 3 sigma and mean + 3 sigma for each."""
     try:
-        items = report["checks"]["spec"]["items"]
-        worst = report["figures"][f"spec.{ROW}"]
-    except (KeyError, TypeError):
-        raise BenchError(f"the report holds no spec figure {ROW}") from None
-    rows = [item for item in items if isinstance(item, dict) and item.get("name") == ROW]
-    if len(rows) != 1:
-        raise BenchError(f"the report holds {len(rows)} spec items named {ROW}, not one")
-    text = str(rows[0].get("text", ""))
-    match = TEXT.match(text)
-    if not match:
-        raise BenchError(f"the {ROW} item does not read as a 3 sigma row: {text!r}")
-    least = _number(match["least"], f"{ROW} least value")
-    greatest = _number(match["greatest"], f"{ROW} greatest value")
-    count = int(match["count"])
-    if count < 2 or count % 2 or least > greatest:
-        raise BenchError(f"the {ROW} item does not read as mean - 3 sigma and mean + 3 sigma pairs: {text!r}")
-    if isinstance(worst, bool) or not isinstance(worst, (int, float)) or \
-            not any(math.isclose(worst, value, rel_tol=1e-4, abs_tol=1e-3) for value in (least, greatest)):
-        raise BenchError(f"the {ROW} figure {worst!r} is neither end of its item: {text!r}")
-    return (greatest - least) / 2, text
+        rows = list(csv.DictReader(io.StringIO(text)))
+    except csv.Error as error:
+        raise BenchError(f"values.csv does not read: {error}") from None
+    if not rows or not {"row", "where", "value", "unit"} <= set(rows[0]):
+        raise BenchError("values.csv has no row, where, value and unit columns")
+    ends = {}
+    for row in rows:
+        if row["row"] != ROW:
+            continue
+        match = WHERE.match(row["where"] or "")
+        if not match or row["unit"] != "mV":
+            raise BenchError(f"a {ROW} line does not read as a 3 sigma figure in mV: {row}")
+        ends.setdefault(float(match["vdd"]), []).append(_number(row["value"], f"{ROW} value"))
+    if not ends:
+        raise BenchError(f"values.csv holds no {ROW} figure")
+    found = {}
+    for vdd, values in sorted(ends.items()):
+        if len(values) != 2:
+            raise BenchError(f"{ROW} at {vdd:g} V has {len(values)} values, not mean - 3 sigma and mean + 3 sigma")
+        low, high = sorted(values)
+        found[vdd] = (high - low) / 2
+    return found
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m howl.benches.pelgrom REPORT.json", file=sys.stderr)
+        print("usage: python -m howl.benches.pelgrom VALUES.csv", file=sys.stderr)
         return 2
     path = Path(argv[0])
     try:
         try:
-            report = json.loads(path.read_text())
-        except (OSError, json.JSONDecodeError) as error:
+            text = path.read_text()
+        except OSError as error:
             raise BenchError(f"{path}: {error}") from None
-        measured, text = measured_3sigma(report)
         hand = pelgrom_3sigma("sky130")
-        ratio = against_hand(measured, hand)
+        failures = []
+        for vdd, measured in measured_3sigma(text).items():
+            try:
+                ratio = against_hand(measured, hand)
+                print(f"{ROW} at {vdd:g} V: measured 3 sigma {measured:.4g} mV, Pelgrom hand figure {hand:.4g} mV, "
+                      f"ratio {ratio:.3g}")
+            except BenchError as error:
+                failures.append(f"{vdd:g} V: {error}")
+        if failures:
+            raise BenchError("; ".join(failures))
     except BenchError as error:
         print(f"pelgrom: {path}: {error}", file=sys.stderr)
         return 1
-    print(f"{ROW}: {text}")
-    print(f"measured 3 sigma {measured:.4g} mV, Pelgrom hand figure {hand:.4g} mV, ratio {ratio:.3g}")
     return 0
 
 

@@ -8,7 +8,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
 make         # installs the package in build/venv and builds every layout, netlist and bench deck
-make test    # pytest, then signoff run on every configuration in signoff/
+make test    # pytest, then signoff run on every configuration in signoff/, then make pelgrom
+make pelgrom # the sense amplifier's offset spread from the last signoff run against the Pelgrom hand figure
 make rules   # the own SG13G2 rule script (LU.b, wide-line spacing) on each cell between two taps
 make lvs-klayout  # the SG13G2 kit's KLayout LVS on the bitcell between two taps
 ```
@@ -36,7 +37,11 @@ howl decks --kit sky130                           # the signoff decks of the pla
 howl bench rsnm --kit sky130 --corner ss --temp -45 125 --vdd 1.4 1.95 [--extracted]
 howl strike q10p --node A --edge 0to1 --kit sky130 [--read] [--corner fs --temp 125 --vdd 1.4] [--extracted]
 howl array q10p --rows 16 --cols 16 --kit sky130 [--out DIR]   # layout, schematic and LEF of the array
+howl cell sa_latch --kit sky130 --out build/sky130  # the latch sense amplifier's views
+howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted] [--out DIR]
 ```
+
+`howl sa latch` runs the offset bench on the sense amplifier's schematic (or extracted) netlist and prints the offset, the hysteresis between the two search sides and the resolve time for each input common mode. Without `--vdd` it runs both supply ends. With `--mc N` it runs N mismatch samples at tt (seeds 1 to N, the header that signoff writes), prints mean and 3 sigma against the Pelgrom hand figure of the input pair, and writes a histogram PNG into the run folder (build/work/sa by default). doc/sa_sky130.md describes the circuit and the bench.
 
 `howl bench NAME` runs one bench on the schematic netlist (or, with `--extracted`, on the netlist that `signoff extract signoff/q10p_sky130.toml howl_q10p` wrote to build/extracted), prints its figures and writes a PNG of its curves into the run folder (build/work/bench by default). The deck loads the models once for the corner and steps through every supply and temperature given, with `alterparam` and `reset`. Mismatch samples are not stepped there. They run under signoff (rows rsnm_mc and wtrip_mc), one sample to a run.
 
@@ -52,6 +57,7 @@ howl array q10p --rows 16 --cols 16 --kit sky130 [--out DIR]   # layout, schemat
 | qcrit | qcrit_1to0_fc, qcrit_0to1_fc (hold), qcrit_read_1to0_fc, qcrit_read_0to1_fc, once per node, A to D | qcrit_ratio (stretch; needs the 6T peer) |
 | read | split_ns, WL edge to a 50 mV bitline split on the extracted array, for columns 0 and 15 of row 0 | read_split (array) |
 | pattern | failed_bits, corner words written and read back both ways on the extracted array | pattern (array) |
+| offset | offset_mv (the larger in magnitude of the two common modes), and offset_cm_mv, hysteresis_mv and resolve_ns once per common mode | sa_offset, sa_offset_corners |
 
 `howl strike` runs the qcrit and strike decks for one node, edge and bias, prints the critical charge and whether the cell recovers from the specification's 50 fC strike, and writes a PNG of the four node voltages and the source current.
 
@@ -66,8 +72,8 @@ Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the k
 | howl/kits | kit data (devices, minima, grid, supply ends, models, Magic rc file) and drawing rules |
 | howl/sizing.py, howl/sizes | sizing from named ratios, and the starting sizes |
 | howl/templates | Jinja2 netlist templates |
-| howl/prims | layout primitives that write Magic Tcl (`tap_row`, contacts and wires) |
-| howl/cells | cell netlists, the q10p layout, Magic runs, the own well-tie check |
+| howl/prims | layout primitives that write Magic Tcl (`pair`, `cross_quad`, `mirror`, `guard_ring`, `tap_row`, `tile`, finger rows, contacts and wires) |
+| howl/cells | cell netlists, the q10p, array and sense-amplifier layouts, Magic runs, the own well-tie check |
 | howl/rules | the own SG13G2 rule script (KLayout Python) |
 | howl/benches | bench templates and their runner, and the hold cross-check |
 | howl/views | LEF and xschem symbol writers |
