@@ -38,6 +38,14 @@ def test_dummies_are_shorted_and_off():
     assert not any(finger.dummy for finger in row.fingers()[1:-1])
 
 
+def test_dummies_apart_stand_on_their_own_diffusion():
+    row = pair("p", A, B, "AABB", name="cross", apart=True)
+    first, last = row.islands[0], row.islands[-1]
+    assert first.columns == last.columns == ("VDD", "VDD")
+    assert [gate.dummy for gate in first.gates + last.gates] == [True, True]
+    assert not any(gate.dummy for island in row.islands[1:-1] for gate in island.gates)
+
+
 def test_each_device_points_both_ways():
     row = pair("p", A, B, "ABBA", name="input")
     for device, drain in (("MA", "DA"), ("MB", "DB")):

@@ -132,13 +132,16 @@ def rows(sizes):
         return Row(name, kind, dummies(join(islands), dummy, f"{name.upper()}_DUMMY"))
 
     # The input pair is a cross quad (common centroid over two rows). Every other pair is AABB, so
-    # that each row mirrors itself with the two halves exchanged and X and Y are wired alike.
-    input_a, input_b = cross_quad("p", dev["MPI1"], dev["MPI2"], "VDD", "input")
+    # that each row mirrors itself with the two halves exchanged and X and Y are wired alike. The
+    # dummies of the input and cross-coupled PMOS rows stand on diffusions of their own: Magic
+    # gives a dummy that shares an end column with its neighbour that column's area on one side of
+    # the block only, and 0.2 um2 more junction on P than on Q moved the offset by 5 mV.
+    input_a, input_b = cross_quad("p", dev["MPI1"], dev["MPI2"], "VDD", "input", apart=True)
     return [
         line("tail", "p", ("MPT",), "VDD"),
         input_a,
         input_b,
-        pair("p", dev["MPC1"], dev["MPC2"], "AABB", "VDD", "cross_p"),
+        pair("p", dev["MPC1"], dev["MPC2"], "AABB", "VDD", "cross_p", apart=True),
         line("buffer_p", "p", ("MPB3", "MPB1", "MPK", "MPB2<", "MPB4<"), "VDD"),
         line("reset", "n", ("MNR1", "MNR2", "MNR3", "MNR4"), "VSS"),
         pair("n", dev["MNC1"], dev["MNC2"], "AABB", "VSS", "cross_n"),

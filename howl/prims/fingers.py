@@ -105,11 +105,15 @@ def join(islands):
     return joined
 
 
-def dummies(islands, net, name):
-    """A dummy finger at each end of the row, its outer column on the net of the column it shares."""
+def dummies(islands, net, name, apart=False):
+    """A dummy finger at each end of the row, its outer column on the net of the column it shares.
+    With apart, each dummy stands on a diffusion of its own with both sides on net, so that the end
+    columns keep only the pair's own devices."""
     first, last = islands[0], islands[-1]
     left = Gate(name, net, first.gates[0].w, first.gates[0].l, dummy=True)
     right = Gate(name, net, last.gates[-1].w, last.gates[-1].l, dummy=True)
+    if apart:
+        return [Island((net, net), (left,))] + list(islands) + [Island((net, net), (right,))]
     islands = list(islands)
     islands[0] = Island((first.columns[0],) + first.columns, (left,) + first.gates)
     last = islands[-1]
@@ -117,9 +121,10 @@ def dummies(islands, net, name):
     return islands
 
 
-def pair(kind, a, b, pattern="ABBA", dummy_net=None, name="pair"):
+def pair(kind, a, b, pattern="ABBA", dummy_net=None, name="pair", apart=False):
     """A matched pair: groups of two fingers (source, drain, source) in the order of pattern, so that
-    each device has as many fingers pointing left as right, and a dummy at both ends."""
+    each device has as many fingers pointing left as right, and a dummy at both ends (on its own
+    diffusion with apart)."""
     if set(pattern) != {"A", "B"}:
         raise FingerError(f"pair {name}: the pattern must hold both A and B, not {pattern!r}")
     for letter, device in (("A", a), ("B", b)):
@@ -129,10 +134,10 @@ def pair(kind, a, b, pattern="ABBA", dummy_net=None, name="pair"):
                               f"gives it {groups} groups of two")
     islands = join([strip({"A": a, "B": b}[letter], 2) for letter in pattern])
     dummy_net = dummy_net or ("VDD" if kind == "p" else "VSS")
-    return Row(name, kind, dummies(islands, dummy_net, f"{name.upper()}_DUMMY"))
+    return Row(name, kind, dummies(islands, dummy_net, f"{name.upper()}_DUMMY", apart))
 
 
-def cross_quad(kind, a, b, dummy_net=None, name="quad"):
+def cross_quad(kind, a, b, dummy_net=None, name="quad", apart=False):
     """A common-centroid pair in two rows, A beside B over B beside A, each device with half its
     fingers in each row. Each row is the mirror of itself with A and B exchanged."""
     for device in (a, b):
@@ -140,8 +145,8 @@ def cross_quad(kind, a, b, dummy_net=None, name="quad"):
             raise FingerError(f"cross quad {name}: {device.name} needs a multiple of 4 fingers, not {device.fingers}")
     groups = a.fingers // 4
     half_a, half_b = replace(a, fingers=a.fingers // 2), replace(b, fingers=b.fingers // 2)
-    return [pair(kind, half_a, half_b, "A" * groups + "B" * groups, dummy_net, f"{name}_a"),
-            pair(kind, half_a, half_b, "B" * groups + "A" * groups, dummy_net, f"{name}_b")]
+    return [pair(kind, half_a, half_b, "A" * groups + "B" * groups, dummy_net, f"{name}_a", apart),
+            pair(kind, half_a, half_b, "B" * groups + "A" * groups, dummy_net, f"{name}_b", apart)]
 
 
 def mirror(kind, reference, output, dummy_net=None, name="mirror"):
