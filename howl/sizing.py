@@ -123,15 +123,19 @@ def from_ratios(kit_name, data, variant="q10p"):
     return Sizing(kit.name, variant, access, pulldown, drive, pullup, fingers, pullup_cd)
 
 
+def kit_table(path, kit_name, what="sizing"):
+    """The table of one kit in a sizes file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from error
+    if kit_name not in data:
+        raise SizingError(f"{path}: no {what} for kit {kit_name}")
+    return data[kit_name]
+
+
 def load(kit_name, variant="q10p", path=None):
     if variant not in VARIANTS:
         raise SizingError(f"unknown variant '{variant}'; known: {', '.join(VARIANTS)}")
     kit = kits.get(kit_name)
-    path = Path(path) if path else SIZES / "q10p.toml"
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from error
-    if kit.name not in data:
-        raise SizingError(f"{path}: no sizing for kit {kit.name}")
-    return from_ratios(kit.name, data[kit.name], variant)
+    return from_ratios(kit.name, kit_table(path or SIZES / "q10p.toml", kit.name), variant)

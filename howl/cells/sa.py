@@ -1,11 +1,10 @@
 """The latch sense amplifier: a StrongARM latch with a PMOS input pair, described as rows of fingers."""
 from dataclasses import dataclass
 from pathlib import Path
-import tomllib
 
 from .. import kits
 from ..prims.fingers import Device, Row, cross_quad, dummies, join, pair, strip
-from ..sizing import SizingError, Size, _sized
+from ..sizing import SizingError, Size, _sized, kit_table
 
 NAME = "howl_sa_latch"
 PORTS = ("INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS")
@@ -87,14 +86,7 @@ def from_table(kit_name, data):
 
 def load(kit_name, path=None):
     kit = kits.get(kit_name)
-    path = Path(path) if path else SIZES
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from error
-    if kit.name not in data:
-        raise SizingError(f"{path}: no sense-amplifier sizing for kit {kit.name}")
-    return from_table(kit.name, data[kit.name])
+    return from_table(kit.name, kit_table(path or SIZES, kit.name, "sense-amplifier sizing"))
 
 
 def _device(sizes, role, name, drain, gate, source):
