@@ -225,11 +225,13 @@ def _draw(sizes, r, spare):
         else:
             column[net, side] = [trunks.x(slots[0])]
             column[mirror] = [trunks.x(slots[1])]
+    # Each trunk runs as far as its mirror does, so that the two halves have one length of each.
     for key, (low, high) in spans.items():
         if key not in column:
             raise LayoutError(f"{key[0]} has a trunk on side {key[1]} without its mirror")
+        mirror = spans.get((partner(key[0]), MIRROR[key[1]]), (low, high))
         for x in column[key]:
-            d.vwire("m3", x, low, high, width)
+            d.vwire("m3", x, min(low, mirror[0]), max(high, mirror[1]), width)
 
     # TRACKS TO TRUNKS
     for net, side, y, xs in tracks:

@@ -42,11 +42,21 @@ def _gap(rules, left, right):
     return max(shared, rules["diff_past_gate"] + rules["poly_to_diff"])
 
 
+def level(index, count):
+    """Contact level (0 or 1) of gate index of count: alternate from both ends, so that a gate and
+    its mirror image sit at one level."""
+    return min(index, count - 1 - index) % 2
+
+
 def place(row, rules):
     """x of every gate and column, from the row's left diffusion edge at 0."""
     half, to_gate = rules["cut"] / 2, rules["gate_to_contact"]
     end = half + rules["diff_enclose"]
-    islands, x = [], 0.0
+    count = len(row.gates)
+    # The two gates at the middle of an even row share a contact level, so their poly pads need
+    # their spacing across the column between them.
+    pad = rules["cut"] + 2 * rules["pc_poly_enclose"]
+    islands, x, number = [], 0.0, 0
     for island in row.islands:
         start = x
         columns = [x + end]
@@ -55,8 +65,13 @@ def place(row, rules):
             if index == 0:
                 x1 = columns[0] + half + to_gate
             else:
-                x1 = gates[-1][1] + _gap(rules, island.gates[index - 1], gate)
+                gap = _gap(rules, island.gates[index - 1], gate)
+                if level(number - 1, count) == level(number, count):
+                    previous = island.gates[index - 1]
+                    gap = max(gap, pad - (previous.l + gate.l) / 2 + rules["poly_space"])
+                x1 = gates[-1][1] + gap
                 columns.append(gates[-1][1] + (x1 - gates[-1][1]) / 2)
+            number += 1
             gates.append((snap(x1), snap(x1 + gate.l)))
         columns.append(gates[-1][1] + to_gate + half)
         x = columns[-1] + end
@@ -108,11 +123,11 @@ def draw(layout, row, rules, x0, y0, gate_levels, column_levels):
     # A net may be listed twice in a band, as a shield on both sides of a differential pair; its
     # terminals land on every track of the net.
     w_max = max(gate.w for gate in row.gates)
-    level = lambda entry: (entry,) if isinstance(entry, str) else tuple(entry)
+    nets_of = lambda entry: (entry,) if isinstance(entry, str) else tuple(entry)
     gate_tracks = [Track(net, snap(y_diff - first_gate_track - index * TRACK_PITCH))
-                   for index, entry in enumerate(gate_levels) for net in level(entry)]
+                   for index, entry in enumerate(gate_levels) for net in nets_of(entry)]
     column_tracks = [Track(net, snap(y_diff + 0.2 + index * TRACK_PITCH))
-                     for index, entry in enumerate(column_levels) for net in level(entry)]
+                     for index, entry in enumerate(column_levels) for net in nets_of(entry)]
     top = max([y_diff + w_max + rules["poly_endcap"]] + [track.y + margin for track in column_tracks])
     tracks = {}
     for band, listed in (("gate", gate_tracks), ("column", column_tracks)):
@@ -152,9 +167,9 @@ def draw(layout, row, rules, x0, y0, gate_levels, column_levels):
         # GATES
         for (g1, g2), gate in zip(gates, island.gates):
             x = (g1 + g2) / 2 + x0
-            level = level_a if count % 2 == 0 else level_b
+            height = level_a if level(count, len(row.gates)) == 0 else level_b
             count += 1
-            pad_y = y_diff - level
+            pad_y = y_diff - height
             d.paint("poly", Rect(x0 + g1, pad_y, x0 + g2, y_diff + gate.w + rules["poly_endcap"]))
             d.poly_contact(x, pad_y, wide_x=False)
             d.mcon(x, pad_y, wide_x=False)
