@@ -169,7 +169,7 @@ def _sense(args, kit):
         print(f"{sa.NAME} on {kit.name} tt, {args.temp:g} C: {args.mc} mismatch samples (seeds 1 to {args.mc})")
         hand = offset.pelgrom_3sigma(kit.name)
         for spread in spreads:
-            where = "the larger of both common modes" if spread.vcm is None else f"vcm {spread.vcm:g} V"
+            where = "the row's figure" if spread.vcm is None else f"vcm {spread.vcm:g} V"
             print(f"{spread.vdd:g} V, {where}: mean {spread.mean:.4g} mV, sigma {spread.sigma:.4g} mV, "
                   f"mean - 3 sigma {spread.low:.4g} mV, mean + 3 sigma {spread.high:.4g} mV, "
                   f"3 sigma over the Pelgrom hand figure of {hand:.4g} mV: {3 * spread.sigma / hand:.3g}")
@@ -193,7 +193,7 @@ def _sense(args, kit):
             failed |= each.failed
             print(f"  vcm {each.vcm:g} V: offset_mv = {each.offset_mv:.4g}  hysteresis_mv = {each.hysteresis_mv:.4g}  "
                   f"resolve_ns = {each.resolve_ns:.4g}")
-        print(f"  offset_mv (the larger, as the rows read it) = {result.offset_mv:.4g}")
+        print(f"  offset_mv (the flip point of the larger magnitude, as the rows read it) = {result.offset_mv:.4g}")
         trials = [trial for trial in offset.trials(output) if trial[0].endswith(condition.tag)]
         print(f"  plot: {plots.offset_trials(trials, folder / f'offset_{args.corner}{condition.tag}.png')}")
     if failed:

@@ -13,16 +13,18 @@ CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "sa_standin.spice"
 CONDITION = benches.Condition(1.8, 27)
 BRACKET_MV = 2 * offset.RANGE_MV / 2 ** offset.FULL_STEPS  # last bracket of a search
-INPUT = sa.load("sky130")["input"]
+SIZES_SA = sa.load("sky130")
+INPUT = SIZES_SA["input"]
 HAND_MV = 3 * math.sqrt(2) * 5.856 / math.sqrt(INPUT.fingers * INPUT.size.w * INPUT.size.l)
 REPORT_HAND_MV = 12.42  # the hand figure that the spread excerpts in tests/cases were written for
 
 
-def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=offset.COMMON_MODES, slope=0.0):
+def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=offset.COMMON_MODES, slope=0.0,
+                slow=1.0):
     """One run of the deck on the stand-in latch, at 1.8 V."""
     preamble = [f".include {STANDIN}",
                 f".param standin_offset={offset_v} standin_hysteresis={hysteresis_v} standin_tau={tau} "
-                f"standin_slope={slope}"]
+                f"standin_slope={slope} standin_slow={slow}"]
     path = Path(folder) / "offset.sp"
     path.write_text(benches.render("offset", "sky130", preamble=preamble, conditions=[CONDITION],
                                    common_modes=common_modes))
@@ -84,10 +86,22 @@ def test_latch_too_slow_for_the_resolve_trial_prints_the_failing_figure(tmp_path
     assert any("does not cross VDD/2" in note for note in result.notes) != resolves
 
 
+@pytest.mark.parametrize("slow, resolves", [(0.97, True), (1.03, False)])
+def test_slow_outn_side_fails_the_resolve_trial(tmp_path, slow, resolves):
+    # OUTP resolves at 0.9 of the limit; OUTN, with its regeneration slowed by slow / 0.9, does so
+    # only while slow stays under 0.9.
+    tau = 0.9 * SLOWEST_TAU_NS
+    result, output = run_standin(tmp_path, tau=f"{tau:.4f}n", common_modes=(0.0,), slow=slow / 0.9)
+    assert result.offsets[0].failed != resolves
+    assert ("OUTN does not cross VDD/2" in output) != resolves
+    if resolves:
+        assert result.offsets[0].resolve_ns == pytest.approx(slow * SLOWEST_TAU_NS * math.log(0.9 / 0.05 + 1), rel=0.03)
+
+
 def test_signoff_deck_runs_untagged(tmp_path):
     path = tmp_path / "offset.sp"
     path.write_text(benches.render("offset", "sky130", vdd=1.4, preamble=[
-        f".include {STANDIN}", ".param standin_offset=-0.003 standin_hysteresis=0 standin_tau=20p standin_slope=0"]))
+        f".include {STANDIN}", ".param standin_offset=-0.003 standin_hysteresis=0 standin_tau=20p standin_slope=0 standin_slow=1"]))
     result = offset.parse(benches.simulate(path, tmp_path), [benches.Condition(1.4, 27)], tagged=False)[0]
     assert [each.offset_mv for each in result.offsets] == [pytest.approx(-3.0, abs=BRACKET_MV / 2)] * 2
 
@@ -101,7 +115,17 @@ def test_row_reads_the_offset_of_larger_magnitude(tmp_path, slope, larger_mv):
     assert [each.offset_mv for each in result.offsets] == [pytest.approx(-8.0, abs=BRACKET_MV / 2),
                                                            pytest.approx(-8.0 + 0.05 * slope, abs=BRACKET_MV / 2)]
     assert result.offset_mv == pytest.approx(larger_mv, abs=BRACKET_MV / 2)
-    assert result.offset_mv == result.larger()
+    assert result.offset_mv == pytest.approx(result.larger(), abs=1e-3)
+
+
+@pytest.mark.parametrize("offset_mv, hysteresis_mv, row_mv", [(0.0, 110.0, -55.0), (10.0, 80.0, 50.0), (-10.0, 80.0, -50.0)])
+def test_row_counts_the_hysteresis(tmp_path, offset_mv, hysteresis_mv, row_mv):
+    # The row reads the flip point of the larger magnitude: 110 mV of hysteresis about 0 puts it
+    # at -55 mV (the low side's, where both are equal), past the 50 mV limit, though the midpoint is 0.
+    result, _ = run_standin(tmp_path, offset_mv / 1000, hysteresis_mv / 1000, common_modes=(0.0,))
+    assert result.offsets[0].offset_mv == pytest.approx(offset_mv, abs=BRACKET_MV / 2)
+    assert abs(result.offset_mv) == pytest.approx(abs(row_mv), abs=BRACKET_MV)
+    assert result.offset_mv * row_mv > 0 or offset_mv == 0
 
 
 def test_larger_picks_by_magnitude_in_both_orders():
@@ -112,6 +136,9 @@ def test_larger_picks_by_magnitude_in_both_orders():
     assert run_of([-5.0, 3.0]).larger() == -5.0
     assert run_of([offset.FAILED, 4.0]).larger() == offset.FAILED
     assert run_of([4.0, offset.FAILED]).larger() == offset.FAILED
+    # a midpoint of 1 mV with 6 mV of hysteresis flips at -2 and +4 mV, and -1 mV at -4 and +2 mV
+    assert offset.Offset(0.0, 1.0, 6.0, 0.3).flip() == pytest.approx(4.0)
+    assert offset.Offset(0.0, -1.0, 6.0, 0.3).flip() == pytest.approx(-4.0)
 
 
 # SIGNOFF DECK
@@ -280,22 +307,46 @@ def test_garbled_measured_3sigma_fails(measured):
 
 # SPREAD READER
 
+@pytest.fixture
+def hand_figures(monkeypatch):
+    """The reader with the hand figures that the spread excerpts in tests/cases were written for, and
+    no sensitivity runs: every-pair figures equal to the measured spread unless a test sets them."""
+    every = {}
+    monkeypatch.setattr(pelgrom, "pelgrom_3sigma", lambda kit: REPORT_HAND_MV)
+    # The supply stands in for the gains, so that the every-pair figure can be looked up by supply.
+    monkeypatch.setattr(pelgrom, "sensitivities", lambda netlist, folder, supplies: {vdd: [vdd] for vdd in supplies})
+    monkeypatch.setattr(pelgrom, "every_pair_3sigma", lambda gains: every.get(gains[0], EVERY_MV[gains[0]]))
+    return every
+
+
+EVERY_MV = {1.4: 1.31 * REPORT_HAND_MV, 1.95: 1.90 * REPORT_HAND_MV}  # as measured in sa_values_pass.csv
+
+
 @pytest.mark.parametrize("name, code, words", [
-    ("pass", 0, "ratio 1.9"),
-    ("high", 1, "1.95 V: the measured 3 sigma"),
-    ("high_first", 1, "1.4 V: the measured 3 sigma"),
+    ("pass", 0, "over the input pair figure: 1.9"),
+    ("high", 1, "1.95 V, input pair: the measured 3 sigma"),
+    ("high_first", 1, "1.4 V, input pair: the measured 3 sigma"),
     ("low", 1, "outside a factor of 2"),
     ("norow", 1, "holds no sa_offset figure"),
     ("garbled", 1, "is not a number"),
     ("single", 1, "has 1 values"),
 ])
-def test_spread_reader(name, code, words, capsys, monkeypatch):
+def test_spread_reader(name, code, words, capsys, hand_figures):
     # The excerpts in tests/cases were written for a hand figure of 12.42 mV: 1.31 and 1.90 times
     # it pass, 2.01 times it fails at either supply, and 0.49 times it fails.
-    monkeypatch.setattr(pelgrom, "pelgrom_3sigma", lambda kit: REPORT_HAND_MV)
     assert pelgrom.main([str(CASES / f"sa_values_{name}.csv")]) == code
     captured = capsys.readouterr()
     assert words in (captured.out if code == 0 else captured.err)
+
+
+@pytest.mark.parametrize("scale, code", [(1 / 1.41, 1), (1 / 1.39, 0), (1.39, 0), (1.41, 1)])
+def test_every_pair_figure_holds_both_ways(scale, code, capsys, hand_figures):
+    # The measured spread is 1.31 and 1.90 times 12.42 mV; the every-pair figure is set so that
+    # the measured spread over it is scale at 1.95 V.
+    hand_figures[1.95] = EVERY_MV[1.95] / scale
+    assert pelgrom.main([str(CASES / "sa_values_pass.csv")]) == code
+    if code:
+        assert "1.95 V, every pair: the measured 3 sigma" in capsys.readouterr().err
 
 
 def test_spread_reader_takes_half_of_each_supply():
@@ -310,3 +361,36 @@ def test_spread_that_cannot_be_read_fails(tmp_path, capsys):
     (tmp_path / "other.csv").write_text("name,value\nsa_offset,3\n")
     assert pelgrom.main([str(tmp_path / "other.csv")]) == 1
     assert "no row, where, value and unit" in capsys.readouterr().err
+
+
+# EVERY PAIR
+
+EXTRACTED = """.subckt howl_sa_latch INP INN CLK OUTP OUTN VDD VSS
+X0 p y x VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+X1 x y p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+X2 y x q VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+X3 p VDD p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+.ends howl_sa_latch
+"""
+
+
+def test_shift_lands_on_one_side_of_a_pair_only():
+    text = pelgrom.shifted(EXTRACTED, "y", frozenset({"x", "p"}), 10)
+    assert text.count("shifted_gate") == 3  # two devices and the source
+    assert "X2 y x q" in text and "X3 p VDD p" in text
+    assert "Vshift shifted_gate y 0.01\n.ends" in text
+    with pytest.raises(BenchError, match="no device with gate x between"):
+        pelgrom.shifted(EXTRACTED, "x", frozenset({"x", "p"}), 10)
+
+
+def test_every_pair_figure_by_hand():
+    # Only the input pair counts with gains 1, 0, 0, 0, 0: the input pair's own figure.
+    assert pelgrom.every_pair_3sigma([1, 0, 0, 0, 0]) == pytest.approx(HAND_MV)
+    # The cross-coupled PMOS at gain 1 adds its own sigma in quadrature.
+    cross = SIZES_SA["cross_p"]
+    sigma = math.sqrt(2) * 5.856 / math.sqrt(cross.fingers * cross.size.w * cross.size.l)
+    assert pelgrom.every_pair_3sigma([1, 1, 0, 0, 0]) == pytest.approx(math.sqrt(HAND_MV ** 2 + (3 * sigma) ** 2))
+    with pytest.raises(BenchError):
+        pelgrom.every_pair_3sigma([1, 0, 0, 0])
+    with pytest.raises(BenchError):
+        pelgrom.every_pair_3sigma([1, float("nan"), 0, 0, 0])

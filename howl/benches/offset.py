@@ -17,6 +17,8 @@ EDGE_PS = 50
 EVALUATE_NS = 3.0
 STEP_PS = 20
 LOAD_FF = 5
+BITLINE_FF = 24.3  # a bitline of the extracted 16x16 array (doc/array_sky130.md)
+RELEASE_PS = 50  # the bitlines float from this long before the CLK edge
 
 # SEARCH
 COMMON_MODES = (0.0, 0.05)  # bitline precharge level and 50 mV above it (V)
@@ -28,10 +30,11 @@ RESOLVE_MV = 50.0
 RESOLVED = 0.8  # part of VDD past which an output counts as resolved
 FAILED = 1000.0  # printed for every figure of a common mode that could not be measured
 NAMES = ("offset_cm_mv", "hysteresis_mv", "resolve_ns")  # printed once for each common mode
-ROW = "offset_mv"  # printed once a run: the offset of the larger magnitude
+ROW = "offset_mv"  # printed once a run: the flip point of the larger magnitude
 
 # MISMATCH
 COEFFICIENT = "sw_mm_vth0_sky130_fd_pr__pfet_01v8"
+COEFFICIENTS = {"p": COEFFICIENT, "n": "sw_mm_vth0_sky130_fd_pr__nfet_01v8"}
 MODELS_GLOBAL = "libs.tech/combined/continuous/models_global.spice"
 FACTOR = 2.0  # a measured 3 sigma must be within this factor of the hand figure
 
@@ -42,9 +45,11 @@ NOTE = re.compile(r"^offset(\w*): (.*)$")
 
 def context(common_modes=COMMON_MODES):
     edge_mid = RESET_NS + EDGE_PS / 2000
+    release = RESET_NS - RELEASE_PS / 1000
     return {"t": {"reset_ns": f"{RESET_NS:g}", "edge_ps": f"{EDGE_PS:g}", "step_ps": f"{STEP_PS:g}",
+                  "release_ps": f"{RELEASE_PS:g}", "release_ns": f"{release - 0.001:g}", "released_ns": f"{release:g}",
                   "stop_ns": f"{RESET_NS + EDGE_PS / 1000 + EVALUATE_NS:g}", "edge_mid_ns": f"{edge_mid:g}"},
-            "load_ff": f"{LOAD_FF:g}", "common_modes": [f"{vcm:g}" for vcm in common_modes],
+            "load_ff": f"{LOAD_FF:g}", "bitline_ff": f"{BITLINE_FF:g}", "common_modes": [f"{vcm:g}" for vcm in common_modes],
             "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{SEEDED_MV / 1000:g}", "bracket_mv": f"{2 * SEEDED_MV:g}",
             "full_steps": FULL_STEPS, "seeded_steps": SEEDED_STEPS, "resolve": f"{RESOLVE_MV / 1000:g}",
             "resolve_mv": f"{RESOLVE_MV:g}", "resolved": f"{RESOLVED:g}", "unresolved": f"{1 - RESOLVED:g}", "failed": f"{FAILED:g}"}
@@ -52,7 +57,7 @@ def context(common_modes=COMMON_MODES):
 
 def budget(common_modes=COMMON_MODES):
     """Transients of one run when the high side's bracket holds its flip point."""
-    return len(common_modes) * (2 + FULL_STEPS + 2 + SEEDED_STEPS + 1)
+    return len(common_modes) * (2 + FULL_STEPS + 2 + SEEDED_STEPS + 2)
 
 
 # FIGURES OF A RUN
@@ -68,6 +73,14 @@ class Offset:
     def failed(self):
         return self.offset_mv == FAILED
 
+    def flip(self):
+        """The flip point of the larger magnitude, the low side's where the two are equal."""
+        if self.failed:
+            return FAILED
+        low = self.offset_mv - self.hysteresis_mv / 2
+        high = self.offset_mv + self.hysteresis_mv / 2
+        return high if abs(high) > abs(low) else low
+
 
 @dataclass
 class Run:
@@ -78,8 +91,9 @@ class Run:
     offset_mv: float = None  # the row's figure
 
     def larger(self):
-        """The common mode's offset of the larger magnitude, the first where two are equal."""
-        return max((each.offset_mv for each in self.offsets), key=abs)
+        """The flip point of the larger magnitude over both sides and every common mode, the first
+        where two are equal."""
+        return max((each.flip() for each in self.offsets), key=abs)
 
 
 def parse(output, conditions, common_modes=COMMON_MODES, tagged=True):
@@ -111,9 +125,14 @@ def parse(output, conditions, common_modes=COMMON_MODES, tagged=True):
                    for position, vcm in enumerate(common_modes)]
         result = Run(condition, offsets, totals[tag], [note.group(2) for note in notes if note and note.group(1) == tag],
                      figures[ROW][0])
-        if result.offset_mv != result.larger():
-            raise BenchError(f"the run printed {ROW} = {result.offset_mv:g}, and the larger of its common modes' "
-                             f"offsets is {result.larger():g}")
+        # The deck and this code may break a tie of equal magnitudes the other way, and the printed
+        # figures carry six digits, so they are compared within 1 uV.
+        candidates = [each.flip() for each in offsets] + [each.offset_mv + sign * each.hysteresis_mv / 2
+                                                          for each in offsets for sign in (-1, 1)]
+        if not (math.isclose(abs(result.offset_mv), abs(result.larger()), abs_tol=1e-3) and
+                any(math.isclose(result.offset_mv, value, abs_tol=1e-3) for value in candidates)):
+            raise BenchError(f"the run printed {ROW} = {result.offset_mv:g}, and the flip point of the larger "
+                             f"magnitude of its common modes is {result.larger():g}")
         runs.append(result)
     return runs
 
@@ -182,7 +201,7 @@ def mismatch_header(kit_name, corner, seed):
 @dataclass(frozen=True)
 class Spread:
     vdd: float
-    vcm: float  # None for the row's figure, the larger of the common modes
+    vcm: float  # None for the row's figure, the flip point of the larger magnitude
     values: tuple  # offset of every sample (mV)
 
     @property
@@ -255,8 +274,9 @@ def monte_carlo(folder, kit_name, samples, supplies, corner="tt", temp=27.0, net
 
 # HAND FIGURE
 
-def pelgrom_coefficient(kit_name="sky130", path=None):
-    """A_VT of the input devices' model in mV um, read from the kit's mismatch parameters."""
+def pelgrom_coefficient(kit_name="sky130", path=None, kind="p"):
+    """A_VT in mV um of the kit's 1.8 V PMOS (kind "p", the input devices) or NMOS (kind "n"), read
+    from the kit's mismatch parameters."""
     kit = kits.get(kit_name)
     if kit.name != "sky130":
         raise BenchError(f"the hand figure reads the sky130 mismatch parameters, and {kit.name} has none here")
@@ -265,15 +285,16 @@ def pelgrom_coefficient(kit_name="sky130", path=None):
         text = path.read_text()
     except OSError as error:
         raise BenchError(f"{path}: {error}") from error
-    found = re.findall(rf"(?m)^\+?\s*{COEFFICIENT}\s*=\s*(\S+)", text)
+    name = COEFFICIENTS[kind]
+    found = re.findall(rf"(?m)^\+?\s*{name}\s*=\s*(\S+)", text)
     if len(found) != 1:
-        raise BenchError(f"{path}: {COEFFICIENT} is given {len(found)} times, not once")
+        raise BenchError(f"{path}: {name} is given {len(found)} times, not once")
     try:
         volts_um = float(found[0])
     except ValueError:
-        raise BenchError(f"{path}: {COEFFICIENT} = {found[0]!r} is not a number") from None
+        raise BenchError(f"{path}: {name} = {found[0]!r} is not a number") from None
     if not math.isfinite(volts_um) or volts_um <= 0:
-        raise BenchError(f"{path}: {COEFFICIENT} = {found[0]} is not a positive number")
+        raise BenchError(f"{path}: {name} = {found[0]} is not a positive number")
     return volts_um * 1000
 
 

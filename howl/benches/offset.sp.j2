@@ -7,16 +7,25 @@ input offset of {{ cell }}
 .options num_threads=1
 Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} {{ t.reset_ns }}n {{ t.edge_ps }}p {{ t.edge_ps }}p 1 2)
-Vinp inp 0 0
-Vinn inn 0 0
 Xdut inp inn clk outp outn vdd 0 {{ cell }}
 Cloadp outp 0 {{ load_ff }}f
 Cloadn outn 0 {{ load_ff }}f
 
+* BITLINES
+* Each input is a bitline of the array's capacitance, held at its level through 1 ohm until
+* {{ t.release_ps }} ps before the CLK edge and floating after it, so that the latch's kickback lands on it.
+Vinp inp_level 0 0
+Vinn inn_level 0 0
+Vrelease release 0 PWL(0 1 {{ t.release_ns }}n 1 {{ t.released_ns }}n 0)
+Bhold_p inp 0 I = v(release)*(v(inp) - v(inp_level))
+Bhold_n inn 0 I = v(release)*(v(inn) - v(inn_level))
+Cbitline_p inp 0 {{ bitline_ff }}f
+Cbitline_n inn 0 {{ bitline_ff }}f
+
 * PREVIOUS DECISION
 * X and Y are held at the previous decision through 1 ohm during the operating point, and let go
-* within 1 ps. This does what .ic does, but its level can be changed by alter between trials. A
-* .ic can only be changed by parsing the circuit again, which draws a new mismatch sample.
+* within 1 ps. This does what .ic does, but its level can be changed by alter between trials, and
+* a .ic is read only when the circuit is parsed.
 Vprevious previous 0 0
 Vpreset preset 0 PULSE(1 0 0 1p 1p 1 2)
 Bpreset_x xdut.x 0 I = v(preset)*(v(xdut.x) - v(vdd)*(1 - v(previous)))
@@ -142,54 +151,71 @@ foreach vcm {{ common_modes|join(" ") }}
   end
 
 * RESOLVE TIME
-* One trial {{ resolve_mv }} mV above the offset, from decision 0, so that OUTP must win. The time runs
-* from the CLK edge's 50% point to OUTP crossing VDD/2.
+* One trial {{ resolve_mv }} mV above the offset from decision 0, so that OUTP must win, and one as far
+* below it from decision 1, so that OUTN must. Each time runs from the CLK edge's 50% point to the
+* winning output crossing VDD/2, and the slower of the two is the figure.
+  set slowest = 0
+{%- for output, previous, sign in (("outp", 0, "+"), ("outn", 1, "-")) %}
   if $failed eq 0
-    set previous = 0
-    let target = ($flip_low + $flip_high)/2 + {{ resolve }}
+    set previous = {{ previous }}
+    let target = ($flip_low + $flip_high)/2 {{ sign }} {{ resolve }}
     set vdiff = "$&target"
-{{ trial("resolve" ~ run.tag) }}
-    if $decision eq 0
-      echo "offset{{ run.tag }}: vcm $vcm V, the resolve trial {{ resolve_mv }} mV above the offset decides 0"
+{{ trial("resolve_" ~ output ~ run.tag) }}
+    if $decision eq {{ previous }}
+      echo "offset{{ run.tag }}: vcm $vcm V, the resolve trial {{ resolve_mv }} mV {{ "above" if sign == "+" else "below" }} the offset decides {{ previous }}"
       set failed = 1
     end
   end
   if $failed eq 0
     let index = vector(length(time))
-    let after = (time gt {{ t.edge_mid_ns }}e-9) and (v(outp) gt supply/2)
+    let after = (time gt {{ t.edge_mid_ns }}e-9) and (v({{ output }}) gt supply/2)
     let first = vecmin(index + (1 - after)*1e9)
     set first = "$&first"
     if $first ge 1e9
-      echo "offset{{ run.tag }}: vcm $vcm V, OUTP does not cross VDD/2 within the evaluation phase in the resolve trial"
+      echo "offset{{ run.tag }}: vcm $vcm V, {{ output|upper }} does not cross VDD/2 within the evaluation phase in the resolve trial"
       set failed = 1
     end
   end
   if $failed eq 0
     let before = $first - 1
     set before = "$&before"
-    let rise = v(outp)[$first] - v(outp)[$before]
-    let crossing = time[$before] + (supply/2 - v(outp)[$before])*(time[$first] - time[$before])/rise
+    let rise = v({{ output }})[$first] - v({{ output }})[$before]
+    let crossing = time[$before] + (supply/2 - v({{ output }})[$before])*(time[$first] - time[$before])/rise
+    let resolve = crossing*1e9 - {{ t.edge_mid_ns }}
+    set resolve = "$&resolve"
+    if $resolve gt $slowest
+      set slowest = $resolve
+    end
+  end
+{%- endfor %}
+  if $failed eq 0
     let offset_cm_mv = 1000*($flip_low + $flip_high)/2
     let hysteresis_mv = 1000*($flip_high - $flip_low)
-    let resolve_ns = crossing*1e9 - {{ t.edge_mid_ns }}
+    let resolve_ns = $slowest
+    let flip_mv = 1000*$flip_low
+    if abs(1000*$flip_high) gt abs(flip_mv)
+      let flip_mv = 1000*$flip_high
+    end
   else
     let offset_cm_mv = {{ failed }}
     let hysteresis_mv = {{ failed }}
     let resolve_ns = {{ failed }}
+    let flip_mv = {{ failed }}
   end
 
 * FIGURES
   print offset_cm_mv
   print hysteresis_mv
   print resolve_ns
-  if abs(offset_cm_mv) gt abs(larger_mv)
-    let larger_mv = offset_cm_mv
+  if abs(flip_mv) gt abs(larger_mv)
+    let larger_mv = flip_mv
   end
 end
 
 * ROW FIGURE
-* signoff's statistic takes one value a sample, so the row reads the offset of the larger magnitude
-* of the common modes.
+* The flip point of the larger magnitude, over both sides and both common modes, so that a latch
+* that misreads an input after one of the two decisions fails the row. signoff's statistic takes
+* one value a sample.
 let offset_mv = larger_mv
 print offset_mv
 echo "offset trials{{ run.tag }} $trials"

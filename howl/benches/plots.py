@@ -120,7 +120,7 @@ def offset_histogram(spreads, path):
         axis.hist(spread.values, bins=max(5, len(spread.values) // 4))
         for value, style in ((spread.mean, "-"), (spread.low, ":"), (spread.high, ":")):
             axis.axvline(value, color="k", linestyle=style)
-        where = "larger of both" if spread.vcm is None else f"vcm {spread.vcm * 1000:g} mV"
+        where = "row figure" if spread.vcm is None else f"vcm {spread.vcm * 1000:g} mV"
         axis.set(title=f"{spread.vdd:g} V, {where}: 3 sigma {3 * spread.sigma:.3g} mV",
                  xlabel="offset (mV)")
     axes[0][0].set_ylabel("samples")
