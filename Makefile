@@ -48,8 +48,9 @@ test: all
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		$(MAKE) --no-print-directory pelgrom || status=1; exit $$status
 
-# The sense amplifier's offset spread from the last signoff run against the Pelgrom hand figure of
-# its input pair, at each supply end.
+# The sense amplifier's offset spread from the last signoff run against the Pelgrom hand figures of
+# its input pair and of every pair, at each supply end. The second runs the offset bench on the
+# extracted netlist with a threshold shift on one side of each pair.
 .PHONY: pelgrom
 pelgrom: install
 	$(PYTHON) -m howl.benches.pelgrom build/signoff/sa_sky130/spec/values.csv

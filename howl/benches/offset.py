@@ -243,7 +243,8 @@ def monte_carlo(folder, kit_name, samples, supplies, corner="tt", temp=27.0, net
                 common_modes=COMMON_MODES, jobs=None):
     """Offset of mismatch samples 1 to samples at each supply, one ngspice run for each.
 
-    Every sample and supply is a run of its own, because reset draws a new mismatch sample.
+    Every sample and supply is a run of its own, as under signoff, because the deck keeps one parse of
+    the circuit and so one sample.
     Returns ({(seed, vdd): Run}, [Spread]).
     """
     kit = kits.get(kit_name)

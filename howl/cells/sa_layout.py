@@ -25,6 +25,7 @@ PORT_USE = {"VDD": ("POWER", "inout"), "VSS": ("GROUND", "inout"), "INP": ("SIGN
             "OUTN": ("SIGNAL", "output")}
 PROBED = ("X", "Y")  # labelled, so that benches reach them on the extracted netlist
 MIRROR = {"L": "R", "R": "L", "C": "C"}
+CENTRE_TOLERANCE = 0.01  # um
 
 
 class LayoutError(ValueError):
@@ -53,9 +54,10 @@ def sides(row, rules, x_row, axis):
     found = {}
     for (band, net), xs in row_prims.connections(row, rules).items():
         xs = [x_row + x for x in xs]
-        if max(xs) < axis - 1e-6:
+        # A row whose width and the block's differ by an odd grid step sits half a step off the axis.
+        if max(xs) < axis - CENTRE_TOLERANCE:
             found[band, net] = "L"
-        elif min(xs) > axis + 1e-6:
+        elif min(xs) > axis + CENTRE_TOLERANCE:
             found[band, net] = "R"
         else:
             found[band, net] = "C"

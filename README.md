@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 ```
 make         # installs the package in build/venv and builds every layout, netlist and bench deck
 make test    # pytest, then signoff run on every configuration in signoff/, then make pelgrom
-make pelgrom # the sense amplifier's offset spread from the last signoff run against the Pelgrom hand figure
+make pelgrom # the sense amplifier's offset spread from the last signoff run against the Pelgrom hand figures
 make rules   # the own SG13G2 rule script (LU.b, wide-line spacing) on each cell between two taps
 make lvs-klayout  # the SG13G2 kit's KLayout LVS on the bitcell between two taps
 ```
@@ -57,7 +57,7 @@ howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted]
 | qcrit | qcrit_1to0_fc, qcrit_0to1_fc (hold), qcrit_read_1to0_fc, qcrit_read_0to1_fc, once per node, A to D | qcrit_ratio (stretch; needs the 6T peer) |
 | read | split_ns, WL edge to a 50 mV bitline split on the extracted array, for columns 0 and 15 of row 0 | read_split (array) |
 | pattern | failed_bits, corner words written and read back both ways on the extracted array | pattern (array) |
-| offset | offset_mv (the larger in magnitude of the two common modes), and offset_cm_mv, hysteresis_mv and resolve_ns once per common mode | sa_offset, sa_offset_corners |
+| offset | offset_mv (the flip point of the larger magnitude over both search sides and both common modes), and offset_cm_mv (the midpoint of the two sides), hysteresis_mv and resolve_ns once per common mode | sa_offset, sa_offset_corners |
 
 `howl strike` runs the qcrit and strike decks for one node, edge and bias, prints the critical charge and whether the cell recovers from the specification's 50 fC strike, and writes a PNG of the four node voltages and the source current.
 
