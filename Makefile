@@ -46,7 +46,7 @@ test: all
 	$(PYTHON) -m pytest -q; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
 	$(MAKE) --no-print-directory rules lvs-klayout
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-		$(MAKE) --no-print-directory pelgrom || status=1; exit $$status
+		$(MAKE) --no-print-directory -k pelgrom symmetry || status=1; exit $$status
 
 # The sense amplifier's offset spread from the last signoff run against the Pelgrom hand figures of
 # its input pair and of every pair, at each supply end. The second runs the offset bench on the
@@ -54,6 +54,11 @@ test: all
 .PHONY: pelgrom
 pelgrom: install
 	$(PYTHON) -m howl.benches.pelgrom build/signoff/sa_sky130/spec/values.csv
+
+# Every extracted coupling of one half of the sense amplifier against its mirror's.
+.PHONY: symmetry
+symmetry: install
+	$(PYTHON) -m howl.benches.symmetry build/signoff/sa_sky130/netlists/howl_sa_latch.spice
 
 # LU.b and wide-line spacing are written for SG13G2 layer numbers, so another kit is refused.
 # Each cell is checked in its row, between two taps, as the array places it.
