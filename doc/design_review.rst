@@ -190,3 +190,51 @@ cover them.
      - the rows now name the series-noise DC limit, and the limit of 120 mV is unchanged
      - lock copies in signoff/, compared by signoff's lock check
 
+
+Sense amplifier on SKY130
+-------------------------
+
+The sense amplifier departed from the plan in its offset bench (no `reset` between trials, one row
+figure a run) and in its floorplan. A reader with no part in the work reviewed those departures on
+the first signed-off layout, by copies of signoff's decks run in a folder of its own. Each case below
+was shown by those runs, and each fix was then built and run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - the row read the midpoint of the two search sides' flip points, so hysteresis gated nothing: with the reset phase cut to 0.3 ns at ss, -45 C, 1.4 V the flip points were -20.75 and +20.56 mV and the row read -0.10 mV
+     - serious
+     - the row's figure is the flip point of the larger magnitude over both sides and both common modes; the midpoint is printed as offset_cm_mv
+     - tests/test_offset.py: a stand-in with 110 mV of hysteresis about 0 reads -55 mV, and 80 mV about +10 mV reads +50 mV
+   * - A2
+     - INP and INN were wired unlike (INP to CLKB 1.16 fF against INN 0.99 fF, INP to P 1.37 fF against INN to Q 1.52 fF), and the ideal input sources hid it; on 20 fF floating inputs the offset without mismatch was +7.35 mV at tt, 1.4 V
+     - serious
+     - gate contact levels mirror about each row's middle, and every trunk runs as far as its mirror; the bench's inputs are bitlines of 24.3 fF that float from 50 ps before the CLK edge
+     - `make symmetry` after signoff: every extracted coupling within 0.05 fF or 5% of its mirror's (tests/test_symmetry.py); sa_offset_corners on the floating bitlines, at most 0.24 mV
+   * - A3
+     - the input pair's Pelgrom figure leaves the cross-coupled PMOS out, so a halved spread would still read 0.65 and 0.94 of it and pass the factor of two
+     - serious
+     - `make pelgrom` also compares each supply end with a figure that weights every pair's Pelgrom sigma by the offset a threshold shift on it causes on the extracted netlist, within a factor of 1.4
+     - tests/test_offset.py: cases just past 1.4 and 1/1.4 of that figure at either supply fail
+   * - A4
+     - the stated reason for leaving out `reset` was wrong: `reset` keeps the sample when the sources are altered again after it; the reset had put the inputs back to their netlist value
+     - minor
+     - the note and the docstring say why the deck keeps one parse (its `.ic`-like preset is altered between trials), not that a reset redraws the sample
+     - doc/sa_sky130.md
+   * - A5
+     - the hysteresis at the cold corners at 1.4 V comes from incomplete reset (X - Y of -1.5 mV at the CLK edge at ss, -45 C), not from trials read by the sign of Y - X
+     - minor
+     - reworded; A1 now counts it against the row
+     - sa_offset_corners (0.24 mV at ss_cold and sf_cold, 1.4 V)
+   * - A6
+     - the resolve trial checked only OUTP rising
+     - minor
+     - a second trial 50 mV below the offset from decision 1 must make OUTN cross VDD/2, and the slower one is the figure
+     - tests/test_offset.py: a stand-in whose X side regenerates slower fails just past the limit
