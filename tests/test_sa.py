@@ -72,3 +72,27 @@ def test_inputs_are_a_pmos_cross_quad():
     half = SIZES["input"].fingers // 2
     assert inner(first) == ["INP"] * half + ["INN"] * half
     assert inner(second) == ["INN"] * half + ["INP"] * half
+
+
+def test_layout_mirrors_itself():
+    # Rows whose widths differ by an odd grid step from the block's sit half a step off the axis, so a
+    # shape's mirror may be one grid step away. The bridges of a net and its partner are mirrors on
+    # two levels of one band, so their mirror may also stand a few track pitches higher or lower.
+    from howl.cells import sa_layout
+    from howl.prims import rows as row_prims
+    layout = sa_layout.draw(SIZES, "sky130")
+    axis = (layout.boundary.x1 + layout.boundary.x2) / 2
+    band = 6 * row_prims.TRACK_PITCH
+    by_layer = {}
+    for layer, rect in layout.shapes:
+        by_layer.setdefault(layer, []).append(rect)
+
+    def mirrored(layer, rect, reach):
+        x1, x2 = 2 * axis - rect.x2, 2 * axis - rect.x1
+        return any(abs(other.x1 - x1) <= 0.0051 and abs(other.x2 - x2) <= 0.0051 and
+                   abs(other.height - rect.height) < 1e-6 and abs(other.y1 - rect.y1) <= reach
+                   for other in by_layer[layer])
+
+    lonely = [(layer, rect) for layer, rects in by_layer.items() for rect in rects if not mirrored(layer, rect, 1e-6)]
+    assert all(layer in ("m2", "via2", "m3") for layer, _ in lonely)
+    assert [(layer, rect) for layer, rect in lonely if not mirrored(layer, rect, band)] == []
