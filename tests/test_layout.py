@@ -86,3 +86,9 @@ def test_fingers_stack_along_the_height():
     pitch = two.access.l + 2 * rules_["gate_to_contact"] + rules_["cut"]
     assert tall.width == short.width
     assert tall.height - short.height == pytest.approx(pitch, abs=GRID)
+
+
+def test_sky130_geometry_unchanged():
+    from geometry import script
+    committed = (CASES / "q10p_sky130.tcl").read_text()
+    assert script() == committed, "the SKY130 cell or its tap moved; tests/cases/q10p_sky130.tcl holds the released geometry"
