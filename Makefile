@@ -46,7 +46,7 @@ test: all
 	$(PYTHON) -m pytest -q; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
 	$(MAKE) --no-print-directory rules lvs-klayout
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-		$(MAKE) --no-print-directory -k pelgrom symmetry || status=1; exit $$status
+		$(MAKE) --no-print-directory -k pelgrom symmetry wiring || status=1; exit $$status
 
 # The sense amplifier's offset spread from the last signoff run against the Pelgrom hand figures of
 # its input pair and of every pair, at each supply end. The second runs the offset bench on the
@@ -59,6 +59,12 @@ pelgrom: install
 .PHONY: symmetry
 symmetry: install
 	$(PYTHON) -m howl.benches.symmetry build/signoff/sa_sky130/netlists/howl_sa_latch.spice
+
+# The extracted wiring of each SG13G2 storage node, to every net and to the substrate. A node over
+# the strike target is marked without failing make, because strike_1to0 in signoff judges the cell.
+.PHONY: wiring
+wiring: install
+	$(PYTHON) -m howl.benches.wiring build/signoff/q10p_sg13g2/netlists/howl_q10p.spice
 
 # LU.b and wide-line spacing are written for SG13G2 layer numbers, so another kit is refused.
 # Each cell is checked in its row, between two taps, as the array places it.

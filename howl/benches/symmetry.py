@@ -3,16 +3,15 @@ mirror's, with the halves' nets exchanged.
 
     python -m howl.benches.symmetry build/signoff/sa_sky130/netlists/howl_sa_latch.spice
 """
-import re
 import sys
 from pathlib import Path
 
 from . import BenchError
+from .capacitors import couplings
 
 PARTNERS = (("x", "y"), ("p", "q"), ("inp", "inn"), ("xb", "yb"), ("outn", "outp"))
 TOLERANCE_FF = 0.05  # or TOLERANCE times the larger of the two, whichever is more
 TOLERANCE = 0.05
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+?)(f|p)?\s*$", re.I)
 
 
 def mirror(net):
@@ -22,27 +21,6 @@ def mirror(net):
         if net == second:
             return first
     return net
-
-
-def couplings(text):
-    """Capacitance in fF between each pair of nets (names in lower case), from the C lines."""
-    found = {}
-    for line in text.splitlines():
-        if not line[:1] in "Cc":
-            continue
-        match = CAPACITOR.match(line.strip())
-        if not match:
-            raise BenchError(f"unreadable capacitor line: {line.strip()!r}")
-        first, second, value, unit = match.groups()
-        try:
-            farads = float(value) * {"f": 1e-15, "p": 1e-12, None: 1.0}[unit and unit.lower()]
-        except ValueError:
-            raise BenchError(f"capacitor value {value!r} is not a number: {line.strip()!r}") from None
-        key = frozenset((first.lower(), second.lower()))
-        found[key] = found.get(key, 0.0) + farads * 1e15
-    if not found:
-        raise BenchError("the netlist holds no capacitor")
-    return found
 
 
 def unmatched(found):
