@@ -57,9 +57,10 @@ def cell(variant, kit_name, out, sizing_file=None, drc=True):
 
 def bench_decks(kit_name, out):
     """The signoff decks of every bench that signoff runs as a deck."""
+    kit = kits.get(kit_name)
     out = Path(out) / "benches"
-    return [benches.write(bench, out / f"{bench}.sp", kit_name) for bench in benches.FIGURES
-            if bench not in benches.SPLIT + benches.ARRAY]
+    return [benches.write(bench, out / f"{bench}.sp", kit.name) for bench in benches.FIGURES
+            if bench not in benches.SPLIT + benches.ARRAY and benches.drawn(bench, kit.name)]
 
 
 def array(variant, kit_name, out, rows, cols, drc=True):

@@ -7,7 +7,8 @@ from . import kits
 
 SIZES = Path(__file__).parent / "sizes"
 KEYS = {"access", "cell_ratio", "drive_ratio", "pullup_ratio", "pulldown_l", "drive_l", "pullup_l"}
-OPTIONAL = {"pullup_cd_l"}  # length of MP2 and MP4, the C and D pull-ups, where it differs from MP1 and MP3
+OPTIONAL = {"pullup_cd_l", "floorplan"}  # MP2 and MP4 length where it differs from MP1 and MP3; layout style
+FLOORPLANS = ("slots", "compact")
 ROLES = {
     "MN1": "pulldown", "MN3": "pulldown",
     "MN2": "drive", "MN4": "drive",
@@ -42,6 +43,7 @@ class Sizing:
     pullup: Size
     fingers: int = 1  # of each access device, each its own instance of the access size
     pullup_cd: Size = None  # MP2 and MP4 where they differ from MP1 and MP3
+    floorplan: str = "slots"  # one gate slot per device pair, or two PMOS rows over one NMOS row
 
     def device(self, name):
         role = ROLES[name]
@@ -120,7 +122,10 @@ def from_ratios(kit_name, data, variant="q10p"):
     pullup_cd = None
     if "pullup_cd_l" in data:
         pullup_cd = _sized(kit, "p", pullup.w, _number(data, "pullup_cd_l"), "pullup_cd")
-    return Sizing(kit.name, variant, access, pulldown, drive, pullup, fingers, pullup_cd)
+    floorplan = data.get("floorplan", "slots")
+    if floorplan not in FLOORPLANS:
+        raise SizingError(f"floorplan must be one of {', '.join(FLOORPLANS)}, not {floorplan!r}")
+    return Sizing(kit.name, variant, access, pulldown, drive, pullup, fingers, pullup_cd, floorplan)
 
 
 def kit_table(path, kit_name, what="sizing"):

@@ -92,3 +92,64 @@ def test_sky130_geometry_unchanged():
     from geometry import script
     committed = (CASES / "q10p_sky130.tcl").read_text()
     assert script() == committed, "the SKY130 cell or its tap moved; tests/cases/q10p_sky130.tcl holds the released geometry"
+
+
+# COMPACT SG13G2 FLOORPLAN
+
+def test_compact_shapes_inside_outline_on_grid_and_labelled():
+    sizes = sizing.load("ihp-sg13g2")
+    assert sizes.floorplan == "compact"
+    layout, frame = q10p_layout.draw(sizes, "ihp-sg13g2", "howl_q10p")
+    box = layout.boundary
+    assert (box.width, box.height) == (frame.width, frame.height)
+    for layer, rect in layout.shapes:
+        assert box.x1 <= rect.x1 and rect.x2 <= box.x2 and box.y1 <= rect.y1 and rect.y2 <= box.y2, (layer, rect)
+        assert all(on_grid(value) for value in (rect.x1, rect.y1, rect.x2, rect.y2)), (layer, rect)
+    assert {label.text for label in layout.labels if label.port} == set(cells.PORTS)
+    assert {label.text for label in layout.labels if not label.port} == {"A", "B", "C", "D"}
+
+
+def test_compact_tap_shares_rails_and_well():
+    layout, frame = q10p_layout.draw(sizing.load("ihp-sg13g2"), "ihp-sg13g2", "howl_q10p")
+    kit_rules = rules.get("ihp-sg13g2")
+    tap = tap_row("howl_tap_q10p", kit_rules, kit_rules["tap_width"], frame)
+    rails = lambda drawn: sorted((label.rect.y1, label.rect.y2) for label in drawn.labels if label.use in ("POWER", "GROUND") and label.layer == "metal2")
+    assert rails(tap) == rails(layout) and len(rails(layout)) == 2
+    assert tap.boundary.height == layout.boundary.height
+
+
+class NarrowB(sizing.Sizing):
+    def device(self, name):
+        size = super().device(name)
+        return sizing.Size(size.w / 2, size.l) if name == "MP6" else size
+
+
+def test_compact_draws_each_access_device_at_its_own_width():
+    import dataclasses
+    sizes = sizing.load("ihp-sg13g2")
+    narrow = NarrowB(**{field.name: getattr(sizes, field.name) for field in dataclasses.fields(sizes)})
+    widths = {}
+    for name, drawn in (("even", sizes), ("narrow", narrow)):
+        layout, _ = q10p_layout.draw(drawn, "ihp-sg13g2", "howl_q10p")
+        widths[name] = sorted((rect.y1, rect.height) for layer, rect in layout.shapes if layer == "pdiff" and rect.x1 < 0.2)
+    assert [height for _, height in widths["even"]] == [pytest.approx(sizes.access.w)] * 2
+    assert [height for _, height in widths["narrow"]] == [pytest.approx(sizes.access.w / 2), pytest.approx(sizes.access.w)]
+
+
+def test_compact_refuses_what_it_cannot_draw():
+    import dataclasses
+    sizes = sizing.load("ihp-sg13g2")
+    with pytest.raises(ValueError, match="one finger"):
+        q10p_layout.draw(dataclasses.replace(sizes, fingers=2), "ihp-sg13g2", "howl_q10p")
+    with pytest.raises(ValueError, match="not narrower"):
+        q10p_layout.draw(dataclasses.replace(sizes, pullup=sizing.Size(0.7, 0.8), pullup_cd=sizing.Size(0.7, 0.5)),
+                         "ihp-sg13g2", "howl_q10p")
+    with pytest.raises(ValueError, match="does not fit"):
+        q10p_layout.draw(dataclasses.replace(sizes, pullup=sizing.Size(0.15, 0.3)), "ihp-sg13g2", "howl_q10p")
+
+
+def test_compact_cell_is_drc_clean_but_for_the_tap_rules(tmp_path):
+    from howl import build
+    result = build.cell("q10p", "ihp-sg13g2", tmp_path)
+    found = {why.rsplit("(", 1)[-1].rstrip(")") for why in result["drc"]["howl_q10p"]}
+    assert found <= {"LU.a", "LU.b"}, result["drc"]["howl_q10p"]

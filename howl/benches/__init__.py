@@ -27,6 +27,12 @@ FIGURES = {
     "pattern": {"failed_bits": 1},
     "offset": {"offset_mv": 1, "offset_cm_mv": 2, "hysteresis_mv": 2, "resolve_ns": 2},
 }
+# The SG13G2 bitlines float in hold, so its hold row is judged on a column at every split of the
+# stored data (k of the cells store 1 on BL), each split printing once. SKY130 holds its bitlines
+# at VSS and keeps the one-cell hold bench.
+COLUMN = {"cells": 16, "pch_w": 0.5, "pch_l": 0.13}
+FIGURES["hold_column"] = dict.fromkeys(("hold_nw", "leak_na", "vbl_mv", "vblb_mv"), COLUMN["cells"] + 1)
+KITS = {"hold_column": ("ihp-sg13g2",)}  # benches drawn for some kits alone
 # These decks drive a whole array (howl_<variant>_<rows>x<cols>).
 ARRAY = ("read", "pattern")
 ARRAY_SIZE = (16, 16)
@@ -82,6 +88,11 @@ def _known(bench):
         raise BenchError(f"unknown bench '{bench}'; known benches: {', '.join(sorted(FIGURES))}")
 
 
+def drawn(bench, kit_name):
+    """Whether a bench is drawn for a kit; most are drawn for every kit."""
+    return kit_name in KITS.get(bench, (kit_name,))
+
+
 def _levels(bitline, wordline):
     for name, level in (("bitline", bitline), ("wordline", wordline)):
         if level not in LEVELS:
@@ -97,6 +108,8 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
     _known(bench)
     kit = kits.get(kit_name)
     _levels(bitline, wordline)
+    if not drawn(bench, kit.name):
+        raise BenchError(f"{bench} is drawn for {', '.join(KITS[bench])} alone, not {kit.name}")
     if conditions:
         vdd = conditions[0].vdd
         runs = [condition.run() for condition in conditions]
@@ -122,6 +135,11 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
                         "gap": pattern.GAP_NS, "edge_ps": pattern.EDGE_PS, "split_mv": pattern.SPLIT_MV,
                         "stop": round(cycles[-1].end + pattern.GAP_NS + pattern.EDGE_PS / 1000, 6),
                         "step_ps": 10, "max_step_ps": 20}
+    if bench == "hold_column":
+        if (bitline, wordline) != ("0", "vdd"):
+            raise BenchError("hold_column floats its bitlines and holds WL at VDD, so it takes no levels")
+        context = {"nmos": kit.nmos.model, "unit": kit.size_unit, "splits": list(range(COLUMN["cells"] + 1))
+                   } | COLUMN | context
     if bench in STRIKE:
         from . import strike
         context = strike.context(context.pop("cases", strike.CASES), context.pop("strike", None)) | {
@@ -240,8 +258,8 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
 
     # One ngspice run per corner, because ngspice reads a .lib only while it parses a circuit.
     results = {}
-    # The split and strike benches set their own bias, and the array benches need the array.
-    if levels and bench in SPLIT + STRIKE:
+    # The split, strike and column benches set their own bias, and the array benches need the array.
+    if levels and bench in SPLIT + STRIKE + ("hold_column",):
         raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
     if bench in ARRAY:
         raise BenchError(f"{bench} runs on the extracted array under signoff (python -m howl.benches.command {bench})")

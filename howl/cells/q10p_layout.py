@@ -34,6 +34,9 @@ def _gate_gap(left, right, need_equal, need_unequal):
 
 
 def draw(sizes, kit_name, name):
+    if sizes.floorplan == "compact":
+        from . import q10p_compact
+        return q10p_compact.draw(sizes, kit_name, name)
     r = kit_rules.get(kit_name)
     layout = Layout(name)
     d = Drawer(layout, r)

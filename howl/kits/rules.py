@@ -88,7 +88,7 @@ SG13G2 = {
     "nwell_to_ndiff": 0.31,
     "nwell_over_ntap": 0.24,
     "ptap_to_nwell": 0.24,
-    "rail": 0.30,            # Metal2 supply rail width
+    "rail": 0.20,            # Metal2 supply rail width, narrow for less coupling to the storage nodes
     "tap_width": 1.1,        # the substrate tie's pSD reaches 0.25 um2 (pSD.k)
     "tap_reach": 20.0,       # LU.a and LU.b: every diffusion within 20 um of a tie
     "tie_inset": 0.07,       # Activ over Cont in the ties

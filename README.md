@@ -49,7 +49,8 @@ howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted]
 
 | bench | figures | row |
 |---|---|---|
-| hold | hold_nw, leak_na, once per state | hold_leakage |
+| hold | hold_nw, leak_na, once per state | hold_leakage (SKY130) |
+| hold_column | hold_nw, leak_na, vbl_mv, vblb_mv, once per split of a 16-cell column with floating bitlines (k = 0 to 16 cells storing 1 on BL), SG13G2 only | hold_leakage (SG13G2, as bench hold) |
 | startup | valid, from the balanced point and from a supply ramp | startup (project row) |
 | rsnm | rsnm_mv, the series-noise read margin, once per state | rsnm, rsnm_mc |
 | butterfly | hsnm_mv and rsnm_pairs_mv, the pair-tied butterfly in hold and in read | none |
@@ -60,6 +61,8 @@ howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted]
 | read | split_ns, WL edge to a 50 mV bitline split on the extracted array, for columns 0 and 15 of row 0 | read_split (array) |
 | pattern | failed_bits, corner words written and read back both ways on the extracted array | pattern (array) |
 | offset | offset_mv (the flip point of the larger magnitude over both search sides and both common modes), and offset_cm_mv (the midpoint of the two sides), hysteresis_mv and resolve_ns once per common mode | sa_offset, sa_offset_corners |
+
+The hold_column deck contains 17 columns of 16 cells, one for each split of the stored data, solved in one operating point. Each column has its own VDD and WL sources and no bitline source, and each bitline leaks to VSS through an off precharge device drawn as two 0.5/0.13 NMOS in series. The figure of a split is its column's power over 16, and the row is judged on every split. `python -m howl.benches.columncheck NETLIST [--corner ff --vdd 1.32 --temp 125]` compares split 0 with single cells held at the column's bitline voltages (within 5%) and checks that the worst mixed split leaks at least as much as both uniform splits. It exits non-zero on a miss.
 
 `howl strike` runs the qcrit and strike decks for one node, edge and bias, prints the critical charge and whether the cell recovers from the specification's 50 fC strike, and writes a PNG of the four node voltages and the source current.
 
@@ -77,7 +80,7 @@ Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the k
 | howl/prims | layout primitives that write Magic Tcl (`pair`, `cross_quad`, `mirror`, `guard_ring`, `tap_row`, `tile`, finger rows, contacts and wires) |
 | howl/cells | cell netlists, the q10p, array and sense-amplifier layouts, Magic runs, the own well-tie check |
 | howl/rules | the own SG13G2 rule script (KLayout Python) |
-| howl/benches | bench templates and their runner, and the hold cross-check |
+| howl/benches | bench templates and their runner, and the hold cross-checks |
 | howl/views | LEF and xschem symbol writers |
 | signoff | signoff configurations, the locked limits copies and the pending list |
 | views | committed hand-over views, copied from build/ by `make views` and compared by signoff |
