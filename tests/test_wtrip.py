@@ -128,3 +128,20 @@ def test_trip_against_long_transient_writes(tmp_path):
     trip_mv = benches.run("wtrip", tmp_path, "sky130", ("tt",), 1.8, 27, netlist=netlist)["tt"]["wtrip_mv"][0]
     assert trip_mv > 100
     assert long_writes(tmp_path, netlist, [(trip_mv - 20) / 1e3, (trip_mv + 20) / 1e3]) == [True, False]
+
+
+def test_transient_that_stops_early_ends_the_run(tmp_path):
+    # A planted edit on a copy of the deck: the transient ends a third early, as one that ngspice
+    # aborts on a time step too small does, while the deck still expects its full length.
+    (tmp_path / "stand_in.spice").write_text(STAND_IN.format(fall=0.3, rise=0.3))
+    length = benches.WRITE_HOLD_NS + benches.WRITE_SETTLE_NS + 2
+    deck = benches.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"])
+    assert f"tran 1n {length}n" in deck
+    (tmp_path / "wtrip.sp").write_text(deck.replace(f"tran 1n {length}n", f"tran 1n {length * 2 // 3}n"))
+    with pytest.raises(BenchError, match="stopped at"):
+        benches.simulate(tmp_path / "wtrip.sp", tmp_path)
+
+
+def test_deck_integrates_with_gear():
+    # The trapezoidal rule stalled near the trip point on an extracted SG13G2 cell (doc/q10p_sg13g2.md).
+    assert "method=gear" in benches.render("wtrip", "ihp-sg13g2")

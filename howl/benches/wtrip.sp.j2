@@ -5,7 +5,10 @@ write trip of {{ cell }}
 {{ line }}
 {%- endfor %}
 .param vdd={{ vdd }}
-.options num_threads=1 gmin=1e-18
+* A WL level within a fraction of a millivolt of the trip leaves the cell near its metastable point,
+* where the trapezoidal rule stalled with "Timestep too small" on the extracted SG13G2 cell at tt,
+* 1.0 V. Gear integration runs through it.
+.options num_threads=1 gmin=1e-18 method=gear
 {%- for state, high, low, bl, blb in writes %}
 
 * STORED {{ state|upper }}, WRITTEN TO THE OTHER STATE
@@ -42,6 +45,12 @@ while $trial le {{ steps + 1 }}
 {%- endfor %}
   tran 1n {{ hold_ns + settle_ns + 2 }}n
   let last = length(time) - 1
+* A transient that stopped early would be judged on its last point, so it ends the run.
+  if time[last] lt {{ (hold_ns + settle_ns + 2) * 0.999 }}e-9
+    let stopped = time[last]
+    echo "wtrip: the transient of trial $trial stopped at $&stopped s"
+    quit 1
+  end
 {%- for state, high, low, bl, blb in writes %}
   let written = {% for node in low %}(v(x{{ state }}.{{ node }})[last] gt 0.9*$supply) and {% endfor %}{% for node in high %}(v(x{{ state }}.{{ node }})[last] lt 0.1*$supply){{ " and " if not loop.last }}{% endfor %}
   set written = "$&written"

@@ -217,8 +217,13 @@ def draw(sizes, kit_name, name):
     jog(x_strap_c, n_x["C"], n_contact)
     y_d = p1_top - p_pad / 2
     jog(x_strap_d, x_d, y_d)
-    wire(x_strap_d, y_d, n_contact)
-    jog(x_strap_d, n_x["D"], n_contact)
+    # D meets its NMOS contact at the contact's level unless the VSS contact beside it is in the way.
+    vss2_edge = n_x["VSS2"] + via_end + GRID
+    y_d_jog = n_contact if x_strap_d - strap - vss2_edge >= m1_space - 1e-9 else n_contact + half + m1_space + strap
+    wire(x_strap_d, y_d, y_d_jog)
+    jog(x_strap_d, n_x["D"], y_d_jog)
+    if y_d_jog > n_contact:
+        wire(n_x["D"], n_contact, y_d_jog)
     wire(x_vdd, p2_bottom + p_pad / 2, y_d)
     y_b = p2_bottom + end + strap
     wire(x_a, y_b, track_b)                                    # B strap

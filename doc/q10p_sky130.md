@@ -58,6 +58,8 @@ These figures come from `signoff run signoff/q10p_sky130.toml` on the extracted 
 | startup | 1 at every corner and supply end | 1 | |
 | strike_read (stretch) | 0 on C and D at 16 of 18 points | 1 | see below |
 
+The write-trip deck integrates with Gear since the SG13G2 closure, because the trapezoidal rule stalled near the trip point on an extracted SG13G2 cell (doc/q10p_sg13g2.md). On the released SKY130 cell the least write trip then reads 110.06 mV at sf, -45 C, 1.4 V instead of 109.7 mV (`signoff sim signoff/q10p_sky130.toml wtrip --samples 0`, every corner and both supply ends).
+
 drc (Magic's full rules and the KLayout deck, with the cell between two tap cells), lvs of howl_q10p, pex and lef pass in the same run. The extracted cell carries 8.79 fF of wiring capacitance.
 
 The three cell faults run in the same run, each a patch in tests/faults/ planted in a copy, which rebuilds layout and schematic together (`make all`) and re-runs its own row on the extracted copy:
