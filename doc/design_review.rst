@@ -63,7 +63,7 @@ Calibration and first review
      - SG13G2 write trip at fs, -45 C, 1.0 V is 89 mV in calibration, and the pattern test skipped the skewed cold corners
      - serious
      - SG13G2 write trip is a named risk, and the pattern row runs at sf_cold and fs_cold
-     - locked pattern row; wtrip on SG13G2 is met on the extracted cell (110.6 mV at fs_cold, 1.0 V), and wtrip_mc misses by 2.3 mV in one sample (pending q10p_sg13g2:spec:wtrip_mc, doc/q10p_sg13g2.md)
+     - locked pattern row; wtrip and wtrip_mc on SG13G2 are met on the extracted compact cell, 111.82 mV at fs_cold, 1.0 V and a least of 114.01 mV over 40 samples at tt, 1.0 V (doc/q10p_sg13g2.md)
    * - R8
      - sense-amplifier offset only at tt would never see a latch that cannot resolve at ss, -45 C, 1.4 V
      - serious
@@ -83,7 +83,7 @@ Calibration and first review
      - SG13G2 hold with A at 1: five devices at full VDS give about 5.0 nA against a 5 nA row
      - serious
      - the budget counts all five; a hold bias with the access device off full VDS is the one knob left
-     - hold_leakage on SG13G2: 5.49 nA at ff_hot, 1.32 V with clamped bitlines (pending q10p_sg13g2:spec:hold_leakage)
+     - hold_leakage on SG13G2, judged on the 16-cell column with floating bitlines: 4.958 nA at the worst split and 4.493 nA uniform, at ff_hot, 1.32 V (doc/q10p_sg13g2.md)
    * - R12
      - SKY130 write at sf, -45 C, 1.4 V needs about three times the access W/L, which pushes the cell towards 19 to 20 um2
      - serious
@@ -148,7 +148,7 @@ cover them.
      - SG13G2 hold counted by power is 10.43 nA for the calibration sizing, not 5.07 nA, because a signed sum let the bitline cancel the access device; every clamped sizing that writes leaks at least 5.05 nA
      - blocking
      - SG13G2 bitlines float in hold and are precharged to VSS before each access, and the hold bench is a 16-cell column at its operating point
-     - the SG13G2 cell is drawn and its hold row is judged on the clamped single cell, 5.49 nA by power at ff_hot, 1.32 V (pending q10p_sg13g2:spec:hold_leakage); the column bench with floating bitlines is not built yet; the power sum itself is tested in tests/test_hold.py
+     - the hold_column bench of 16 extracted cells for every split k = 0 to 16, judged by the hold_leakage row of signoff/q10p_sg13g2.toml (4.958 nA at ff_hot, 1.32 V); columncheck compares split 0 with single cells at the column's bitline voltages (ratio 1.0000 on the released cell, tests/test_hold_column.py); the power sum itself is tested in tests/test_hold.py
    * - D1
      - the pair-tied butterfly in read gives 97 mV at fs, 125 C, 1.4 V for the two-finger sizing while a series-noise check gives several times more, so a row and its check disagree; in a quiet read D stays within 1 mV of VDD, so the tied butterfly is not the read margin
      - blocking
@@ -158,12 +158,12 @@ cover them.
      - floating bitlines on SG13G2 with mixed data: half the cells storing each value leave both bitlines near 1.3 V, and the cells storing 0 then see almost full VDS across their access devices, 5.04 nA a cell
      - blocking
      - the hold figure is the worst data split of a column with the precharge device that is drawn
-     - not built yet: the column bench is open under q10p_sg13g2:spec:hold_leakage
+     - hold_column bench with the precharge device drawn as two 0.5/0.13 NMOS in series: on the released cell the mid split (k = 8) is the worst, 4.958 nA with both bitlines at 1.291 V, against 4.493 nA when every cell stores the same value
    * - D3
      - the SG13G2 leakage budget added to 5.12 nA, but the released sizing measures 5.51 nA clamped, because the shorter MP2 and MP4 leak more
      - minor
      - the budget is restated device by device from the released sizing
-     - not restated yet; the drawn SG13G2 cell measures 5.49 nA clamped by power at ff_hot, 1.32 V, and the schematic 5.51 nA (`howl bench hold --kit ihp-sg13g2 --corner ff --temp 125 --vdd 1.32`)
+     - not restated device by device yet; the row is now judged on the floating-bitline column, where the released compact cell measures 4.958 nA at the worst split at ff_hot, 1.32 V
    * - D4
      - a 1-to-0 strike on D while WL is active and both bitlines sit at VSS: the access device holds A near 1.0 V, so MN2 and MN3 are weak and D alone keeps the state; the two-finger sizing flips at about 11 fC at tt and the study found no q10p sizing, writable or not, that recovers from 50 fC in read at every corner
      - serious
@@ -238,3 +238,42 @@ was shown by those runs, and each fix was then built and run again.
      - minor
      - a second trial 50 mV below the offset from decision 1 must make OUTN cross VDD/2, and the slower one is the figure
      - tests/test_offset.py: a stand-in whose X side regenerates slower fails just past the limit
+
+
+SG13G2 closure
+--------------
+
+A schematic closure study of the SG13G2 cell, with lumped wiring on each node and a stick floorplan
+from the kit's rules, changed the plan, and a reader with no part in the change worked cases through
+it. The cases that the cell itself answers are kept here. The read and pattern benches that start from
+a just-written bitline (E3) and `make mc` (E6) belong to later parts and are named as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - the first SG13G2 landing's strike recovery was 2.80 ns at ss, 125 C, 1.0 V, because its storage nodes carried 1.2 to 2.0 fF of extracted wiring; the same sizing recovered in 1.48 ns without it
+     - serious
+     - SG13G2 gets its own compact floorplan, and each storage node's extracted wiring is printed against a target of about 0.95 fF
+     - `make wiring` (howl/benches/wiring.py, tests/test_wiring.py); strike_1to0 is met on the compact cell, slowest B at 1.927 ns at ss_hot, 1.0 V, while A, B and C carry 1.839, 1.589 and 1.654 fF, over the target (doc/q10p_sg13g2.md, node wiring and sizing attempts)
+   * - E2
+     - the stick's 12.0 um2 left out the cell-edge Activ space and the dog-bone contacts of the 0.15 um devices
+     - serious
+     - the stick is redone with every term before drawing, and the area row is closed on the drawn cell
+     - the width terms in doc/q10p_sg13g2.md; drawn 3.57 by 3.19 um (11.388 um2) and 11.867 um2 by the bounding box that the area row measures, with MP1 and MP3 at 0.8 um and MP2 and MP4 at 0.5 um; the bitline contacts cannot be shared, because the mirrored rows meet at the VSS edge
+   * - E3
+     - two 0.20/0.13 NMOS in series precharge a bitline too slowly
+     - serious
+     - the off precharge stack is two 0.5/0.13 NMOS
+     - the hold_column bench draws that stack on each bitline; the read and pattern benches on SG13G2 and the precharge time belong to the array on SG13G2 (pending array_sg13g2:spec)
+   * - E6
+     - wtrip_mc on SG13G2 with the compact sizing had a least of 103.2 mV over 40 samples in the schematic study, and shorter MP1 and MP3 lower it
+     - serious
+     - area and write trip are traded on the drawn cell with the 40 fixed samples, and the least and sigma of every attempt are recorded
+     - wtrip_mc on the released cell: least 114.01 mV, mean 157.5, sigma 18.8 mV at tt, 1.0 V; attempt 2 (MP1 and MP3 at 0.9 um) 123.05 mV, sigma 20.2 mV (doc/q10p_sg13g2.md); the 1000-sample tail waits for `make mc`
