@@ -8,7 +8,7 @@ from . import BenchError
 from .capacitors import couplings
 
 NODES = ("a", "b", "c", "d")
-TARGET_FF = 0.95  # strike_1to0 on SG13G2 fails above about this much wiring on a storage node
+TARGET_FF = 0.95  # strike target of the SG13G2 schematic study, with each node's wiring lumped to ground
 GROUND = ("vnb", "vsubs", "0")  # the substrate, as different extractions name it
 DIGITS = 3
 
