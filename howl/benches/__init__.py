@@ -73,6 +73,25 @@ class Condition:
         return {"tag": self.tag, "vdd": f"{self.vdd:g}", "temp": f"{self.temp:g}", "alter": True}
 
 
+def stored(rows, cols, row, column):
+    """The value that the array benches start each cell with.
+
+    Column 0 of row 0 reads 1 and column cols - 1 reads 0, against the other cells of their columns.
+    Row 0's columns 1 and cols - 2 raise the bitline beside the low line of each pair read (BL1 beside
+    BLB0, BLB of cols - 2 beside BL of cols - 1), the worst coupling onto the split.
+    """
+    if column in (0, cols - 1):
+        return (row == 0) == (column == 0)
+    if row == 0 and column in (1, cols - 2):
+        return column == 1
+    return (row + column) % 2 == 1
+
+
+def read_window():
+    """The WL's 50% point and the end of the read run (ns)."""
+    return READ["wl_start"] + READ["wl_edge_ps"] / 2000, READ["stop_ns"]
+
+
 def signoff_run(vdd):
     """The template's view of a run whose supply and temperature signoff sets."""
     return {"tag": "", "vdd": f"{vdd:g}", "temp": None, "alter": False}
@@ -126,7 +145,7 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
                    "pch_end": round(read["pch_start"] + read["pch_edge_ps"] / 1000, 6),
                    "release_ns": round(read["wl_start"] - read["pch_start"] - read["pch_edge_ps"] / 1000, 6),
                    "kept": context.pop("kept", None), "separator": context.pop("separator", "."),
-                   "stored": lambda row, column: (row == 0) == (column == 0) if column in (0, cols - 1) else (row + column) % 2 == 0,
+                   "stored": lambda row, column: stored(rows, cols, row, column),
                    } | read | context
         if bench == "pattern":
             from . import pattern

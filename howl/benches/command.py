@@ -5,8 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import ARRAY, FIGURES, SPLIT, BenchError, parse, render, signoff_run, simulate
-from . import pattern, split, trim
+from . import ARRAY, FIGURES, SPLIT, BenchError, parse, read_window, render, signoff_run, simulate
+from . import pattern, read, split, trim
 
 NEEDED = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD")
 
@@ -80,12 +80,16 @@ def array_bench(bench, folder, kit_name, vdd, preamble, netlist_text, array):
     separator = "_" if re.search(r"(?i)(?<![\w.])xr0c0_a(?!\w)", text) else "."
     deck.write_text(render(bench, kit_name, variant, vdd=vdd, preamble=[*preamble, f".include {netlist.resolve()}"],
                            rows=rows, cols=cols, kept=cells, separator=separator))
+    for stale in folder.glob(f"{bench}*.dat"):
+        stale.unlink()
     output = simulate(deck, folder)
     notes = [f"{bench}: {array} cut to {len(cells)} cells, {devices} devices and {capacitors} capacitors"]
-    notes += [line.strip() for line in output.splitlines() if line.startswith(("read column", "pattern read"))]
+    if bench == "read":
+        splits = read.columns(folder, read.reads(rows, cols), *read_window())
+        return {"split_ns": [each.split_ns for each in splits]}, notes + read.notes(splits)
+    notes += [line.strip() for line in output.splitlines() if line.startswith("pattern read")]
     figures = parse(output, FIGURES[bench])
-    if bench == "pattern":
-        pattern.check(output, rows, cols, int(figures["failed_bits"][0]))
+    pattern.check(output, rows, cols, int(figures["failed_bits"][0]))
     return figures, notes
 
 

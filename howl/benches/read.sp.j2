@@ -22,7 +22,9 @@ XPblb{{ column }} blb{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={
 * ARRAY
 * The extracted array is cut down to row 0 and the two columns read (howl/benches/trim.py).
 * Column 0 of row 0 stores 1 and column {{ last }} stores 0; every other cell of those two columns stores
-* the opposite of its read cell, so that their access leakage works against the split.
+* the opposite of its read cell, so that their access leakage works against the split. In row 0,
+* column 1 stores 1 and column {{ last - 1 }} stores 0, so that BL1 rises beside BLB0 and BLB{{ last - 1 }} beside BL{{ last }},
+* each coupling onto the low line of a pair read.
 Xarr {% for column in range(cols) %}bl{{ column }} {% endfor %}{% for column in range(cols) %}blb{{ column }} {% endfor %}wl0 {% for row in range(1, rows) %}vdd {% endfor %}vdd 0 {{ array }}
 {%- for row in range(rows) %}
 {%- for column in range(cols) %}
@@ -38,24 +40,10 @@ Xarr {% for column in range(cols) %}bl{{ column }} {% endfor %}{% for column in 
 {{- conditions(run) }}
 tran {{ step_ps }}p {{ stop_ns }}n 0 {{ max_step_ps }}p
 
-* FIGURES
-* split_ns: from the 50% point of the WL edge to the first time that BL and BLB differ by {{ split_mv }} mV.
-* A column that never splits in the run prints the whole window after the edge and says so.
-{%- for column, value in ((0, 1), (last, 0)) %}
-let gap = abs(v(bl{{ column }}) - v(blb{{ column }}))
-let hit = (gap ge {{ split_mv / 1000 }}) and (time ge {{ wl_mid }}e-9)
-let first = vecmin(time + (1 - hit))
-let split_ns = (first - {{ wl_mid }}e-9)*1e9
-if first gt {{ stop_ns }}e-9
-  echo "read column {{ column }}{{ run.tag }}: no {{ split_mv }} mV split within the run"
-  let split_ns = {{ "%g"|format(stop_ns - wl_mid) }}
-end
-let rising = v({{ "bl" if value else "blb" }}{{ column }})
-let falling = v({{ "blb" if value else "bl" }}{{ column }})
-let high_mv = 1000*rising[length(time) - 1]
-let low_mv = 1000*falling[length(time) - 1]
-echo "read column {{ column }} stores {{ value }}{{ run.tag }}: split at $&first s; at the end the {{ 'BL' if value else 'BLB' }} side is $&high_mv mV and the other $&low_mv mV"
-print split_ns
+* BITLINES READ
+* howl/benches/read.py takes each split from these vectors in the direction of the stored value.
+{%- for column in (0, last) %}
+wrdata read{{ run.tag }}_column{{ column }}.dat v(bl{{ column }}) v(blb{{ column }})
 {%- endfor %}
 destroy all
 {%- endfor %}

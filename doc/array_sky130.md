@@ -27,29 +27,40 @@ The wells are tied inside the array by its taps, so the array has no well ports.
 
 ## Read bench
 
-The read bench reads row 0, the row farthest from the bitline ports. All bitlines are precharged to VSS by an NMOS of 1.0/0.15 um each, whose gate falls in 50 ps at 0.2 ns, and WL0 falls from VDD to 0 V in 100 ps from 0.5 ns at its driver at the left edge. Column 0 of row 0 stores 1 and column 15 stores 0, and every other cell of those columns stores the opposite of its read cell, so that their access leakage works against the split. The figure read.split_ns is the time from the 50% point of the WL edge to the first 50 mV difference between BL and BLB, once for column 0 and once for column 15 at the far end of the wordline. The run ends 2.1 ns after the edge, so a column that does not split prints more than the 2 ns limit and says so.
+The read bench reads row 0, the row farthest from the bitline ports. All bitlines are precharged to VSS by an NMOS of 1.0/0.15 um each, whose gate falls in 50 ps at 0.2 ns, and WL0 falls from VDD to 0 V in 100 ps from 0.5 ns at its driver at the left edge. Column 0 of row 0 stores 1 and column 15 stores 0, and every other cell of those columns stores the opposite of its read cell, so that their access leakage works against the split. In row 0, column 1 stores 1 and column 14 stores 0, so BL1 rises beside BLB0 and BLB14 rises beside BL15 in the same read. Each of these is the line next to the low line of a pair read, 1.57 fF away from it in the extracted array (1.81 fF within the pair), so its rise couples onto the side that must stay low. The other columns of row 0 alternate.
 
-The bench runs as a command on the extracted array, cut down to row 0 (all 16 cells, the load of WL0) and columns 0 and 15 (all 16 rows, the bitlines read): 552 of the 3072 devices. A capacitor from a kept net to a dropped one is tied to ground on the dropped side. On the whole extracted array the same deck gave the same split at 16 of 18 points and 10 ps more (one time step) at the other two (ff, -45 C, 1.4 V, 0.105 against 0.095 ns). That run took 59 min of CPU, two points alone 16 min each in their operating point, which does not fit CI; the cut array takes about 10 s a point.
+The figure read.split_ns is taken in the direction of the stored value. It runs from the 50% point of the WL edge to the moment BL rises 50 mV above BLB for a stored 1, or BLB above BL for a stored 0, interpolated linearly between time points because the output step (up to 10 ps) is a large part of figures of 30 to 200 ps. The deck writes the bitline vectors of the two columns read, and howl/benches/read.py takes the figures from them. Two reads stop the run with a line naming the column, so that neither passes on the size of its split alone:
 
-Charge sharing alone would move the bitline far past 50 mV: C_A of about 6.2 fF at VDD shares with C_BL of 24.3 fF (wiring and the other cells' junctions, from the extracted array), about 370 mV at 1.8 V. The split therefore comes as soon as the access device turns on during the WL edge, and read.split_ns is tens of picoseconds. tests/test_read.py compares the bench with a second simulation, one extracted cell on a lumped bitline of that capacitance, at tt, 27 C, 1.8 V: both give 0.050 ns.
+- a pair whose lines split 50 mV the other way at any moment after the WL's 50% point (a swapped cell or port);
+- a pair already 50 mV apart at the WL's 50% point.
+
+The run ends 2.1 ns after the edge, so a column that does not split prints more than the 2 ns limit and says so. A run that stops before its end fails.
+
+The bench runs as a command on the extracted array, cut down to row 0 (all 16 cells, the load of WL0) and columns 0 and 15 (all 16 rows, the bitlines read): 552 of the 3072 devices. Every bitline is kept, so the couplings of BL1 and BLB14 to the pairs read stay in the cut array. A capacitor from a kept net to a dropped one is tied to ground on the dropped side. BL1 and BLB14 keep only their row-0 cell, so they rise faster than in the whole array and overstate the coupling onto the pair. At sf, -45 C, 1.4 V the same deck on the whole extracted array gave 0.1963 and 0.1999 ns against 0.1989 and 0.2026 ns on the cut array (both decks rendered by howl.benches.render with the kit's sf models at -45 C and read by howl/benches/read.py, on the extracted netlist of the signoff run below; the whole array took 256 s, the cut array 21 s). An earlier run of the unsigned deck on the whole array at all 18 points took 59 min of CPU, which does not fit CI.
+
+Charge sharing alone would move the bitline far past 50 mV: C_A of about 6.2 fF at VDD shares with C_BL of 24.3 fF (wiring and the other cells' junctions, from the extracted array), about 370 mV at 1.8 V. The split therefore comes while the access device turns on, and read.split_ns is tens of picoseconds. Note that the falling WL first pulls both lines of a pair about 48 mV below VSS through the access devices' overlap, and the pair splits from there. tests/test_read.py compares the bench with a second simulation, one extracted cell on a lumped bitline of that capacitance, at tt, 27 C, 1.8 V.
+
+The signed split is tested on a behavioural stand-in array whose four lines read follow ramps from the WL's 50% point (tests/cases/read_standin.spice): BLB rising for a stored 1 fails, a pair already split by 51 mV at the edge fails, a ramp of 0.4321 V/ns gives its 115.7 ps crossing within 0.2 ps, and unequal columns in both orders give the slower. Cases just under and past 50 mV at the edge, at the end of the run and the other way, a run that stops early and missing or garbled vectors are tested on the vectors alone.
 
 ## Results
 
-From `signoff run signoff/array_sky130.toml` (SIGNOFF PASS once the pattern row below was added): drc (Magic's full rules, which hold LU.2 and LU.3, and the KLayout deck), lvs of the whole array against its schematic, pex and lef pass.
+From `signoff run signoff/array_sky130.toml` with the signed split and the neighbours rising (SIGNOFF PASS, run on cores 0 and 1, spec 269 s): drc (Magic's full rules, which hold LU.2 and LU.3, and the KLayout deck), lvs of the whole array against its schematic, pex and lef pass. Each entry is column 0, then column 15.
 
-| corner | read.split_ns at 1.40 V (ns) | at 1.95 V (ns) |
+| corner | read.split_ns at 1.40 V (ps) | at 1.95 V (ps) |
 |---|---|---|
-| tt, 27 C | 0.085 | 0.045 |
-| ss, -45 C | 0.145 | 0.050 |
-| ss, 125 C | 0.075 | 0.045 |
-| ff, -45 C | 0.095 | 0.045 |
-| ff, 125 C | 0.057 | 0.035 |
-| sf, -45 C | 0.185 | 0.050 |
-| sf, 125 C | 0.075 | 0.045 |
-| fs, -45 C | 0.085 | 0.045 |
-| fs, 125 C | 0.057 | 0.035 |
+| tt, 27 C | 86.7, 87.7 | 39.7, 39.9 |
+| ss, -45 C | 151.6, 154.0 | 47.5, 47.7 |
+| ss, 125 C | 72.0, 72.6 | 36.7, 36.9 |
+| ff, -45 C | 100.8, 102.1 | 40.5, 40.8 |
+| ff, 125 C | 57.4, 57.8 | 28.9, 29.1 |
+| sf, -45 C | 198.9, 202.6 | 49.3, 49.6 |
+| sf, 125 C | 75.7, 76.5 | 37.7, 37.9 |
+| fs, -45 C | 90.0, 91.0 | 39.4, 39.6 |
+| fs, 125 C | 56.0, 56.4 | 28.4, 28.6 |
 
-read_split is met at every corner and both supply ends, at most 0.185 ns at sf, -45 C, 1.4 V against 2 ns. Columns 0 and 15 split at the same time at every point to the 5 ps output step, so the wordline's delay to the far end does not show.
+read_split is met at every corner and both supply ends, at most 0.2026 ns at sf, -45 C, 1.4 V against 2 ns. Column 15, at the far end of the wordline, splits 0.2 to 3.7 ps after column 0.
+
+At sf, -45 C, 1.4 V the figure moved in two steps. The unsigned deck, which took the first time point where the two lines differed by 50 mV with the neighbours low, gave 0.185 ns (`signoff run signoff/array_sky130.toml` on commit 18080cd). The signed, interpolated split with row 0 stored as before (BL1 and BLB14 low) gave 0.1804 ns on the cut array, rendered and read as above, and with BL1 and BLB14 rising it gives 0.2026 ns in the signoff run above.
 
 ## Pattern bench
 
