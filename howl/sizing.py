@@ -55,6 +55,11 @@ class Sizing:
         """How many instances of its size a device is drawn as."""
         return self.fingers if ROLES[name] == "access" else 1
 
+    def instance_names(self, name):
+        """Schematic instances of a device, one a finger: DEVICE_1, DEVICE_2 and so on where it has several."""
+        count = self.instances(name)
+        return [name] if count == 1 else [f"{name}_{index + 1}" for index in range(count)]
+
     @property
     def access_ratio(self):
         """W/L of one whole access device, all its fingers together."""

@@ -41,10 +41,11 @@ def test_ten_devices_as_tabled(kit):
         assert model == MODELS[kit][kind]
         assert nets == [drain, gate, source]
         assert body == ("VNB" if kind == "n" else "VPB")
-        assert set(params) == {"W", "L"}
-        # SG13G2's models take metres, so its sizes carry the u suffix
-        unit = kits.get(kit).size_unit
-        assert params["W"].endswith(unit) and params["L"].endswith(unit)
+        assert set(params) == {"W", "L", "AD", "AS", "PD", "PS"}
+        # SG13G2's models take metres, so its sizes carry the u suffix and its areas the p suffix
+        unit, area_unit = kits.get(kit).size_unit, kits.get(kit).area_unit
+        assert all(params[key].endswith(unit) for key in ("W", "L", "PD", "PS"))
+        assert all(params[key].endswith(area_unit) for key in ("AD", "AS"))
         assert float(params["W"].removesuffix(unit) if unit else params["W"]) == pytest.approx(sizes.device(device).w)
         assert float(params["L"].removesuffix(unit) if unit else params["L"]) == pytest.approx(sizes.device(device).l)
 

@@ -4,6 +4,9 @@ from pathlib import Path
 import jinja2
 
 from .. import kits, sizing
+from ..kits import rules as kit_rules
+from ..prims.junctions import JunctionError, junctions
+from . import q10p_layout
 
 TEMPLATES = Path(__file__).parent.parent / "templates"
 
@@ -36,17 +39,20 @@ def instances(kit_name, variant="q10p", sizes=None):
     """(instance, device, drain, gate, source) of each schematic instance; a device of several
     fingers is one instance a finger, named DEVICE_1, DEVICE_2 and so on."""
     sizes = sizes or sizing.load(kit_name, variant)
-    found = []
-    for device, drain, gate, source in Q10P:
-        count = sizes.instances(device)
-        for index in range(count):
-            found.append((device if count == 1 else f"{device}_{index + 1}", device, drain, gate, source))
-    return found
+    return [(instance, device, drain, gate, source) for device, drain, gate, source in Q10P
+            for instance in sizes.instance_names(device)]
 
 
 def netlist(kit_name, variant="q10p", sizes=None):
+    """The schematic, whose drain and source areas and perimeters are measured on the drawn layout."""
     kit = kits.get(kit_name)
     sizes = sizes or sizing.load(kit.name, variant)
+    found = instances(kit.name, variant, sizes)
+    layout, _ = q10p_layout.draw(sizes, kit.name, cell_name(variant))
+    areas = junctions(layout, kit_rules.get(kit.name))
+    names = [instance for instance, *_ in found]
+    if sorted(areas) != sorted(names):
+        raise JunctionError(f"{layout.name}: the layout draws {', '.join(sorted(areas))}, the schematic has "
+                            f"{', '.join(sorted(names))}")
     template = environment().get_template("q10p.spice.j2")
-    return template.render(cell=cell_name(variant), kit=kit, sizing=sizes,
-                           instances=instances(kit.name, variant, sizes))
+    return template.render(cell=cell_name(variant), kit=kit, sizing=sizes, instances=found, areas=areas)

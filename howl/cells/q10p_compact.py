@@ -158,7 +158,8 @@ def draw(sizes, kit_name, name):
     # PMOS DIFFUSION
     # The access devices are full width; the pull-ups are narrow, at the outer edge of each row,
     # with dog-bone pads at their contacts.
-    for bottom, top, outer in ((p1_bottom, p1_top, "top"), (p2_bottom, p2_top, "bottom")):
+    for bottom, top, outer, names in ((p1_bottom, p1_top, "top", ("MP5", "MP1", "MP4")),
+                                      (p2_bottom, p2_top, "bottom", ("MP6", "MP3", "MP2"))):
         if outer == "top":
             bottom = top - access.w
         else:
@@ -172,6 +173,11 @@ def draw(sizes, kit_name, name):
             contact("p", x, pad[0] + r["diff_enclose_end"], pad[1] - r["diff_enclose_end"])
         contact("p", x_a, bottom + r["diff_enclose_end"], top - r["diff_enclose_end"])
         contact("p", x_bl, bottom + r["diff_enclose_end"], top - r["diff_enclose_end"] if outer == "top" else min(blb_top, top - r["diff_enclose_end"]))
+        access_channel = Rect(gate_access[0], bottom, gate_access[1], top)
+        layout.transistor(names[0], access_channel, (x_a, access_channel.cy), (x_bl, access_channel.cy))
+        for name, gate, x_drain in ((names[1], gate_1, x_a), (names[2], gate_4, x_d)):
+            channel = Rect(gate[0], narrow[0], gate[1], narrow[1])
+            layout.transistor(name, channel, (x_drain, channel.cy), (x_vdd, channel.cy))
     d.paint("li", Rect(x_bl - strap, p2_bottom + r["diff_enclose_end"], x_bl + strap, track_c))
 
     # NMOS DIFFUSION
@@ -180,6 +186,9 @@ def draw(sizes, kit_name, name):
     for net, x in n_x.items():
         d.paint("ndiff", Rect(x - half - enclose, n_top - n_pad, x + half + enclose, n_top))
         contact("n", x, n_contact - half, n_contact + half, along_x=net in ("C", "VSS1", "VSS2"))
+    for device, drain, source in (("MN3", "B", "VSS1"), ("MN2", "C", "VSS1"), ("MN1", "A", "VSS2"), ("MN4", "D", "VSS2")):
+        x1, x2 = n_gates[device]
+        layout.transistor(device, Rect(x1, n_top - wn, x2, n_top), (n_x[drain], n_top - wn / 2), (n_x[source], n_top - wn / 2))
 
     # GATES
     # WL runs through both rows; C joins MP1 and MP4 above row one, D joins MP3 and MP2 under

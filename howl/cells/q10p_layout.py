@@ -128,7 +128,7 @@ def draw(sizes, kit_name, name):
     # DEVICE ROWS
     # The NMOS row is top-aligned and the PMOS row bottom-aligned, so a narrower device leaves its
     # jog on the rail side, away from the gate lines.
-    def device_row(kind, top_aligned, base, left_dev, right_dev, slots, mirror_side):
+    def device_row(kind, top_aligned, base, left_dev, right_dev, slots, mirror_side, names):
         (w1, l1), (w2, l2) = left_dev, right_dev
         start1 = slots[0][0] + inset(l1, slots[0][1] - slots[0][0])
         start2 = slots[1][0] + inset(l2, slots[1][1] - slots[1][0])
@@ -156,20 +156,23 @@ def draw(sizes, kit_name, name):
                 d.paint(layer, mirror_side(Rect(x - half - r["diff_enclose"], y1, x + half + r["diff_enclose"], y2)))
             d.diff_contact(kind, mirror_side(Rect(x - half, 0, x + half, 1)).cx, y1 + r["diff_enclose_end"], y2 - r["diff_enclose_end"])
         gates = []
-        for g, w in ((g1, w1), (g2, w2)):
+        for g, w, name, x_drain in ((g1, w1, names[0], x_a), (g2, w2, names[1], x_d)):
             y1, y2 = span(w)
             gate = mirror_side(Rect(g[0], y1 - r["poly_endcap"], g[1], y2 + r["poly_endcap"]))
             gates.append(gate)
+            channel = mirror_side(Rect(g[0], y1, g[1], y2))
+            drain, source = (mirror_side(Rect(x - half, y1, x + half, y2)).cx for x in (x_drain, x_s))
+            layout.transistor(name, channel, (drain, channel.cy), (source, channel.cy))
         return gates
 
     left = lambda rect: rect
     right = lambda rect: rect.mirrored(width / 2)
     slots = ((slot1_x[0], slot1_x[1]), (slot2_x[0], slot2_x[1]))
 
-    n_left = device_row("n", True, n_top, (pd.w, pd.l), (dr.w, dr.l), slots, left)      # MN1, MN4
-    n_right = device_row("n", True, n_top, (pd.w, pd.l), (dr.w, dr.l), slots, right)    # MN3, MN2
-    p_left = device_row("p", False, p_bottom, (pu.w, pu.l), (pu_cd.w, pu_cd.l), slots, left)  # MP1, MP4
-    p_right = device_row("p", False, p_bottom, (pu.w, pu.l), (pu_cd.w, pu_cd.l), slots, right)  # MP3, MP2
+    n_left = device_row("n", True, n_top, (pd.w, pd.l), (dr.w, dr.l), slots, left, ("MN1", "MN4"))
+    n_right = device_row("n", True, n_top, (pd.w, pd.l), (dr.w, dr.l), slots, right, ("MN3", "MN2"))
+    p_left = device_row("p", False, p_bottom, (pu.w, pu.l), (pu_cd.w, pu_cd.l), slots, left, ("MP1", "MP4"))
+    p_right = device_row("p", False, p_bottom, (pu.w, pu.l), (pu_cd.w, pu_cd.l), slots, right, ("MP3", "MP2"))
 
     # GATE LINES
     # Track 1 joins MN2 and MN3 (gate A), track 2 joins MN1 and MN4 (gate B) and runs under the
@@ -256,6 +259,11 @@ def draw(sizes, kit_name, name):
     li_bar = r["li_width"] / 2
     for side, x1, x2 in (("BL", edge, spans[0]), ("BLB", mirror(spans[1]), mirror(edge))):
         d.paint("pdiff", Rect(x1, a_bottom, x2, a_top))
+        # Each finger lies between two contact rows, of which the even one is the node row.
+        device = "MP5" if side == "BL" else "MP6"
+        for index, (name, (y1, y2)) in enumerate(zip(sizes.instance_names(device), gate_lines)):
+            node, line = (rows[index], rows[index + 1]) if index % 2 == 0 else (rows[index + 1], rows[index])
+            layout.transistor(name, Rect(x1, y1, x2, y2), ((x1 + x2) / 2, node), ((x1 + x2) / 2, line))
         inner = (x1 + r["diff_enclose_end"], x2 - r["diff_enclose_end"])
         x_node = x_a if side == "BL" else x_b
         # A bitline row stops short of the node bar where a node row lies above it, and its via

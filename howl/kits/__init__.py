@@ -31,6 +31,7 @@ class Kit:
     corners: tuple = ("tt", "ss", "ff", "sf", "fs")
     spice_init: str = ""
     size_unit: str = ""  # suffix of W and L in a netlist, where the models take metres
+    area_unit: str = ""  # suffix of AD and AS, where the models take square metres
     lib_section: str = "{corner}"  # the model library's section of a process corner
     extra: dict = field(default_factory=dict)
 

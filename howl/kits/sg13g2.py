@@ -14,5 +14,6 @@ KIT = Kit(
     magic_rc="libs.tech/magic/ihp-sg13g2.magicrc",
     spice_init="libs.tech/ngspice/.spiceinit",
     size_unit="u",
+    area_unit="p",
     lib_section="mos_{corner}",
 )

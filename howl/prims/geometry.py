@@ -65,6 +65,15 @@ class Instance:
     flipped: bool = False  # upside down, in place
 
 
+@dataclass(frozen=True)
+class Transistor:
+    """A drawn transistor by its schematic instance, with a point in its drain and one in its source."""
+    name: str
+    gate: Rect  # the channel, where the gate crosses the diffusion
+    drain: tuple
+    source: tuple
+
+
 @dataclass
 class Label:
     text: str
@@ -83,12 +92,16 @@ class Layout:
         self.shapes = []
         self.labels = []
         self.instances = []
+        self.transistors = []
         self.boundary = None
 
     def add(self, layer, rect):
         rect = rect.snapped()
         self.shapes.append((layer, rect))
         return rect
+
+    def transistor(self, name, gate, drain, source):
+        self.transistors.append(Transistor(name, gate.snapped(), tuple(drain), tuple(source)))
 
     def label(self, text, layer, rect, port=True, use="", direction=""):
         self.labels.append(Label(text, layer, rect.snapped(), port, use, direction))
@@ -100,6 +113,8 @@ class Layout:
         self.shapes = [(layer, rect.moved(dx, dy).snapped()) for layer, rect in self.shapes]
         for label in self.labels:
             label.rect = label.rect.moved(dx, dy).snapped()
+        self.transistors = [Transistor(each.name, each.gate.moved(dx, dy).snapped(), _shifted(each.drain, dx, dy),
+                                       _shifted(each.source, dx, dy)) for each in self.transistors]
         if self.boundary:
             self.boundary = self.boundary.moved(dx, dy).snapped()
 
@@ -133,6 +148,10 @@ class Layout:
             lines.append(f"box {_box(self.boundary)}")
             lines.append("property FIXED_BBOX [box values]")
         return "\n".join(lines) + "\n"
+
+
+def _shifted(point, dx, dy):
+    return point[0] + dx, point[1] + dy
 
 
 def _um(value):
