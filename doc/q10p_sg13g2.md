@@ -43,6 +43,8 @@ The drawing rules are in howl/kits/rules.py. The W and L of the schematic carry 
 | VPB | NWell | n-well, tied to VDD by the tap cells |
 | VNB | pwell | substrate, tied to VSS by the tap cells |
 
+Besides W and L, the schematic carries AD, AS, PD and PS (with the `p` and `u` suffixes), measured on the drawn compact layout by howl/prims/junctions.py as on SKY130 (doc/q10p_sky130.md). They match those of `signoff extract signoff/q10p_sg13g2.toml howl_q10p` within 1% (tests/test_junctions.py). Before, the models computed them from W and a fixed diffusion length of 0.34 um (their `z1`), as they do whenever a schematic gives none, and the schematic study behind the 0.95 fF wiring target used that estimate. With the drawn areas, `howl.benches.sweep` of qcrit and strike on the schematic at ss, 125 C, 1.0 V prints the same critical charges as before, and the hold 1-to-0 settle time of C and D goes from 1.27 to 1.31 ns (A and B stay at 1.29 ns).
+
 ## Sizing
 
 | devices | W/L (um) |

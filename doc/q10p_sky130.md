@@ -169,7 +169,19 @@ From the same `signoff run signoff/q10p_sky130.toml` on the extracted cell (logs
 | fs, 125 C | 1.40 | 1 1 1 1 | 1 1 0 0 | 0.77 0.75 0.68 0.68 |
 | fs, 125 C | 1.95 | 1 1 1 1 | 1 1 0 0 | 0.56 0.56 0.48 0.48 |
 
-strike_1to0 is met at every corner and both supply ends. The first landing missed it at ss and sf, -45 C, 1.4 V (settle 2.01 to 2.57 ns, sizing attempt 0); the schematic of that sizing recovered there in 1.22 to 1.50 ns (`howl bench strike --corner ss --temp -45 --vdd 1.4`), because schematic devices carry W and L only, no drain and source areas, so its nodes lack the junction capacitance and wiring of the extracted cell. Sizing is therefore judged on the extracted cell.
+strike_1to0 is met at every corner and both supply ends. The first landing missed it at ss and sf, -45 C, 1.4 V (settle 2.01 to 2.57 ns, sizing attempt 0). The schematic of that sizing recovered there in 1.22 to 1.50 ns (`howl bench strike --corner ss --temp -45 --vdd 1.4`), because its devices carried W and L only, with no drain and source areas, so its nodes lacked the junction capacitance and the wiring of the extracted cell.
+
+The schematic now carries AD, AS, PD and PS for every device. howl/prims/junctions.py measures them on the same drawn layout that Magic is given, in um2 and um as the kit's models take them under its scale of 1u. The perimeter includes the gate edge, and a diffusion region shared by several terminals is split evenly between them (the VSS and VDD columns between two devices, and the BL row between the two access fingers), as Magic's extraction splits it. tests/test_junctions.py checks every area and perimeter against `signoff extract` within 1%, and a garbled or missing device in the drawing fails the netlist. The wiring is still missing. In the netlist of `signoff extract signoff/q10p_sky130.toml howl_q10p` it is 1.24 fF of the 3.44 fF on D, with zero-bias junctions and gate oxide at the tt model values as in the hand figure below, and C is within 0.01 fF of D.
+
+At fs, 125 C, 1.4 V, where the extracted cell has its least 1-to-0 figure, the areas alone stop the flip that a 50 fC strike on C or D caused on the schematic. They double the hold 1-to-0 critical charge, which nonetheless stays at less than half the extracted figure. Figures are for nodes A, B, C, D, in fC for the critical charges.
+
+| netlist | recovered | settle_ns, hold 1-to-0 | hold, 1-to-0 | hold, 0-to-1 | read, 1-to-0 | read, 0-to-1 |
+|---|---|---|---|---|---|---|
+| schematic, W and L only (commit 18080cd) | 1 1 0 0 | 0.57 0.57 8 8 | 500 500 41.0 41.0 | 10.7 10.7 500 500 | 500 500 6.8 6.8 | 23.4 23.4 127.9 127.9 |
+| schematic with drawn areas | 1 1 1 1 | 0.64 0.64 0.61 0.61 | 500 500 85.9 85.9 | 12.2 12.2 500 500 | 500 500 7.3 7.3 | 26.9 26.9 4.4 4.4 |
+| extracted, `signoff run` | 1 1 1 1 | 0.77 0.75 0.68 0.68 | 500 500 195.8 190.4 | 15.6 15.6 500 500 | 500 500 9.8 9.8 | 37.1 37.1 5.9 5.9 |
+
+The schematic rows are `howl bench strike` and `howl bench qcrit` with `--corner fs --temp 125 --vdd 1.4`, and `howl strike q10p --node D --edge 1to0 --corner fs --temp 125 --vdd 1.4` gives the same 41.0 and 85.9 fC. With `--extracted` the last command gives 190.4 fC and a settle of 0.68 ns. The extracted row is from the signoff run of the tables above. Every figure is nearer the extracted one than before. The read 0-to-1 figure of C and D falls from 127.9 to 4.4 fC, which is near the extracted 5.9 fC. Strike and critical-charge rows, and the sizing, are still judged on the extracted cell only, because the schematic has no wiring.
 
 A 0-to-1 strike on A or B flips the cell in hold at every point (recovered_0to1 is 0 there; C and D recover). A rising A turns on MN2 and MN3, which pull C and B down, and C then turns on MP1, which pulls A up. This edge is compared only; the specification binds the 1-to-0 edge in hold.
 
