@@ -27,7 +27,8 @@ FULL_STEPS = 12  # 400 mV / 2**12 < 0.1 mV
 SEEDED_STEPS = 6
 SEEDED_MV = RANGE_MV / 2 ** SEEDED_STEPS  # half the high side's bracket, so that it ends as narrow as the full one
 RESOLVE_MV = 50.0
-RESOLVED = 0.8  # part of VDD past which an output counts as resolved
+RESOLVED = 0.9  # part of VDD that the winning output must end above
+RESOLVED_LOW = 0.1  # part of VDD that the other output must end below
 FAILED = 1000.0  # printed for every figure of a common mode that could not be measured
 NAMES = ("offset_cm_mv", "hysteresis_mv", "resolve_ns")  # printed once for each common mode
 ROW = "offset_mv"  # printed once a run: the flip point of the larger magnitude
@@ -40,6 +41,8 @@ FACTOR = 2.0  # a measured 3 sigma must be within this factor of the hand figure
 
 TRIAL = re.compile(r"^offset trial (\w+) (\d+) vcm (\S+) previous ([01]) vdiff (\S+) decision ([01]) resolved ([01])\s*$")
 TRIALS = re.compile(r"^offset trials(\w*) (\d+)\s*$")
+UNRESOLVED = re.compile(r"^offset unresolved(\w*) vcm (\S+) previous ([01]) (\d+) of (\d+)\s*$")
+SEARCHED = ("seed_low", "seed_high", "end_low", "end_high", "bisect")  # trial kinds that a side counts
 NOTE = re.compile(r"^offset(\w*): (.*)$")
 
 
@@ -52,7 +55,7 @@ def context(common_modes=COMMON_MODES):
             "load_ff": f"{LOAD_FF:g}", "bitline_ff": f"{BITLINE_FF:g}", "common_modes": [f"{vcm:g}" for vcm in common_modes],
             "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{SEEDED_MV / 1000:g}", "bracket_mv": f"{2 * SEEDED_MV:g}",
             "full_steps": FULL_STEPS, "seeded_steps": SEEDED_STEPS, "resolve": f"{RESOLVE_MV / 1000:g}",
-            "resolve_mv": f"{RESOLVE_MV:g}", "resolved": f"{RESOLVED:g}", "unresolved": f"{1 - RESOLVED:g}", "failed": f"{FAILED:g}"}
+            "resolve_mv": f"{RESOLVE_MV:g}", "resolved_high": f"{RESOLVED:g}", "resolved_low": f"{RESOLVED_LOW:g}", "failed": f"{FAILED:g}"}
 
 
 def budget(common_modes=COMMON_MODES):
@@ -100,31 +103,55 @@ def parse(output, conditions, common_modes=COMMON_MODES, tagged=True):
     """The figures of a run, one Run for each condition in the order run.
 
     A deck with conditions tags its echo lines with theirs, and a deck that signoff completes does
-    not (tagged=False). A figure line that is missing, repeated or not a number, a trial line that does not read, or a
-    missing trial count raises BenchError.
+    not (tagged=False). A figure line that is missing, repeated or not a number, a trial line that does not read, a
+    missing trial count, or a count of unresolved trials that is missing or disagrees with the trial lines raises
+    BenchError. A side with unresolved trials adds a note that says how many.
     """
     counts = {name: len(common_modes) for name in NAMES} | {ROW: 1}
     printed = split_by_condition(output, counts, conditions)
-    for line in output.splitlines():
-        if line.startswith("offset trial ") and not TRIAL.match(line):
-            raise BenchError(f"unreadable offset trial: {line.strip()!r}")
-    totals = {}
+    found = trials(output)
+    totals, unresolved, notes = {}, {}, {}
     for line in output.splitlines():
         if line.startswith("offset trials"):
             match = TRIALS.match(line)
             if not match or match.group(1) in totals:
                 raise BenchError(f"unreadable or repeated offset trial count: {line.strip()!r}")
             totals[match.group(1)] = int(match.group(2))
-    notes = [NOTE.match(line) for line in output.splitlines()]
+        elif line.startswith("offset unresolved"):
+            match = UNRESOLVED.match(line)
+            try:
+                key = match and (match.group(1), float(match.group(2)), int(match.group(3)))
+            except ValueError:
+                key = None
+            if not key or key in unresolved:
+                raise BenchError(f"unreadable or repeated count of unresolved offset trials: {line.strip()!r}")
+            unresolved[key] = (int(match.group(4)), int(match.group(5)))
+            tag, vcm, previous = key
+            if unresolved[key][0]:
+                notes.setdefault(tag, []).append(
+                    f"vcm {vcm:g} V, previous decision {previous}: {match.group(4)} of {match.group(5)} trials not "
+                    f"resolved, each counted as decision {previous}")
+        elif match := NOTE.match(line):
+            notes.setdefault(match.group(1), []).append(match.group(2))
     runs = []
     for condition, figures in zip(conditions, printed):
         tag = condition.tag if tagged else ""
         if tag not in totals:
             raise BenchError(f"the offset run printed no trial count for {condition.vdd:g} V, {condition.temp:g} C")
+        for vcm in common_modes:
+            for previous in (0, 1):
+                side = [trial for trial in found if trial[0] in [kind + tag for kind in SEARCHED]
+                        and math.isclose(trial[2], vcm) and trial[3] == previous]
+                counted = (sum(not trial[6] for trial in side), len(side))
+                key = (tag, float(f"{vcm:g}"), previous)
+                if unresolved.get(key) != counted:
+                    shown = "no count of" if key not in unresolved else "{} of {}".format(*unresolved[key])
+                    raise BenchError(f"the offset run printed {shown} unresolved trials at vcm {vcm:g} V from decision "
+                                     f"{previous} for {condition.vdd:g} V, {condition.temp:g} C, and its trial lines "
+                                     f"hold {counted[0]} of {counted[1]}")
         offsets = [Offset(vcm, *(figures[name][position] for name in NAMES))
                    for position, vcm in enumerate(common_modes)]
-        result = Run(condition, offsets, totals[tag], [note.group(2) for note in notes if note and note.group(1) == tag],
-                     figures[ROW][0])
+        result = Run(condition, offsets, totals[tag], notes.get(tag, []), figures[ROW][0])
         # The deck and this code may break a tie of equal magnitudes the other way, and the printed
         # figures carry six digits, so they are compared within 1 uV.
         candidates = [each.flip() for each in offsets] + [each.offset_mv + sign * each.hysteresis_mv / 2
@@ -138,16 +165,20 @@ def parse(output, conditions, common_modes=COMMON_MODES, tagged=True):
 
 
 def trials(output):
-    """(kind, number, vcm, previous, vdiff in mV, decision, resolved) of every trial, in order."""
+    """(kind, number, vcm, previous, vdiff in mV, decision, resolved) of every trial, in order. The decision is
+    as the search counted it, so an unresolved trial carries its previous decision."""
     found = []
     for line in output.splitlines():
         if line.startswith("offset trial "):
             match = TRIAL.match(line)
-            if not match:
-                raise BenchError(f"unreadable offset trial: {line.strip()!r}")
-            kind, number, vcm, previous, vdiff, decision, resolved = match.groups()
-            found.append((kind, int(number), float(vcm), int(previous), float(vdiff) * 1000, int(decision),
-                          int(resolved)))
+            try:
+                kind, number, vcm, previous, vdiff, decision, resolved = match.groups()
+                trial = (kind, int(number), float(vcm), int(previous), float(vdiff) * 1000, int(decision), int(resolved))
+            except (AttributeError, ValueError):
+                raise BenchError(f"unreadable offset trial: {line.strip()!r}") from None
+            if not trial[6] and trial[5] != trial[3]:
+                raise BenchError(f"an unresolved offset trial is not counted as its previous decision: {line.strip()!r}")
+            found.append(trial)
     return found
 
 

@@ -30,7 +30,13 @@ Vprevious previous 0 0
 Vpreset preset 0 PULSE(1 0 0 1p 1p 1 2)
 Bpreset_x xdut.x 0 I = v(preset)*(v(xdut.x) - v(vdd)*(1 - v(previous)))
 Bpreset_y xdut.y 0 I = v(preset)*(v(xdut.y) - v(vdd)*v(previous))
-{%- macro trial(tag) %}
+
+* DECISION
+* A trial decides 1 when OUTP ends the evaluation phase above {{ resolved_high }} VDD and OUTN below {{ resolved_low }} VDD,
+* and 0 the other way round. Any other ending is not resolved and counts as the previous decision,
+* so that each side's flip point moves out to where the latch resolves. X and Y are not compared,
+* because near the flip point both can stay at mid-rail through the whole phase.
+{%- macro trial(tag, searched=True) %}
     let inp = $vcm + ($vdiff)/2
     let inn = $vcm - ($vdiff)/2
     set inp = "$&inp"
@@ -42,13 +48,21 @@ Bpreset_y xdut.y 0 I = v(preset)*(v(xdut.y) - v(vdd)*v(previous))
     tran {{ t.step_ps }}p {{ t.stop_ns }}n
     let last = length(time) - 1
     let supply = v(vdd)[last]
-    let decided = v(xdut.y)[last] gt v(xdut.x)[last]
-    let resolved = (v(outp)[last] gt {{ resolved }}*supply and v(outn)[last] lt {{ unresolved }}*supply) or (v(outn)[last] gt {{ resolved }}*supply and v(outp)[last] lt {{ unresolved }}*supply)
+    let ones = v(outp)[last] gt {{ resolved_high }}*supply and v(outn)[last] lt {{ resolved_low }}*supply
+    let zeros = v(outn)[last] gt {{ resolved_high }}*supply and v(outp)[last] lt {{ resolved_low }}*supply
+    let resolved = ones or zeros
+    let decided = ones + (1 - resolved)*$previous
     set decision = "$&decided"
     set resolved = "$&resolved"
     echo "offset trial {{ tag }} $trials vcm $vcm previous $previous vdiff $vdiff decision $decision resolved $resolved"
     let following = $trials + 1
     set trials = "$&following"
+{%- if searched %}
+    let following = $side_trials + 1
+    set side_trials = "$&following"
+    let following = $side_unresolved + 1 - $resolved
+    set side_unresolved = "$&following"
+{%- endif %}
 {%- endmacro %}
 
 .control
@@ -62,8 +76,11 @@ foreach vcm {{ common_modes|join(" ") }}
 * SIDES
 * The low side starts every trial from decision 0, the high side from decision 1. The low side
 * bisects the whole range. The high side bisects {{ bracket_mv }} mV about the flip point of the low side when
-* its ends decide 0 and 1, and the whole range otherwise.
+* its ends decide 0 and 1, and the whole range otherwise. Each side echoes how many of its trials
+* were not resolved, which is what moves its flip point when the latch is slow.
   foreach previous 0 1
+    set side_trials = 0
+    set side_unresolved = 0
     if $failed eq 0
       set full = 1
       if $previous eq 1
@@ -103,23 +120,23 @@ foreach vcm {{ common_modes|join(" ") }}
 * RANGE ENDS
         set vdiff = $low
 {{ trial("end_low" ~ run.tag) }}
-        if $decision eq 1
-          echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: -{{ range_mv }} mV decides 1, so the latch does not flip in the range"
-          set failed = 1
-        end
         if $resolved eq 0
           echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: the outputs are not resolved at -{{ range_mv }} mV"
+          set failed = 1
+        end
+        if $resolved eq 1 and $decision eq 1
+          echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: -{{ range_mv }} mV decides 1, so the latch does not flip in the range"
           set failed = 1
         end
         if $failed eq 0
           set vdiff = $high
 {{ trial("end_high" ~ run.tag) }}
-          if $decision eq 0
-            echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: +{{ range_mv }} mV decides 0, so the latch does not flip in the range"
-            set failed = 1
-          end
           if $resolved eq 0
             echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: the outputs are not resolved at +{{ range_mv }} mV"
+            set failed = 1
+          end
+          if $resolved eq 1 and $decision eq 0
+            echo "offset{{ run.tag }}: vcm $vcm V, previous decision $previous: +{{ range_mv }} mV decides 0, so the latch does not flip in the range"
             set failed = 1
           end
         end
@@ -148,20 +165,21 @@ foreach vcm {{ common_modes|join(" ") }}
         end
       end
     end
+    echo "offset unresolved{{ run.tag }} vcm $vcm previous $previous $side_unresolved of $side_trials"
   end
 
 * RESOLVE TIME
 * One trial {{ resolve_mv }} mV above the offset from decision 0, so that OUTP must win, and one as far
-* below it from decision 1, so that OUTN must. Each time runs from the CLK edge's 50% point to the
-* winning output crossing VDD/2, and the slower of the two is the figure.
+* below it from decision 1, so that OUTN must. Both must be resolved. Each time runs from the CLK
+* edge's 50% point to the winning output crossing VDD/2, and the slower of the two is the figure.
   set slowest = 0
 {%- for output, previous, sign in (("outp", 0, "+"), ("outn", 1, "-")) %}
   if $failed eq 0
     set previous = {{ previous }}
     let target = ($flip_low + $flip_high)/2 {{ sign }} {{ resolve }}
     set vdiff = "$&target"
-{{ trial("resolve_" ~ output ~ run.tag) }}
-    if $decision eq {{ previous }}
+{{ trial("resolve_" ~ output ~ run.tag, searched=False) }}
+    if $resolved eq 1 and $decision eq {{ previous }}
       echo "offset{{ run.tag }}: vcm $vcm V, the resolve trial {{ resolve_mv }} mV {{ "above" if sign == "+" else "below" }} the offset decides {{ previous }}"
       set failed = 1
     end
@@ -175,6 +193,10 @@ foreach vcm {{ common_modes|join(" ") }}
       echo "offset{{ run.tag }}: vcm $vcm V, {{ output|upper }} does not cross VDD/2 within the evaluation phase in the resolve trial"
       set failed = 1
     end
+  end
+  if $failed eq 0 and $resolved eq 0
+    echo "offset{{ run.tag }}: vcm $vcm V, the outputs are not resolved at the end of the resolve trial {{ resolve_mv }} mV {{ "above" if sign == "+" else "below" }} the offset"
+    set failed = 1
   end
   if $failed eq 0
     let before = $first - 1

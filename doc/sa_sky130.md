@@ -81,44 +81,83 @@ Every row has a dummy finger at each end, with its gate on the row's supply. In 
 
 ## Offset bench
 
-howl/benches/offset.sp.j2 drives each input from a bitline of 24.3 fF (the extracted bitline of the 16x16 array), held at its level through 1 ohm until 50 ps before the CLK edge and floating after it, so that the latch's kickback lands on it. INP is set to vcm + vdiff/2 and INN to vcm - vdiff/2, and each output carries 5 fF. One trial is one transient: CLK low for 1 ns, a 50 ps edge, and a 3 ns evaluation phase, at whose end the decision is read (1 when V(Y) is above V(X)). Each trial starts from a decided latch, X and Y held at the previous decision through 1 ohm during the operating point and let go within 1 ps.
+howl/benches/offset.sp.j2 drives each input from a bitline of 24.3 fF (the extracted bitline of the 16x16 array), held at its level through 1 ohm until 50 ps before the CLK edge and floating after it, so that the latch's kickback lands on it. INP is set to vcm + vdiff/2 and INN to vcm - vdiff/2, and each output carries 5 fF. One trial is one transient: CLK low for 1 ns, a 50 ps edge, and a 3 ns evaluation phase, at whose end the outputs are read. Each trial starts from a decided latch, X and Y held at the previous decision through 1 ohm during the operating point and let go within 1 ps.
 
-- The low side starts every trial from decision 0, the high side from decision 1. The low side first checks that -200 mV decides 0 and +200 mV decides 1 with both outputs fully resolved, then bisects 12 times (to 0.098 mV). The high side bisects 6 times within 3.1 mV of the low side's flip point, after checking that the ends of that bracket decide 0 and 1, and otherwise searches the whole range.
-- For each common mode the deck prints offset_cm_mv, the midpoint of the two sides' flip points, and hysteresis_mv, their difference. Two more trials, 50 mV above the midpoint from decision 0 and 50 mV below it from decision 1, give resolve_ns, the slower of the times from the 50% point of the CLK edge to the winning output crossing VDD/2.
-- The common modes are the bitlines' precharge level (0 V) and 50 mV above it. signoff's 3 sigma statistic takes one value a sample, so the row's figure offset_mv is printed once a run: the flip point of the larger magnitude over both sides and both common modes. A latch that misreads an input after one of the two decisions therefore fails the row, and hysteresis counts against it.
-- A latch that does not flip in the range, does not resolve fully at a range end or does not make the winning output cross VDD/2 in a resolve trial prints 1000 mV, which fails both rows.
-- A run takes 48 transients and about 5 s of CPU, of which the model load is most.
+A trial decides 1 when OUTP ends above 90% of VDD and OUTN below 10% of VDD, and 0 when OUTN and OUTP end that way round. Any other ending is unresolved, and the trial counts as its side's previous decision. X and Y are not compared, because near the flip point the latch can end the phase with X and Y apart and both outputs still low.
+
+- The low side starts every trial from decision 0, the high side from decision 1. The low side first checks that -200 mV decides 0 and +200 mV decides 1 with both outputs resolved, then bisects 12 times (to 0.098 mV). The high side bisects 6 times within 3.1 mV of the low side's flip point, after checking that the ends of that bracket decide 0 and 1, and otherwise searches the whole range.
+- Because an unresolved trial counts as the previous decision, the low side finds the smallest input that the latch resolves to 1 and the high side the largest that it resolves to 0. A latch that is slow near its flip point has its flip points moved out to the edges of the band it does not resolve, and its hysteresis grows negative by the band's width.
+- Each side echoes how many of its search trials were unresolved (the `offset unresolved` line). offset.py checks that count against the trial lines and adds a note for every side with unresolved trials, which `howl sa latch` prints.
+- For each common mode the deck prints offset_cm_mv, the midpoint of the two sides' flip points, and hysteresis_mv, the high side's flip point less the low side's. Two more trials, 50 mV above the midpoint from decision 0 and 50 mV below it from decision 1, must be resolved and give resolve_ns, the slower of the times from the 50% point of the CLK edge to the winning output crossing VDD/2.
+- The common modes are the bitlines' precharge level (0 V) and 50 mV above it. signoff's 3 sigma statistic takes one value a sample, so the row's figure offset_mv is printed once a run: the flip point of the larger magnitude over both sides and both common modes. A latch that misreads an input after one of the two decisions, or leaves it unresolved, therefore fails the row, and hysteresis counts against it.
+- A latch that does not flip in the range, is unresolved at a range end or in a resolve trial, or does not make the winning output cross VDD/2 in a resolve trial prints 1000 mV, which fails both rows.
+- A run takes 48 transients and about 5 s of CPU, of which the model load is most. When unresolved trials put the high side's flip point outside its bracket, the high side searches the whole range and the run takes 62.
 
 The deck changes its sources with `alter` between trials and never parses the circuit again, so a run keeps one mismatch sample. The previous decision is set by B-sources rather than `.ic` for that reason, because a `.ic` is read only when the circuit is parsed.
 
+### Unresolved trials on the extracted latch
+
+The deck of commit 18080cd decided each trial on V(Y) > V(X) at the end of the phase. At sf, -45 C, 1.4 V the extracted latch does not resolve small inputs within the phase, and that reading placed its flip point at 0.244 mV. Single trials from decision 0 at 50 mV of common mode, run on the circuit of this deck with a control block of their own at sf, -45 C, 1.4 V, end as follows.
+
+| vdiff (mV) | X (V) | Y (V) | OUTP over VDD | OUTN over VDD |
+|---|---|---|---|---|
+| +3 | 0.46 | 0.65 | 0.00 | 0.00 |
+| +6 | 0.06 | 0.93 | 0.00 | 0.00 |
+| +8 | 0.00 | 1.17 | 0.34 | 0.00 |
+| +9 | 0.00 | 1.25 | 0.82 | 0.00 |
+| +9.5 | 0.00 | 1.27 | 0.93 | 0.00 |
+| +12 | 0.00 | 1.33 | 1.00 | 0.00 |
+
+The figures below come from `offset.run(folder, "sky130", corner, [Condition(1.4, temp), Condition(1.95, temp)], netlist=path)` without mismatch, on the netlist that signoff extracted from the released layout (build/signoff/sa_sky130/netlists/howl_sa_latch.spice of commit 18080cd). sf and ss run at -45 C and tt at 27 C. Before is the deck of commit 18080cd, and after is this one.
+
+| corner, VDD | vcm (mV) | offset_cm_mv before | offset_cm_mv after | hysteresis_mv before | hysteresis_mv after |
+|---|---|---|---|---|---|
+| sf_cold, 1.4 V | 0 | 0.122 | 0.146 | -0.244 | -14.06 |
+| sf_cold, 1.4 V | 50 | 0.171 | 0.146 | -0.146 | -18.36 |
+| ss_cold, 1.4 V | 0 | 0.122 | 0.098 | -0.244 | -20.41 |
+| ss_cold, 1.4 V | 50 | 0.122 | 0.098 | -0.244 | -21.00 |
+| tt, 1.4 V | 0 | 0.122 | 0.122 | -0.049 | -0.049 |
+| tt, 1.4 V | 50 | 0.122 | 0.122 | -0.049 | -0.049 |
+| sf_cold, 1.95 V | 0 and 50 | 0.171 | 0.171 | 0.049 | 0.049 |
+| ss_cold, 1.95 V | 0 and 50 | 0.171 | 0.171 | 0.049 | 0.049 |
+| tt, 1.95 V | 0 and 50 | 0.171 | 0.171 | 0.049 | 0.049 |
+
+| corner | offset_mv at 1.4 V before | after | offset_mv at 1.95 V before | after |
+|---|---|---|---|---|
+| sf_cold | 0.244 | 9.326 | 0.195 | 0.195 |
+| ss_cold | 0.244 | 10.596 | 0.195 | 0.195 |
+| tt | 0.146 | 0.146 | 0.195 | 0.195 |
+
+signoff's own run in the Results below reads 10.30 mV at ss_cold, 1.4 V, three search steps under this standalone figure, and the same 9.33 mV at sf_cold; the cause of that difference was not looked into. At sf_cold and ss_cold, 1.4 V, 4 to 7 of the 14 or 15 search trials of each side are unresolved, and the row now reads the edge of the unresolved band (+9.33 mV at sf_cold, 50 mV of common mode). At tt, 1.4 V one trial of each side, within 0.05 mV of its flip point, is unresolved and leaves the figures as they were. Every resolve_ns moves by 0.2 ps or less. The signoff run in the Results below covers every corner and the Monte Carlo rows with this deck.
+
 ## Results
 
-From `signoff run signoff/sa_sky130.toml` on the released layout (SIGNOFF OPEN; drc, lvs, pex, lef, rebuilt, lock and both rows pass, and the fault is open).
+From `signoff run signoff/sa_sky130.toml` on the released layout with the deck that decides on resolved outputs (SIGNOFF OPEN, run on cores 0 to 4, spec 79 s; drc, lvs, pex, lef, rebuilt, lock and both rows pass, and the fault is open).
 
 | row | figure | limit |
 |---|---|---|
-| sa_offset, tt, 1.4 V, 40 samples | -14.76 to +16.38 mV (3 sigma 15.57 mV) | -50 to +50 mV |
-| sa_offset, tt, 1.95 V, 40 samples | -19.31 to +21.08 mV (3 sigma 20.20 mV) | -50 to +50 mV |
-| sa_offset_corners, 18 points | +0.146 to +0.244 mV (ss_cold and sf_cold, 1.4 V) | -50 to +50 mV |
+| sa_offset, tt, 1.4 V, 40 samples | -14.85 to +16.46 mV | -50 to +50 mV |
+| sa_offset, tt, 1.95 V, 40 samples | -19.31 to +21.08 mV | -50 to +50 mV |
+| sa_offset_corners, 18 points | +0.146 to +10.30 mV (ss_cold, 1.4 V) | -50 to +50 mV |
 
-| corner | offset at 1.4 V (mV) | resolve at 1.4 V (ns) | offset at 1.95 V (mV) | resolve at 1.95 V (ns) |
-|---|---|---|---|---|
-| tt | 0.146 | 1.163 | 0.195 | 0.523 |
-| ss_cold | 0.244 | 1.977 | 0.195 | 0.630 |
-| ss_hot | 0.146 | 1.216 | 0.195 | 0.622 |
-| ff_cold | 0.146 | 1.125 | 0.195 | 0.443 |
-| ff_hot | 0.146 | 0.769 | 0.195 | 0.438 |
-| sf_cold | 0.244 | 2.025 | 0.195 | 0.540 |
-| sf_hot | 0.146 | 0.966 | 0.195 | 0.513 |
-| fs_cold | 0.146 | 1.327 | 0.195 | 0.524 |
-| fs_hot | 0.146 | 0.984 | 0.195 | 0.527 |
+| corner | offset at 1.4 V (mV) | hysteresis at 1.4 V (mV) | resolve at 1.4 V (ns) | offset at 1.95 V (mV) | resolve at 1.95 V (ns) |
+|---|---|---|---|---|---|
+| tt | 0.146 | -0.05 | 1.163 | 0.195 | 0.523 |
+| ss_cold | 10.303 | -19.63, -20.41 | 1.977 | 0.195 | 0.630 |
+| ss_hot | 0.146 | -0.05 | 1.216 | 0.195 | 0.622 |
+| ff_cold | 0.635 | -0.83, -1.03 | 1.125 | 0.195 | 0.443 |
+| ff_hot | 0.146 | -0.05 | 0.769 | 0.195 | 0.438 |
+| sf_cold | 9.326 | -14.06, -18.36 | 2.025 | 0.195 | 0.540 |
+| sf_hot | 0.146 | -0.05 | 0.966 | 0.195 | 0.513 |
+| fs_cold | 3.564 | -6.84, -6.74 | 1.327 | 0.195 | 0.524 |
+| fs_hot | 0.146 | -0.05 | 0.984 | 0.195 | 0.527 |
 
-The offsets are the row's figure. The resolve times are the slower common mode (50 mV above the precharge level everywhere). The hysteresis is one search step (0.05 mV) except at ss_cold and sf_cold at 1.4 V (-0.24 mV), where the 1 ns reset leaves X and Y about 1.5 mV apart at the next clock edge.
+The offsets are the row's figure. The hysteresis is given for the common modes of 0 and 50 mV where they differ. The resolve times are the slower common mode (50 mV above the precharge level everywhere). At 1.95 V the hysteresis is one search step (+0.05 mV) at every corner. At 1.4 V and -45 C the latch leaves small inputs unresolved at the end of the 3 ns phase, and each side's flip point moves out to the edge of that band. The band is widest at ss and sf, -45 C, where the row reads +10.30 and +9.33 mV against 0.244 mV on the deck that read V(Y) > V(X) (`signoff run signoff/sa_sky130.toml` on commit 18080cd). Those runs take 62 transients instead of 48, because the high side's bracket no longer holds its flip point. The Monte Carlo row at tt hardly moves, since at tt the band is under one search step.
 
 The input_pair_unmatched fault (MPI2 20% wider in the description, so in layout and schematic) is not caught. It moves the mean offset by -24.1 mV at 1.95 V and by -5.6 mV at 1.4 V, and the row reads -45.10 to -1.30 mV at 1.95 V and -22.25 to +12.75 mV at 1.4 V, inside the limits. The cross-coupled PMOS take over the currents into X and Y early in the evaluation, so the input devices' own width counts less than their threshold. With 0.35 um input devices the fault read -68.87 mV on the earlier bench, but that pair resolves too slowly on floating bitlines. The fault is kept and listed in signoff/pending, and the latch is not weakened to catch it.
 
 ## Cross-checks
 
 - tests/test_offset.py puts a 20 mV source in series with the gates of MPI1 on the schematic at tt, 1.8 V, and the offset moves by -20 mV within 10%.
-- `make pelgrom` compares each supply end's 3 sigma with two hand figures. Against the input pair's Pelgrom figure of 14.85 mV the ratios are 1.05 at 1.4 V and 1.36 at 1.95 V (within the factor of two). The second figure weights each pair's Pelgrom sigma (A_VT 5.856 mV um for the PMOS, 3.356 mV um for the NMOS) by how far a 10 mV threshold shift on one side moves the offset of the extracted netlist at tt (gains 1.0, 0.44, 0.04 and under 0.01 at 1.4 V and 1.0, 0.57, 0.15 and under 0.03 at 1.95 V for the input, cross-coupled PMOS, cross-coupled NMOS and resets). It gives 17.45 and 19.43 mV, and the measured spread is 0.89 and 1.04 times it, within the factor of 1.4 that catches a halved or doubled spread.
+- `make pelgrom` compares each supply end's 3 sigma with two hand figures. Against the input pair's Pelgrom figure of 14.85 mV the ratios are 1.05 at 1.4 V and 1.36 at 1.95 V (within the factor of two). The second figure weights each pair's Pelgrom sigma (A_VT 5.856 mV um for the PMOS, 3.356 mV um for the NMOS) by how far a 10 mV threshold shift on one side moves the offset of the extracted netlist at tt (gains 1.0, 0.44, 0.04 and under 0.01 at 1.4 V and 1.0, 0.57, 0.15 and under 0.03 at 1.95 V for the input, cross-coupled PMOS, cross-coupled NMOS and resets). It gives 17.45 and 19.43 mV, and the measured spread of the signoff run in the Results is 0.90 and 1.04 times it, within the factor of 1.4 that catches a halved or doubled spread.
 - `howl sa latch --extracted --mc 40` draws its samples with seeds 1 to 40 and the same model lines as signoff. signoff runs ngspice in its hsa compatibility mode (its logs say so), and that draws other samples for the same seed, so the two are compared as spreads, not sample by sample. On the released layout howl's samples give a sigma of 5.90 mV at 1.4 V and 7.71 mV at 1.95 V for the row's figure (means -1.48 and -1.33 mV), against signoff's 5.19 and 6.73 mV (means +0.81 and +0.89 mV), 14% and 15% apart.
