@@ -98,7 +98,7 @@ Calibration and first review
      - read-split budget at ss, -45 C, 1.4 V from an operating point gives about 2 ns against tens of picoseconds simulated
      - minor
      - the cross-check uses charge sharing with C_A and C_BL from the extracted netlist
-     - read_split on the extracted array is 35 to 195 ps at every corner and supply end; the charge-sharing figure and the lumped-bitline simulation are in doc/array_sky130.md
+     - read_split on the extracted array, signed and with the neighbouring bitlines rising, is 28 to 203 ps at every corner and supply end; the charge-sharing figure and the lumped-bitline simulation are in doc/array_sky130.md
 
 Second reading of the plan
 --------------------------
@@ -217,7 +217,7 @@ was shown by those runs, and each fix was then built and run again.
      - INP and INN were wired unlike (INP to CLKB 1.16 fF against INN 0.99 fF, INP to P 1.37 fF against INN to Q 1.52 fF), and the ideal input sources hid it; on 20 fF floating inputs the offset without mismatch was +7.35 mV at tt, 1.4 V
      - serious
      - gate contact levels mirror about each row's middle, and every trunk runs as far as its mirror; the bench's inputs are bitlines of 24.3 fF that float from 50 ps before the CLK edge
-     - `make symmetry` after signoff: every extracted coupling within 0.05 fF or 5% of its mirror's (tests/test_symmetry.py); sa_offset_corners on the floating bitlines, at most 0.24 mV
+     - `make symmetry` after signoff: every extracted coupling within 0.05 fF or 5% of its mirror's (tests/test_symmetry.py); sa_offset_corners on the floating bitlines, at most 10.30 mV at ss_cold, 1.4 V since trials decide on resolved outputs (0.24 mV before)
    * - A3
      - the input pair's Pelgrom figure leaves the cross-coupled PMOS out, so a halved spread would still read 0.65 and 0.94 of it and pass the factor of two
      - serious
@@ -232,7 +232,7 @@ was shown by those runs, and each fix was then built and run again.
      - the hysteresis at the cold corners at 1.4 V comes from incomplete reset (X - Y of -1.5 mV at the CLK edge at ss, -45 C), not from trials read by the sign of Y - X
      - minor
      - reworded; A1 now counts it against the row
-     - sa_offset_corners (0.24 mV at ss_cold and sf_cold, 1.4 V)
+     - sa_offset_corners (0.24 mV at ss_cold and sf_cold, 1.4 V on the deck that read Y against X; see B3)
    * - A6
      - the resolve trial checked only OUTP rising
      - minor
@@ -277,3 +277,46 @@ a just-written bitline (E3) and `make mc` (E6) belong to later parts and are nam
      - serious
      - area and write trip are traded on the drawn cell with the 40 fixed samples, and the least and sigma of every attempt are recorded
      - wtrip_mc on the released cell: least 114.01 mV, mean 157.5, sigma 18.8 mV at tt, 1.0 V; attempt 2 (MP1 and MP3 at 0.9 um) 123.05 mV, sigma 20.2 mV (doc/q10p_sg13g2.md); the 1000-sample tail waits for `make mc`
+
+
+Measures with a sense
+---------------------
+
+Second simulations of the SKY130 array and sense amplifier, written apart from the project's benches,
+agreed with every claimed figure within 22% and found measures that could not see a fault of the kind
+they exist for. Each case below was then built and run on the released layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - read_split took abs(V(BL) - V(BLB)), so a swapped cell or port that raises BLB for a stored 1 passed, and so did a pair split before the WL edge
+     - serious
+     - the split counts only in the direction of the stored value, interpolated between time points; a split the other way, or one already 50 mV at the WL's 50% point, stops the run
+     - tests/test_read.py on a stand-in array and on vectors; read_split 0.2026 ns at sf, -45 C, 1.4 V (doc/array_sky130.md)
+   * - B2
+     - the bitlines beside the pairs read stayed low, the least coupling onto the split
+     - minor
+     - BL1 rises beside BLB0 and BLB14 beside BL15 in the same read, and their couplings to the pairs stay in the cut array
+     - at sf, -45 C, 1.4 V the figure went from 0.1804 to 0.2026 ns on the cut array; the whole array gives 0.1999 ns
+   * - B3
+     - the offset search decided on V(Y) > V(X) at the end of the phase, where the latch had not resolved inputs within about 10 mV at sf and ss, -45 C, 1.4 V, and read 0.244 mV there
+     - serious
+     - a trial decides only when one output ends above 90% of VDD and the other below 10%; an unresolved trial counts as the side's previous decision
+     - tests/test_offset.py on a stand-in with an unresolved band; sa_offset_corners 10.30 mV at ss_cold and 9.33 mV at sf_cold, 1.4 V (doc/sa_sky130.md)
+   * - B4
+     - two faults of a random draw on the schematic (MN2 and MP3 at twice their length) passed every binding row
+     - minor
+     - a draw gates nothing; each survivor stands in signoff/pending with its seed, and doc/q10p_sky130.md says whether a row should see it
+     - tests/test_pending.py reads the rows and their seeds
+   * - B5
+     - the schematic's devices carried W and L only, so a 50 fC strike on C or D flipped the schematic at fs, 125 C, 1.4 V while the drawn cell recovers, and the MP3 survivor passed strike_1to0 on the schematic alone
+     - serious
+     - the schematic carries the drain and source areas and perimeters of the drawn layout on both kits
+     - tests/test_junctions.py against `signoff extract` within 1%; the schematic's hold 1-to-0 critical charge on D at fs, 125 C, 1.4 V is 85.9 fC (41.0 before, 190.4 extracted), and the MP3 survivor fails strike_1to0 on it

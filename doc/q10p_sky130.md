@@ -72,6 +72,26 @@ The three cell faults run in the same run, each a patch in tests/faults/ planted
 
 The feedback_rewired copy is not DRC-clean (its new gate contact stands closer than the spacing rules to the A strap and the C pad, as its patch says); the fault check simulates it only, and Magic extracts MP1 with its gate on VDD.
 
+### Random-draw survivors
+
+A random draw plants one fault in the schematic (one device's W halved, L doubled, gate stuck off or on, or the device removed) and runs every binding row at all 18 points against the clean schematic's own figures. Two draws of eight faults each, made with benches written apart from the project's, caught 13 of the 15 valid ones (one fault was a width under the kit's least), and their seeds are the ones given here. A draw is a score and gates nothing, so its survivors stand in signoff/pending under random_draw keys with their seeds rather than as faults of the configuration. We ran both survivors again with `howl.benches.sweep` on the schematic, clean and with the fault: rsnm, wtrip and strike at the nine corners and both supply ends, hold at ff, 125 C, 1.95 V, and rsnm_mc and wtrip_mc over 40 mismatch samples at tt, 1.4 V. The Monte Carlo rows ran on the schematic before it carried drain and source areas, and the rest on both schematics.
+
+| row, least figure | clean schematic | MN2 at 0.50/0.30 (seed 1224) | MP3 at 0.42/0.50 (seed 20261224) |
+|---|---|---|---|
+| rsnm, fs, 125 C, 1.4 V (mV) | 253 | 253 | 218 |
+| wtrip, sf, -45 C, 1.4 V (mV) | 109.7 | 109.7 | 110.1 |
+| hold_leakage, ff, 125 C, 1.95 V (nA) | 2.53 | 2.54 | 2.53 |
+| rsnm_mc, tt, 1.4 V (mV) | 365 | 380 | 351 |
+| wtrip_mc, tt, 1.4 V (mV) | 318.9 | 319.2 | 319.2 |
+| strike_1to0, slowest settle, W and L only (ns) | 1.01, A at sf, -45 C, 1.4 V; C and D flip at fs, 125 C, 1.4 V | 1.03; the same flips | 1.45, B at sf, -45 C, 1.4 V; C flips at fs, 125 C, 1.4 V |
+| strike_1to0, slowest settle, drawn areas (ns) | 1.36, A and B at sf, -45 C, 1.4 V | 1.36 | B not back at sf, -45 C, 1.4 V (2.08) |
+
+MN2 pulls C down while A is high. We do not expect a row to see it at twice its length. In the kit's models the 0.15 um NMOS has a higher threshold than a 0.30 um one, so the longer MN2 keeps 64 to 75% of its on current and conducts more near threshold. In hold it holds C low only against MP2, which is off, and in the write to one it must pull C down after A rises, which costs at most 2.4 mV of write trip. The change is a mismatch between schematic and layout: netgen with the kit's setup file, run on its own against the extracted cell, reports it as a length error.
+
+MP3 alone recharges B after a 1-to-0 strike on B in hold, so strike_1to0 should see it at twice its length, and it does once the nodes carry their junctions. The draw's schematic, with W and L only, let B settle in 1.45 ns at sf, -45 C, 1.4 V. With the drawn areas B is not back within 2 ns there (2.08 ns), and on the extracted netlist of the released cell with MP3's length doubled it settles in 2.24 ns at ss, -45 C, 1.4 V and 2.68 ns at sf, -45 C, 1.4 V. The fault also lowers the read margin of the stored zero by up to 43 mV, since MP3 holds B up against MP6 in a read, and it raises the write to one by 5.7 to 13.8 mV, which the row does not read. A draw judged on a schematic without junction areas therefore cannot stand for strike_1to0, and the MP3 row stays in the list until a draw is run on the schematic that carries them.
+
+The rsnm deck puts both stored states in one circuit. When one state flips during the sweep, the other state's printed figure can fall to the same value: with MP3 doubled at tt, 1.4 V the deck prints 393 mV for both states, while each state run alone gives 423 mV for the stored one and 393 mV for the stored zero. The row takes the lesser state, so its figure holds, but the figure of the stronger state can read low.
+
 ## Sizing attempts
 
 Each attempt is one sizing, judged on write trip at sf, ss and ff, -45 C, 1.4 V and strike recovery at ss and sf, -45 C, 1.4 V, the corners where the first landing missed. Attempts 1 to 3 were not drawn: each ran the standalone strike and wtrip decks (`howl.benches.sweep`) on a netlist made from the first landing's extracted cell, with the device sizes replaced, the drain and source areas and perimeters scaled with W, the two access fingers each carrying the full node-side area of a finger, and the wiring capacitors kept. Attempt 3 was then drawn and run through signoff.
