@@ -60,7 +60,6 @@ def test_array_read_against_a_lumped_bitline(extracted, tmp_path):
     array, cell = extracted
     read = benches.READ
     wl_end = read["wl_start"] + read["wl_edge_ps"] / 1000
-    wl_mid = (read["wl_start"] + wl_end) / 2
 
     # the bench on the extracted array, column 0 of row 0 storing 1
     figures, _ = command.array_bench("read", tmp_path, "sky130", VDD, benches.standalone("sky130", "tt", 27),
@@ -73,7 +72,7 @@ def test_array_read_against_a_lumped_bitline(extracted, tmp_path):
     assert 5e-15 < cbl < 200e-15 and 5e-15 < cblb < 200e-15, (cbl, cblb)
     lumped = tmp_path / "lumped.sp"
     lumped.write_text(LUMPED.format(models=benches.kits.get("sky130").models("tt"), cell=cell, vdd=VDD,
-                                    wl_start=read["wl_start"], wl_end=wl_end, wl_mid=wl_mid,
+                                    wl_start=read["wl_start"], wl_end=wl_end, wl_mid=WL_MID,
                                     pch_start=read["pch_start"], pch_end=read["pch_start"] + read["pch_edge_ps"] / 1000,
                                     pch_w=read["pch_w"], pch_l=read["pch_l"], cbl=cbl, cblb=cblb,
                                     step=read["step_ps"], stop=read["stop_ns"], max_step=read["max_step_ps"]))

@@ -141,7 +141,7 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
         read = dict(READ)
         wl_end = read["wl_start"] + read["wl_edge_ps"] / 1000
         context = {"array": array_name(variant, rows, cols), "rows": rows, "cols": cols, "nmos": kit.nmos.model,
-                   "unit": kit.size_unit, "wl_end": round(wl_end, 6), "wl_mid": round((read["wl_start"] + wl_end) / 2, 6),
+                   "unit": kit.size_unit, "wl_end": round(wl_end, 6),
                    "pch_end": round(read["pch_start"] + read["pch_edge_ps"] / 1000, 6),
                    "release_ns": round(read["wl_start"] - read["pch_start"] - read["pch_edge_ps"] / 1000, 6),
                    "kept": context.pop("kept", None), "separator": context.pop("separator", "."),

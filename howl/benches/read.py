@@ -26,18 +26,17 @@ def _at(time, values, moment):
 
 
 def _crossing(time, sense, threshold, start):
-    """The interpolated first time at or after start where sense reaches threshold, or None."""
+    """The interpolated first time after start where sense reaches threshold, or None.
+
+    sense must be under threshold at start, which split checks first, so the point before the first
+    hit is under it too and the crossing lies between the two.
+    """
     after = np.nonzero((sense >= threshold) & (time >= start))[0]
     if not after.size:
         return None
     index = after[0]
-    if index == 0:
-        return float(time[0])
     before = index - 1
-    if sense[before] >= threshold:
-        return start
-    rise = sense[index] - sense[before]
-    moment = time[before] + (threshold - sense[before]) * (time[index] - time[before]) / rise
+    moment = time[before] + (threshold - sense[before]) * (time[index] - time[before]) / (sense[index] - sense[before])
     return max(start, float(moment))
 
 
