@@ -154,7 +154,7 @@ From `signoff run signoff/sa_sky130.toml` on the released layout with the deck t
 
 The offsets are the row's figure. The hysteresis is given for the common modes of 0 and 50 mV where they differ. The resolve times are the slower common mode (50 mV above the precharge level everywhere). At 1.95 V the hysteresis is one search step (+0.05 mV) at every corner. At 1.4 V and -45 C the latch leaves small inputs unresolved at the end of the 3 ns phase, and each side's flip point moves out to the edge of that band. The band is widest at ss and sf, -45 C, where the row reads +10.30 and +9.33 mV against 0.244 mV on the deck that read V(Y) > V(X) (`signoff run signoff/sa_sky130.toml` on commit 18080cd). Those runs take 62 transients instead of 48, because the high side's bracket no longer holds its flip point. The Monte Carlo row at tt hardly moves, since at tt the band is under one search step.
 
-The input_pair_unmatched fault (MPI2 20% wider in the description, so in layout and schematic) is not caught. It moves the mean offset by -24.1 mV at 1.95 V and by -5.6 mV at 1.4 V, and the row reads -45.10 to -1.30 mV at 1.95 V and -22.25 to +12.75 mV at 1.4 V, inside the limits. The cross-coupled PMOS take over the currents into X and Y early in the evaluation, so the input devices' own width counts less than their threshold. With 0.35 um input devices the fault read -68.87 mV on the earlier bench, but that pair resolves too slowly on floating bitlines. The fault is kept and listed in signoff/pending, and the latch is not weakened to catch it.
+The input_pair_unmatched fault (MPI2 20% wider in the description, so in layout and schematic) is not caught. It moves the mean offset by -24.1 mV at 1.95 V and by -5.6 mV at 1.4 V, and the row reads -45.10 to -1.30 mV at 1.95 V and -22.30 to +12.76 mV at 1.4 V, inside the limits. The cross-coupled PMOS take over the currents into X and Y early in the evaluation, so the input devices' own width counts less than their threshold. With 0.35 um input devices the fault read -68.87 mV on the earlier bench, but that pair resolves too slowly on floating bitlines. The fault is kept and listed in signoff/pending, and the latch is not weakened to catch it.
 
 ## Cross-checks
 
