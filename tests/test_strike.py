@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from howl import benches, cli
+from howl import benches, build, cli
 from howl.benches import BenchError, strike
 
 from extracted import DEVICE, net_capacitance
@@ -40,15 +40,15 @@ def threshold(cap_ff):
     return cap_ff * VDD / 2
 
 
-def stand_in_run(folder, bench, caps, splits=None, leave_out=()):
+def stand_in_run(folder, bench, caps, splits=None, leave_out=(), cases=strike.CASES):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stand_in.spice").write_text(stand_in(caps, splits, leave_out))
     deck = folder / f"{bench}.sp"
-    deck.write_text(benches.render(bench, vdd=VDD, preamble=[".include stand_in.spice"]))
+    deck.write_text(benches.render(bench, vdd=VDD, preamble=[".include stand_in.spice"], cases=cases))
     output = benches.simulate(deck, folder)
-    figures = benches.parse(output, benches.FIGURES[bench])
+    figures = benches.parse(output, strike.counts(cases, bench))
     if bench == "qcrit":
-        strike.check_figures(output, strike.CASES, [""], [figures])
+        strike.check_figures(output, cases, [""], [figures])
     return figures, output
 
 
@@ -92,6 +92,17 @@ def test_bisection_finds_each_node(tmp_path):
         for node, value in by_node(figures, name).items():
             assert 0.995 * threshold(caps[node]) < value <= 1.005 * threshold(caps[node]) + STEP_FC, (name, node, value)
     assert "not upset" not in output and "no charge" not in output
+
+
+def test_signoff_deck_bisects_the_row_cases_alone(tmp_path):
+    caps = {"a": 20, "b": 30, "c": 40, "d": 50}
+    whole, _ = stand_in_run(tmp_path / "whole", "qcrit", caps)
+    row, _ = stand_in_run(tmp_path / "row", "qcrit", caps, cases=strike.SIGNOFF_CASES["qcrit"])
+    assert set(row) == {"qcrit_0to1_fc"}
+    assert row["qcrit_0to1_fc"] == pytest.approx(whole["qcrit_0to1_fc"], abs=strike.TRIAL_ROUNDING_FC)
+    deck = build.bench_decks("sky130", tmp_path / "decks")
+    text = next(path for path in deck if path.name == "qcrit.sp").read_text()
+    assert re.findall(r"^X(\w+) ", text, re.M) == [f"hold_0to1_{node}" for node in "abcd"]
 
 
 @pytest.mark.parametrize("small, large", [("a", "d"), ("d", "a")])
