@@ -99,7 +99,10 @@ def test_slow_outn_side_fails_the_resolve_trial(tmp_path, slow, resolves):
     assert result.offsets[0].failed != resolves
     assert ("OUTN does not cross VDD/2" in output) != resolves
     if resolves:
-        assert result.offsets[0].resolve_ns == pytest.approx(slow * SLOWEST_TAU_NS * math.log(0.9 / 0.05 + 1), rel=0.03)
+        # The unresolved band moves the midpoint off 0, so the OUTN trial's input is its own vdiff, not -50 mV.
+        [vdiff_mv] = [trial[4] for trial in offset.trials(output) if trial[0].startswith("resolve_outn")]
+        hand_ns = slow * SLOWEST_TAU_NS * math.log(0.9 / (abs(vdiff_mv) / 1000) + 1)
+        assert result.offsets[0].resolve_ns == pytest.approx(hand_ns, rel=0.01)
 
 
 def test_signoff_deck_runs_untagged(tmp_path):

@@ -23,9 +23,11 @@ RELEASE_PS = 50  # the bitlines float from this long before the CLK edge
 # SEARCH
 COMMON_MODES = (0.0, 0.05)  # bitline precharge level and 50 mV above it (V)
 RANGE_MV = 200.0
-FULL_STEPS = 12  # 400 mV / 2**12 < 0.1 mV
-SEEDED_STEPS = 6
-SEEDED_MV = RANGE_MV / 2 ** SEEDED_STEPS  # half the high side's bracket, so that it ends as narrow as the full one
+# A search ends within 400 mV / 2**8 = 1.56 mV, about 3% of the rows' 50 mV limit and a quarter of the
+# 40-sample sigma at tt, which the rows' figures need; the hysteresis stays a flip point's difference.
+FULL_STEPS = 8
+SEEDED_STEPS = 2
+SEEDED_MV = RANGE_MV / 2 ** (FULL_STEPS - SEEDED_STEPS)  # half the high side's bracket, so that it ends as narrow as the full one
 RESOLVE_MV = 50.0
 RESOLVED = 0.9  # part of VDD that the winning output must end above
 RESOLVED_LOW = 0.1  # part of VDD that the other output must end below

@@ -85,13 +85,13 @@ howl/benches/offset.sp.j2 drives each input from a bitline of 24.3 fF (the extra
 
 A trial decides 1 when OUTP ends above 90% of VDD and OUTN below 10% of VDD, and 0 when OUTN and OUTP end that way round. Any other ending is unresolved, and the trial counts as its side's previous decision. X and Y are not compared, because near the flip point the latch can end the phase with X and Y apart and both outputs still low.
 
-- The low side starts every trial from decision 0, the high side from decision 1. The low side first checks that -200 mV decides 0 and +200 mV decides 1 with both outputs resolved, then bisects 12 times (to 0.098 mV). The high side bisects 6 times within 3.1 mV of the low side's flip point, after checking that the ends of that bracket decide 0 and 1, and otherwise searches the whole range.
+- The low side starts every trial from decision 0, the high side from decision 1. The low side first checks that -200 mV decides 0 and +200 mV decides 1 with both outputs resolved, then bisects 8 times (to 1.56 mV, about 3% of the rows' 50 mV limit and a quarter of the 40-sample sigma at tt). The high side bisects twice within 3.1 mV of the low side's flip point, which ends at the same 1.56 mV, after checking that the ends of that bracket decide 0 and 1, and otherwise searches the whole range.
 - Because an unresolved trial counts as the previous decision, the low side finds the smallest input that the latch resolves to 1 and the high side the largest that it resolves to 0. A latch that is slow near its flip point has its flip points moved out to the edges of the band it does not resolve, and its hysteresis grows negative by the band's width.
 - Each side echoes how many of its search trials were unresolved (the `offset unresolved` line). offset.py checks that count against the trial lines and adds a note for every side with unresolved trials, which `howl sa latch` prints.
 - For each common mode the deck prints offset_cm_mv, the midpoint of the two sides' flip points, and hysteresis_mv, the high side's flip point less the low side's. Two more trials, 50 mV above the midpoint from decision 0 and 50 mV below it from decision 1, must be resolved and give resolve_ns, the slower of the times from the 50% point of the CLK edge to the winning output crossing VDD/2.
 - The common modes are the bitlines' precharge level (0 V) and 50 mV above it. signoff's 3 sigma statistic takes one value a sample, so the row's figure offset_mv is printed once a run: the flip point of the larger magnitude over both sides and both common modes. A latch that misreads an input after one of the two decisions, or leaves it unresolved, therefore fails the row, and hysteresis counts against it.
 - A latch that does not flip in the range, is unresolved at a range end or in a resolve trial, or does not make the winning output cross VDD/2 in a resolve trial prints 1000 mV, which fails both rows.
-- A run takes 48 transients and about 5 s of CPU, of which the model load is most. When unresolved trials put the high side's flip point outside its bracket, the high side searches the whole range and the run takes 62.
+- A run takes 32 transients (48 with the 0.1 mV search before the CI cut, doc/ci.md). The model load takes under 0.4 s of the run's CPU, so the run's time goes with its transients. When unresolved trials put the high side's flip point outside its bracket, the high side searches the whole range and the run takes up to 48 (46 at sf, -45 C, 1.4 V, against 62 before).
 
 The deck changes its sources with `alter` between trials and never parses the circuit again, so a run keeps one mismatch sample. The previous decision is set by B-sources rather than `.ic` for that reason, because a `.ic` is read only when the circuit is parsed.
 
