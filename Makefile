@@ -1,4 +1,6 @@
+SHELL := bash
 VENV ?= build/venv
+JOBS ?= $(shell nproc)
 PYTHON := $(VENV)/bin/python
 # The tree's own code runs from the working folder, also in a copy of the project that signoff
 # plants a fault in (the installed console script would import the original tree).
@@ -38,15 +40,27 @@ views: cells
 		cp build/$$kit/*.lef build/$$kit/*.sym build/$$kit/*_sizing.md build/$$kit/*.spice views/$$kit/ || exit 1; \
 	done
 
-# Every configuration runs even when one fails, and the target fails if any did.
+# Every configuration runs even when one fails, and the target fails if any did. The configurations
+# run side by side, each in its own build/signoff/NAME, so that one's serial checks and fault builds
+# fill the cores that another leaves idle. bash's time counts each run's children, and howl.profile
+# reads the line it leaves in build/signoff/NAME.cpu.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory -k -O -j$(JOBS) $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	@mkdir -p build/signoff; TIMEFORMAT='wall %R s, user %U s, sys %S s'; \
+	{ time signoff run signoff/$*.toml 2>&1; } 2> build/signoff/$*.cpu; status=$$?; \
+	echo "signoff $*: $$(tail -n 1 build/signoff/$*.cpu)"; exit $$status
+
+.PHONY: profile
+profile: install
+	$(PYTHON) -m howl.profile $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
 test: all
-	$(PYTHON) -m pytest -q; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile --durations=10; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
 	$(MAKE) --no-print-directory rules lvs-klayout
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-		$(MAKE) --no-print-directory -k pelgrom symmetry wiring || status=1; exit $$status
+		$(MAKE) --no-print-directory -k pelgrom symmetry wiring profile || status=1; exit $$status
 
 # The sense amplifier's offset spread from the last signoff run against the Pelgrom hand figures of
 # its input pair and of every pair, at each supply end. The second runs the offset bench on the

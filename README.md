@@ -8,12 +8,13 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
 make         # installs the package in build/venv and builds every layout, netlist and bench deck
-make test    # pytest, then signoff run on every configuration in signoff/, then make pelgrom, make symmetry and make wiring
+make test    # pytest over every core, then signoff run on every configuration in signoff/ side by side, then make pelgrom, make symmetry, make wiring and make profile
 make pelgrom # the sense amplifier's offset spread from the last signoff run against the Pelgrom hand figures
 make symmetry  # every extracted coupling of one half of the sense amplifier against its mirror's
 make wiring  # the extracted wiring capacitance of the SG13G2 bitcell's storage nodes A to D, marked over the strike target
 make rules   # the own SG13G2 rule script (LU.b, wide-line spacing) on each cell between two taps
 make lvs-klayout  # the SG13G2 kit's KLayout LVS on the bitcell between two taps
+make profile # CPU and wall time of each configuration, bench and fault run of the last signoff runs (doc/ci.md)
 ```
 
 `.ci/run` calls exactly these and then prints `signoff/pending`.
@@ -26,7 +27,7 @@ make lvs-klayout  # the SG13G2 kit's KLayout LVS on the bitcell between two taps
 | Magic | draws every layout from the Tcl that `howl` writes, and writes GDS |
 | ngspice | runs the benches |
 | netgen, KLayout | used by `signoff` for LVS and DRC |
-| Python 3.11 or newer | the `howl` package, with Jinja2, NumPy, Matplotlib (bench plots) and pytest from PyPI |
+| Python 3.11 or newer | the `howl` package, with Jinja2, NumPy, Matplotlib (bench plots), and pytest with pytest-xdist from PyPI |
 
 The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2).
 
