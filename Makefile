@@ -53,18 +53,18 @@ test: all
 # extracted netlist with a threshold shift on one side of each pair.
 .PHONY: pelgrom
 pelgrom: install
-	$(PYTHON) -m howl.benches.pelgrom build/signoff/sa_sky130/spec/values.csv
+	$(PYTHON) -m howl.benches.sa.pelgrom build/signoff/sa_sky130/spec/values.csv
 
 # Every extracted coupling of one half of the sense amplifier against its mirror's.
 .PHONY: symmetry
 symmetry: install
-	$(PYTHON) -m howl.benches.symmetry build/signoff/sa_sky130/netlists/howl_sa_latch.spice
+	$(PYTHON) -m howl.benches.sa.symmetry build/signoff/sa_sky130/netlists/howl_sa_latch.spice
 
 # The extracted wiring of each SG13G2 storage node, to every net and to the substrate. A node over
 # the strike target is marked without failing make, because strike_1to0 in signoff judges the cell.
 .PHONY: wiring
 wiring: install
-	$(PYTHON) -m howl.benches.wiring build/signoff/q10p_sg13g2/netlists/howl_q10p.spice
+	$(PYTHON) -m howl.benches.cell.wiring build/signoff/q10p_sg13g2/netlists/howl_q10p.spice
 
 # LU.b and wide-line spacing are written for SG13G2 layer numbers, so another kit is refused.
 # Each cell is checked in its row, between two taps, as the array places it.

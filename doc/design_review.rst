@@ -261,7 +261,7 @@ a just-written bitline (E3) and `make mc` (E6) belong to later parts and are nam
      - the first SG13G2 landing's strike recovery was 2.80 ns at ss, 125 C, 1.0 V, because its storage nodes carried 1.2 to 2.0 fF of extracted wiring; the same sizing recovered in 1.48 ns without it
      - serious
      - SG13G2 gets its own compact floorplan, and each storage node's extracted wiring is printed against a target of about 0.95 fF
-     - `make wiring` (howl/benches/wiring.py, tests/test_wiring.py); strike_1to0 is met on the compact cell, slowest B at 1.927 ns at ss_hot, 1.0 V, while A, B and C carry 1.839, 1.589 and 1.654 fF, over the target (doc/q10p_sg13g2.md, node wiring and sizing attempts)
+     - `make wiring` (howl/benches/cell/wiring.py, tests/test_wiring.py); strike_1to0 is met on the compact cell, slowest B at 1.927 ns at ss_hot, 1.0 V, while A, B and C carry 1.839, 1.589 and 1.654 fF, over the target (doc/q10p_sg13g2.md, node wiring and sizing attempts)
    * - E2
      - the stick's 12.0 um2 left out the cell-edge Activ space and the dog-bone contacts of the 0.15 um devices
      - serious

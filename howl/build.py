@@ -1,7 +1,8 @@
 """Build every view of a cell into a kit's build folder."""
 from pathlib import Path
 
-from . import benches, cells, kits, sizing
+from . import cells, kits, sizing
+from .benches import catalog
 from .cells import array as array_layout, magic, q10p_layout
 from .kits import rules as kit_rules
 from .prims import tap_row
@@ -59,8 +60,7 @@ def bench_decks(kit_name, out):
     """The signoff decks of every bench that signoff runs as a deck."""
     kit = kits.get(kit_name)
     out = Path(out) / "benches"
-    return [benches.write(bench, out / f"{bench}.sp", kit.name) for bench in benches.FIGURES
-            if bench not in benches.SPLIT + benches.ARRAY and benches.drawn(bench, kit.name)]
+    return [catalog.write(bench, out / f"{bench}.sp", kit.name) for bench in catalog.signoff_decks(kit.name)]
 
 
 def array(variant, kit_name, out, rows, cols, drc=True):

@@ -3,7 +3,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, build, cells, kits, sizing
+from . import build, cells, kits, sizing
+from .benches import catalog
+from .benches.cell import decks as cell_decks, runs as cell_runs, strike as strikes
+from .benches.runner import BenchError, Condition
+from .benches.sa import offset, plots as sa_plots
 from .prims import TileError
 
 
@@ -19,7 +23,7 @@ def main(argv=None):
     cell.add_argument("--no-drc", action="store_true", help="skip Magic's DRC report")
 
     bench = commands.add_parser("bench", help="run one bench on the schematic netlist")
-    bench.add_argument("name", choices=sorted(benches.FIGURES))
+    bench.add_argument("name", choices=sorted(catalog.FIGURES))
     bench.add_argument("--kit", default="sky130")
     bench.add_argument("--variant", default="q10p", choices=sorted(sizing.VARIANTS))
     bench.add_argument("--corner", default="tt")
@@ -93,20 +97,21 @@ def main(argv=None):
             if args.extracted:
                 netlist = Path("build/extracted") / f"{cells.cell_name(args.variant)}.spice"
                 if not netlist.is_file():
-                    raise benches.BenchError(f"{netlist} is missing; run 'signoff extract "
-                                             f"signoff/{args.variant}_{kit.name}.toml {netlist.stem}' first")
+                    raise BenchError(f"{netlist} is missing; run 'signoff extract "
+                                     f"signoff/{args.variant}_{kit.name}.toml {netlist.stem}' first")
             try:
                 build.kit_rules.get(kit.name)
             except build.kit_rules.NoRules:
-                raise benches.BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
+                raise BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
         if args.command == "strike":
             return _strike(args, kit, netlist)
         elif args.command == "sa":
             return _sense(args, kit)
         elif args.command == "bench":
             folder = args.out or "build/work/bench"
-            result = benches.sweep(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
-                                   netlist, plot=True)
+            catalog.standalone(args.name)
+            result = cell_runs.sweep(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
+                                     netlist, plot=True)
             for (corner, vdd, temp), figures in result.items():
                 if len(result) > 1:
                     print(f"{corner}, {vdd:g} V, {temp:g} C:")
@@ -123,7 +128,7 @@ def main(argv=None):
         elif args.command == "decks":
             for path in build.bench_decks(kit.name, out):
                 print(path)
-    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules, benches.BenchError,
+    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules, BenchError,
             TileError) as error:
         print(f"howl: {error}", file=sys.stderr)
         return 1
@@ -131,14 +136,13 @@ def main(argv=None):
 
 
 def _strike(args, kit, netlist):
-    from .benches import strike
-    each = strike.case(args.node, args.edge, "read" if args.read else "hold")
+    each = strikes.case(args.node, args.edge, "read" if args.read else "hold")
     folder = Path(args.out or "build/work/strike")
-    condition = benches.Condition(args.vdd or kit.vdd_nominal, args.temp)
+    condition = Condition(args.vdd or kit.vdd_nominal, args.temp)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = netlist or benches.cell_netlist(folder, kit.name, args.variant)
-    result = strike.single(folder, kit.name, args.corner, condition, netlist, each, args.variant)
-    charge = strike.DEFAULT_STRIKE["strike_fc"]
+    netlist = netlist or cell_decks.cell_netlist(folder, kit.name, args.variant)
+    result = cell_runs.single(folder, kit.name, args.corner, condition, netlist, each, args.variant)
+    charge = strikes.DEFAULT_STRIKE["strike_fc"]
     print(f"{cells.cell_name(args.variant)} on {kit.name} {args.corner}, {condition.vdd:g} V, {condition.temp:g} C: "
           f"{each.edge} strike on {each.node.upper()} in {each.bias}, stored {each.state}")
     for line in result.notes:
@@ -152,7 +156,6 @@ def _strike(args, kit, netlist):
 
 
 def _sense(args, kit):
-    from .benches import offset, plots
     from .cells import sa
     folder = Path(args.out or "build/work/sa")
     folder.mkdir(parents=True, exist_ok=True)
@@ -160,11 +163,11 @@ def _sense(args, kit):
     if args.extracted:
         netlist = Path("build/extracted") / f"{sa.NAME}.spice"
         if not netlist.is_file():
-            raise benches.BenchError(f"{netlist} is missing; run signoff's extraction of {sa.NAME} first")
+            raise BenchError(f"{netlist} is missing; run signoff's extraction of {sa.NAME} first")
     supplies = [args.vdd] if args.vdd else [kit.vdd_low, kit.vdd_high]
     if args.mc is not None:
         if args.corner != "tt":
-            raise benches.BenchError("mismatch samples are run at tt only, as in the specification")
+            raise BenchError("mismatch samples are run at tt only, as in the specification")
         samples, spreads = offset.monte_carlo(folder, kit.name, args.mc, supplies, temp=args.temp, netlist=netlist)
         print(f"{sa.NAME} on {kit.name} tt, {args.temp:g} C: {args.mc} mismatch samples (seeds 1 to {args.mc})")
         hand = offset.pelgrom_3sigma(kit.name)
@@ -175,11 +178,11 @@ def _sense(args, kit):
                   f"3 sigma over the Pelgrom hand figure of {hand:.4g} mV: {3 * spread.sigma / hand:.3g}")
         failed = sum(result.offsets[position].failed for result in samples.values()
                      for position in range(len(offset.COMMON_MODES)))
-        print(f"plot: {plots.offset_histogram(spreads, folder / 'offset_histogram.png')}")
+        print(f"plot: {sa_plots.offset_histogram(spreads, folder / 'offset_histogram.png')}")
         if failed:
-            raise benches.BenchError(f"{failed} offsets of the samples could not be measured (see the logs in {folder})")
+            raise BenchError(f"{failed} offsets of the samples could not be measured (see the logs in {folder})")
         return 0
-    conditions = [benches.Condition(vdd, args.temp) for vdd in supplies]
+    conditions = [Condition(vdd, args.temp) for vdd in supplies]
     runs = offset.run(folder, kit.name, args.corner, conditions, netlist)
     output = (folder / f"offset_{args.corner}.log").read_text()
     failed = False
@@ -195,9 +198,9 @@ def _sense(args, kit):
                   f"resolve_ns = {each.resolve_ns:.4g}")
         print(f"  offset_mv (the flip point of the larger magnitude, as the rows read it) = {result.offset_mv:.4g}")
         trials = [trial for trial in offset.trials(output) if trial[0].endswith(condition.tag)]
-        print(f"  plot: {plots.offset_trials(trials, folder / f'offset_{args.corner}{condition.tag}.png')}")
+        print(f"  plot: {sa_plots.offset_trials(trials, folder / f'offset_{args.corner}{condition.tag}.png')}")
     if failed:
-        raise benches.BenchError("the offset could not be measured at every condition; the notes above say why")
+        raise BenchError("the offset could not be measured at every condition; the notes above say why")
     return 0
 
 

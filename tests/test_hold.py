@@ -2,8 +2,9 @@ import dataclasses
 
 import pytest
 
-from howl import benches, cells, sizing
-from howl.benches import holdcheck
+from howl import cells, sizing
+from howl.benches import catalog, runner
+from howl.benches.cell import holdcheck, runs as cell_runs
 
 HOT = {"vdd": 1.95, "temp": 125}
 OFF = {"one": {"MN1", "MN4", "MP2", "MP3", "MP5", "MP6"}, "zero": {"MN2", "MN3", "MP1", "MP4", "MP5", "MP6"}}
@@ -23,14 +24,14 @@ def short_access(tmp_path_factory):
     netlist = folder / "howl_q10p.spice"
     netlist.write_text(cells.netlist("sky130", sizes=sizes))
     return {level: holdcheck.check(folder / f"bitline_{level}", corner="ff", netlist=netlist, bitline=level, **HOT)
-            for level in benches.LEVELS}
+            for level in runner.LEVELS}
 
 
 def _fake_ngspice(folder, monkeypatch, output, code=0):
     script = folder / "ngspice"
     script.write_text(f"#!/bin/sh\ncat <<'EOF'\n{output}EOF\nexit {code}\n")
     script.chmod(0o755)
-    monkeypatch.setattr(benches, "NGSPICE", str(script))
+    monkeypatch.setattr(runner, "NGSPICE", str(script))
 
 
 # AGAINST THE HAND SUM
@@ -66,13 +67,13 @@ def test_agreement_limit(ratio, expected):
 # FIGURES AND FAILURES
 
 def test_parse_keeps_print_order():
-    figures = benches.parse(FIGURES, benches.FIGURES["hold"])
+    figures = runner.parse(FIGURES, catalog.FIGURES["hold"])
     assert figures == {"hold_nw": [0.41, 0.42], "leak_na": [0.21, 0.22]}
 
 
 @pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
 def test_worst_state(values):
-    assert benches.worst({"hold_nw": values}, "hold_nw") == 2.0
+    assert runner.worst({"hold_nw": values}, "hold_nw") == 2.0
 
 
 @pytest.mark.parametrize("text", [
@@ -82,8 +83,8 @@ def test_worst_state(values):
     FIGURES + "hold_nw = 0.43\n",
 ])
 def test_parse_refuses(text):
-    with pytest.raises(benches.BenchError):
-        benches.parse(text, benches.FIGURES["hold"])
+    with pytest.raises(runner.BenchError):
+        runner.parse(text, catalog.FIGURES["hold"])
 
 
 @pytest.mark.parametrize("output, code", [
@@ -93,43 +94,43 @@ def test_parse_refuses(text):
 ])
 def test_run_refuses_bad_simulation(tmp_path, monkeypatch, output, code):
     _fake_ngspice(tmp_path, monkeypatch, output, code)
-    with pytest.raises(benches.BenchError):
-        benches.run("hold", tmp_path / "run")
+    with pytest.raises(runner.BenchError):
+        cell_runs.run("hold", tmp_path / "run")
 
 
 def test_run_refuses_missing_ngspice(tmp_path, monkeypatch):
-    monkeypatch.setattr(benches, "NGSPICE", str(tmp_path / "ngspice"))
-    with pytest.raises(benches.BenchError, match="not found"):
-        benches.run("hold", tmp_path / "run")
+    monkeypatch.setattr(runner, "NGSPICE", str(tmp_path / "ngspice"))
+    with pytest.raises(runner.BenchError, match="not found"):
+        cell_runs.run("hold", tmp_path / "run")
 
 
 def test_lost_state_voids_run(tmp_path):
     netlist = tmp_path / "stand_in.spice"
     resistors = [f"R{node}{rail} {node} {rail} 1meg" for node in "ABCD" for rail in ("VDD", "VSS")]
     netlist.write_text("\n".join([".subckt howl_q10p BL BLB WL VDD VSS VPB VNB", *resistors, ".ends", ""]))
-    with pytest.raises(benches.BenchError, match="stored one was lost"):
-        benches.run("hold", tmp_path / "run", netlist=netlist)
+    with pytest.raises(runner.BenchError, match="stored one was lost"):
+        cell_runs.run("hold", tmp_path / "run", netlist=netlist)
 
 
 # SIGNOFF DECK
 
 def test_signoff_deck(tmp_path):
-    text = benches.write("hold", tmp_path / "benches" / "hold.sp").read_text()
+    text = catalog.write("hold", tmp_path / "benches" / "hold.sp").read_text()
     lines = text.splitlines()
     assert lines[0] == "hold power of howl_q10p"
     assert ".param vdd=1.8" in lines
     assert not [line for line in lines if line.lower().startswith((".lib", ".include", ".temp"))]
     assert "Xone one_bl one_blb one_wl one_vdd 0 one_vdd 0 howl_q10p" in lines
-    assert "Vzero_blb zero_blb 0 {vdd}" in benches.render("hold", bitline="vdd").splitlines()
+    assert "Vzero_blb zero_blb 0 {vdd}" in catalog.render("hold", bitline="vdd").splitlines()
 
 
 def test_unknown_level():
-    with pytest.raises(benches.BenchError):
-        benches.render("hold", bitline="vss")
+    with pytest.raises(runner.BenchError):
+        catalog.render("hold", bitline="vss")
 
 
 def test_sg13g2_bench_loads_the_kit_models(tmp_path):
     # The OSDI models come in through the .spiceinit that the run folder gets.
-    figures = benches.run("hold", tmp_path, "ihp-sg13g2", ("tt",), 1.2, 27)["tt"]
+    figures = cell_runs.run("hold", tmp_path, "ihp-sg13g2", ("tt",), 1.2, 27)["tt"]
     assert (tmp_path / ".spiceinit").is_file()
     assert all(0 < value < 5 for value in figures["leak_na"]), figures

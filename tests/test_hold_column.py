@@ -1,7 +1,9 @@
 import pytest
 
-from howl import benches, build
-from howl.benches import BenchError, columncheck
+from howl import build
+from howl.benches import catalog, runner
+from howl.benches.cell import columncheck, runs as cell_runs
+from howl.benches.runner import BenchError
 
 KIT = "ihp-sg13g2"
 HOT = {"corner": "ff", "vdd": 1.32, "temp": 125}
@@ -21,11 +23,11 @@ def _fake_ngspice(folder, monkeypatch, output, code=0):
     script = folder / "ngspice"
     script.write_text(f"#!/bin/sh\ncat <<'EOF'\n{output}EOF\nexit {code}\n")
     script.chmod(0o755)
-    monkeypatch.setattr(benches, "NGSPICE", str(script))
+    monkeypatch.setattr(runner, "NGSPICE", str(script))
 
 
 def _run(folder):
-    return benches.run("hold_column", folder, KIT, (HOT["corner"],), HOT["vdd"], HOT["temp"])
+    return cell_runs.run("hold_column", folder, KIT, (HOT["corner"],), HOT["vdd"], HOT["temp"])
 
 
 @pytest.fixture(scope="module")
@@ -46,7 +48,7 @@ def test_column_matches_single_cells(schematic):
 
 
 def test_comparison_leaves_out_the_bitline_sources():
-    column = benches.parse(_output(), benches.FIGURES["hold_column"])
+    column = runner.parse(_output(), catalog.FIGURES["hold_column"])
     column["hold_nw"][0] = 5.5
     single = {"zero_vdd_nw": 5.0, "zero_wl_nw": 0.5, "zero_bl_nw": -0.1, "zero_blb_nw": -0.05,
               "one_vdd_nw": 9.0, "one_wl_nw": 1.0, "one_bl_nw": -0.3, "one_blb_nw": 0.0}
@@ -73,7 +75,7 @@ def test_mixed_split_is_worst(uniform, expected):
 
 @pytest.mark.parametrize("split", [-1, SPLITS, 2.0, True])
 def test_split_outside_the_column_is_refused(tmp_path, split):
-    figures = benches.parse(_output(), benches.FIGURES["hold_column"])
+    figures = runner.parse(_output(), catalog.FIGURES["hold_column"])
     with pytest.raises(BenchError, match="split"):
         columncheck.split_index(split)
     with pytest.raises(BenchError, match="split"):
@@ -85,7 +87,7 @@ def test_split_outside_the_column_is_refused(tmp_path, split):
 
 
 def test_both_ends_of_the_column_are_splits():
-    figures = benches.parse(_output(), benches.FIGURES["hold_column"])
+    figures = runner.parse(_output(), catalog.FIGURES["hold_column"])
     assert columncheck.split_figures(figures, 0)["vbl_mv"] == 700
     assert columncheck.split_figures(figures, SPLITS - 1)["vblb_mv"] == 1180 - 30 * (SPLITS - 1)
 
@@ -124,7 +126,7 @@ def test_lost_state_voids_run(tmp_path):
     resistors = [f"R{node}{rail} {node} {rail} 1meg" for node in "ABCD" for rail in ("VDD", "VSS")]
     netlist.write_text("\n".join([".subckt howl_q10p BL BLB WL VDD VSS VPB VNB", *resistors, ".ends", ""]))
     with pytest.raises(BenchError, match="split 0, cell 0 lost its stored zero"):
-        benches.run("hold_column", tmp_path / "run", KIT, ("ff",), 1.32, 125, netlist=netlist)
+        cell_runs.run("hold_column", tmp_path / "run", KIT, ("ff",), 1.32, 125, netlist=netlist)
 
 
 # SIGNOFF DECK
@@ -152,11 +154,11 @@ def test_sky130_keeps_the_one_cell_bench(tmp_path):
     assert tmp_path / "benches" / "hold.sp" in paths
     assert not (tmp_path / "benches" / "hold_column.sp").exists()
     with pytest.raises(BenchError, match="ihp-sg13g2"):
-        benches.render("hold_column", "sky130")
+        catalog.render("hold_column", "sky130")
 
 
 def test_column_takes_no_levels(tmp_path):
     with pytest.raises(BenchError):
-        benches.render("hold_column", KIT, bitline="vdd")
+        catalog.render("hold_column", KIT, bitline="vdd")
     with pytest.raises(BenchError):
-        benches.run("hold_column", tmp_path, KIT, bitline="0")
+        cell_runs.run("hold_column", tmp_path, KIT, bitline="0")

@@ -6,8 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from howl import benches, cells, sizing
-from howl.benches import BenchError, command, gates, split
+from howl import cells, sizing
+from howl.benches import command, runner
+from howl.benches.cell import gates, runs as cell_runs, split
+from howl.benches.runner import BenchError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -58,9 +60,9 @@ def swapped_rsnm(folder, path):
     folder.mkdir()
     text, _ = gates.split(Path(path).read_text(), "howl_q10p")
     (folder / "howl_q10p_gates.spice").write_text(text)
-    preamble = benches.standalone("sky130", "tt", 27) + [".include howl_q10p_gates.spice"]
+    preamble = runner.standalone("sky130", "tt", 27) + [".include howl_q10p_gates.spice"]
     lines = []
-    deck = split.render("rsnm", [benches.signoff_run(1.8)], preamble, "howl_q10p_gates", bias="hold")
+    deck = split.render("rsnm", [runner.signoff_run(1.8)], preamble, "howl_q10p_gates", bias="hold")
     for line in deck.splitlines():
         if line.startswith(D_FED):
             *head, gain = line.split()
@@ -68,7 +70,7 @@ def swapped_rsnm(folder, path):
         lines.append(line)
     assert sum(line.startswith(D_FED) for line in lines) == 4
     (folder / "rsnm.sp").write_text("\n".join(lines) + "\n")
-    benches.simulate(folder / "rsnm.sp", folder)
+    runner.simulate(folder / "rsnm.sp", folder)
     return split.rsnm_figures(folder)[0]
 
 
@@ -210,7 +212,7 @@ def test_howl_bench_equals_signoff_schematic_run(tmp_path):
     with open(ROOT / "build/signoff/q10p_sky130.sim.rsnm/spec/values.csv") as table:
         rows = [row for row in csv.DictReader(table) if row["row"] == "rsnm"]
     assert rows and all(row["netlist"] == "schematic" for row in rows)
-    ours = benches.run("rsnm", tmp_path, "sky130", ("tt",), 1.4, 27)["tt"]["rsnm_mv"]
+    ours = cell_runs.run("rsnm", tmp_path, "sky130", ("tt",), 1.4, 27)["tt"]["rsnm_mv"]
     assert abs(min(ours) - min(float(row["value"]) for row in rows)) <= 1.0
 
 
@@ -230,8 +232,8 @@ def test_ncurve_trips_from_the_high_side_only_near_vss(tmp_path):
 
 @pytest.mark.parametrize("bench, figure", [("rsnm", "rsnm_mv"), ("wtrip", "wtrip_mv")])
 def test_stepped_conditions_equal_separate_runs(tmp_path, bench, figure):
-    stepped = benches.sweep(bench, tmp_path / "stepped", "sky130", ("tt",), (1.4,), (-45, 125))
-    jobs = [(benches.run, bench, tmp_path / f"single_{temp}", "sky130", ("tt",), 1.4, temp) for temp in (-45, 125)]
+    stepped = cell_runs.sweep(bench, tmp_path / "stepped", "sky130", ("tt",), (1.4,), (-45, 125))
+    jobs = [(cell_runs.run, bench, tmp_path / f"single_{temp}", "sky130", ("tt",), 1.4, temp) for temp in (-45, 125)]
     cold, hot = (result["tt"][figure] for result in parallel(jobs))
     assert stepped["tt", 1.4, -45][figure] == pytest.approx(cold, abs=0.5)
     assert stepped["tt", 1.4, 125][figure] == pytest.approx(hot, abs=0.5)
@@ -242,7 +244,7 @@ def test_ncurve_trip_against_operating_points(tmp_path):
     # A held 20 mV short of and past the rising curve's middle crossing for 2 us, from the stored zero
     figures = run_split(tmp_path / "ncurve", "ncurve", netlist(tmp_path))
     trip = figures["svnm_mv"][0] / 1e3
-    lines = benches.standalone("sky130", "tt", 27, tmp_path / "howl_q10p.spice") + [
+    lines = runner.standalone("sky130", "tt", 27, tmp_path / "howl_q10p.spice") + [
         ".param vdd=1.8", ".options num_threads=1 gmin=1e-18"]
     for name, level in (("short", trip - 0.02), ("past", trip + 0.02)):
         lines += [f"V{name}_vdd {name}_vdd 0 {{vdd}}", f"V{name}_wl {name}_wl 0 0", f"V{name}_bl {name}_bl 0 0",
@@ -253,7 +255,7 @@ def test_ncurve_trip_against_operating_points(tmp_path):
               "let past = v(xpast.b)[last]", "echo \"short b $&short past b $&past\"", ".endc", ".end", ""]
     deck = tmp_path / "points.sp"
     deck.write_text("operating points of the N-curve trip\n" + "\n".join(lines))
-    output = benches.simulate(deck, tmp_path)
+    output = runner.simulate(deck, tmp_path)
     words = next(line for line in output.splitlines() if line.startswith("short b")).split()
     # Short of the trip MN3 pulls B down part way (about 1.1 V at tt), past it B falls to VSS.
     assert float(words[2]) > 0.5 * 1.8 and float(words[5]) < 0.1 * 1.8, words
@@ -270,4 +272,4 @@ def test_stale_data_is_not_read_again(tmp_path, monkeypatch):
 
 def test_split_bench_refuses_bitline_levels(tmp_path):
     with pytest.raises(BenchError, match="sets its own bias"):
-        benches.run("rsnm", tmp_path, bitline="vdd")
+        cell_runs.run("rsnm", tmp_path, bitline="vdd")

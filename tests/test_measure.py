@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from howl.benches import BenchError, measure
+from howl.benches import measure
+from howl.benches.runner import BenchError
 
 VDD = 1.0
 

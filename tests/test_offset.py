@@ -5,13 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from howl import benches, cli, kits
-from howl.benches import BenchError, offset, pelgrom
+from howl import cli, kits
+from howl.benches import catalog, runner
+from howl.benches.runner import BenchError
+from howl.benches.sa import offset, pelgrom
 from howl.cells import sa
 
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "sa_standin.spice"
-CONDITION = benches.Condition(1.8, 27)
+CONDITION = runner.Condition(1.8, 27)
 BRACKET_MV = 2 * offset.RANGE_MV / 2 ** offset.FULL_STEPS  # last bracket of a search
 SIZES_SA = sa.load("sky130")
 INPUT = SIZES_SA["input"]
@@ -27,9 +29,9 @@ def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=
                 f"standin_slope={slope} standin_slow={slow} standin_band={band} standin_top={top} "
                 f"standin_bottom={bottom}"]
     path = Path(folder) / "offset.sp"
-    path.write_text(benches.render("offset", "sky130", preamble=preamble, conditions=[CONDITION],
+    path.write_text(catalog.render("offset", "sky130", preamble=preamble, conditions=[CONDITION],
                                    common_modes=common_modes))
-    output = benches.simulate(path, folder)
+    output = runner.simulate(path, folder)
     return offset.parse(output, [CONDITION], common_modes)[0], output
 
 
@@ -104,9 +106,9 @@ def test_slow_outn_side_fails_the_resolve_trial(tmp_path, slow, resolves):
 
 def test_signoff_deck_runs_untagged(tmp_path):
     path = tmp_path / "offset.sp"
-    path.write_text(benches.render("offset", "sky130", vdd=1.4, preamble=[
+    path.write_text(catalog.render("offset", "sky130", vdd=1.4, preamble=[
         f".include {STANDIN}", ".param standin_offset=-0.003 standin_hysteresis=0 standin_tau=20p standin_slope=0 standin_slow=1"]))
-    result = offset.parse(benches.simulate(path, tmp_path), [benches.Condition(1.4, 27)], tagged=False)[0]
+    result = offset.parse(runner.simulate(path, tmp_path), [runner.Condition(1.4, 27)], tagged=False)[0]
     assert [each.offset_mv for each in result.offsets] == [pytest.approx(-3.0, abs=BRACKET_MV / 2)] * 2
 
 
@@ -198,19 +200,19 @@ def test_larger_picks_by_magnitude_in_both_orders():
 # SIGNOFF DECK
 
 def test_signoff_deck_instantiates_the_sense_amplifier(tmp_path):
-    text = benches.write("offset", tmp_path / "offset.sp").read_text()
+    text = catalog.write("offset", tmp_path / "offset.sp").read_text()
     assert re.search(rf"(?m)^Xdut inp inn clk outp outn vdd 0 {sa.NAME}$", text)
     assert "howl_q10p" not in text
     for word in (".lib", ".include", "alterparam", "setseed", ".meas", "MC_MM_SWITCH"):
         assert word not in text
     assert not re.search(r"(?m)^\s*reset\s*$", text)
     assert "Vdd vdd 0 {vdd}" in text
-    assert benches.FIGURES["offset"] == {name: len(offset.COMMON_MODES) for name in offset.NAMES} | {offset.ROW: 1}
+    assert catalog.FIGURES["offset"] == {name: len(offset.COMMON_MODES) for name in offset.NAMES} | {offset.ROW: 1}
 
 
-def test_offset_is_not_a_bitcell_bench(tmp_path):
+def test_offset_is_not_a_bitcell_bench():
     with pytest.raises(BenchError, match="howl sa latch"):
-        benches.sweep("offset", tmp_path)
+        catalog.standalone("offset")
 
 
 # PARSING

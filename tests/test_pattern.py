@@ -1,6 +1,7 @@
 import pytest
 
-from howl.benches import BenchError, pattern
+from howl.benches.array import pattern
+from howl.benches.runner import BenchError
 
 
 def lines(values, order=None):

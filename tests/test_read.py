@@ -4,15 +4,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from howl import benches
-from howl.benches import BenchError, command, read
+from howl import kits
+from howl.benches import catalog, runner
+from howl.benches.array import decks as array_decks, read, runs as array_runs
+from howl.benches.runner import BenchError
 
 from extracted import net_capacitance
 
 ROOT = Path(__file__).parent.parent
 STANDIN = ROOT / "tests" / "cases" / "read_standin.spice"
 VDD = 1.8
-WL_MID, STOP = benches.read_window()
+WL_MID, STOP = array_decks.read_window()
 LINES = ("bl0", "blb0", "bl15", "blb15")
 
 
@@ -58,11 +60,11 @@ def extracted(tmp_path_factory):
 
 def test_array_read_against_a_lumped_bitline(extracted, tmp_path):
     array, cell = extracted
-    read = benches.READ
+    read = array_decks.READ
     wl_end = read["wl_start"] + read["wl_edge_ps"] / 1000
 
     # the bench on the extracted array, column 0 of row 0 storing 1
-    figures, _ = command.array_bench("read", tmp_path, "sky130", VDD, benches.standalone("sky130", "tt", 27),
+    figures, _ = array_runs.array_bench("read", tmp_path, "sky130", VDD, runner.standalone("sky130", "tt", 27),
                                      array.read_text(), "howl_q10p_16x16")
     split_array = figures["split_ns"][0]
 
@@ -71,12 +73,12 @@ def test_array_read_against_a_lumped_bitline(extracted, tmp_path):
     cbl, cblb = (net_capacitance(array, net, gates=False, skip="xr0c0_") for net in ("BL0", "BLB0"))
     assert 5e-15 < cbl < 200e-15 and 5e-15 < cblb < 200e-15, (cbl, cblb)
     lumped = tmp_path / "lumped.sp"
-    lumped.write_text(LUMPED.format(models=benches.kits.get("sky130").models("tt"), cell=cell, vdd=VDD,
+    lumped.write_text(LUMPED.format(models=kits.get("sky130").models("tt"), cell=cell, vdd=VDD,
                                     wl_start=read["wl_start"], wl_end=wl_end, wl_mid=WL_MID,
                                     pch_start=read["pch_start"], pch_end=read["pch_start"] + read["pch_edge_ps"] / 1000,
                                     pch_w=read["pch_w"], pch_l=read["pch_l"], cbl=cbl, cblb=cblb,
                                     step=read["step_ps"], stop=read["stop_ns"], max_step=read["max_step_ps"]))
-    split_lumped = benches.parse(benches.simulate(lumped, tmp_path), {"split_ns": 1})["split_ns"][0]
+    split_lumped = runner.parse(runner.simulate(lumped, tmp_path), {"split_ns": 1})["split_ns"][0]
     print(f"C_BL {cbl * 1e15:.1f} fF, C_BLB {cblb * 1e15:.1f} fF, array {split_array:.3f} ns, lumped {split_lumped:.3f} ns")
     assert 0 < split_array < 2 and 0 < split_lumped < 2
     assert 0.5 <= split_array / split_lumped <= 2, (split_array, split_lumped)
@@ -88,10 +90,10 @@ def run_standin(folder, **lines):
     """The read deck on the stand-in array; each line read is (V at the start, V/ns after the WL's 50% point)."""
     levels = {line: lines.get(line, (0.0, 0.0)) for line in LINES}
     values = " ".join(f"standin_{line}={start:g} standin_{line}_rate={rate:g}" for line, (start, rate) in levels.items())
-    preamble = [*benches.standalone("sky130", "tt", 27), f".include {STANDIN}", f".param standin_mid={WL_MID}e-9 {values}"]
+    preamble = [*runner.standalone("sky130", "tt", 27), f".include {STANDIN}", f".param standin_mid={WL_MID}e-9 {values}"]
     deck = Path(folder) / "read.sp"
-    deck.write_text(benches.render("read", "sky130", vdd=VDD, preamble=preamble, kept=set()))
-    benches.simulate(deck, folder)
+    deck.write_text(catalog.render("read", "sky130", vdd=VDD, preamble=preamble, kept=set()))
+    runner.simulate(deck, folder)
     return read.columns(folder, read.reads(16, 16), WL_MID, STOP)
 
 

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from howl import benches, cells, sizing
+from howl import cells, sizing
+from howl.benches import runner
+from howl.benches.cell import runs as cell_runs
 
 CASES = Path(__file__).parent / "cases"
 
@@ -10,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 def run(folder, sizes):
     netlist = folder / "howl_q10p.spice"
     netlist.write_text(cells.netlist("sky130", sizes=sizes))
-    return benches.run("startup", folder, "sky130", ("tt",), 1.8, 27, netlist=netlist)["tt"]["valid"]
+    return cell_runs.run("startup", folder, "sky130", ("tt",), 1.8, 27, netlist=netlist)["tt"]["valid"]
 
 
 def test_cell_starts_in_a_valid_state(tmp_path):
@@ -26,5 +28,5 @@ def test_missing_storage_node_voids_the_run(tmp_path):
     sizes = sizing.load("sky130")
     netlist = tmp_path / "howl_q10p.spice"
     netlist.write_text(cells.netlist("sky130", sizes=sizes).replace(" C ", " CX ").replace(" C\n", " CX\n"))
-    with pytest.raises(benches.BenchError):
-        benches.run("startup", tmp_path, "sky130", ("tt",), 1.8, 27, netlist=netlist)
+    with pytest.raises(runner.BenchError):
+        cell_runs.run("startup", tmp_path, "sky130", ("tt",), 1.8, 27, netlist=netlist)

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from howl import benches, cli
-from howl.benches import BenchError, strike
+from howl import cli
+from howl.benches import catalog, runner
+from howl.benches.cell import decks as cell_decks, runs as cell_runs, strike
+from howl.benches.runner import BenchError
 
 from extracted import DEVICE, net_capacitance
 
@@ -44,9 +46,9 @@ def stand_in_run(folder, bench, caps, splits=None, leave_out=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stand_in.spice").write_text(stand_in(caps, splits, leave_out))
     deck = folder / f"{bench}.sp"
-    deck.write_text(benches.render(bench, vdd=VDD, preamble=[".include stand_in.spice"]))
-    output = benches.simulate(deck, folder)
-    figures = benches.parse(output, benches.FIGURES[bench])
+    deck.write_text(catalog.render(bench, vdd=VDD, preamble=[".include stand_in.spice"]))
+    output = runner.simulate(deck, folder)
+    figures = runner.parse(output, catalog.FIGURES[bench])
     if bench == "qcrit":
         strike.check_figures(output, strike.CASES, [""], [figures])
     return figures, output
@@ -66,8 +68,8 @@ def test_every_node_edge_and_bias_once():
     for each in strike.CASES:
         holds = 1 if each.edge == "1to0" else 0
         assert (each.node in each.high) == bool(holds)
-    assert strike.counts(strike.CASES, "strike") == benches.FIGURES["strike"]
-    assert strike.counts(strike.CASES, "qcrit") == benches.FIGURES["qcrit"]
+    assert strike.counts(strike.CASES, "strike") == catalog.FIGURES["strike"]
+    assert strike.counts(strike.CASES, "qcrit") == catalog.FIGURES["qcrit"]
 
 
 @pytest.mark.parametrize("node, edge, bias", [("e", "1to0", "hold"), ("a", "1to1", "hold"), ("a", "0to1", "write")])
@@ -218,14 +220,14 @@ def test_recovery_flags_each_node(tmp_path, weak):
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
-    return folder, benches.cell_netlist(folder)
+    return folder, cell_decks.cell_netlist(folder)
 
 
 @pytest.mark.parametrize("node, edge", [("d", "1to0"), ("c", "0to1")])
 def test_source_carries_the_asked_charge(schematic, node, edge):
     folder, netlist = schematic
     each = strike.case(node, edge, "hold")
-    result = strike.single(folder / each.name, "sky130", "tt", benches.Condition(VDD, 27), netlist, each, plot=False)
+    result = cell_runs.single(folder / each.name, "sky130", "tt", runner.Condition(VDD, 27), netlist, each, plot=False)
     time, data = strike.waveform(result.waves)
     assert strike.charge(time, data["current"]) == pytest.approx(strike.DEFAULT_STRIKE["strike_fc"], rel=0.01)
     before = data[node][np.searchsorted(time, strike.STRIKE_NS * 1e-9) - 1]
@@ -248,11 +250,11 @@ def test_garbled_waveform_fails(tmp_path):
 
 def on_current(folder, width, length):
     deck = Path(folder) / "ion.sp"
-    deck.write_text("\n".join(["on-current of the restoring device", *benches.standalone("sky130", "tt", 27),
+    deck.write_text("\n".join(["on-current of the restoring device", *runner.standalone("sky130", "tt", 27),
                                f"Vd d 0 {VDD}", f"Vg g 0 {VDD}",
                                f"X1 d g 0 0 sky130_fd_pr__nfet_01v8 W={width} L={length}",
                                ".control", "op", "let ion = -i(vd)", "print ion", ".endc", ".end"]))
-    return benches.parse(benches.simulate(deck, folder), {"ion": 1})["ion"][0]
+    return runner.parse(runner.simulate(deck, folder), {"ion": 1})["ion"][0]
 
 
 def test_critical_charge_against_a_hand_figure(tmp_path):
@@ -272,7 +274,7 @@ def test_critical_charge_against_a_hand_figure(tmp_path):
     current = on_current(tmp_path, size["w"], size["l"])
     hand_fc = (capacitance * VDD / 2 + current * strike.DEFAULT_STRIKE["strike_fall_ps"] * 1e-12) * 1e15
     each = strike.case("a", "0to1", "hold")
-    result = strike.single(tmp_path / "run", "sky130", "tt", benches.Condition(VDD, 27), extracted, each, plot=False)
+    result = cell_runs.single(tmp_path / "run", "sky130", "tt", runner.Condition(VDD, 27), extracted, each, plot=False)
     ratio = result.qcrit_fc / hand_fc
     print(f"C_A {capacitance * 1e15:.2f} fF, I_on {current * 1e6:.1f} uA, hand {hand_fc:.1f} fC, "
           f"bench {result.qcrit_fc:.1f} fC, ratio {ratio:.2f}")
@@ -298,4 +300,4 @@ def test_strike_command_refuses_an_unknown_node(tmp_path, capsys):
 
 def test_strike_bench_refuses_levels(tmp_path):
     with pytest.raises(BenchError, match="sets its own bias"):
-        benches.run("strike", tmp_path, bitline="vdd")
+        cell_runs.run("strike", tmp_path, bitline="vdd")

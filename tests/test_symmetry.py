@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from howl.benches import BenchError, symmetry
+from howl.benches.runner import BenchError
+from howl.benches.sa import symmetry
 
 CASE = Path(__file__).parent / "cases" / "sa_couplings.spice"
 

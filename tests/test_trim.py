@@ -1,6 +1,7 @@
 import pytest
 
-from howl.benches import BenchError, trim
+from howl.benches.array import trim
+from howl.benches.runner import BenchError
 
 ARRAY = """* a 2 x 2 array, flat
 .subckt arr BL0 BL1 BLB0 BLB1 WL0 WL1 VDD VSS

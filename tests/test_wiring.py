@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from howl.benches import wiring
 from howl.benches.capacitors import couplings
+from howl.benches.cell import wiring
 
 CASE = Path(__file__).parent / "cases" / "wiring_known.spice"
 

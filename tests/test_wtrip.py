@@ -2,10 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from howl import benches
-from howl.benches import BenchError, plots
+from howl.benches import catalog, runner
+from howl.benches.cell import decks as cell_decks, plots, runs as cell_runs
+from howl.benches.runner import BenchError
 
-RESOLUTION_MV = 1800 / 2 ** benches.WRITE_STEPS
+RESOLUTION_MV = 1800 / 2 ** cell_decks.WRITE_STEPS
 
 # A behavioural stand-in whose node A is written only while WL is below a threshold. B follows the
 # complement of A and C and D follow B and A, so the deck's four-node test sees a whole write.
@@ -28,9 +29,9 @@ def stand_in_run(folder, fall, rise):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stand_in.spice").write_text(STAND_IN.format(fall=fall, rise=rise))
     deck = folder / "wtrip.sp"
-    deck.write_text(benches.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"]))
-    output = benches.simulate(deck, folder)
-    return benches.parse(output, benches.FIGURES["wtrip"])["wtrip_mv"], output
+    deck.write_text(catalog.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"]))
+    output = runner.simulate(deck, folder)
+    return runner.parse(output, catalog.FIGURES["wtrip"])["wtrip_mv"], output
 
 
 # BISECTION
@@ -41,7 +42,7 @@ def test_bisection_finds_the_threshold(tmp_path, fall, rise):
     for figure, threshold in zip(figures, (fall, rise)):
         assert threshold * 1e3 - RESOLUTION_MV <= figure < threshold * 1e3
     trials = plots.trials(output)
-    assert sorted(trials) == ["one", "zero"] and len(trials["one"]) == benches.WRITE_STEPS + 2
+    assert sorted(trials) == ["one", "zero"] and len(trials["one"]) == cell_decks.WRITE_STEPS + 2
 
 
 @pytest.mark.parametrize("fall, rise", [(0.2, 0.4), (0.4, 0.2)])
@@ -68,9 +69,9 @@ def test_missing_storage_node_voids_the_run(tmp_path):
     (folder / "stand_in.spice").write_text(STAND_IN.format(fall=0.3, rise=0.3).replace("Cd d 0 10f\n", "")
                                            .replace("Bd 0 d I = 1e-4*(v(a) - v(d))\n", ""))
     deck = folder / "wtrip.sp"
-    deck.write_text(benches.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"]))
+    deck.write_text(catalog.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"]))
     with pytest.raises(BenchError):
-        benches.parse(benches.simulate(deck, folder), benches.FIGURES["wtrip"])
+        runner.parse(runner.simulate(deck, folder), catalog.FIGURES["wtrip"])
 
 
 @pytest.mark.parametrize("line", ["wtrip trial one 3 level 0.9 written 2", "wtrip trial one x level 0.9 written 1",
@@ -115,17 +116,17 @@ def long_writes(folder, netlist, levels):
         checks += [f"let written = (v(x{name}.b)[last] gt 1.62) and (v(x{name}.c)[last] gt 1.62) and "
                    f"(v(x{name}.a)[last] lt 0.18) and (v(x{name}.d)[last] lt 0.18)",
                    f"echo \"long {index} written $&written\""]
-    preamble = "\n".join(benches.standalone("sky130", "tt", 27, netlist))
+    preamble = "\n".join(runner.standalone("sky130", "tt", 27, netlist))
     deck = Path(folder) / "long.sp"
     deck.write_text(TRANSIENT.format(preamble=preamble, instances="\n".join(instances), stop=HOLD_US + 1,
                                      checks="\n".join(checks)))
-    output = benches.simulate(deck, folder)
+    output = runner.simulate(deck, folder)
     return [f"long {index} written 1" in output for index in range(len(levels))]
 
 
 def test_trip_against_long_transient_writes(tmp_path):
-    netlist = benches.cell_netlist(tmp_path)
-    trip_mv = benches.run("wtrip", tmp_path, "sky130", ("tt",), 1.8, 27, netlist=netlist)["tt"]["wtrip_mv"][0]
+    netlist = cell_decks.cell_netlist(tmp_path)
+    trip_mv = cell_runs.run("wtrip", tmp_path, "sky130", ("tt",), 1.8, 27, netlist=netlist)["tt"]["wtrip_mv"][0]
     assert trip_mv > 100
     assert long_writes(tmp_path, netlist, [(trip_mv - 20) / 1e3, (trip_mv + 20) / 1e3]) == [True, False]
 
@@ -134,14 +135,14 @@ def test_transient_that_stops_early_ends_the_run(tmp_path):
     # A planted edit on a copy of the deck: the transient ends a third early, as one that ngspice
     # aborts on a time step too small does, while the deck still expects its full length.
     (tmp_path / "stand_in.spice").write_text(STAND_IN.format(fall=0.3, rise=0.3))
-    length = benches.WRITE_HOLD_NS + benches.WRITE_SETTLE_NS + 2
-    deck = benches.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"])
+    length = cell_decks.WRITE_HOLD_NS + cell_decks.WRITE_SETTLE_NS + 2
+    deck = catalog.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"])
     assert f"tran 1n {length}n" in deck
     (tmp_path / "wtrip.sp").write_text(deck.replace(f"tran 1n {length}n", f"tran 1n {length * 2 // 3}n"))
     with pytest.raises(BenchError, match="stopped at"):
-        benches.simulate(tmp_path / "wtrip.sp", tmp_path)
+        runner.simulate(tmp_path / "wtrip.sp", tmp_path)
 
 
 def test_deck_integrates_with_gear():
     # The trapezoidal rule stalled near the trip point on an extracted SG13G2 cell (doc/q10p_sg13g2.md).
-    assert "method=gear" in benches.render("wtrip", "ihp-sg13g2")
+    assert "method=gear" in catalog.render("wtrip", "ihp-sg13g2")

@@ -1,7 +1,7 @@
 import math
 import re
 
-from . import BenchError
+from .runner import BenchError
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+?)(f|p)?\s*$", re.I)
 UNITS = {"f": 1e-15, "p": 1e-12, None: 1.0}

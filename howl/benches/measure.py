@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BenchError
+from .runner import BenchError
 
 SAME_SWEEP_V = 1e-3  # largest difference between a curve swept up and swept down
 CURRENT_FLOOR = 1e-6  # N-curve currents under this part of the largest count as zero

@@ -5,6 +5,7 @@ from ..kits import rules as kit_rules
 from ..sizing import SizingError
 from ..prims.draw import Drawer
 from ..prims.geometry import GRID, Layout, Rect, snap
+from .frame import Frame
 
 
 def _up(value):
@@ -19,8 +20,6 @@ def draw(sizes, kit_name, name):
     VSS, MN4, D. Storage nodes run on Metal1 straps, the jumpers and rails on Metal2 and the
     bitlines on Metal3.
     """
-    from .q10p_layout import Frame
-
     r = kit_rules.get(kit_name)
     layout = Layout(name)
     d = Drawer(layout, r)

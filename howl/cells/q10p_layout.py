@@ -1,21 +1,12 @@
 """Row-cell layout of the q10p bitcell, parametric in the sizing."""
 import math
-from dataclasses import dataclass
 
 from ..kits import rules as kit_rules
 from ..sizing import SizingError
 from ..prims.draw import Drawer
 from ..prims.geometry import GRID, Layout, Rect, snap
-
-
-@dataclass(frozen=True)
-class Frame:
-    """Outline and rail positions that the tap cells and the array share."""
-    width: float
-    height: float
-    vss_y: float
-    vdd_y: float
-    nwell_y: float
+from . import q10p_compact
+from .frame import Frame
 
 
 JUMPER_SLACK = 0.06  # extra room between the C and D jumpers on metal 1
@@ -35,7 +26,6 @@ def _gate_gap(left, right, need_equal, need_unequal):
 
 def draw(sizes, kit_name, name):
     if sizes.floorplan == "compact":
-        from . import q10p_compact
         return q10p_compact.draw(sizes, kit_name, name)
     r = kit_rules.get(kit_name)
     layout = Layout(name)

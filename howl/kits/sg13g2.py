@@ -1,4 +1,4 @@
-from . import Device, Kit
+from .kit import Device, Kit
 
 KIT = Kit(
     name="ihp-sg13g2",

@@ -4,8 +4,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BenchError
-from .capacitors import couplings
+from ..capacitors import couplings
+from ..runner import BenchError
 
 NODES = ("a", "b", "c", "d")
 TARGET_FF = 0.95  # strike target of the SG13G2 schematic study, with each node's wiring lumped to ground
@@ -94,7 +94,7 @@ def target(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m howl.benches.wiring",
+    parser = argparse.ArgumentParser(prog="python -m howl.benches.cell.wiring",
                                      description="Extracted wiring capacitance of the storage nodes.")
     parser.add_argument("netlist", type=Path, help="extracted netlist, as signoff writes it")
     parser.add_argument("--nodes", type=node_names, default=list(NODES),

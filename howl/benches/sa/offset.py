@@ -7,9 +7,13 @@ import os
 import re
 import statistics
 
-from .. import kits
-from ..cells import sa
-from . import BenchError, Condition, render, signoff_run, simulate, spiceinit, split_by_condition, standalone
+from ... import kits
+from ...cells import sa
+from ..runner import (BenchError, Condition, deck_runs, render as render_template, simulate, spiceinit,
+                      split_by_condition, standalone)
+
+FOLDER = Path(__file__).parent
+FIGURES = {"offset": {"offset_mv": 1, "offset_cm_mv": 2, "hysteresis_mv": 2, "resolve_ns": 2}}
 
 # TRIAL TIMING
 RESET_NS = 1.0
@@ -56,6 +60,13 @@ def context(common_modes=COMMON_MODES):
             "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{SEEDED_MV / 1000:g}", "bracket_mv": f"{2 * SEEDED_MV:g}",
             "full_steps": FULL_STEPS, "seeded_steps": SEEDED_STEPS, "resolve": f"{RESOLVE_MV / 1000:g}",
             "resolve_mv": f"{RESOLVE_MV:g}", "resolved_high": f"{RESOLVED:g}", "resolved_low": f"{RESOLVED_LOW:g}", "failed": f"{FAILED:g}"}
+
+
+def render(kit_name="sky130", vdd=None, preamble=(), conditions=(), common_modes=COMMON_MODES):
+    """The offset deck. With no preamble it is the signoff deck, which signoff completes."""
+    vdd, planned = deck_runs(kit_name, vdd, conditions)
+    return render_template(FOLDER, "offset", cell=sa.NAME, vdd=f"{vdd:g}", preamble=list(preamble), runs=planned,
+                           **context(common_modes))
 
 
 def budget(common_modes=COMMON_MODES):
@@ -200,8 +211,7 @@ def run(folder, kit_name="sky130", corner="tt", conditions=(Condition(1.8, 27),)
     spiceinit(folder, kit.name)
     preamble = standalone(kit.name, corner, conditions[0].temp, netlist)
     path = folder / f"offset_{corner}.sp"
-    path.write_text(render("offset", kit.name, preamble=preamble, conditions=list(conditions),
-                           common_modes=common_modes))
+    path.write_text(render(kit.name, preamble=preamble, conditions=list(conditions), common_modes=common_modes))
     return parse(simulate(path, folder), list(conditions), common_modes)
 
 
@@ -295,7 +305,7 @@ def monte_carlo(folder, kit_name, samples, supplies, corner="tt", temp=27.0, net
                                                                f".include {netlist}"]
         condition = Condition(vdd, temp)
         path = folder / f"offset_{corner}{condition.tag}_sample_{seed}.sp"
-        path.write_text(render("offset", kit.name, vdd=vdd, preamble=preamble, common_modes=common_modes))
+        path.write_text(render(kit.name, vdd=vdd, preamble=preamble, common_modes=common_modes))
         return parse(simulate(path, folder), [condition], common_modes, tagged=False)[0]
 
     points = [(seed, vdd) for vdd in supplies for seed in range(1, samples + 1)]

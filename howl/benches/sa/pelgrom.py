@@ -1,6 +1,6 @@
 """Compare the sense amplifier's offset spread from a signoff run with Pelgrom hand figures.
 
-    python -m howl.benches.pelgrom build/signoff/sa_sky130/spec/values.csv [--netlist NETLIST] [--out DIR]
+    python -m howl.benches.sa.pelgrom build/signoff/sa_sky130/spec/values.csv [--netlist NETLIST] [--out DIR]
 """
 import argparse
 import csv
@@ -12,8 +12,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import BenchError, Condition
-from ..cells import sa
+from ...cells import sa
+from ..runner import BenchError, Condition
 from . import offset
 from .offset import against_hand, pelgrom_3sigma
 
@@ -138,7 +138,7 @@ def every_pair_3sigma(gains, kit_name="sky130", sizes=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m howl.benches.pelgrom")
+    parser = argparse.ArgumentParser(prog="python -m howl.benches.sa.pelgrom")
     parser.add_argument("values", help="signoff's spec/values.csv of sa_sky130")
     parser.add_argument("--netlist", default=NETLIST, help="the extracted netlist that signoff simulated")
     parser.add_argument("--out", default="build/work/pelgrom", help="run folder of the sensitivity runs")

@@ -2,8 +2,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, kits
-from . import LEVELS, BenchError, cell_netlist, parse, run, simulate, spiceinit
+from ... import cells, kits
+from ..runner import LEVELS, BenchError, parse, simulate, spiceinit
+from .decks import cell_netlist
+from .runs import run
 
 TOLERANCE = 0.15
 STATES = (("one", ("A", "D"), ("B", "C")), ("zero", ("B", "C"), ("A", "D")))

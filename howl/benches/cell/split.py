@@ -4,8 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import FIGURES, BenchError, Condition, environment, simulate, spiceinit, standalone
-from . import gates, measure
+from .. import measure
+from ..runner import BenchError, Condition, render as render_template, simulate, spiceinit, standalone
+from . import gates, plots
+from .decks import FIGURES, FOLDER
 
 STEP_V = 1e-3
 LEVEL = {"0": "0", "vdd": "{vdd}"}
@@ -92,9 +94,8 @@ def render(bench, runs, preamble, split_cell, core=gates.Q10P, removed=(), bias=
     else:
         instances = ncurve_instances(core)
     vdd = runs[0]["vdd"]
-    template = environment().get_template(f"{bench}.sp.j2")
-    return template.render(cell=split_cell, vdd=vdd, preamble=list(preamble), instances=instances, runs=runs,
-                           core=core, step=f"{STEP_V:g}", nodeset={"vdd": vdd, "0": "0"})
+    return render_template(FOLDER, bench, cell=split_cell, vdd=vdd, preamble=list(preamble), instances=instances,
+                           runs=runs, core=core, step=f"{STEP_V:g}", nodeset={"vdd": vdd, "0": "0"})
 
 
 # FIGURES
@@ -185,7 +186,6 @@ def execute(bench, folder, kit_name, runs, preamble, netlist_text, cell, core=ga
     for run in runs:
         figures, details = POST[bench](folder, core, run["tag"])
         if plot:
-            from . import plots
             plots.write(bench, folder, core, details, run["tag"])
         results.append((figures, notes(bench, details, core)))
     return results

@@ -7,8 +7,7 @@ dropped nets are precharged bitlines or cell nodes held at a rail, so the kept n
 """
 import re
 
-from . import BenchError
-from .gates import _logical
+from ..runner import BenchError, logical
 
 CELL_NET = re.compile(r"^xr(\d+)c(\d+)_\w+$", re.I)
 BITLINE = re.compile(r"^BLB?(\d+)$", re.I)
@@ -29,7 +28,7 @@ def _kept(net, cells, bitlines):
 
 def trim(text, subckt, cells, bitlines):
     """The subcircuit of the netlist text with only the given cells (row, column) and bitlines (column)."""
-    lines = _logical(text.splitlines())
+    lines = logical(text.splitlines())
     start = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt ")
              and line.split()[1].lower() == subckt.lower()]
     if len(start) != 1:

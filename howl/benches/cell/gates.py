@@ -1,8 +1,8 @@
 """Cell netlists with the gates of the core devices brought out as ports."""
 from dataclasses import dataclass
 
-from .. import cells, kits
-from . import BenchError
+from ... import cells, kits
+from ..runner import BenchError, logical
 
 STORAGE = ("A", "B", "C", "D")
 
@@ -48,22 +48,6 @@ def split_name(cell):
     return f"{cell}_gates"
 
 
-def _logical(lines):
-    """Join SPICE continuation lines and drop comments and blank lines."""
-    joined = []
-    for line in lines:
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise BenchError(f"continuation line with nothing to continue: {line!r}")
-            joined[-1] += " " + stripped[1:].strip()
-        else:
-            joined.append(stripped)
-    return joined
-
-
 def split(text, cell, kit_name="sky130", core=Q10P):
     """The subcircuit `cell` of a netlist, renamed and with each gated device's gate on its own port.
 
@@ -75,7 +59,7 @@ def split(text, cell, kit_name="sky130", core=Q10P):
     roles = {(device[1], gate, frozenset((drain, source))): device
              for device, drain, gate, source in core.gated}
 
-    lines = _logical(text.splitlines())
+    lines = logical(text.splitlines())
     header = [index for index, line in enumerate(lines)
               if line.lower().startswith(".subckt ") and line.split()[1].lower() == cell.lower()]
     if len(header) != 1:

@@ -8,7 +8,7 @@ ways, and the cells between the corners of its column hold 0 throughout.
 from dataclasses import dataclass
 import re
 
-from . import BenchError
+from ..runner import BenchError
 
 PRECHARGE_NS = 1.0
 WRITE_NS = 10.0

@@ -1,13 +1,13 @@
 """Mirror check of the sense amplifier's extracted wiring: every coupling of one half must equal its
 mirror's, with the halves' nets exchanged.
 
-    python -m howl.benches.symmetry build/signoff/sa_sky130/netlists/howl_sa_latch.spice
+    python -m howl.benches.sa.symmetry build/signoff/sa_sky130/netlists/howl_sa_latch.spice
 """
 import sys
 from pathlib import Path
 
-from . import BenchError
-from .capacitors import couplings
+from ..capacitors import couplings
+from ..runner import BenchError
 
 PARTNERS = (("x", "y"), ("p", "q"), ("inp", "inn"), ("xb", "yb"), ("outn", "outp"))
 TOLERANCE_FF = 0.05  # or TOLERANCE times the larger of the two, whichever is more
@@ -41,7 +41,7 @@ def unmatched(found):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m howl.benches.symmetry NETLIST", file=sys.stderr)
+        print("usage: python -m howl.benches.sa.symmetry NETLIST", file=sys.stderr)
         return 2
     path = Path(argv[0])
     try:

@@ -20,7 +20,7 @@ XPblb{{ column }} blb{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={
 {%- endfor %}
 
 * ARRAY
-* The extracted array is cut down to row 0 and the two columns read (howl/benches/trim.py).
+* The extracted array is cut down to row 0 and the two columns read (howl/benches/array/trim.py).
 * Column 0 of row 0 stores 1 and column {{ last }} stores 0; every other cell of those two columns stores
 * the opposite of its read cell, so that their access leakage works against the split. In row 0,
 * column 1 stores 1 and column {{ last - 1 }} stores 0, so that BL1 rises beside BLB0 and BLB{{ last - 1 }} beside BL{{ last }},
@@ -41,7 +41,7 @@ Xarr {% for column in range(cols) %}bl{{ column }} {% endfor %}{% for column in 
 tran {{ step_ps }}p {{ stop_ns }}n 0 {{ max_step_ps }}p
 
 * BITLINES READ
-* howl/benches/read.py takes each split from these vectors in the direction of the stored value.
+* howl/benches/array/read.py takes each split from these vectors in the direction of the stored value.
 {%- for column in (0, last) %}
 wrdata read{{ run.tag }}_column{{ column }}.dat v(bl{{ column }}) v(blb{{ column }})
 {%- endfor %}

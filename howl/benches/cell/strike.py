@@ -16,7 +16,8 @@ import re
 
 import numpy as np
 
-from . import BenchError, measure
+from .. import measure
+from ..runner import BenchError
 
 NODES = ("a", "b", "c", "d")
 # The stored states by their high nodes. State "one" holds A=D=1, state "zero" B=C=1.
@@ -211,46 +212,3 @@ def waveform(path):
 def charge(time, current):
     """The charge (fC) that a current carries, by the trapezoid rule."""
     return float(np.trapezoid(current, time) if hasattr(np, "trapezoid") else np.trapz(current, time)) * 1e15
-
-
-# ONE CASE, AS `howl strike` RUNS IT
-
-@dataclass
-class Single:
-    case: Case
-    qcrit_fc: float
-    notes: list
-    recovered: float
-    settle_ns: float | None
-    waves: Path
-    plot: Path | None = None
-
-
-def single(folder, kit_name, corner, condition, netlist, each, variant="q10p", plot=True):
-    """The critical charge of one case, and the strike bench's flag and waveforms for it."""
-    from . import deck, simulate, spiceinit, split_by_condition
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder, kit_name)
-    found = {}
-    for bench in ("qcrit", "strike"):
-        path = folder / f"{bench}_{each.name}.sp"
-        extra = {"waves": f"wave_{each.name}"} if bench == "strike" else {}
-        stale = folder / f"wave_{each.name}{condition.tag}.dat"
-        if bench == "strike" and stale.exists():
-            stale.unlink()
-        path.write_text(deck(bench, kit_name, corner, [condition], netlist, variant, cases=[each], **extra))
-        output = simulate(path, folder)
-        [figures] = split_by_condition(output, counts([each], bench), [condition])
-        if bench == "qcrit":
-            check_figures(output, [each], [condition.tag], [figures])
-            notes = [line.strip() for line in output.splitlines() if line.startswith("qcrit: ")]
-        found.update(figures)
-    waves = folder / f"wave_{each.name}{condition.tag}.dat"
-    result = Single(each, found[each.qcrit][0], notes, found[each.recovered][0],
-                    found["settle_ns"][0] if "settle_ns" in found else None, waves)
-    waveform(waves)  # a missing or garbled table fails here, before any figure is reported
-    if plot:
-        from . import plots
-        result.plot = plots.strike(waves, each, folder / f"strike_{each.name}{condition.tag}.png")
-    return result

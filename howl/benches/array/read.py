@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import READ, BenchError, stored
-from . import measure
+from .. import measure
+from ..runner import BenchError
+from .decks import READ, stored
 
 END_TOLERANCE_PS = 1.0  # a transient that stops earlier than this before its end has stopped early
 

@@ -3,8 +3,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, kits
-from . import COLUMN, FIGURES, BenchError, cell_netlist, parse, run, simulate, spiceinit, standalone
+from ... import cells, kits
+from ..runner import BenchError, parse, simulate, spiceinit, standalone
+from .decks import COLUMN, FIGURES, cell_netlist
+from .runs import run
 
 TOLERANCE = 0.05
 CELLS = COLUMN["cells"]
@@ -148,7 +150,7 @@ def check(folder, kit_name="ihp-sg13g2", corner="ff", vdd=None, temp=125, netlis
 # COMMAND
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m howl.benches.columncheck")
+    parser = argparse.ArgumentParser(prog="python -m howl.benches.cell.columncheck")
     parser.add_argument("netlist", help="a netlist of the cell, schematic or extracted")
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--variant", default="q10p")

@@ -2,21 +2,11 @@
 from pathlib import Path
 import re
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-from . import measure  # noqa: E402
+from .. import measure
+from ..plotting import plt, save
+from .strike import NODES, waveform
 
 TRIAL = re.compile(r"^wtrip trial (\w+) (\d+) level ([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?) written ([01])\s*$")
-
-
-def _save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    return path
 
 
 def rsnm(folder, core, limits, tag=""):
@@ -29,7 +19,7 @@ def rsnm(folder, core, limits, tag=""):
         axis.set(title=f"stored {state.name}: {limits[state.name].volts * 1e3:.0f} mV",
                  xlabel="series noise (mV)", ylabel="node (V)")
         axis.legend()
-    return _save(figure, Path(folder) / f"rsnm{tag}.png")
+    return save(figure, Path(folder) / f"rsnm{tag}.png")
 
 
 def butterfly(folder, core, lobes, tag=""):
@@ -44,7 +34,7 @@ def butterfly(folder, core, lobes, tag=""):
         axis.set(title=f"{bias_name}: smaller lobe {lobes[bias_name].smaller * 1e3:.0f} mV",
                  xlabel="V (V)", ylabel="V (V)")
         axis.legend(fontsize="small")
-    return _save(figure, Path(folder) / f"butterfly{tag}.png")
+    return save(figure, Path(folder) / f"butterfly{tag}.png")
 
 
 def ncurve(folder, core, curves, tag=""):
@@ -56,7 +46,7 @@ def ncurve(folder, core, curves, tag=""):
     axis.axhline(0, color="k", linewidth=0.5)
     axis.set(xlabel=f"V({core.forced}) (V)", ylabel="current into the node (uA)")
     axis.legend()
-    return _save(figure, Path(folder) / f"ncurve{tag}.png")
+    return save(figure, Path(folder) / f"ncurve{tag}.png")
 
 
 def write(bench, folder, core, details, tag=""):
@@ -78,50 +68,18 @@ def write_trials(log, path):
         axis.scatter([n for n, _, w in rows if not w], [l * 1e3 for _, l, w in rows if not w], marker="x")
     axis.set(xlabel="trial", ylabel="WL level (mV), o written, x not written")
     axis.legend()
-    return _save(figure, Path(path))
+    return save(figure, Path(path))
 
 
 def strike(waves, case, path):
     """The four node voltages and the source current of one strike."""
-    from . import strike as strikes
-    time, data = strikes.waveform(waves)
+    time, data = waveform(waves)
     figure, (nodes, current) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
-    for node in strikes.NODES:
+    for node in NODES:
         nodes.plot(time * 1e9, data[node], label=node.upper())
     nodes.set(ylabel="node (V)", title=f"{case.edge} strike on {case.node.upper()} in {case.bias}, "
                                          f"stored {case.state}")
     nodes.legend()
     current.plot(time * 1e9, data["current"] * 1e6)
     current.set(xlabel="time (ns)", ylabel="source current (uA)")
-    return _save(figure, path)
-
-
-def offset_trials(trials, path):
-    """The input difference of every offset trial, by trial number."""
-    figure, axis = plt.subplots(figsize=(7, 4))
-    for previous, marker in ((0, "v"), (1, "^")):
-        color = f"C{previous}"
-        for decision in (0, 1):
-            chosen = [(number, vdiff) for _, number, _, each, vdiff, decided, _ in trials
-                      if each == previous and decided == decision]
-            if chosen:
-                axis.scatter(*zip(*chosen), marker=marker, facecolors=color if decision else "none", edgecolors=color,
-                             label=f"from decision {previous}, decides {decision}")
-    axis.set_yscale("symlog", linthresh=1.0)
-    axis.set(xlabel="trial", ylabel="INP - INN (mV)")
-    axis.legend(fontsize="small")
-    return _save(figure, Path(path))
-
-
-def offset_histogram(spreads, path):
-    """Offsets of the mismatch samples, one panel for each supply and common mode."""
-    figure, axes = plt.subplots(1, len(spreads), figsize=(4 * len(spreads), 3.5), squeeze=False, sharey=True)
-    for axis, spread in zip(axes[0], spreads):
-        axis.hist(spread.values, bins=max(5, len(spread.values) // 4))
-        for value, style in ((spread.mean, "-"), (spread.low, ":"), (spread.high, ":")):
-            axis.axvline(value, color="k", linestyle=style)
-        where = "row figure" if spread.vcm is None else f"vcm {spread.vcm * 1000:g} mV"
-        axis.set(title=f"{spread.vdd:g} V, {where}: 3 sigma {3 * spread.sigma:.3g} mV",
-                 xlabel="offset (mV)")
-    axes[0][0].set_ylabel("samples")
-    return _save(figure, Path(path))
+    return save(figure, path)

@@ -1,0 +1,89 @@
+from pathlib import Path
+
+from ... import cells, kits
+from ..runner import LEVELS, BenchError, deck_runs, render as render_template, standalone
+from . import strike
+
+FOLDER = Path(__file__).parent
+
+# figure names and how many times a run prints each
+FIGURES = {
+    "hold": {"hold_nw": 2, "leak_na": 2},
+    "startup": {"valid": 2},
+    "wtrip": {"wtrip_mv": 2},
+    "rsnm": {"rsnm_mv": 2},
+    "butterfly": {"hsnm_mv": 1, "rsnm_pairs_mv": 1},
+    "ncurve": {"svnm_mv": 2, "sinm_ua": 2, "wtv_mv": 2, "wti_ua": 2},
+    "strike": {"recovered": 4, "settle_ns": 8, "recovered_0to1": 8, "recovered_read": 4},
+    "qcrit": {"qcrit_1to0_fc": 4, "qcrit_0to1_fc": 4, "qcrit_read_1to0_fc": 4, "qcrit_read_0to1_fc": 4},
+}
+# The SG13G2 bitlines float in hold, so its hold row is judged on a column at every split of the
+# stored data (k of the cells store 1 on BL), each split printing once. SKY130 holds its bitlines
+# at VSS and keeps the one-cell hold bench.
+COLUMN = {"cells": 16, "pch_w": 0.5, "pch_l": 0.13}
+FIGURES["hold_column"] = dict.fromkeys(("hold_nw", "leak_na", "vbl_mv", "vblb_mv"), COLUMN["cells"] + 1)
+KITS = {"hold_column": ("ihp-sg13g2",)}  # benches drawn for some kits alone
+# These decks take the cell with the gates of its core devices as ports, so signoff runs them as a
+# command that splits the netlist it is given (howl/benches/command.py).
+SPLIT = ("rsnm", "butterfly", "ncurve")
+# These decks strike the storage nodes (howl/benches/cell/strike.py) and set their own bias.
+STRIKE = ("strike", "qcrit")
+SETTLE_US = 100
+WRITE_HOLD_NS = 1000
+WRITE_SETTLE_NS = 500
+WRITE_STEPS = 12
+
+
+def known(bench):
+    if bench not in FIGURES:
+        raise BenchError(f"unknown bench '{bench}'; known benches: {', '.join(sorted(FIGURES))}")
+
+
+def drawn(bench, kit_name):
+    """Whether a bench is drawn for a kit; most are drawn for every kit."""
+    return kit_name in KITS.get(bench, (kit_name,))
+
+
+def _levels(bitline, wordline):
+    for name, level in (("bitline", bitline), ("wordline", wordline)):
+        if level not in LEVELS:
+            raise BenchError(f"{name} level must be one of {', '.join(LEVELS)}, not {level!r}")
+
+
+def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", wordline="vdd", preamble=(),
+           conditions=(), **context):
+    """A deck of one bench. With no preamble it is the signoff deck, which signoff completes.
+
+    A standalone deck with several conditions loads the models once and steps through them.
+    """
+    known(bench)
+    kit = kits.get(kit_name)
+    _levels(bitline, wordline)
+    if not drawn(bench, kit.name):
+        raise BenchError(f"{bench} is drawn for {', '.join(KITS[bench])} alone, not {kit.name}")
+    vdd, planned = deck_runs(kit.name, vdd, conditions)
+    if bench == "hold_column":
+        if (bitline, wordline) != ("0", "vdd"):
+            raise BenchError("hold_column floats its bitlines and holds WL at VDD, so it takes no levels")
+        context = {"nmos": kit.nmos.model, "unit": kit.size_unit, "splits": list(range(COLUMN["cells"] + 1))
+                   } | COLUMN | context
+    if bench in STRIKE:
+        context = strike.context(context.pop("cases", strike.CASES), context.pop("strike", None)) | {
+            "waves": context.pop("waves", None)} | context
+    # The node guesses are plain numbers, because ngspice expands a parameter in .nodeset with spaces
+    # that its own parser then refuses. The lower supply end is a good guess at every supply.
+    return render_template(FOLDER, bench, cell=cells.cell_name(variant), vdd=f"{vdd:g}", bitline=bitline,
+                           wordline=wordline, preamble=list(preamble), runs=planned, nodeset=f"{kit.vdd_low:g}",
+                           settle_us=SETTLE_US, hold_ns=WRITE_HOLD_NS, settle_ns=WRITE_SETTLE_NS, steps=WRITE_STEPS,
+                           **context)
+
+
+def deck(bench, kit_name, corner, conditions, netlist, variant="q10p", **levels):
+    preamble = standalone(kit_name, corner, conditions[0].temp, netlist)
+    return render(bench, kit_name, variant, preamble=preamble, conditions=conditions, **levels)
+
+
+def cell_netlist(folder, kit_name="sky130", variant="q10p"):
+    path = Path(folder) / f"{cells.cell_name(variant)}.spice"
+    path.write_text(cells.netlist(kit_name, variant))
+    return path

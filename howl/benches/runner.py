@@ -1,0 +1,159 @@
+from dataclasses import dataclass
+from pathlib import Path
+import math
+import re
+import subprocess
+
+import jinja2
+
+from .. import kits
+
+BENCHES = Path(__file__).parent
+NGSPICE = "ngspice"
+TIMEOUT = 600
+LEVELS = ("0", "vdd")
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    vdd: float
+    temp: float
+
+    @property
+    def tag(self):
+        return f"_{self.vdd:g}v_{self.temp:g}c".replace(".", "p").replace("-", "m")
+
+    def run(self):
+        """The template's view of a standalone run, which sets its own supply and temperature."""
+        return {"tag": self.tag, "vdd": f"{self.vdd:g}", "temp": f"{self.temp:g}", "alter": True}
+
+
+def signoff_run(vdd):
+    """The template's view of a run whose supply and temperature signoff sets."""
+    return {"tag": "", "vdd": f"{vdd:g}", "temp": None, "alter": False}
+
+
+def deck_runs(kit_name, vdd=None, conditions=()):
+    """The supply that a deck is drawn at and the template's runs: one for each condition of a
+    standalone deck, or the one of a signoff deck."""
+    if conditions:
+        return conditions[0].vdd, [condition.run() for condition in conditions]
+    vdd = vdd or kits.get(kit_name).vdd_nominal
+    return vdd, [signoff_run(vdd)]
+
+
+# DECKS
+
+def environment(folder):
+    """Templates of one block, with the shared macros beside them."""
+    return jinja2.Environment(loader=jinja2.FileSystemLoader([folder, BENCHES]), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def render(folder, bench, **context):
+    return environment(folder).get_template(f"{bench}.sp.j2").render(**context)
+
+
+def standalone(kit_name, corner, temp, netlist=None):
+    """Preamble lines that load the kit's models at one corner and the cell netlist."""
+    kit = kits.get(kit_name)
+    if corner not in kit.corners:
+        raise BenchError(f"unknown corner '{corner}' for {kit.name}; known corners: {', '.join(kit.corners)}")
+    lines = [kit.models(corner), f".temp {temp:g}", ".options seed=1"]
+    if netlist:
+        lines.insert(1, f".include {Path(netlist).resolve()}")
+    return lines
+
+
+def logical(lines):
+    """Join SPICE continuation lines and drop comments and blank lines."""
+    joined = []
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise BenchError(f"continuation line with nothing to continue: {line!r}")
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+# RUNS
+
+def spiceinit(folder, kit_name):
+    """The kit's .spiceinit in the run folder, where ngspice reads it (SG13G2 loads its OSDI models there)."""
+    text = kits.get(kit_name).spiceinit()
+    if text:
+        (Path(folder) / ".spiceinit").write_text(text)
+
+
+def simulate(path, folder):
+    path, folder = Path(path), Path(folder)
+    log = folder / f"{path.stem}.log"
+    try:
+        result = subprocess.run([NGSPICE, "-b", str(path.resolve())], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT)
+    except FileNotFoundError as error:
+        raise BenchError(f"ngspice not found ({NGSPICE})") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{path.name}: ngspice ran past {TIMEOUT} s") from error
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    errors = [line.strip() for line in output.splitlines() if line.lstrip().startswith("Error")]
+    if result.returncode != 0 or errors:
+        tail = "\n".join(errors or output.splitlines()[-10:])
+        raise BenchError(f"{path.name}: ngspice exited with {result.returncode} (log {log})\n{tail}")
+    return output
+
+
+def sweep(corners, conditions, one):
+    """Figures by (corner, supply, temperature), from one(corner), which gives the figures of each
+    condition in turn."""
+    results = {}
+    for corner in corners:
+        for condition, values in zip(conditions, one(corner)):
+            results[corner, condition.vdd, condition.temp] = values
+    return results
+
+
+# FIGURES
+
+def parse(text, expected):
+    """Figures in ngspice output, each a list in the order printed."""
+    figures = {name: [] for name in expected}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in figures:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"figure {name} is not finite: {line.strip()!r}")
+        figures[name].append(number)
+    for name, count in expected.items():
+        if len(figures[name]) != count:
+            raise BenchError(f"figure {name} printed {len(figures[name])} times, expected {count}")
+    return figures
+
+
+def split_by_condition(output, counts, conditions):
+    """The figures that a standalone run printed, one dictionary for each condition in turn."""
+    printed = parse(output, {name: count * len(conditions) for name, count in counts.items()})
+    return [{name: values[index * counts[name]:(index + 1) * counts[name]] for name, values in printed.items()}
+            for index in range(len(conditions))]
+
+
+def worst(figures, name):
+    return max(figures[name])

@@ -62,7 +62,7 @@ howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted]
 | pattern | failed_bits, corner words written and read back both ways on the extracted array | pattern (array) |
 | offset | offset_mv (the flip point of the larger magnitude over both search sides and both common modes), and offset_cm_mv (the midpoint of the two sides), hysteresis_mv and resolve_ns once per common mode | sa_offset, sa_offset_corners |
 
-The hold_column deck contains 17 columns of 16 cells, one for each split of the stored data, solved in one operating point. Each column has its own VDD and WL sources and no bitline source, and each bitline leaks to VSS through an off precharge device drawn as two 0.5/0.13 NMOS in series. The figure of a split is its column's power over 16, and the row is judged on every split. `python -m howl.benches.columncheck NETLIST [--corner ff --vdd 1.32 --temp 125]` compares split 0 with single cells held at the column's bitline voltages (within 5%) and checks that the worst mixed split leaks at least as much as both uniform splits. It exits non-zero on a miss.
+The hold_column deck contains 17 columns of 16 cells, one for each split of the stored data, solved in one operating point. Each column has its own VDD and WL sources and no bitline source, and each bitline leaks to VSS through an off precharge device drawn as two 0.5/0.13 NMOS in series. The figure of a split is its column's power over 16, and the row is judged on every split. `python -m howl.benches.cell.columncheck NETLIST [--corner ff --vdd 1.32 --temp 125]` compares split 0 with single cells held at the column's bitline voltages (within 5%) and checks that the worst mixed split leaks at least as much as both uniform splits. It exits non-zero on a miss.
 
 `howl strike` runs the qcrit and strike decks for one node, edge and bias, prints the critical charge and whether the cell recovers from the specification's 50 fC strike, and writes a PNG of the four node voltages and the source current.
 
@@ -80,7 +80,10 @@ Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the k
 | howl/prims | layout primitives that write Magic Tcl (`pair`, `cross_quad`, `mirror`, `guard_ring`, `tap_row`, `tile`, finger rows, contacts and wires) |
 | howl/cells | cell netlists, the q10p, array and sense-amplifier layouts, Magic runs, the own well-tie check |
 | howl/rules | the own SG13G2 rule script (KLayout Python) |
-| howl/benches | bench templates and their runner, and the hold cross-checks |
+| howl/benches | the shared runner (render, ngspice, figures), measurement and plot helpers, the list of every bench, and the signoff command of the split and array benches |
+| howl/benches/cell | the bitcell's bench templates, the split and strike benches, their plots, the hold cross-checks and the wiring report |
+| howl/benches/array | the read and pattern benches and the cut-down of the extracted array |
+| howl/benches/sa | the offset bench of the sense amplifier, its Pelgrom comparison, plots and mirror check |
 | howl/views | LEF and xschem symbol writers |
 | signoff | signoff configurations, the locked limits copies and the pending list |
 | views | committed hand-over views, copied from build/ by `make views` and compared by signoff |

@@ -29,14 +29,14 @@ The wells are tied inside the array by its taps, so the array has no well ports.
 
 The read bench reads row 0, the row farthest from the bitline ports. All bitlines are precharged to VSS by an NMOS of 1.0/0.15 um each, whose gate falls in 50 ps at 0.2 ns, and WL0 falls from VDD to 0 V in 100 ps from 0.5 ns at its driver at the left edge. Column 0 of row 0 stores 1 and column 15 stores 0, and every other cell of those columns stores the opposite of its read cell, so that their access leakage works against the split. In row 0, column 1 stores 1 and column 14 stores 0, so BL1 rises beside BLB0 and BLB14 rises beside BL15 in the same read. Each of these is the line next to the low line of a pair read, 1.57 fF away from it in the extracted array (1.81 fF within the pair), so its rise couples onto the side that must stay low. The other columns of row 0 alternate.
 
-The figure read.split_ns is taken in the direction of the stored value. It runs from the 50% point of the WL edge to the moment BL rises 50 mV above BLB for a stored 1, or BLB above BL for a stored 0, interpolated linearly between time points because the output step (up to 10 ps) is a large part of figures of 30 to 200 ps. The deck writes the bitline vectors of the two columns read, and howl/benches/read.py takes the figures from them. Two reads stop the run with a line naming the column, so that neither passes on the size of its split alone:
+The figure read.split_ns is taken in the direction of the stored value. It runs from the 50% point of the WL edge to the moment BL rises 50 mV above BLB for a stored 1, or BLB above BL for a stored 0, interpolated linearly between time points because the output step (up to 10 ps) is a large part of figures of 30 to 200 ps. The deck writes the bitline vectors of the two columns read, and howl/benches/array/read.py takes the figures from them. Two reads stop the run with a line naming the column, so that neither passes on the size of its split alone:
 
 - a pair whose lines split 50 mV the other way at any moment after the WL's 50% point (a swapped cell or port);
 - a pair already 50 mV apart at the WL's 50% point.
 
 The run ends 2.1 ns after the edge, so a column that does not split prints more than the 2 ns limit and says so. A run that stops before its end fails.
 
-The bench runs as a command on the extracted array, cut down to row 0 (all 16 cells, the load of WL0) and columns 0 and 15 (all 16 rows, the bitlines read): 552 of the 3072 devices. Every bitline is kept, so the couplings of BL1 and BLB14 to the pairs read stay in the cut array. A capacitor from a kept net to a dropped one is tied to ground on the dropped side. BL1 and BLB14 keep only their row-0 cell, so they rise faster than in the whole array and overstate the coupling onto the pair. At sf, -45 C, 1.4 V the same deck on the whole extracted array gave 0.1963 and 0.1999 ns against 0.1989 and 0.2026 ns on the cut array (both decks rendered by howl.benches.render with the kit's sf models at -45 C and read by howl/benches/read.py, on the extracted netlist of the signoff run below; the whole array took 256 s, the cut array 21 s). An earlier run of the unsigned deck on the whole array at all 18 points took 59 min of CPU, which does not fit CI.
+The bench runs as a command on the extracted array, cut down to row 0 (all 16 cells, the load of WL0) and columns 0 and 15 (all 16 rows, the bitlines read): 552 of the 3072 devices. Every bitline is kept, so the couplings of BL1 and BLB14 to the pairs read stay in the cut array. A capacitor from a kept net to a dropped one is tied to ground on the dropped side. BL1 and BLB14 keep only their row-0 cell, so they rise faster than in the whole array and overstate the coupling onto the pair. At sf, -45 C, 1.4 V the same deck on the whole extracted array gave 0.1963 and 0.1999 ns against 0.1989 and 0.2026 ns on the cut array (both decks rendered by howl.benches.array.decks.render with the kit's sf models at -45 C and read by howl/benches/array/read.py, on the extracted netlist of the signoff run below; the whole array took 256 s, the cut array 21 s). An earlier run of the unsigned deck on the whole array at all 18 points took 59 min of CPU, which does not fit CI.
 
 Charge sharing alone would move the bitline far past 50 mV: C_A of about 6.2 fF at VDD shares with C_BL of 24.3 fF (wiring and the other cells' junctions, from the extracted array), about 370 mV at 1.8 V. The split therefore comes while the access device turns on, and read.split_ns is tens of picoseconds. Note that the falling WL first pulls both lines of a pair about 48 mV below VSS through the access devices' overlap, and the pair splits from there. tests/test_read.py compares the bench with a second simulation, one extracted cell on a lumped bitline of that capacitance, at tt, 27 C, 1.8 V.
 
@@ -66,7 +66,7 @@ At sf, -45 C, 1.4 V the figure moved in two steps. The unsigned deck, which took
 
 The pattern bench writes and reads back the corner words at the transistor level, on the extracted array cut down to rows 0 and 15 and columns 0 and 15 (60 cells, 720 devices). Rows 0 and 15 are written with a word whose corner bits (columns 0 and 15) are 1 and whose other bits are 0, read back, written with the inverse word and read back again: eight cycles. Before the first write every cell of those rows holds the opposite of the first word, so each corner cell is written both ways, and its row neighbours hold the opposite value in every write. The cells between the corners of a column hold 0 throughout, the opposite of the first write only.
 
-Every cycle precharges all bitlines to VSS for 1 ns, releases them, and drives the row's WL low with a 50 ps edge: for 10 ns in a write, while bench switches of 100 ohm put the data on every bitline, and for 2 ns in a read, the read_split limit. A bit is read by the sign of BL minus BLB at the end of the read window, and a split under 50 mV counts as failed, so an undecided read is never a pass. The deck prints pattern.failed_bits and a line per read; howl/benches/pattern.py counts the failed bits again from those lines and refuses a run whose count differs or whose reads are not all there (tests/test_pattern.py).
+Every cycle precharges all bitlines to VSS for 1 ns, releases them, and drives the row's WL low with a 50 ps edge: for 10 ns in a write, while bench switches of 100 ohm put the data on every bitline, and for 2 ns in a read, the read_split limit. A bit is read by the sign of BL minus BLB at the end of the read window, and a split under 50 mV counts as failed, so an undecided read is never a pass. The deck prints pattern.failed_bits and a line per read; howl/benches/array/pattern.py counts the failed bits again from those lines and refuses a run whose count differs or whose reads are not all there (tests/test_pattern.py).
 
 | corner | failed bits at 1.40 V | least split (mV) | failed bits at 1.95 V | least split (mV) |
 |---|---|---|---|---|

@@ -43,7 +43,7 @@ The drawing rules are in howl/kits/rules.py. The W and L of the schematic carry 
 | VPB | NWell | n-well, tied to VDD by the tap cells |
 | VNB | pwell | substrate, tied to VSS by the tap cells |
 
-Besides W and L, the schematic carries AD, AS, PD and PS (with the `p` and `u` suffixes), measured on the drawn compact layout by howl/prims/junctions.py as on SKY130 (doc/q10p_sky130.md). They match those of `signoff extract signoff/q10p_sg13g2.toml howl_q10p` within 1% (tests/test_junctions.py). Before, the models computed them from W and a fixed diffusion length of 0.34 um (their `z1`), as they do whenever a schematic gives none, and the schematic study behind the 0.95 fF wiring target used that estimate. With the drawn areas, `howl.benches.sweep` of qcrit and strike on the schematic at ss, 125 C, 1.0 V prints the same critical charges as before, and the hold 1-to-0 settle time of C and D goes from 1.27 to 1.31 ns (A and B stay at 1.29 ns).
+Besides W and L, the schematic carries AD, AS, PD and PS (with the `p` and `u` suffixes), measured on the drawn compact layout by howl/prims/junctions.py as on SKY130 (doc/q10p_sky130.md). They match those of `signoff extract signoff/q10p_sg13g2.toml howl_q10p` within 1% (tests/test_junctions.py). Before, the models computed them from W and a fixed diffusion length of 0.34 um (their `z1`), as they do whenever a schematic gives none, and the schematic study behind the 0.95 fF wiring target used that estimate. With the drawn areas, `howl.benches.cell.runs.sweep` of qcrit and strike on the schematic at ss, 125 C, 1.0 V prints the same critical charges as before, and the hold 1-to-0 settle time of C and D goes from 1.27 to 1.31 ns (A and B stay at 1.29 ns).
 
 ## Sizing
 
@@ -60,7 +60,7 @@ The sizes are ratios over the access device in howl/sizes/q10p.toml. MP2 and MP4
 
 In hold the bitlines float, and each leaks to VSS through its off precharge device, two 0.5/0.13 NMOS in series with their gates at VSS. The hold_column deck holds a 16-cell column of the extracted cell for every split of the stored data (k cells storing 1 on BL, k = 0 to 16), 17 columns solved in one operating point. The figure of a split is the power that the column's VDD and WL sources deliver, over 16 cells and over VDD. The hold_leakage row is judged on all 17 figures. The deck runs in 12 to 20 s on one core.
 
-At ff, 125 C, 1.32 V on the released cell (`python -m howl.benches.columncheck NETLIST --corner ff --vdd 1.32 --temp 125` on the netlist that `signoff run` extracted, the same figures as the signoff run):
+At ff, 125 C, 1.32 V on the released cell (`python -m howl.benches.cell.columncheck NETLIST --corner ff --vdd 1.32 --temp 125` on the netlist that `signoff run` extracted, the same figures as the signoff run):
 
 | k | leak (nA) | BL (mV) | BLB (mV) |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The cross-check in the same command solves 16 single extracted cells held at the
 
 ## Node wiring
 
-`make wiring` prints each storage node's extracted wiring capacitance to every net and to the substrate (howl/benches/wiring.py). On the released cell, from the netlist of the signoff run:
+`make wiring` prints each storage node's extracted wiring capacitance to every net and to the substrate (howl/benches/cell/wiring.py). On the released cell, from the netlist of the signoff run:
 
 | node | A | B | C | D | BL | BLB | VDD | VPB | VSS | WL | substrate | total (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ Attempt 1 missed both area and strike recovery. To find which wiring mattered, i
 
 ## Write-trip deck
 
-In attempt 1 the write-trip deck stopped with "Timestep too small" at tt, 1.0 V at a WL level of 160.156 mV, within a fraction of a millivolt of the trip, where the cell is left near its metastable point, and in sample 37 of wtrip_mc. The deck now integrates with Gear (`method=gear`, howl/benches/wtrip.sp.j2), and a transient that stops short of its full length ends the run with exit code 1, so a stalled trial can no longer be judged on its last point. tests/test_wtrip.py keeps both: a planted copy of the deck whose transient ends a third early must fail, and the rendered deck must ask for Gear. The extracted netlist of attempt 1 is not kept in the tests, because extraction output is not committed.
+In attempt 1 the write-trip deck stopped with "Timestep too small" at tt, 1.0 V at a WL level of 160.156 mV, within a fraction of a millivolt of the trip, where the cell is left near its metastable point, and in sample 37 of wtrip_mc. The deck now integrates with Gear (`method=gear`, howl/benches/cell/wtrip.sp.j2), and a transient that stops short of its full length ends the run with exit code 1, so a stalled trial can no longer be judged on its last point. tests/test_wtrip.py keeps both: a planted copy of the deck whose transient ends a third early must fail, and the rendered deck must ask for Gear. The extracted netlist of attempt 1 is not kept in the tests, because extraction output is not committed.
 
 On the released cell, the trapezoidal rule and Gear agree within one search step: 153.56 against 154.05 mV at tt, 1.0 V and 111.33 against 111.82 mV at fs, -45 C, 1.0 V (the decks that `signoff sim signoff/q10p_sg13g2.toml wtrip --corner tt,fs_cold --samples 0 --at vdd=1.0` wrote, run once as written and once without `method=gear`). On SKY130 the least write trip moved from 109.7 to 110.06 mV with Gear (doc/q10p_sky130.md).
 

@@ -74,7 +74,7 @@ The feedback_rewired copy is not DRC-clean (its new gate contact stands closer t
 
 ### Random-draw survivors
 
-A random draw plants one fault in the schematic (one device's W halved, L doubled, gate stuck off or on, or the device removed) and runs every binding row at all 18 points against the clean schematic's own figures. Two draws of eight faults each, made with benches written apart from the project's, caught 13 of the 15 valid ones (one fault was a width under the kit's least), and their seeds are the ones given here. A draw is a score and gates nothing, so its survivors stand in signoff/pending under random_draw keys with their seeds rather than as faults of the configuration. We ran both survivors again with `howl.benches.sweep` on the schematic, clean and with the fault: rsnm, wtrip and strike at the nine corners and both supply ends, hold at ff, 125 C, 1.95 V, and rsnm_mc and wtrip_mc over 40 mismatch samples at tt, 1.4 V. The Monte Carlo rows ran on the schematic before it carried drain and source areas, and the rest on both schematics.
+A random draw plants one fault in the schematic (one device's W halved, L doubled, gate stuck off or on, or the device removed) and runs every binding row at all 18 points against the clean schematic's own figures. Two draws of eight faults each, made with benches written apart from the project's, caught 13 of the 15 valid ones (one fault was a width under the kit's least), and their seeds are the ones given here. A draw is a score and gates nothing, so its survivors stand in signoff/pending under random_draw keys with their seeds rather than as faults of the configuration. We ran both survivors again with `howl.benches.cell.runs.sweep` on the schematic, clean and with the fault: rsnm, wtrip and strike at the nine corners and both supply ends, hold at ff, 125 C, 1.95 V, and rsnm_mc and wtrip_mc over 40 mismatch samples at tt, 1.4 V. The Monte Carlo rows ran on the schematic before it carried drain and source areas, and the rest on both schematics.
 
 | row, least figure | clean schematic | MN2 at 0.50/0.30 (seed 1224) | MP3 at 0.42/0.50 (seed 20261224) |
 |---|---|---|---|
@@ -94,7 +94,7 @@ The rsnm deck puts both stored states in one circuit. When one state flips durin
 
 ## Sizing attempts
 
-Each attempt is one sizing, judged on write trip at sf, ss and ff, -45 C, 1.4 V and strike recovery at ss and sf, -45 C, 1.4 V, the corners where the first landing missed. Attempts 1 to 3 were not drawn: each ran the standalone strike and wtrip decks (`howl.benches.sweep`) on a netlist made from the first landing's extracted cell, with the device sizes replaced, the drain and source areas and perimeters scaled with W, the two access fingers each carrying the full node-side area of a finger, and the wiring capacitors kept. Attempt 3 was then drawn and run through signoff.
+Each attempt is one sizing, judged on write trip at sf, ss and ff, -45 C, 1.4 V and strike recovery at ss and sf, -45 C, 1.4 V, the corners where the first landing missed. Attempts 1 to 3 were not drawn: each ran the standalone strike and wtrip decks (`howl.benches.cell.runs.sweep`) on a netlist made from the first landing's extracted cell, with the device sizes replaced, the drain and source areas and perimeters scaled with W, the two access fingers each carrying the full node-side area of a finger, and the wiring capacitors kept. Attempt 3 was then drawn and run through signoff.
 
 | attempt | access | MN2, MN4 | pull-ups | wtrip sf / ss / ff, -45 C, 1.4 V (mV) | strike settle at ss / sf, -45 C, 1.4 V (ns, A B C D) | result |
 |---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ Why these knobs: at the write trip at sf, -45 C, 1.4 V the access device has lit
 
 ## Margin benches
 
-The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by our own tests (tests/test_margins.py). In hold, on two netlists whose halves are sized alike, it equals the pair-tied butterfly within the 5% that the test allows, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 5%; a wrong sign on the four D-fed sources moves it by more than 5% on both netlists. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
+The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/cell/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by our own tests (tests/test_margins.py). In hold, on two netlists whose halves are sized alike, it equals the pair-tied butterfly within the 5% that the test allows, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 5%; a wrong sign on the four D-fed sources moves it by more than 5% on both netlists. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
 
 The pair-tied butterfly drives the gates fed by B and C from one source and reads A, and drives the gates fed by A and D from another and reads B. Each curve is swept up and down and must agree within 1 mV. Its smaller lobe is printed in hold (hsnm) and in read (rsnm_pairs) and gates nothing. It is not the read margin, because in a quiet read D stays at VDD, and the tied curve describes the cell only once D follows A.
 
@@ -160,9 +160,9 @@ A strike is the ngspice source `EXP(0 I0 td tr td tf)` with I0 = Q/(tf - tr), ri
 - hold: WL at VDD, strike at 2 ns;
 - read: WL falls to 0 V with its 50% point at 1 ns, the strike comes at 2 ns, and WL starts back to VDD at 4 ns.
 
-The strike bench (howl/benches/strike.sp.j2) prints `recovered` for each 1-to-0 strike in hold, which the binding row strike_1to0 judges: 1 when 2 ns after the strike every node is within 10% of VDD of its value just before the strike. `recovered_read` is the same test in read bias, against the read-bias values while WL is still active, and feeds the project's stretch row strike_read. `recovered_0to1` is printed for every node in hold and then in read and gates nothing. `settle_ns` is the time from the strike to the last moment any node was outside that band, for each hold strike; a cell still outside at the end of the 10 ns run prints 8 ns and says so in its log.
+The strike bench (howl/benches/cell/strike.sp.j2) prints `recovered` for each 1-to-0 strike in hold, which the binding row strike_1to0 judges: 1 when 2 ns after the strike every node is within 10% of VDD of its value just before the strike. `recovered_read` is the same test in read bias, against the read-bias values while WL is still active, and feeds the project's stretch row strike_read. `recovered_0to1` is printed for every node in hold and then in read and gates nothing. `settle_ns` is the time from the strike to the last moment any node was outside that band, for each hold strike; a cell still outside at the end of the 10 ns run prints 8 ns and says so in its log.
 
-The qcrit bench (howl/benches/qcrit.sp.j2) bisects the charge of all 16 cases in the same transients: 0 fC first (a case upset there prints 0), then 500 fC (a case not upset there prints 500 and says so), then ten halvings, so the printed figure, the least charge seen to upset the cell, lies within 0.49 fC above the critical charge. An upset is any of the four nodes not back within 10% of VDD of its stored value 5 ns after the strike; in read the test comes 5 ns after WL is back at VDD, against the values before the WL edge. Both benches compute their flags from the node vectors in the control block and hold no .meas, so no measure can miss.
+The qcrit bench (howl/benches/cell/qcrit.sp.j2) bisects the charge of all 16 cases in the same transients: 0 fC first (a case upset there prints 0), then 500 fC (a case not upset there prints 500 and says so), then ten halvings, so the printed figure, the least charge seen to upset the cell, lies within 0.49 fC above the critical charge. An upset is any of the four nodes not back within 10% of VDD of its stored value 5 ns after the strike; in read the test comes 5 ns after WL is back at VDD, against the values before the WL edge. Both benches compute their flags from the node vectors in the control block and hold no .meas, so no measure can miss.
 
 ### Results at 50 fC
 

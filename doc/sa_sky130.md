@@ -81,7 +81,7 @@ Every row has a dummy finger at each end, with its gate on the row's supply. In 
 
 ## Offset bench
 
-howl/benches/offset.sp.j2 drives each input from a bitline of 24.3 fF (the extracted bitline of the 16x16 array), held at its level through 1 ohm until 50 ps before the CLK edge and floating after it, so that the latch's kickback lands on it. INP is set to vcm + vdiff/2 and INN to vcm - vdiff/2, and each output carries 5 fF. One trial is one transient: CLK low for 1 ns, a 50 ps edge, and a 3 ns evaluation phase, at whose end the outputs are read. Each trial starts from a decided latch, X and Y held at the previous decision through 1 ohm during the operating point and let go within 1 ps.
+howl/benches/sa/offset.sp.j2 drives each input from a bitline of 24.3 fF (the extracted bitline of the 16x16 array), held at its level through 1 ohm until 50 ps before the CLK edge and floating after it, so that the latch's kickback lands on it. INP is set to vcm + vdiff/2 and INN to vcm - vdiff/2, and each output carries 5 fF. One trial is one transient: CLK low for 1 ns, a 50 ps edge, and a 3 ns evaluation phase, at whose end the outputs are read. Each trial starts from a decided latch, X and Y held at the previous decision through 1 ohm during the operating point and let go within 1 ps.
 
 A trial decides 1 when OUTP ends above 90% of VDD and OUTN below 10% of VDD, and 0 when OUTN and OUTP end that way round. Any other ending is unresolved, and the trial counts as its side's previous decision. X and Y are not compared, because near the flip point the latch can end the phase with X and Y apart and both outputs still low.
 

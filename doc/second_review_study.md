@@ -2,7 +2,7 @@
 
 The q10p cell (howl_q10p) holds its data on two pairs of equal nodes, A with D and B with C. The NMOS gates are driven by A and B and the PMOS gates by C and D. The second review of the plan raised two cases against this cell and its benches. Both were simulated on the schematic netlist of the current SKY130 sizing (MN1 and MN3 0.42/0.5, MN2 and MN4 0.84/0.15, MP1 to MP4 0.42/0.5, MP5 and MP6 1.26/0.25 um).
 
-Every deck named below was written and run in a run folder (build/work/review/) and is not committed. The second case is kept as the startup bench (howl/benches/startup.sp.j2), which signoff runs on the extracted cell at every corner and both supply ends. Each one loads the SKY130 models once for its corner, runs ngspice on one thread and ties VPB to VDD and VNB to VSS. A valid state has A equal to D and B equal to C, the two pairs complementary, and every node within 10% of VDD of its rail.
+Every deck named below was written and run in a run folder (build/work/review/) and is not committed. The second case is kept as the startup bench (howl/benches/cell/startup.sp.j2), which signoff runs on the extracted cell at every corner and both supply ends. Each one loads the SKY130 models once for its corner, runs ngspice on one thread and ties VPB to VDD and VNB to VSS. A valid state has A equal to D and B equal to C, the two pairs complementary, and every node within 10% of VDD of its rail.
 
 ## Write trip read from B and A alone
 
