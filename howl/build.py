@@ -1,10 +1,9 @@
 """Build every view of a cell into a kit's build folder."""
 from pathlib import Path
 
-from . import cells, kits, sizing
+from . import cells, sizing
 from .benches import catalog
 from .cells import array as array_layout, magic, q10p_layout
-from .kits import rules as kit_rules
 from .prims import tap_row
 from .views import lef, symbol
 
@@ -27,76 +26,72 @@ def row_netlist(name, tap, cell_text):
                       f"Xcell BL BLB WL VDD VSS VDD VSS {name}", f"Xright VDD VSS VDD VSS {tap}", f".ends {name}_row", ""])
 
 
-def cell(variant, kit_name, out, sizing_file=None, drc=True):
+def cell(variant, kit, out, sizing_file=None, drc=True):
     """Schematic, layout, LEF, sizing table and symbol of one bitcell and its tap cell."""
-    kit = kits.get(kit_name)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    sizes = sizing.load(kit.name, variant, sizing_file)
+    sizes = sizing.load(kit, variant, sizing_file)
     name = cells.cell_name(variant)
 
-    (out / f"{name}.spice").write_text(cells.netlist(kit.name, variant, sizes))
+    (out / f"{name}.spice").write_text(cells.netlist(kit, variant, sizes))
     (out / f"{name}_sizing.md").write_text(sizes.table())
     (out / f"{name}.sym").write_text(symbol.xschem_symbol(cells.PORTS, {"BLB", "VDD", "VPB"}))
 
-    layout, frame = q10p_layout.draw(sizes, kit.name, name)
-    rules = kit_rules.get(kit.name)
+    layout, frame = q10p_layout.draw(sizes, kit, name)
+    rules = kit.rules
     tap = tap_row(tap_name(variant), rules, rules["tap_width"], frame)
     (out / f"{tap.name}.spice").write_text(tap_netlist(tap.name))
     site = f"{name}_site"
     findings = {}
     for drawn in (layout, tap):
         (out / f"{drawn.name}.lef").write_text(lef.abstract(drawn, site, list(cells.PORTS)))
-        findings[drawn.name] = magic.write(drawn, kit.name, out, drc=drc)
+        findings[drawn.name] = magic.write(drawn, kit, out, drc=drc)
     # The cell between two taps, as a row of the array has it, for the own rule checks and the
     # kit's KLayout LVS, which needs the wells tied.
     tap_width = rules["tap_width"]
-    magic.row(kit.name, out, f"{name}_row", [(tap.name, 0), (name, tap_width), (tap.name, tap_width + frame.width)])
-    (out / f"{name}_row.spice").write_text(row_netlist(name, tap.name, cells.netlist(kit.name, variant, sizes)))
+    magic.row(kit, out, f"{name}_row", [(tap.name, 0), (name, tap_width), (tap.name, tap_width + frame.width)])
+    (out / f"{name}_row.spice").write_text(row_netlist(name, tap.name, cells.netlist(kit, variant, sizes)))
     return {"sizing": sizes, "frame": frame, "drc": findings, "cell": name, "tap": tap.name}
 
 
-def bench_decks(kit_name, out):
+def bench_decks(kit, out):
     """The signoff decks of every bench that signoff runs as a deck."""
-    kit = kits.get(kit_name)
     out = Path(out) / "benches"
-    return [catalog.write(bench, out / f"{bench}.sp", kit.name) for bench in catalog.signoff_decks(kit.name)]
+    return [catalog.write(bench, out / f"{bench}.sp", kit) for bench in catalog.signoff_decks(kit)]
 
 
-def array(variant, kit_name, out, rows, cols, drc=True):
+def array(variant, kit, out, rows, cols, drc=True):
     """Layout, schematic and LEF of the cell tiled rows by cols with its tap columns."""
-    kit = kits.get(kit_name)
     out = Path(out)
-    built = cell(variant, kit.name, out, drc=False)
+    built = cell(variant, kit, out, drc=False)
     sizes = built["sizing"]
-    rules = kit_rules.get(kit.name)
-    bitcell, frame = q10p_layout.draw(sizes, kit.name, built["cell"])
+    rules = kit.rules
+    bitcell, frame = q10p_layout.draw(sizes, kit, built["cell"])
     name = array_layout.array_name(variant, rows, cols)
     layout, columns = array_layout.draw(bitcell, frame, built["tap"], rules, rows, cols, name)
     ports = array_layout.ports(rows, cols)
     template = cells.environment().get_template("array.spice.j2")
     (out / f"{name}.spice").write_text(template.render(
         name=name, rows=rows, cols=cols, taps=columns.taps, kit=kit, ports=ports, cell=built["cell"], tap=built["tap"],
-        cell_text=cells.netlist(kit.name, variant, sizes).split("\n\n", 1)[1].strip(),
+        cell_text=cells.netlist(kit, variant, sizes).split("\n\n", 1)[1].strip(),
         tap_text=tap_netlist(built["tap"]).split("\n\n", 1)[1].strip()))
     (out / f"{name}.lef").write_text(lef.block_abstract(layout, ports, [rules[layer] for layer in ("li", "m1", "m2")]))
-    findings = magic.write(layout, kit.name, out, drc=drc)
+    findings = magic.write(layout, kit, out, drc=drc)
     return {"name": name, "columns": columns, "width": layout.boundary.width, "height": layout.boundary.height,
             "drc": findings}
 
 
-def sense_amplifier(kit_name, out, sizing_file=None, drc=True):
+def sense_amplifier(kit, out, sizing_file=None, drc=True):
     """Schematic, layout, LEF, symbol and sizing table of the latch sense amplifier."""
     from .cells import sa, sa_layout
-    kit = kits.get(kit_name)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    sizes = sa.load(kit.name, sizing_file)
-    (out / f"{sa.NAME}.spice").write_text(sa.netlist(kit.name, sizes))
+    sizes = sa.load(kit, sizing_file)
+    (out / f"{sa.NAME}.spice").write_text(sa.netlist(kit, sizes))
     (out / f"{sa.NAME}_sizing.md").write_text(sizes.table())
     (out / f"{sa.NAME}.sym").write_text(symbol.xschem_symbol(sa.PORTS, {"OUTP", "OUTN"}))
-    layout = sa_layout.draw(sizes, kit.name)
-    rules = kit_rules.get(kit.name)
+    layout = sa_layout.draw(sizes, kit)
+    rules = kit.rules
     (out / f"{sa.NAME}.lef").write_text(lef.block_abstract(layout, list(sa.PORTS), [rules[layer] for layer in ("li", "m1", "m2", "m3")]))
-    findings = magic.write(layout, kit.name, out, drc=drc)
+    findings = magic.write(layout, kit, out, drc=drc)
     return {"name": sa.NAME, "width": layout.boundary.width, "height": layout.boundary.height, "drc": findings}

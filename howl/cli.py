@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import build, cells, kits, sizing
+from .kits.rules import NoRules
 from .benches import catalog
 from .benches.cell import decks as cell_decks, runs as cell_runs, strike as strikes
 from .benches.runner import BenchError, Condition
@@ -80,13 +81,13 @@ def main(argv=None):
 
     try:
         if args.command == "cell" and args.variant == "sa_latch":
-            result = build.sense_amplifier(kit.name, out, args.sizing, drc=not args.no_drc)
+            result = build.sense_amplifier(kit, out, args.sizing, drc=not args.no_drc)
             area = result["width"] * result["height"]
             print(f"{result['name']}: {result['width']:.3f} x {result['height']:.3f} um = {area:.1f} um2 in {out}")
             for rule, count in result["drc"].items():
                 print(f"{result['name']}: magic drc {count} x {rule}")
         elif args.command == "cell":
-            result = build.cell(args.variant, kit.name, out, args.sizing, drc=not args.no_drc)
+            result = build.cell(args.variant, kit, out, args.sizing, drc=not args.no_drc)
             frame = result["frame"]
             print(f"{result['cell']}: {frame.width:.3f} x {frame.height:.3f} um = {frame.width * frame.height:.3f} um2 in {out}")
             for name, findings in result["drc"].items():
@@ -100,8 +101,8 @@ def main(argv=None):
                     raise BenchError(f"{netlist} is missing; run 'signoff extract "
                                      f"signoff/{args.variant}_{kit.name}.toml {netlist.stem}' first")
             try:
-                build.kit_rules.get(kit.name)
-            except build.kit_rules.NoRules:
+                kit.rules
+            except NoRules:
                 raise BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
         if args.command == "strike":
             return _strike(args, kit, netlist)
@@ -110,7 +111,7 @@ def main(argv=None):
         elif args.command == "bench":
             folder = args.out or "build/work/bench"
             catalog.standalone(args.name)
-            result = cell_runs.sweep(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
+            result = cell_runs.sweep(args.name, folder, kit, (args.corner,), args.vdd, args.temp, args.variant,
                                      netlist, plot=True)
             for (corner, vdd, temp), figures in result.items():
                 if len(result) > 1:
@@ -118,7 +119,7 @@ def main(argv=None):
                 for name, values in figures.items():
                     print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
         elif args.command == "array":
-            result = build.array(args.variant, kit.name, out, args.rows, args.cols, drc=not args.no_drc)
+            result = build.array(args.variant, kit, out, args.rows, args.cols, drc=not args.no_drc)
             bits = args.rows * args.cols
             area = result["width"] * result["height"]
             print(f"{result['name']}: {result['width']:.3f} x {result['height']:.3f} um = {area:.1f} um2, "
@@ -126,9 +127,9 @@ def main(argv=None):
             for rule, count in result["drc"].items():
                 print(f"{result['name']}: magic drc {count} x {rule}")
         elif args.command == "decks":
-            for path in build.bench_decks(kit.name, out):
+            for path in build.bench_decks(kit, out):
                 print(path)
-    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules, BenchError,
+    except (sizing.SizingError, build.magic.MagicError, NoRules, BenchError,
             TileError) as error:
         print(f"howl: {error}", file=sys.stderr)
         return 1
@@ -140,8 +141,8 @@ def _strike(args, kit, netlist):
     folder = Path(args.out or "build/work/strike")
     condition = Condition(args.vdd or kit.vdd_nominal, args.temp)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = netlist or cell_decks.cell_netlist(folder, kit.name, args.variant)
-    result = cell_runs.single(folder, kit.name, args.corner, condition, netlist, each, args.variant)
+    netlist = netlist or cell_decks.cell_netlist(folder, kit, args.variant)
+    result = cell_runs.single(folder, kit, args.corner, condition, netlist, each, args.variant)
     charge = strikes.DEFAULT_STRIKE["strike_fc"]
     print(f"{cells.cell_name(args.variant)} on {kit.name} {args.corner}, {condition.vdd:g} V, {condition.temp:g} C: "
           f"{each.edge} strike on {each.node.upper()} in {each.bias}, stored {each.state}")
@@ -168,9 +169,9 @@ def _sense(args, kit):
     if args.mc is not None:
         if args.corner != "tt":
             raise BenchError("mismatch samples are run at tt only, as in the specification")
-        samples, spreads = offset.monte_carlo(folder, kit.name, args.mc, supplies, temp=args.temp, netlist=netlist)
+        samples, spreads = offset.monte_carlo(folder, kit, args.mc, supplies, temp=args.temp, netlist=netlist)
         print(f"{sa.NAME} on {kit.name} tt, {args.temp:g} C: {args.mc} mismatch samples (seeds 1 to {args.mc})")
-        hand = offset.pelgrom_3sigma(kit.name)
+        hand = offset.pelgrom_3sigma(kit)
         for spread in spreads:
             where = "the row's figure" if spread.vcm is None else f"vcm {spread.vcm:g} V"
             print(f"{spread.vdd:g} V, {where}: mean {spread.mean:.4g} mV, sigma {spread.sigma:.4g} mV, "
@@ -183,7 +184,7 @@ def _sense(args, kit):
             raise BenchError(f"{failed} offsets of the samples could not be measured (see the logs in {folder})")
         return 0
     conditions = [Condition(vdd, args.temp) for vdd in supplies]
-    runs = offset.run(folder, kit.name, args.corner, conditions, netlist)
+    runs = offset.run(folder, kit, args.corner, conditions, netlist)
     output = (folder / f"offset_{args.corner}.log").read_text()
     failed = False
     for result in runs:

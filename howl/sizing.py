@@ -3,8 +3,6 @@ from dataclasses import dataclass
 from pathlib import Path
 import tomllib
 
-from . import kits
-
 SIZES = Path(__file__).parent / "sizes"
 KEYS = {"access", "cell_ratio", "drive_ratio", "pullup_ratio", "pulldown_l", "drive_l", "pullup_l"}
 OPTIONAL = {"pullup_cd_l", "floorplan"}  # MP2 and MP4 length where it differs from MP1 and MP3; layout style
@@ -104,11 +102,10 @@ def _sized(kit, kind, w, l, role):
     return Size(w, l)
 
 
-def from_ratios(kit_name, data, variant="q10p"):
-    kit = kits.get(kit_name)
+def from_ratios(kit, data, variant="q10p"):
     unknown = set(data) - KEYS - OPTIONAL
     if unknown or KEYS - set(data):
-        raise SizingError(f"sizing for {kit_name}: unknown keys {sorted(unknown)}, missing keys {sorted(KEYS - set(data))}")
+        raise SizingError(f"sizing for {kit.name}: unknown keys {sorted(unknown)}, missing keys {sorted(KEYS - set(data))}")
     if not isinstance(data["access"], dict):
         raise SizingError("sizing key 'access' must be a table with w and l")
     data = dict(data) | {key: kit.nmos.min_l if value is None else value for key, value in VARIANTS[variant].items()}
@@ -133,19 +130,18 @@ def from_ratios(kit_name, data, variant="q10p"):
     return Sizing(kit.name, variant, access, pulldown, drive, pullup, fingers, pullup_cd, floorplan)
 
 
-def kit_table(path, kit_name, what="sizing"):
+def kit_table(path, kit, what="sizing"):
     """The table of one kit in a sizes file."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from error
-    if kit_name not in data:
-        raise SizingError(f"{path}: no {what} for kit {kit_name}")
-    return data[kit_name]
+    if kit.name not in data:
+        raise SizingError(f"{path}: no {what} for kit {kit.name}")
+    return data[kit.name]
 
 
-def load(kit_name, variant="q10p", path=None):
+def load(kit, variant="q10p", path=None):
     if variant not in VARIANTS:
         raise SizingError(f"unknown variant '{variant}'; known: {', '.join(VARIANTS)}")
-    kit = kits.get(kit_name)
-    return from_ratios(kit.name, kit_table(path or SIZES / "q10p.toml", kit.name), variant)
+    return from_ratios(kit, kit_table(path or SIZES / "q10p.toml", kit), variant)

@@ -3,12 +3,13 @@ from collections import Counter
 
 import pytest
 
-from howl import build, sizing
+from howl import build, kits, sizing
 from howl.cells import array as array_layout, q10p_layout
 from howl.kits import rules as kit_rules
 from howl.prims import TileError, tap_groups, tile
 from howl.prims.taps import tie_inset
 
+KIT = kits.get("sky130")
 SKY130 = kit_rules.get("sky130")
 
 
@@ -56,8 +57,8 @@ def test_impossible_tiling_fails(args):
 
 @pytest.fixture(scope="module")
 def drawn():
-    sizes = sizing.load("sky130")
-    cell, frame = q10p_layout.draw(sizes, "sky130", "howl_q10p")
+    sizes = sizing.load(KIT)
+    cell, frame = q10p_layout.draw(sizes, KIT, "howl_q10p")
     layout, columns = array_layout.draw(cell, frame, "howl_tap_q10p", SKY130, 16, 16, "howl_q10p_16x16")
     return cell, frame, layout, columns
 
@@ -78,7 +79,7 @@ def test_instances_pitch_and_mirroring(drawn):
 
 
 def test_every_port_reaches_its_sixteen_cells(tmp_path):
-    built = build.array("q10p", "sky130", tmp_path, 16, 16, drc=False)
+    built = build.array("q10p", KIT, tmp_path, 16, 16, drc=False)
     text = (tmp_path / f"{built['name']}.spice").read_text()
     body = text[text.index(f".subckt {built['name']}"):]
     header = body.splitlines()[0].split()[2:]

@@ -2,10 +2,12 @@ import dataclasses
 
 import pytest
 
-from howl import cells, sizing
+from howl import cells, kits, sizing
 from howl.benches import catalog, runner
 from howl.benches.cell import holdcheck, runs as cell_runs
 
+SKY130 = kits.get("sky130")
+SG13G2 = kits.get("ihp-sg13g2")
 HOT = {"vdd": 1.95, "temp": 125}
 OFF = {"one": {"MN1", "MN4", "MP2", "MP3", "MP5", "MP6"}, "zero": {"MN2", "MN3", "MP1", "MP4", "MP5", "MP6"}}
 FIGURES = "hold_nw = 0.41\nleak_na = 0.21\nhold_nw = 0.42\nleak_na = 0.22\n"
@@ -13,17 +15,17 @@ FIGURES = "hold_nw = 0.41\nleak_na = 0.21\nhold_nw = 0.42\nleak_na = 0.22\n"
 
 @pytest.fixture(scope="module")
 def hot(tmp_path_factory):
-    return {corner: holdcheck.check(tmp_path_factory.mktemp(corner), corner=corner, **HOT) for corner in ("tt", "ff")}
+    return {corner: holdcheck.check(tmp_path_factory.mktemp(corner), SKY130, corner=corner, **HOT) for corner in ("tt", "ff")}
 
 
 @pytest.fixture(scope="module")
 def short_access(tmp_path_factory):
     # A minimum-length access device sends most of the leakage into the bitlines.
     folder = tmp_path_factory.mktemp("short_access")
-    sizes = dataclasses.replace(sizing.load("sky130"), access=sizing.Size(1.26, 0.15))
+    sizes = dataclasses.replace(sizing.load(SKY130), access=sizing.Size(1.26, 0.15))
     netlist = folder / "howl_q10p.spice"
-    netlist.write_text(cells.netlist("sky130", sizes=sizes))
-    return {level: holdcheck.check(folder / f"bitline_{level}", corner="ff", netlist=netlist, bitline=level, **HOT)
+    netlist.write_text(cells.netlist(SKY130, sizes=sizes))
+    return {level: holdcheck.check(folder / f"bitline_{level}", SKY130, corner="ff", netlist=netlist, bitline=level, **HOT)
             for level in runner.LEVELS}
 
 
@@ -95,13 +97,13 @@ def test_parse_refuses(text):
 def test_run_refuses_bad_simulation(tmp_path, monkeypatch, output, code):
     _fake_ngspice(tmp_path, monkeypatch, output, code)
     with pytest.raises(runner.BenchError):
-        cell_runs.run("hold", tmp_path / "run")
+        cell_runs.run("hold", tmp_path / "run", SKY130)
 
 
 def test_run_refuses_missing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "NGSPICE", str(tmp_path / "ngspice"))
     with pytest.raises(runner.BenchError, match="not found"):
-        cell_runs.run("hold", tmp_path / "run")
+        cell_runs.run("hold", tmp_path / "run", SKY130)
 
 
 def test_lost_state_voids_run(tmp_path):
@@ -109,28 +111,28 @@ def test_lost_state_voids_run(tmp_path):
     resistors = [f"R{node}{rail} {node} {rail} 1meg" for node in "ABCD" for rail in ("VDD", "VSS")]
     netlist.write_text("\n".join([".subckt howl_q10p BL BLB WL VDD VSS VPB VNB", *resistors, ".ends", ""]))
     with pytest.raises(runner.BenchError, match="stored one was lost"):
-        cell_runs.run("hold", tmp_path / "run", netlist=netlist)
+        cell_runs.run("hold", tmp_path / "run", SKY130, netlist=netlist)
 
 
 # SIGNOFF DECK
 
 def test_signoff_deck(tmp_path):
-    text = catalog.write("hold", tmp_path / "benches" / "hold.sp").read_text()
+    text = catalog.write("hold", tmp_path / "benches" / "hold.sp", SKY130).read_text()
     lines = text.splitlines()
     assert lines[0] == "hold power of howl_q10p"
     assert ".param vdd=1.8" in lines
     assert not [line for line in lines if line.lower().startswith((".lib", ".include", ".temp"))]
     assert "Xone one_bl one_blb one_wl one_vdd 0 one_vdd 0 howl_q10p" in lines
-    assert "Vzero_blb zero_blb 0 {vdd}" in catalog.render("hold", bitline="vdd").splitlines()
+    assert "Vzero_blb zero_blb 0 {vdd}" in catalog.render("hold", SKY130, bitline="vdd").splitlines()
 
 
 def test_unknown_level():
     with pytest.raises(runner.BenchError):
-        catalog.render("hold", bitline="vss")
+        catalog.render("hold", SKY130, bitline="vss")
 
 
 def test_sg13g2_bench_loads_the_kit_models(tmp_path):
     # The OSDI models come in through the .spiceinit that the run folder gets.
-    figures = cell_runs.run("hold", tmp_path, "ihp-sg13g2", ("tt",), 1.2, 27)["tt"]
+    figures = cell_runs.run("hold", tmp_path, SG13G2, ("tt",), 1.2, 27)["tt"]
     assert (tmp_path / ".spiceinit").is_file()
     assert all(0 < value < 5 for value in figures["leak_na"]), figures

@@ -1,11 +1,12 @@
 import pytest
 
-from howl import build
+from howl import build, kits
 from howl.benches import catalog, runner
 from howl.benches.cell import columncheck, runs as cell_runs
 from howl.benches.runner import BenchError
 
-KIT = "ihp-sg13g2"
+SKY130 = kits.get("sky130")
+KIT = kits.get("ihp-sg13g2")
 HOT = {"corner": "ff", "vdd": 1.32, "temp": 125}
 SPLITS = columncheck.SPLITS
 
@@ -150,11 +151,11 @@ def test_signoff_deck(tmp_path):
 
 
 def test_sky130_keeps_the_one_cell_bench(tmp_path):
-    paths = build.bench_decks("sky130", tmp_path)
+    paths = build.bench_decks(SKY130, tmp_path)
     assert tmp_path / "benches" / "hold.sp" in paths
     assert not (tmp_path / "benches" / "hold_column.sp").exists()
     with pytest.raises(BenchError, match="ihp-sg13g2"):
-        catalog.render("hold_column", "sky130")
+        catalog.render("hold_column", SKY130)
 
 
 def test_column_takes_no_levels(tmp_path):

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from howl import cells, sizing
+from howl import cells, kits, sizing
 from howl.cells import q10p_layout
 from howl.kits import rules
 from howl.prims.junctions import JunctionError, junctions
 
+SKY130 = kits.get("sky130")
 ROOT = Path(__file__).parent.parent
 CONFIGS = {"sky130": "signoff/q10p_sky130.toml", "ihp-sg13g2": "signoff/q10p_sg13g2.toml"}
 TOLERANCE = 0.01  # relative, on every area and perimeter against Magic's extraction
@@ -42,7 +43,7 @@ def test_schematic_areas_match_the_extracted_cell(kit, tmp_path):
                            "--to", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     extracted = terminals((tmp_path / "howl_q10p.spice").read_text())
-    schematic = terminals(cells.netlist(kit))
+    schematic = terminals(cells.netlist(kits.get(kit)))
     assert set(schematic) == set(extracted)
     for key, devices in schematic.items():
         assert len(devices) == len(extracted[key]), key
@@ -76,7 +77,7 @@ def dropped(layout, name):
 @pytest.mark.parametrize("garble, message", [(without_gate, "no channel"), (moved_drain, "off the diffusion"),
                                              (widened_channel, "is drawn as"), (dropped, "no transistor records")])
 def test_garbled_geometry_fails(garble, message):
-    layout, _ = q10p_layout.draw(sizing.load("sky130"), "sky130", "howl_q10p")
+    layout, _ = q10p_layout.draw(sizing.load(SKY130), SKY130, "howl_q10p")
     garble(layout, "MN2")
     with pytest.raises(JunctionError, match=message):
         junctions(layout, rules.get("sky130"))
@@ -86,4 +87,4 @@ def test_schematic_without_its_drawn_finger_fails(monkeypatch):
     draw = q10p_layout.draw
     monkeypatch.setattr(q10p_layout, "draw", lambda sizes, *names: draw(dataclasses.replace(sizes, fingers=1), *names))
     with pytest.raises(JunctionError, match="the layout draws"):
-        cells.netlist("sky130")
+        cells.netlist(SKY130)

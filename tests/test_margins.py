@@ -6,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from howl import cells, sizing
+from howl import cells, kits, sizing
 from howl.benches import command, runner
 from howl.benches.cell import gates, runs as cell_runs, split
 from howl.benches.runner import BenchError
 
+SKY130 = kits.get("sky130")
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 LATCH_6T = gates.Core(
@@ -28,12 +29,12 @@ AGREE = 0.05
 
 def netlist(folder, sizes=None):
     path = Path(folder) / "howl_q10p.spice"
-    path.write_text(cells.netlist("sky130", sizes=sizes))
+    path.write_text(cells.netlist(SKY130, sizes=sizes))
     return path
 
 
 def run_split(folder, bench, path, cell="howl_q10p", core=gates.Q10P, vdd=1.8, removed=(), bias="read"):
-    return split.run(bench, folder, "sky130", "tt", vdd, 27, path, cell, core, removed, bias)
+    return split.run(bench, folder, SKY130, "tt", vdd, 27, path, cell, core, removed, bias)
 
 
 def parallel(jobs):
@@ -48,7 +49,7 @@ D_FED = ("Eone_mp2 ", "Eone_mp3 ", "Ezero_mp2 ", "Ezero_mp3 ")
 
 def like_sizes(name):
     # A and D, and B and C, are driven by devices of one size
-    sizes = sizing.load("sky130")
+    sizes = sizing.load(SKY130)
     if name == "released":
         return dataclasses.replace(sizes, drive=sizes.pulldown)
     short = sizing.Size(0.42, 0.15)
@@ -58,9 +59,9 @@ def like_sizes(name):
 def swapped_rsnm(folder, path):
     """The hold series-noise figure from a copy of the deck whose D-fed sources have the wrong sign."""
     folder.mkdir()
-    text, _ = gates.split(Path(path).read_text(), "howl_q10p")
+    text, _ = gates.split(Path(path).read_text(), "howl_q10p", SKY130)
     (folder / "howl_q10p_gates.spice").write_text(text)
-    preamble = runner.standalone("sky130", "tt", 27) + [".include howl_q10p_gates.spice"]
+    preamble = runner.standalone(SKY130, "tt", 27) + [".include howl_q10p_gates.spice"]
     lines = []
     deck = split.render("rsnm", [runner.signoff_run(1.8)], preamble, "howl_q10p_gates", bias="hold")
     for line in deck.splitlines():
@@ -133,7 +134,7 @@ def test_removing_a_source_never_lowers_the_figure(removals, device):
 def test_unequal_states_in_both_orders(tmp_path):
     # Without its second finger MP5 pulls A down less in a read, which helps the stored one, and
     # MP6 without its second finger helps the stored zero.
-    base = cells.netlist("sky130")
+    base = cells.netlist(SKY130)
     jobs = []
     for device in ("MP5", "MP6"):
         folder = tmp_path / device
@@ -150,7 +151,7 @@ def test_unequal_states_in_both_orders(tmp_path):
 # SPLIT NETLIST
 
 def test_split_gives_every_gate_its_port():
-    text, found = gates.split(cells.netlist("sky130"), "howl_q10p")
+    text, found = gates.split(cells.netlist(SKY130), "howl_q10p", SKY130)
     assert found == dict.fromkeys(("MN1", "MN2", "MN3", "MN4", "MP1", "MP2", "MP3", "MP4"), 1)
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == ["BL", "BLB", "WL", "VDD", "VSS", "VPB", "VNB", "A", "B", "C", "D",
@@ -169,7 +170,7 @@ def test_split_reads_an_extracted_netlist():
         "X7 BL WL a VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.25", "X8 d c VDD VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
         "X9 BLB WL b VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.25", "X10 VDD c a VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
         "Cw0 a VSS 1e-16", ".ends", ""])
-    text, found = gates.split(extracted, "howl_q10p")
+    text, found = gates.split(extracted, "howl_q10p", SKY130)
     assert found["MP1"] == 2 and found["MN1"] == 1 and found["MP4"] == 1
     assert "X5 VSS G_MN1 a VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5" in text
     assert "Cw0 a VSS 1e-16" in text
@@ -185,7 +186,7 @@ def test_split_reads_an_extracted_netlist():
 ])
 def test_split_refuses(change, message):
     with pytest.raises(BenchError, match=message):
-        gates.split(change(cells.netlist("sky130")), "howl_q10p")
+        gates.split(change(cells.netlist(SKY130)), "howl_q10p", SKY130)
 
 
 # SIGNOFF COMMAND
@@ -212,7 +213,7 @@ def test_howl_bench_equals_signoff_schematic_run(tmp_path):
     with open(ROOT / "build/signoff/q10p_sky130.sim.rsnm/spec/values.csv") as table:
         rows = [row for row in csv.DictReader(table) if row["row"] == "rsnm"]
     assert rows and all(row["netlist"] == "schematic" for row in rows)
-    ours = cell_runs.run("rsnm", tmp_path, "sky130", ("tt",), 1.4, 27)["tt"]["rsnm_mv"]
+    ours = cell_runs.run("rsnm", tmp_path, SKY130, ("tt",), 1.4, 27)["tt"]["rsnm_mv"]
     assert abs(min(ours) - min(float(row["value"]) for row in rows)) <= 1.0
 
 
@@ -232,8 +233,8 @@ def test_ncurve_trips_from_the_high_side_only_near_vss(tmp_path):
 
 @pytest.mark.parametrize("bench, figure", [("rsnm", "rsnm_mv"), ("wtrip", "wtrip_mv")])
 def test_stepped_conditions_equal_separate_runs(tmp_path, bench, figure):
-    stepped = cell_runs.sweep(bench, tmp_path / "stepped", "sky130", ("tt",), (1.4,), (-45, 125))
-    jobs = [(cell_runs.run, bench, tmp_path / f"single_{temp}", "sky130", ("tt",), 1.4, temp) for temp in (-45, 125)]
+    stepped = cell_runs.sweep(bench, tmp_path / "stepped", SKY130, ("tt",), (1.4,), (-45, 125))
+    jobs = [(cell_runs.run, bench, tmp_path / f"single_{temp}", SKY130, ("tt",), 1.4, temp) for temp in (-45, 125)]
     cold, hot = (result["tt"][figure] for result in parallel(jobs))
     assert stepped["tt", 1.4, -45][figure] == pytest.approx(cold, abs=0.5)
     assert stepped["tt", 1.4, 125][figure] == pytest.approx(hot, abs=0.5)
@@ -244,7 +245,7 @@ def test_ncurve_trip_against_operating_points(tmp_path):
     # A held 20 mV short of and past the rising curve's middle crossing for 2 us, from the stored zero
     figures = run_split(tmp_path / "ncurve", "ncurve", netlist(tmp_path))
     trip = figures["svnm_mv"][0] / 1e3
-    lines = runner.standalone("sky130", "tt", 27, tmp_path / "howl_q10p.spice") + [
+    lines = runner.standalone(SKY130, "tt", 27, tmp_path / "howl_q10p.spice") + [
         ".param vdd=1.8", ".options num_threads=1 gmin=1e-18"]
     for name, level in (("short", trip - 0.02), ("past", trip + 0.02)):
         lines += [f"V{name}_vdd {name}_vdd 0 {{vdd}}", f"V{name}_wl {name}_wl 0 0", f"V{name}_bl {name}_bl 0 0",
@@ -272,4 +273,4 @@ def test_stale_data_is_not_read_again(tmp_path, monkeypatch):
 
 def test_split_bench_refuses_bitline_levels(tmp_path):
     with pytest.raises(BenchError, match="sets its own bias"):
-        cell_runs.run("rsnm", tmp_path, bitline="vdd")
+        cell_runs.run("rsnm", tmp_path, SKY130, bitline="vdd")

@@ -4,6 +4,8 @@ import pytest
 
 from howl import cells, kits, sizing
 
+SKY130 = kits.get("sky130")
+
 # The bitcell as the architecture tables it: device, type, drain, gate, source.
 ARCHITECTURE = {
     "MN1": ("n", "A", "B", "VSS"), "MN2": ("n", "C", "A", "VSS"), "MN3": ("n", "B", "A", "VSS"),
@@ -27,10 +29,10 @@ def parse(text):
 
 @pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
 def test_ten_devices_as_tabled(kit):
-    name, ports, devices = parse(cells.netlist(kit))
+    name, ports, devices = parse(cells.netlist(kits.get(kit)))
     assert name == "howl_q10p"
     assert ports == ["BL", "BLB", "WL", "VDD", "VSS", "VPB", "VNB"]
-    sizes = sizing.load(kit)
+    sizes = sizing.load(kits.get(kit))
     # A device of several fingers is one instance a finger, DEVICE_1, DEVICE_2 and so on.
     expected = {device if sizes.instances(device) == 1 else f"{device}_{index + 1}": device
                 for device in ARCHITECTURE for index in range(sizes.instances(device))}
@@ -51,9 +53,9 @@ def test_ten_devices_as_tabled(kit):
 
 
 def test_access_fingers_are_instances():
-    sizes = sizing.load("sky130")
+    sizes = sizing.load(SKY130)
     assert sizes.fingers == 2
-    _, _, devices = parse(cells.netlist("sky130"))
+    _, _, devices = parse(cells.netlist(SKY130))
     assert sorted(name for name in devices if name.startswith("MP5")) == ["MP5_1", "MP5_2"]
     assert sizes.ratios()["cell_ratio"] == pytest.approx(sizes.pulldown.ratio / (2 * sizes.access.ratio))
 
@@ -63,21 +65,21 @@ def test_garbled_finger_count_fails(fingers):
     data = sizing.tomllib.loads(sizing.SIZES.joinpath("q10p.toml").read_text())["sky130"]
     data = dict(data, access=dict(data["access"], fingers=fingers))
     with pytest.raises(sizing.SizingError):
-        sizing.from_ratios("sky130", data)
+        sizing.from_ratios(SKY130, data)
 
 
 def test_unknown_access_key_fails():
     data = sizing.tomllib.loads(sizing.SIZES.joinpath("q10p.toml").read_text())["sky130"]
     with pytest.raises(sizing.SizingError):
-        sizing.from_ratios("sky130", dict(data, access=dict(data["access"], m=2)))
+        sizing.from_ratios(SKY130, dict(data, access=dict(data["access"], m=2)))
 
 
 def test_no_multiplier():
-    assert not re.search(r"\bm\s*=", cells.netlist("sky130"), re.I)
+    assert not re.search(r"\bm\s*=", cells.netlist(SKY130), re.I)
 
 
 def test_parser_sees_a_rewired_device():
-    text = cells.netlist("sky130").replace("XMP2 C D VDD", "XMP2 C A VDD")
+    text = cells.netlist(SKY130).replace("XMP2 C D VDD", "XMP2 C A VDD")
     _, _, devices = parse(text)
     assert devices["MP2"][1:4] != ["C", "D", "VDD"]
     assert list(devices["MP2"][1:4]) != list(ARCHITECTURE["MP2"][1:])

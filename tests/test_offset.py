@@ -11,11 +11,13 @@ from howl.benches.runner import BenchError
 from howl.benches.sa import offset, pelgrom
 from howl.cells import sa
 
+SKY130 = kits.get("sky130")
+SG13G2 = kits.get("ihp-sg13g2")
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "sa_standin.spice"
 CONDITION = runner.Condition(1.8, 27)
 BRACKET_MV = 2 * offset.RANGE_MV / 2 ** offset.FULL_STEPS  # last bracket of a search
-SIZES_SA = sa.load("sky130")
+SIZES_SA = sa.load(SKY130)
 INPUT = SIZES_SA["input"]
 HAND_MV = 3 * math.sqrt(2) * 5.856 / math.sqrt(INPUT.fingers * INPUT.size.w * INPUT.size.l)
 REPORT_HAND_MV = 12.42  # the hand figure that the spread excerpts in tests/cases were written for
@@ -29,7 +31,7 @@ def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=
                 f"standin_slope={slope} standin_slow={slow} standin_band={band} standin_top={top} "
                 f"standin_bottom={bottom}"]
     path = Path(folder) / "offset.sp"
-    path.write_text(catalog.render("offset", "sky130", preamble=preamble, conditions=[CONDITION],
+    path.write_text(catalog.render("offset", SKY130, preamble=preamble, conditions=[CONDITION],
                                    common_modes=common_modes))
     output = runner.simulate(path, folder)
     return offset.parse(output, [CONDITION], common_modes)[0], output
@@ -106,7 +108,7 @@ def test_slow_outn_side_fails_the_resolve_trial(tmp_path, slow, resolves):
 
 def test_signoff_deck_runs_untagged(tmp_path):
     path = tmp_path / "offset.sp"
-    path.write_text(catalog.render("offset", "sky130", vdd=1.4, preamble=[
+    path.write_text(catalog.render("offset", SKY130, vdd=1.4, preamble=[
         f".include {STANDIN}", ".param standin_offset=-0.003 standin_hysteresis=0 standin_tau=20p standin_slope=0 standin_slow=1"]))
     result = offset.parse(runner.simulate(path, tmp_path), [runner.Condition(1.4, 27)], tagged=False)[0]
     assert [each.offset_mv for each in result.offsets] == [pytest.approx(-3.0, abs=BRACKET_MV / 2)] * 2
@@ -200,7 +202,7 @@ def test_larger_picks_by_magnitude_in_both_orders():
 # SIGNOFF DECK
 
 def test_signoff_deck_instantiates_the_sense_amplifier(tmp_path):
-    text = catalog.write("offset", tmp_path / "offset.sp").read_text()
+    text = catalog.write("offset", tmp_path / "offset.sp", SKY130).read_text()
     assert re.search(rf"(?m)^Xdut inp inn clk outp outn vdd 0 {sa.NAME}$", text)
     assert "howl_q10p" not in text
     for word in (".lib", ".include", "alterparam", "setseed", ".meas", "MC_MM_SWITCH"):
@@ -274,7 +276,7 @@ def test_spread_of_samples():
 
 
 def test_mismatch_header_is_the_kit_mismatch_section():
-    lines = offset.mismatch_header("sky130", "tt", 7)
+    lines = offset.mismatch_header(SKY130, "tt", 7)
     assert lines[0] == ".param MC_MM_SWITCH=1"
     assert lines[-1] == ".option seed=7"
     assert any(line.endswith("continuous/models_fet.spice") for line in lines)
@@ -283,11 +285,11 @@ def test_mismatch_header_is_the_kit_mismatch_section():
 
 def test_mismatch_is_refused_where_it_is_not_written(tmp_path):
     with pytest.raises(BenchError, match="sky130 only"):
-        offset.monte_carlo(tmp_path, "ihp-sg13g2", 4, [1.2])
+        offset.monte_carlo(tmp_path, SG13G2, 4, [1.2])
     with pytest.raises(BenchError, match="no section xx_mm"):
-        offset.mismatch_header("sky130", "xx", 1)
+        offset.mismatch_header(SKY130, "xx", 1)
     with pytest.raises(kits.UnknownKit):
-        offset.monte_carlo(tmp_path, "nokit", 4, [1.2])
+        offset.monte_carlo(tmp_path, kits.get("nokit"), 4, [1.2])
 
 
 def test_sense_command_refuses_bad_input(tmp_path, capsys, monkeypatch):
@@ -303,9 +305,9 @@ def test_sense_command_refuses_bad_input(tmp_path, capsys, monkeypatch):
 
 def shifted_netlist(millivolts):
     """The latch with a DC source of millivolts in series with the gate of every MPI1 finger."""
-    text = sa.netlist("sky130")
+    text = sa.netlist(SKY130)
     fingers = re.findall(r"(?m)^XMPI1_\d+ P INP T VDD ", text)
-    assert len(fingers) == sa.load("sky130")["input"].fingers
+    assert len(fingers) == sa.load(SKY130)["input"].fingers
     text = re.sub(r"(?m)^(XMPI1_\d+ P) INP ", r"\1 INP_SHIFTED ", text)
     return text.replace(f".ends {sa.NAME}", f"Vshift INP_SHIFTED INP {millivolts / 1000:g}\n.ends {sa.NAME}")
 
@@ -322,7 +324,7 @@ def test_imposed_gate_shift_moves_the_offset(tmp_path, capsys):
 
     with ThreadPoolExecutor(2) as pool:
         base = pool.submit(plain)
-        moved = pool.submit(offset.run, shifted, "sky130", "tt", [CONDITION], shifted / "latch.spice", (0.0,))
+        moved = pool.submit(offset.run, shifted, SKY130, "tt", [CONDITION], shifted / "latch.spice", (0.0,))
         base, moved = base.result(), moved.result()[0]
     printed = capsys.readouterr().out
     assert "vcm 0 V: offset_mv = " in printed
@@ -335,8 +337,8 @@ def test_imposed_gate_shift_moves_the_offset(tmp_path, capsys):
 # HAND FIGURE
 
 def test_pelgrom_hand_figure_from_the_sizing_and_the_kit():
-    assert offset.pelgrom_coefficient("sky130") == pytest.approx(5.856)
-    assert offset.pelgrom_3sigma("sky130") == pytest.approx(HAND_MV)
+    assert offset.pelgrom_coefficient(SKY130) == pytest.approx(5.856)
+    assert offset.pelgrom_3sigma(SKY130) == pytest.approx(HAND_MV)
 
 
 @pytest.mark.parametrize("change, words", [
@@ -348,9 +350,9 @@ def test_missing_or_garbled_coefficient_fails(tmp_path, change, words):
     path = tmp_path / "models_global.spice"
     path.write_text(change(kits.get("sky130").path(offset.MODELS_GLOBAL).read_text()))
     with pytest.raises(BenchError, match=words):
-        offset.pelgrom_3sigma("sky130", path=path)
+        offset.pelgrom_3sigma(SKY130, path=path)
     with pytest.raises(BenchError):
-        offset.pelgrom_coefficient("sky130", tmp_path / "missing.spice")
+        offset.pelgrom_coefficient(SKY130, tmp_path / "missing.spice")
 
 
 @pytest.mark.parametrize("ratio, within", [(2.001, False), (1.999, True), (0.5005, True), (0.4995, False)])
@@ -377,8 +379,8 @@ def hand_figures(monkeypatch):
     every = {}
     monkeypatch.setattr(pelgrom, "pelgrom_3sigma", lambda kit: REPORT_HAND_MV)
     # The supply stands in for the gains, so that the every-pair figure can be looked up by supply.
-    monkeypatch.setattr(pelgrom, "sensitivities", lambda netlist, folder, supplies: {vdd: [vdd] for vdd in supplies})
-    monkeypatch.setattr(pelgrom, "every_pair_3sigma", lambda gains: every.get(gains[0], EVERY_MV[gains[0]]))
+    monkeypatch.setattr(pelgrom, "sensitivities", lambda netlist, folder, supplies, kit: {vdd: [vdd] for vdd in supplies})
+    monkeypatch.setattr(pelgrom, "every_pair_3sigma", lambda gains, kit: every.get(gains[0], EVERY_MV[gains[0]]))
     return every
 
 
@@ -448,12 +450,12 @@ def test_shift_lands_on_one_side_of_a_pair_only():
 
 def test_every_pair_figure_by_hand():
     # Only the input pair counts with gains 1, 0, 0, 0, 0: the input pair's own figure.
-    assert pelgrom.every_pair_3sigma([1, 0, 0, 0, 0]) == pytest.approx(HAND_MV)
+    assert pelgrom.every_pair_3sigma([1, 0, 0, 0, 0], SKY130) == pytest.approx(HAND_MV)
     # The cross-coupled PMOS at gain 1 adds its own sigma in quadrature.
     cross = SIZES_SA["cross_p"]
     sigma = math.sqrt(2) * 5.856 / math.sqrt(cross.fingers * cross.size.w * cross.size.l)
-    assert pelgrom.every_pair_3sigma([1, 1, 0, 0, 0]) == pytest.approx(math.sqrt(HAND_MV ** 2 + (3 * sigma) ** 2))
+    assert pelgrom.every_pair_3sigma([1, 1, 0, 0, 0], SKY130) == pytest.approx(math.sqrt(HAND_MV ** 2 + (3 * sigma) ** 2))
     with pytest.raises(BenchError):
-        pelgrom.every_pair_3sigma([1, 0, 0, 0])
+        pelgrom.every_pair_3sigma([1, 0, 0, 0], SKY130)
     with pytest.raises(BenchError):
-        pelgrom.every_pair_3sigma([1, float("nan"), 0, 0, 0])
+        pelgrom.every_pair_3sigma([1, float("nan"), 0, 0, 0], SKY130)

@@ -1,8 +1,10 @@
 import pytest
 
+from howl import kits
 from howl.kits import rules as kit_rules
 from howl.prims import Device, FingerError, Layout, Rect, cross_quad, draw_row, guard_ring, mirror, pair
 
+SKY130 = kits.get("sky130")
 RULES = kit_rules.get("sky130")
 A = Device("MA", "DA", "GA", "S", 1.0, 0.5, 4)
 B = Device("MB", "DB", "GB", "S", 1.0, 0.5, 4)
@@ -191,8 +193,8 @@ def test_mirror_in_a_ring_is_drawn_with_kit_devices(tmp_path):
     layout = Layout("mirror_test")
     geometry = draw_row(layout, row, RULES, 0.0, 0.0, ["VSS", "G"], ["VSS", "G", "OUT"])
     guard_ring(layout, RULES, "p", geometry.box)
-    assert magic.write(layout, "sky130", tmp_path) == {}
-    devices = [line.split() for line in ties.extract("sky130", tmp_path, "mirror_test").splitlines()
+    assert magic.write(layout, SKY130, tmp_path) == {}
+    devices = [line.split() for line in ties.extract(SKY130, tmp_path, "mirror_test").splitlines()
                if line.startswith("device")]
     assert len(devices) == 8  # six fingers and two dummies
     # Magic's SKY130 unit is 5 nm

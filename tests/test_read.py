@@ -11,6 +11,7 @@ from howl.benches.runner import BenchError
 
 from extracted import net_capacitance
 
+SKY130 = kits.get("sky130")
 ROOT = Path(__file__).parent.parent
 STANDIN = ROOT / "tests" / "cases" / "read_standin.spice"
 VDD = 1.8
@@ -64,7 +65,7 @@ def test_array_read_against_a_lumped_bitline(extracted, tmp_path):
     wl_end = read["wl_start"] + read["wl_edge_ps"] / 1000
 
     # the bench on the extracted array, column 0 of row 0 storing 1
-    figures, _ = array_runs.array_bench("read", tmp_path, "sky130", VDD, runner.standalone("sky130", "tt", 27),
+    figures, _ = array_runs.array_bench("read", tmp_path, SKY130, VDD, runner.standalone(SKY130, "tt", 27),
                                      array.read_text(), "howl_q10p_16x16")
     split_array = figures["split_ns"][0]
 
@@ -90,9 +91,9 @@ def run_standin(folder, **lines):
     """The read deck on the stand-in array; each line read is (V at the start, V/ns after the WL's 50% point)."""
     levels = {line: lines.get(line, (0.0, 0.0)) for line in LINES}
     values = " ".join(f"standin_{line}={start:g} standin_{line}_rate={rate:g}" for line, (start, rate) in levels.items())
-    preamble = [*runner.standalone("sky130", "tt", 27), f".include {STANDIN}", f".param standin_mid={WL_MID}e-9 {values}"]
+    preamble = [*runner.standalone(SKY130, "tt", 27), f".include {STANDIN}", f".param standin_mid={WL_MID}e-9 {values}"]
     deck = Path(folder) / "read.sp"
-    deck.write_text(catalog.render("read", "sky130", vdd=VDD, preamble=preamble, kept=set()))
+    deck.write_text(catalog.render("read", SKY130, vdd=VDD, preamble=preamble, kept=set()))
     runner.simulate(deck, folder)
     return read.columns(folder, read.reads(16, 16), WL_MID, STOP)
 

@@ -4,7 +4,8 @@ from howl import kits
 from howl.cells import sa
 from howl.sizing import SizingError
 
-SIZES = sa.load("sky130")
+SKY130 = kits.get("sky130")
+SIZES = sa.load(SKY130)
 
 
 def table(**changes):
@@ -30,23 +31,23 @@ def test_ratios_are_over_one_input_device():
 ])
 def test_bad_sizing_is_refused(changes, words):
     with pytest.raises(SizingError, match=words):
-        sa.from_table("sky130", table(**changes))
+        sa.from_table(SKY130, table(**changes))
 
 
 def test_missing_role_is_refused():
     data = table()
     del data["tail"]
     with pytest.raises(SizingError, match="missing"):
-        sa.from_table("sky130", data)
+        sa.from_table(SKY130, data)
 
 
 def test_unknown_kit_is_refused():
     with pytest.raises(kits.UnknownKit):
-        sa.load("nokit")
+        sa.load(kits.get("nokit"))
 
 
 def test_netlist_has_one_instance_a_finger():
-    text = sa.netlist("sky130", SIZES)
+    text = sa.netlist(SKY130, SIZES)
     assert " m=" not in text.lower()
     lines = [line for line in text.splitlines() if line.startswith("X")]
     assert sum(line.startswith("XMPI1_") for line in lines) == SIZES["input"].fingers
@@ -80,7 +81,7 @@ def test_layout_mirrors_itself():
     # two levels of one band, so their mirror may also stand a few track pitches higher or lower.
     from howl.cells import sa_layout
     from howl.prims import rows as row_prims
-    layout = sa_layout.draw(SIZES, "sky130")
+    layout = sa_layout.draw(SIZES, SKY130)
     axis = (layout.boundary.x1 + layout.boundary.x2) / 2
     band = 6 * row_prims.TRACK_PITCH
     by_layer = {}

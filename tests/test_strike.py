@@ -5,13 +5,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from howl import cli
+from howl import cli, kits
 from howl.benches import catalog, runner
 from howl.benches.cell import decks as cell_decks, runs as cell_runs, strike
 from howl.benches.runner import BenchError
 
 from extracted import DEVICE, net_capacitance
 
+SKY130 = kits.get("sky130")
 ROOT = Path(__file__).parent.parent
 VDD = 1.8
 STEP_FC = strike.QCRIT_MAX_FC / 2 ** strike.QCRIT_STEPS
@@ -46,7 +47,7 @@ def stand_in_run(folder, bench, caps, splits=None, leave_out=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stand_in.spice").write_text(stand_in(caps, splits, leave_out))
     deck = folder / f"{bench}.sp"
-    deck.write_text(catalog.render(bench, vdd=VDD, preamble=[".include stand_in.spice"]))
+    deck.write_text(catalog.render(bench, SKY130, vdd=VDD, preamble=[".include stand_in.spice"]))
     output = runner.simulate(deck, folder)
     figures = runner.parse(output, catalog.FIGURES[bench])
     if bench == "qcrit":
@@ -220,14 +221,14 @@ def test_recovery_flags_each_node(tmp_path, weak):
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
-    return folder, cell_decks.cell_netlist(folder)
+    return folder, cell_decks.cell_netlist(folder, SKY130)
 
 
 @pytest.mark.parametrize("node, edge", [("d", "1to0"), ("c", "0to1")])
 def test_source_carries_the_asked_charge(schematic, node, edge):
     folder, netlist = schematic
     each = strike.case(node, edge, "hold")
-    result = cell_runs.single(folder / each.name, "sky130", "tt", runner.Condition(VDD, 27), netlist, each, plot=False)
+    result = cell_runs.single(folder / each.name, SKY130, "tt", runner.Condition(VDD, 27), netlist, each, plot=False)
     time, data = strike.waveform(result.waves)
     assert strike.charge(time, data["current"]) == pytest.approx(strike.DEFAULT_STRIKE["strike_fc"], rel=0.01)
     before = data[node][np.searchsorted(time, strike.STRIKE_NS * 1e-9) - 1]
@@ -250,7 +251,7 @@ def test_garbled_waveform_fails(tmp_path):
 
 def on_current(folder, width, length):
     deck = Path(folder) / "ion.sp"
-    deck.write_text("\n".join(["on-current of the restoring device", *runner.standalone("sky130", "tt", 27),
+    deck.write_text("\n".join(["on-current of the restoring device", *runner.standalone(SKY130, "tt", 27),
                                f"Vd d 0 {VDD}", f"Vg g 0 {VDD}",
                                f"X1 d g 0 0 sky130_fd_pr__nfet_01v8 W={width} L={length}",
                                ".control", "op", "let ion = -i(vd)", "print ion", ".endc", ".end"]))
@@ -274,7 +275,7 @@ def test_critical_charge_against_a_hand_figure(tmp_path):
     current = on_current(tmp_path, size["w"], size["l"])
     hand_fc = (capacitance * VDD / 2 + current * strike.DEFAULT_STRIKE["strike_fall_ps"] * 1e-12) * 1e15
     each = strike.case("a", "0to1", "hold")
-    result = cell_runs.single(tmp_path / "run", "sky130", "tt", runner.Condition(VDD, 27), extracted, each, plot=False)
+    result = cell_runs.single(tmp_path / "run", SKY130, "tt", runner.Condition(VDD, 27), extracted, each, plot=False)
     ratio = result.qcrit_fc / hand_fc
     print(f"C_A {capacitance * 1e15:.2f} fF, I_on {current * 1e6:.1f} uA, hand {hand_fc:.1f} fC, "
           f"bench {result.qcrit_fc:.1f} fC, ratio {ratio:.2f}")
@@ -300,4 +301,4 @@ def test_strike_command_refuses_an_unknown_node(tmp_path, capsys):
 
 def test_strike_bench_refuses_levels(tmp_path):
     with pytest.raises(BenchError, match="sets its own bias"):
-        cell_runs.run("strike", tmp_path, bitline="vdd")
+        cell_runs.run("strike", tmp_path, SKY130, bitline="vdd")

@@ -2,10 +2,13 @@ from pathlib import Path
 
 import pytest
 
+from howl import kits
 from howl.benches import catalog, runner
 from howl.benches.cell import decks as cell_decks, plots, runs as cell_runs
 from howl.benches.runner import BenchError
 
+SKY130 = kits.get("sky130")
+SG13G2 = kits.get("ihp-sg13g2")
 RESOLUTION_MV = 1800 / 2 ** cell_decks.WRITE_STEPS
 
 # A behavioural stand-in whose node A is written only while WL is below a threshold. B follows the
@@ -29,7 +32,7 @@ def stand_in_run(folder, fall, rise):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stand_in.spice").write_text(STAND_IN.format(fall=fall, rise=rise))
     deck = folder / "wtrip.sp"
-    deck.write_text(catalog.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"]))
+    deck.write_text(catalog.render("wtrip", SKY130, vdd=1.8, preamble=[".include stand_in.spice"]))
     output = runner.simulate(deck, folder)
     return runner.parse(output, catalog.FIGURES["wtrip"])["wtrip_mv"], output
 
@@ -69,7 +72,7 @@ def test_missing_storage_node_voids_the_run(tmp_path):
     (folder / "stand_in.spice").write_text(STAND_IN.format(fall=0.3, rise=0.3).replace("Cd d 0 10f\n", "")
                                            .replace("Bd 0 d I = 1e-4*(v(a) - v(d))\n", ""))
     deck = folder / "wtrip.sp"
-    deck.write_text(catalog.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"]))
+    deck.write_text(catalog.render("wtrip", SKY130, vdd=1.8, preamble=[".include stand_in.spice"]))
     with pytest.raises(BenchError):
         runner.parse(runner.simulate(deck, folder), catalog.FIGURES["wtrip"])
 
@@ -116,7 +119,7 @@ def long_writes(folder, netlist, levels):
         checks += [f"let written = (v(x{name}.b)[last] gt 1.62) and (v(x{name}.c)[last] gt 1.62) and "
                    f"(v(x{name}.a)[last] lt 0.18) and (v(x{name}.d)[last] lt 0.18)",
                    f"echo \"long {index} written $&written\""]
-    preamble = "\n".join(runner.standalone("sky130", "tt", 27, netlist))
+    preamble = "\n".join(runner.standalone(SKY130, "tt", 27, netlist))
     deck = Path(folder) / "long.sp"
     deck.write_text(TRANSIENT.format(preamble=preamble, instances="\n".join(instances), stop=HOLD_US + 1,
                                      checks="\n".join(checks)))
@@ -125,8 +128,8 @@ def long_writes(folder, netlist, levels):
 
 
 def test_trip_against_long_transient_writes(tmp_path):
-    netlist = cell_decks.cell_netlist(tmp_path)
-    trip_mv = cell_runs.run("wtrip", tmp_path, "sky130", ("tt",), 1.8, 27, netlist=netlist)["tt"]["wtrip_mv"][0]
+    netlist = cell_decks.cell_netlist(tmp_path, SKY130)
+    trip_mv = cell_runs.run("wtrip", tmp_path, SKY130, ("tt",), 1.8, 27, netlist=netlist)["tt"]["wtrip_mv"][0]
     assert trip_mv > 100
     assert long_writes(tmp_path, netlist, [(trip_mv - 20) / 1e3, (trip_mv + 20) / 1e3]) == [True, False]
 
@@ -136,7 +139,7 @@ def test_transient_that_stops_early_ends_the_run(tmp_path):
     # aborts on a time step too small does, while the deck still expects its full length.
     (tmp_path / "stand_in.spice").write_text(STAND_IN.format(fall=0.3, rise=0.3))
     length = cell_decks.WRITE_HOLD_NS + cell_decks.WRITE_SETTLE_NS + 2
-    deck = catalog.render("wtrip", vdd=1.8, preamble=[".include stand_in.spice"])
+    deck = catalog.render("wtrip", SKY130, vdd=1.8, preamble=[".include stand_in.spice"])
     assert f"tran 1n {length}n" in deck
     (tmp_path / "wtrip.sp").write_text(deck.replace(f"tran 1n {length}n", f"tran 1n {length * 2 // 3}n"))
     with pytest.raises(BenchError, match="stopped at"):
@@ -145,4 +148,4 @@ def test_transient_that_stops_early_ends_the_run(tmp_path):
 
 def test_deck_integrates_with_gear():
     # The trapezoidal rule stalled near the trip point on an extracted SG13G2 cell (doc/q10p_sg13g2.md).
-    assert "method=gear" in catalog.render("wtrip", "ihp-sg13g2")
+    assert "method=gear" in catalog.render("wtrip", SG13G2)

@@ -14,27 +14,27 @@ def known(bench):
         raise BenchError(f"unknown bench '{bench}'; known benches: {', '.join(sorted(FIGURES))}")
 
 
-def render(bench, kit_name="sky130", variant="q10p", **options):
+def render(bench, kit, variant="q10p", **options):
     """A deck of any bench. With no preamble it is the signoff deck, which signoff completes."""
     known(bench)
     if bench in array_decks.FIGURES:
-        return array_decks.render(bench, kit_name, variant, **options)
+        return array_decks.render(bench, kit, variant, **options)
     if bench in offset.FIGURES:
-        return offset.render(kit_name, **options)
-    return cell_decks.render(bench, kit_name, variant, **options)
+        return offset.render(kit, **options)
+    return cell_decks.render(bench, kit, variant, **options)
 
 
-def write(bench, path, kit_name="sky130", variant="q10p", **options):
+def write(bench, path, kit, variant="q10p", **options):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(bench, kit_name, variant, **options))
+    path.write_text(render(bench, kit, variant, **options))
     return path
 
 
-def signoff_decks(kit_name):
+def signoff_decks(kit):
     """The benches that signoff runs as a deck on a kit; the split and array benches run as commands."""
     return [bench for bench in FIGURES if bench not in cell_decks.SPLIT and bench not in array_decks.FIGURES
-            and cell_decks.drawn(bench, kit_name)]
+            and cell_decks.drawn(bench, kit)]
 
 
 def standalone(bench):

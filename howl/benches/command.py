@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from .. import kits
 from .array import decks as array_decks
 from .array.runs import array_bench
 from .cell import decks as cell_decks, split
@@ -22,6 +23,7 @@ def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
 
     try:
+        kit = kits.get(args.kit)
         missing = [name for name in NEEDED if not environ.get(name)]
         if missing:
             raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -36,11 +38,11 @@ def main(argv=None, environ=None):
             raise BenchError(f"{netlist}: {error}") from None
         preamble = [f".include {Path(environ['SIGNOFF_HEADER']).resolve()}"]
         if args.bench in array_decks.FIGURES:
-            figures, notes = array_bench(args.bench, environ["SIGNOFF_DIR"], args.kit, vdd, preamble, text, args.cell)
+            figures, notes = array_bench(args.bench, environ["SIGNOFF_DIR"], kit, vdd, preamble, text, args.cell)
         else:
-            [(figures, notes)] = split.execute(args.bench, environ["SIGNOFF_DIR"], args.kit, [signoff_run(vdd)],
+            [(figures, notes)] = split.execute(args.bench, environ["SIGNOFF_DIR"], kit, [signoff_run(vdd)],
                                                preamble, text, args.cell)
-    except BenchError as error:
+    except (BenchError, kits.UnknownKit) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
 

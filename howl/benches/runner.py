@@ -6,8 +6,6 @@ import subprocess
 
 import jinja2
 
-from .. import kits
-
 BENCHES = Path(__file__).parent
 NGSPICE = "ngspice"
 TIMEOUT = 600
@@ -39,12 +37,12 @@ def signoff_run(vdd):
     return {"tag": "", "vdd": f"{vdd:g}", "temp": None, "alter": False}
 
 
-def deck_runs(kit_name, vdd=None, conditions=()):
+def deck_runs(kit, vdd=None, conditions=()):
     """The supply that a deck is drawn at and the template's runs: one for each condition of a
     standalone deck, or the one of a signoff deck."""
     if conditions:
         return conditions[0].vdd, [condition.run() for condition in conditions]
-    vdd = vdd or kits.get(kit_name).vdd_nominal
+    vdd = vdd or kit.vdd_nominal
     return vdd, [signoff_run(vdd)]
 
 
@@ -60,9 +58,8 @@ def render(folder, bench, **context):
     return environment(folder).get_template(f"{bench}.sp.j2").render(**context)
 
 
-def standalone(kit_name, corner, temp, netlist=None):
+def standalone(kit, corner, temp, netlist=None):
     """Preamble lines that load the kit's models at one corner and the cell netlist."""
-    kit = kits.get(kit_name)
     if corner not in kit.corners:
         raise BenchError(f"unknown corner '{corner}' for {kit.name}; known corners: {', '.join(kit.corners)}")
     lines = [kit.models(corner), f".temp {temp:g}", ".options seed=1"]
@@ -89,9 +86,9 @@ def logical(lines):
 
 # RUNS
 
-def spiceinit(folder, kit_name):
+def spiceinit(folder, kit):
     """The kit's .spiceinit in the run folder, where ngspice reads it (SG13G2 loads its OSDI models there)."""
-    text = kits.get(kit_name).spiceinit()
+    text = kit.spiceinit()
     if text:
         (Path(folder) / ".spiceinit").write_text(text)
 

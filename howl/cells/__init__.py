@@ -3,8 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from .. import kits, sizing
-from ..kits import rules as kit_rules
+from .. import sizing
 from ..prims.junctions import JunctionError, junctions
 from . import q10p_layout
 
@@ -35,21 +34,20 @@ def cell_name(variant):
     return f"howl_{variant}"
 
 
-def instances(kit_name, variant="q10p", sizes=None):
+def instances(kit, variant="q10p", sizes=None):
     """(instance, device, drain, gate, source) of each schematic instance; a device of several
     fingers is one instance a finger, named DEVICE_1, DEVICE_2 and so on."""
-    sizes = sizes or sizing.load(kit_name, variant)
+    sizes = sizes or sizing.load(kit, variant)
     return [(instance, device, drain, gate, source) for device, drain, gate, source in Q10P
             for instance in sizes.instance_names(device)]
 
 
-def netlist(kit_name, variant="q10p", sizes=None):
+def netlist(kit, variant="q10p", sizes=None):
     """The schematic, whose drain and source areas and perimeters are measured on the drawn layout."""
-    kit = kits.get(kit_name)
-    sizes = sizes or sizing.load(kit.name, variant)
-    found = instances(kit.name, variant, sizes)
-    layout, _ = q10p_layout.draw(sizes, kit.name, cell_name(variant))
-    areas = junctions(layout, kit_rules.get(kit.name))
+    sizes = sizes or sizing.load(kit, variant)
+    found = instances(kit, variant, sizes)
+    layout, _ = q10p_layout.draw(sizes, kit, cell_name(variant))
+    areas = junctions(layout, kit.rules)
     names = [instance for instance, *_ in found]
     if sorted(areas) != sorted(names):
         raise JunctionError(f"{layout.name}: the layout draws {', '.join(sorted(areas))}, the schematic has "

@@ -5,15 +5,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .. import kits
-
 
 class MagicError(RuntimeError):
     pass
 
 
-def run(kit_name, script, folder, name):
-    kit = kits.get(kit_name)
+def run(kit, script, folder, name):
     if not shutil.which("magic"):
         raise MagicError("magic is not on PATH")
     folder = Path(folder)
@@ -29,7 +26,7 @@ def run(kit_name, script, folder, name):
     return result.stdout
 
 
-def write(layout, kit_name, folder, drc=True):
+def write(layout, kit, folder, drc=True):
     """Draw the layout, save .mag and .gds in folder, and return the DRC findings as {rule: count}."""
     # erase clears paint but keeps instances, so an old view is removed first
     (Path(folder) / f"{layout.name}.mag").unlink(missing_ok=True)
@@ -39,7 +36,7 @@ def write(layout, kit_name, folder, drc=True):
                    "puts \"DRC_TOTAL [drc list count total]\"\n"
                    "foreach {why boxes} [drc listall why] { puts \"DRC_RULE [llength $boxes] $why\"\n"
                    "  foreach b [lrange $boxes 0 2] { puts \"DRC_AT $b\" } }\n")
-    output = run(kit_name, script, folder, layout.name)
+    output = run(kit, script, folder, layout.name)
     if not drc:
         return {}
     total = re.search(r"^DRC_TOTAL (\d+)", output, re.M)
@@ -48,7 +45,7 @@ def write(layout, kit_name, folder, drc=True):
     return {why: int(count) for count, why in re.findall(r"^DRC_RULE (\d+) (.*)$", output, re.M)}
 
 
-def row(kit_name, folder, name, placements):
+def row(kit, folder, name, placements):
     """A cell of instances side by side, (cell, x in um) each, saved as .mag and GDS beside them."""
     # erase clears paint but keeps instances, so an old row is removed first
     (Path(folder) / f"{name}.mag").unlink(missing_ok=True)
@@ -56,7 +53,7 @@ def row(kit_name, folder, name, placements):
     for cell, x in placements:
         lines += [f"box {x:.3f}um 0um {x + 0.01:.3f}um 0.01um", f"getcell {cell}"]
     lines += [f"save {name}", f"gds write {name}.gds"]
-    run(kit_name, "\n".join(lines) + "\n", folder, name)
+    run(kit, "\n".join(lines) + "\n", folder, name)
     path = Path(folder) / f"{name}.gds"
     if not path.is_file():
         raise MagicError(f"magic wrote no {path}")

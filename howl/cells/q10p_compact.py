@@ -1,7 +1,6 @@
 """Compact row-cell layout of the q10p bitcell for kits without local interconnect (SG13G2)."""
 import math
 
-from ..kits import rules as kit_rules
 from ..sizing import SizingError
 from ..prims.draw import Drawer
 from ..prims.geometry import GRID, Layout, Rect, snap
@@ -12,7 +11,7 @@ def _up(value):
     return snap(math.ceil(value / GRID - 1e-6) * GRID)
 
 
-def draw(sizes, kit_name, name):
+def draw(sizes, kit, name):
     """Two PMOS rows over one NMOS row, each row in the netlist's order.
 
     PMOS row one is BL, MP5, A, MP1, VDD, MP4, D and row two BLB, MP6, B, MP3, VDD, MP2, C, column
@@ -20,7 +19,7 @@ def draw(sizes, kit_name, name):
     VSS, MN4, D. Storage nodes run on Metal1 straps, the jumpers and rails on Metal2 and the
     bitlines on Metal3.
     """
-    r = kit_rules.get(kit_name)
+    r = kit.rules
     layout = Layout(name)
     d = Drawer(layout, r)
     cut, half = r["cut"], r["cut"] / 2

@@ -1,7 +1,6 @@
 """Row-cell layout of the q10p bitcell, parametric in the sizing."""
 import math
 
-from ..kits import rules as kit_rules
 from ..sizing import SizingError
 from ..prims.draw import Drawer
 from ..prims.geometry import GRID, Layout, Rect, snap
@@ -24,10 +23,10 @@ def _gate_gap(left, right, need_equal, need_unequal):
     return need - inset_left - inset_right
 
 
-def draw(sizes, kit_name, name):
+def draw(sizes, kit, name):
     if sizes.floorplan == "compact":
-        return q10p_compact.draw(sizes, kit_name, name)
-    r = kit_rules.get(kit_name)
+        return q10p_compact.draw(sizes, kit, name)
+    r = kit.rules
     layout = Layout(name)
     d = Drawer(layout, r)
     cut, half = r["cut"], r["cut"] / 2

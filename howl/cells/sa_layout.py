@@ -1,6 +1,5 @@
 """Block layout of the latch sense amplifier: mirrored finger rows in two guard rings, joined by
 metal-3 trunks."""
-from ..kits import rules as kit_rules
 from ..prims import rows as row_prims
 from ..prims.draw import Drawer
 from ..prims.geometry import Layout, Rect, snap
@@ -112,9 +111,9 @@ class Trunks:
         raise NoSlot(f"no free metal-3 slot for a trunk from {low:g} to {high:g} um")
 
 
-def draw(sizes, kit_name):
+def draw(sizes, kit):
     """The block, widened a trunk pitch on each side at a time until every trunk finds a slot."""
-    r = kit_rules.get(kit_name)
+    r = kit.rules
     pitch = snap(r["via2_size"] + 2 * r["via2_m3"] + r["m3_space"])
     for spare in range(8):
         try:

@@ -39,11 +39,11 @@ def check(ext_text):
         raise TieError("; ".join(faults))
 
 
-def extract(kit_name, folder, cell):
+def extract(kit, folder, cell):
     folder = Path(folder)
     if not (folder / f"{cell}.mag").exists():
         raise TieError(f"{folder / cell}.mag does not exist")
-    magic.run(kit_name, f"load {cell}\nselect top cell\nextract do local\nextract all\n", folder, f"{cell}_ties")
+    magic.run(kit, f"load {cell}\nselect top cell\nextract do local\nextract all\n", folder, f"{cell}_ties")
     ext = folder / f"{cell}.ext"
     if not ext.exists():
         raise TieError(f"magic wrote no {ext}")

@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 import os
 
+from . import rules as drawing
+
 
 @dataclass(frozen=True)
 class Device:
@@ -48,6 +50,11 @@ class Kit:
             return ""
         text = self.path(self.spice_init).read_text()
         return text.replace("$PDK_ROOT/$PDK", str(self.root)).replace("$PDK_ROOT", str(self.root.parent))
+
+    @property
+    def rules(self):
+        """The drawing rules of the kit, from howl.kits.rules (NoRules where none are written yet)."""
+        return drawing.get(self.name)
 
     def snap(self, value):
         """Round a dimension to the kit's manufacturing grid."""

@@ -1,6 +1,5 @@
 from pathlib import Path
 
-from ... import kits
 from ...cells.array import array_name
 from ..runner import BenchError, deck_runs, render as render_template
 from . import pattern
@@ -39,14 +38,13 @@ def read_window():
     return READ["wl_start"] + READ["wl_edge_ps"] / 2000, READ["stop_ns"]
 
 
-def render(bench, kit_name="sky130", variant="q10p", vdd=None, preamble=(), conditions=(), rows=ARRAY_SIZE[0],
+def render(bench, kit, variant="q10p", vdd=None, preamble=(), conditions=(), rows=ARRAY_SIZE[0],
            cols=ARRAY_SIZE[1], kept=None, separator="."):
     """A deck of one array bench, on the array of rows by cols; kept names the cells that the
     netlist still holds, where it was cut down."""
     if bench not in FIGURES:
         raise BenchError(f"unknown array bench '{bench}'; known array benches: {', '.join(sorted(FIGURES))}")
-    kit = kits.get(kit_name)
-    vdd, planned = deck_runs(kit.name, vdd, conditions)
+    vdd, planned = deck_runs(kit, vdd, conditions)
     read = dict(READ)
     wl_end = read["wl_start"] + read["wl_edge_ps"] / 1000
     context = {"array": array_name(variant, rows, cols), "rows": rows, "cols": cols, "nmos": kit.nmos.model,

@@ -17,7 +17,7 @@ def pattern_cells(rows, cols):
             {(row, column) for row in range(rows) for column in (0, cols - 1)})
 
 
-def array_bench(bench, folder, kit_name, vdd, preamble, netlist_text, array):
+def array_bench(bench, folder, kit, vdd, preamble, netlist_text, array):
     """An array bench on the extracted array cut down to the cells it reads."""
     match = re.fullmatch(r"howl_(\w+)_(\d+)x(\d+)", array)
     if not match:
@@ -31,7 +31,7 @@ def array_bench(bench, folder, kit_name, vdd, preamble, netlist_text, array):
     deck = folder / f"{bench}.sp"
     # An extracted array is flat (xr0c0_a); a schematic keeps the cell instances (xr0c0.a).
     separator = "_" if re.search(r"(?i)(?<![\w.])xr0c0_a(?!\w)", text) else "."
-    deck.write_text(render(bench, kit_name, variant, vdd=vdd, preamble=[*preamble, f".include {netlist.resolve()}"],
+    deck.write_text(render(bench, kit, variant, vdd=vdd, preamble=[*preamble, f".include {netlist.resolve()}"],
                            rows=rows, cols=cols, kept=cells, separator=separator))
     for stale in folder.glob(f"{bench}*.dat"):
         stale.unlink()

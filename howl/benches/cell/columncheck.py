@@ -81,14 +81,13 @@ def mixed_is_worst(leak_na):
 
 # ONE CELL AT THE COLUMN'S BITLINES
 
-def cell_deck(kit_name, corner, vdd, temp, netlist, split, vbl_mv, vblb_mv, variant="q10p"):
+def cell_deck(kit, corner, vdd, temp, netlist, split, vbl_mv, vblb_mv, variant="q10p"):
     """Both states of one cell with WL at VDD and the bitlines driven where split left them."""
     split_index(split)
-    kit = kits.get(kit_name)
     cell = cells.cell_name(variant)
     levels = {"vdd": "{vdd}", "wl": "{vdd}", "bl": f"{vbl_mv / 1000:.9g}", "blb": f"{vblb_mv / 1000:.9g}"}
     lines = [f"hold power of one {cell} at the bitline voltages of column split {split}",
-             *standalone(kit.name, corner, temp, netlist),
+             *standalone(kit, corner, temp, netlist),
              f".param vdd={vdd:g}",
              ".options num_threads=1 gmin=1e-18"]
     for state, high, low in STATES:
@@ -126,23 +125,22 @@ def compare(column, single, split):
     return Comparison(split, figures["hold_nw"], cell_nw, bitline_nw, figures["vbl_mv"], figures["vblb_mv"])
 
 
-def check(folder, kit_name="ihp-sg13g2", corner="ff", vdd=None, temp=125, netlist=None, variant="q10p", split=0):
+def check(folder, kit, corner="ff", vdd=None, temp=125, netlist=None, variant="q10p", split=0):
     """Run the column bench, then single cells at the bitline voltages of one split."""
     split_index(split)
-    kit = kits.get(kit_name)
     vdd = vdd or kit.vdd_high
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = netlist or cell_netlist(folder, kit.name, variant)
+    netlist = netlist or cell_netlist(folder, kit, variant)
     if not Path(netlist).is_file():
         raise BenchError(f"{netlist}: no such netlist")
-    column = run("hold_column", folder, kit.name, (corner,), vdd, temp, variant, netlist)[corner]
+    column = run("hold_column", folder, kit, (corner,), vdd, temp, variant, netlist)[corner]
 
     figures = split_figures(column, split)
-    text, names = cell_deck(kit.name, corner, vdd, temp, netlist, split, figures["vbl_mv"], figures["vblb_mv"], variant)
+    text, names = cell_deck(kit, corner, vdd, temp, netlist, split, figures["vbl_mv"], figures["vblb_mv"], variant)
     path = folder / f"columncheck_{corner}.sp"
     path.write_text(text)
-    spiceinit(folder, kit.name)
+    spiceinit(folder, kit)
     single = {name: values[0] for name, values in parse(simulate(path, folder), dict.fromkeys(names, 1)).items()}
     return Result(column, compare(column, single, split))
 
@@ -163,7 +161,7 @@ def main(argv=None):
     try:
         kit = kits.get(args.kit)
         vdd = args.vdd or kit.vdd_high
-        result = check(args.out, kit.name, args.corner, vdd, args.temp, Path(args.netlist), args.variant, args.split)
+        result = check(args.out, kit, args.corner, vdd, args.temp, Path(args.netlist), args.variant, args.split)
         figures = result.figures
         print(f"{cells.cell_name(args.variant)} column of {CELLS} on {kit.name} {args.corner}, {vdd:g} V, "
               f"{args.temp:g} C ({args.netlist})")

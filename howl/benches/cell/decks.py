@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from ... import cells, kits
+from ... import cells
 from ..runner import LEVELS, BenchError, deck_runs, render as render_template, standalone
 from . import strike
 
@@ -39,9 +39,9 @@ def known(bench):
         raise BenchError(f"unknown bench '{bench}'; known benches: {', '.join(sorted(FIGURES))}")
 
 
-def drawn(bench, kit_name):
+def drawn(bench, kit):
     """Whether a bench is drawn for a kit; most are drawn for every kit."""
-    return kit_name in KITS.get(bench, (kit_name,))
+    return kit.name in KITS.get(bench, (kit.name,))
 
 
 def _levels(bitline, wordline):
@@ -50,18 +50,17 @@ def _levels(bitline, wordline):
             raise BenchError(f"{name} level must be one of {', '.join(LEVELS)}, not {level!r}")
 
 
-def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", wordline="vdd", preamble=(),
+def render(bench, kit, variant="q10p", vdd=None, bitline="0", wordline="vdd", preamble=(),
            conditions=(), **context):
     """A deck of one bench. With no preamble it is the signoff deck, which signoff completes.
 
     A standalone deck with several conditions loads the models once and steps through them.
     """
     known(bench)
-    kit = kits.get(kit_name)
     _levels(bitline, wordline)
-    if not drawn(bench, kit.name):
+    if not drawn(bench, kit):
         raise BenchError(f"{bench} is drawn for {', '.join(KITS[bench])} alone, not {kit.name}")
-    vdd, planned = deck_runs(kit.name, vdd, conditions)
+    vdd, planned = deck_runs(kit, vdd, conditions)
     if bench == "hold_column":
         if (bitline, wordline) != ("0", "vdd"):
             raise BenchError("hold_column floats its bitlines and holds WL at VDD, so it takes no levels")
@@ -78,12 +77,12 @@ def render(bench, kit_name="sky130", variant="q10p", vdd=None, bitline="0", word
                            **context)
 
 
-def deck(bench, kit_name, corner, conditions, netlist, variant="q10p", **levels):
-    preamble = standalone(kit_name, corner, conditions[0].temp, netlist)
-    return render(bench, kit_name, variant, preamble=preamble, conditions=conditions, **levels)
+def deck(bench, kit, corner, conditions, netlist, variant="q10p", **levels):
+    preamble = standalone(kit, corner, conditions[0].temp, netlist)
+    return render(bench, kit, variant, preamble=preamble, conditions=conditions, **levels)
 
 
-def cell_netlist(folder, kit_name="sky130", variant="q10p"):
+def cell_netlist(folder, kit, variant="q10p"):
     path = Path(folder) / f"{cells.cell_name(variant)}.spice"
-    path.write_text(cells.netlist(kit_name, variant))
+    path.write_text(cells.netlist(kit, variant))
     return path

@@ -1,7 +1,7 @@
 """Cell netlists with the gates of the core devices brought out as ports."""
 from dataclasses import dataclass
 
-from ... import cells, kits
+from ... import cells
 from ..runner import BenchError, logical
 
 STORAGE = ("A", "B", "C", "D")
@@ -48,13 +48,12 @@ def split_name(cell):
     return f"{cell}_gates"
 
 
-def split(text, cell, kit_name="sky130", core=Q10P):
+def split(text, cell, kit, core=Q10P):
     """The subcircuit `cell` of a netlist, renamed and with each gated device's gate on its own port.
 
     Devices are recognised by type, gate and channel nets, because an extracted netlist numbers
     them afresh and may swap drain and source. Every finger of a device goes to the same port.
     """
-    kit = kits.get(kit_name)
     models = {kit.nmos.model.lower(): "N", kit.pmos.model.lower(): "P"}
     roles = {(device[1], gate, frozenset((drain, source))): device
              for device, drain, gate, source in core.gated}

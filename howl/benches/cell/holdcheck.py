@@ -2,7 +2,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ... import cells, kits
+from ... import cells
 from ..runner import LEVELS, BenchError, parse, simulate, spiceinit
 from .decks import cell_netlist
 from .runs import run
@@ -107,18 +107,17 @@ def _leak(device, terminals, parts, vdd):
     return Leak(device, drive, power * 1e9)
 
 
-def hand_sum(folder, kit_name="sky130", corner="tt", vdd=None, temp=27, netlist=None, variant="q10p",
+def hand_sum(folder, kit, corner="tt", vdd=None, temp=27, netlist=None, variant="q10p",
              bitline="0", wordline="vdd"):
     """Off-device leakage power by state, from device probes in a separate operating point."""
-    kit = kits.get(kit_name)
     if bitline not in LEVELS or wordline not in LEVELS:
         raise BenchError(f"bitline and wordline levels must be one of {', '.join(LEVELS)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = netlist or cell_netlist(folder, kit.name, variant)
+    netlist = netlist or cell_netlist(folder, kit, variant)
     vdd = vdd or kit.vdd_nominal
-    devices = [(instance, drain, gate, source) for instance, _, drain, gate, source in cells.instances(kit.name, variant)]
-    spiceinit(folder, kit.name)
+    devices = [(instance, drain, gate, source) for instance, _, drain, gate, source in cells.instances(kit, variant)]
+    spiceinit(folder, kit)
     text, names = _deck(kit, corner, vdd, temp, netlist, cells.cell_name(variant), bitline, wordline, devices)
     path = folder / f"holdcheck_{corner}.sp"
     path.write_text(text)
@@ -140,17 +139,16 @@ def hand_sum(folder, kit_name="sky130", corner="tt", vdd=None, temp=27, netlist=
     return sums
 
 
-def check(folder, kit_name="sky130", corner="tt", vdd=None, temp=27, netlist=None, variant="q10p",
+def check(folder, kit, corner="tt", vdd=None, temp=27, netlist=None, variant="q10p",
           bitline="0", wordline="vdd"):
     """Compare the hold bench with the hand sum, state by state."""
-    kit = kits.get(kit_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = netlist or cell_netlist(folder, kit.name, variant)
+    netlist = netlist or cell_netlist(folder, kit, variant)
     levels = {"bitline": bitline, "wordline": wordline}
     with ThreadPoolExecutor(2) as pool:
-        bench = pool.submit(run, "hold", folder, kit.name, (corner,), vdd, temp, variant, netlist, **levels)
-        hand = pool.submit(hand_sum, folder, kit.name, corner, vdd, temp, netlist, variant, **levels)
+        bench = pool.submit(run, "hold", folder, kit, (corner,), vdd, temp, variant, netlist, **levels)
+        hand = pool.submit(hand_sum, folder, kit, corner, vdd, temp, netlist, variant, **levels)
         figures, sums = bench.result()[corner], hand.result()
     return [Comparison(state, bench_nw, sums[state]["nw"], sums[state]["leaks"], sums[state]["delivered"])
             for (state, _, _), bench_nw in zip(STATES, figures["hold_nw"])]

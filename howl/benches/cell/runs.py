@@ -1,24 +1,23 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ... import cells, kits
+from ... import cells
 from ..runner import BenchError, Condition, simulate, spiceinit, split_by_condition, sweep as sweep_corners
 from . import plots, split, strike
 from .decks import FIGURES, SPLIT, STRIKE, cell_netlist, deck, known
 
 
-def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), temps=(27,), variant="q10p",
+def sweep(bench, folder, kit, corners=("tt",), supplies=(None,), temps=(27,), variant="q10p",
           netlist=None, plot=False, **levels):
     """Run the standalone deck at each corner, and every supply and temperature within it.
 
     Returns the figures by (corner, supply, temperature).
     """
     known(bench)
-    kit = kits.get(kit_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = netlist or cell_netlist(folder, kit.name, variant)
-    spiceinit(folder, kit.name)
+    netlist = netlist or cell_netlist(folder, kit, variant)
+    spiceinit(folder, kit)
     conditions = [Condition(vdd or kit.vdd_nominal, temp) for vdd in supplies for temp in temps]
     if levels and bench in SPLIT + STRIKE + ("hold_column",):
         raise BenchError(f"{bench} sets its own bias and takes no {', '.join(sorted(levels))}")
@@ -26,10 +25,10 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
     # One ngspice run per corner, because ngspice reads a .lib only while it parses a circuit.
     def one(corner):
         if bench in SPLIT:
-            return split.sweep(bench, folder / corner, kit.name, corner, conditions, netlist,
+            return split.sweep(bench, folder / corner, kit, corner, conditions, netlist,
                                cells.cell_name(variant), plot=plot)
         path = folder / f"{bench}_{corner}.sp"
-        path.write_text(deck(bench, kit.name, corner, conditions, netlist, variant, **levels))
+        path.write_text(deck(bench, kit, corner, conditions, netlist, variant, **levels))
         output = simulate(path, folder)
         figures = split_by_condition(output, FIGURES[bench], conditions)
         if bench == "qcrit":
@@ -41,10 +40,10 @@ def sweep(bench, folder, kit_name="sky130", corners=("tt",), supplies=(None,), t
     return sweep_corners(corners, conditions, one)
 
 
-def run(bench, folder, kit_name="sky130", corners=("tt",), vdd=None, temp=27, variant="q10p", netlist=None,
+def run(bench, folder, kit, corners=("tt",), vdd=None, temp=27, variant="q10p", netlist=None,
         plot=False, **levels):
     """Figures by corner at one supply and temperature."""
-    results = sweep(bench, folder, kit_name, corners, (vdd,), (temp,), variant, netlist, plot, **levels)
+    results = sweep(bench, folder, kit, corners, (vdd,), (temp,), variant, netlist, plot, **levels)
     return {corner: figures for (corner, _, _), figures in results.items()}
 
 
@@ -61,11 +60,11 @@ class Single:
     plot: Path | None = None
 
 
-def single(folder, kit_name, corner, condition, netlist, each, variant="q10p", plot=True):
+def single(folder, kit, corner, condition, netlist, each, variant="q10p", plot=True):
     """The critical charge of one case, and the strike bench's flag and waveforms for it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder, kit_name)
+    spiceinit(folder, kit)
     found = {}
     for bench in ("qcrit", "strike"):
         path = folder / f"{bench}_{each.name}.sp"
@@ -73,7 +72,7 @@ def single(folder, kit_name, corner, condition, netlist, each, variant="q10p", p
         stale = folder / f"wave_{each.name}{condition.tag}.dat"
         if bench == "strike" and stale.exists():
             stale.unlink()
-        path.write_text(deck(bench, kit_name, corner, [condition], netlist, variant, cases=[each], **extra))
+        path.write_text(deck(bench, kit, corner, [condition], netlist, variant, cases=[each], **extra))
         output = simulate(path, folder)
         [figures] = split_by_condition(output, strike.counts([each], bench), [condition])
         if bench == "qcrit":

@@ -167,12 +167,12 @@ def notes(bench, details, core=gates.Q10P):
 
 # RUNS
 
-def execute(bench, folder, kit_name, runs, preamble, netlist_text, cell, core=gates.Q10P, removed=(), bias="read",
+def execute(bench, folder, kit, runs, preamble, netlist_text, cell, core=gates.Q10P, removed=(), bias="read",
             plot=False):
     """Split the netlist, run the deck in folder and return the figures and log notes of each run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, _ = gates.split(netlist_text, cell, kit_name, core)
+    text, _ = gates.split(netlist_text, cell, kit, core)
     split_cell = gates.split_name(cell)
     split_path = folder / f"{split_cell}.spice"
     split_path.write_text(text)
@@ -191,13 +191,13 @@ def execute(bench, folder, kit_name, runs, preamble, netlist_text, cell, core=ga
     return results
 
 
-def sweep(bench, folder, kit_name, corner, conditions, netlist, cell, core=gates.Q10P, removed=(), bias="read",
+def sweep(bench, folder, kit, corner, conditions, netlist, cell, core=gates.Q10P, removed=(), bias="read",
           plot=False):
     """Figures at each condition, from one model load."""
-    preamble = standalone(kit_name, corner, conditions[0].temp)
+    preamble = standalone(kit, corner, conditions[0].temp)
     Path(folder).mkdir(parents=True, exist_ok=True)
-    spiceinit(folder, kit_name)
-    results = execute(bench, folder, kit_name, [condition.run() for condition in conditions], preamble,
+    spiceinit(folder, kit)
+    results = execute(bench, folder, kit, [condition.run() for condition in conditions], preamble,
                       Path(netlist).read_text(), cell, core, removed, bias, plot)
     for condition, (_, lines) in zip(conditions, results):
         for line in lines:
@@ -205,7 +205,7 @@ def sweep(bench, folder, kit_name, corner, conditions, netlist, cell, core=gates
     return [figures for figures, _ in results]
 
 
-def run(bench, folder, kit_name, corner, vdd, temp, netlist, cell, core=gates.Q10P, removed=(), bias="read",
+def run(bench, folder, kit, corner, vdd, temp, netlist, cell, core=gates.Q10P, removed=(), bias="read",
         plot=False):
-    return sweep(bench, folder, kit_name, corner, [Condition(vdd, temp)], netlist, cell, core, removed, bias,
+    return sweep(bench, folder, kit, corner, [Condition(vdd, temp)], netlist, cell, core, removed, bias,
                  plot)[0]

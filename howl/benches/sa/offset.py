@@ -7,7 +7,6 @@ import os
 import re
 import statistics
 
-from ... import kits
 from ...cells import sa
 from ..runner import (BenchError, Condition, deck_runs, render as render_template, simulate, spiceinit,
                       split_by_condition, standalone)
@@ -62,9 +61,9 @@ def context(common_modes=COMMON_MODES):
             "resolve_mv": f"{RESOLVE_MV:g}", "resolved_high": f"{RESOLVED:g}", "resolved_low": f"{RESOLVED_LOW:g}", "failed": f"{FAILED:g}"}
 
 
-def render(kit_name="sky130", vdd=None, preamble=(), conditions=(), common_modes=COMMON_MODES):
+def render(kit, vdd=None, preamble=(), conditions=(), common_modes=COMMON_MODES):
     """The offset deck. With no preamble it is the signoff deck, which signoff completes."""
-    vdd, planned = deck_runs(kit_name, vdd, conditions)
+    vdd, planned = deck_runs(kit, vdd, conditions)
     return render_template(FOLDER, "offset", cell=sa.NAME, vdd=f"{vdd:g}", preamble=list(preamble), runs=planned,
                            **context(common_modes))
 
@@ -195,30 +194,27 @@ def trials(output):
 
 # STANDALONE RUNS
 
-def netlist_file(folder, kit_name):
+def netlist_file(folder, kit):
     path = Path(folder) / f"{sa.NAME}.spice"
-    path.write_text(sa.netlist(kit_name))
+    path.write_text(sa.netlist(kit))
     return path
 
 
-def run(folder, kit_name="sky130", corner="tt", conditions=(Condition(1.8, 27),), netlist=None,
-        common_modes=COMMON_MODES):
+def run(folder, kit, corner="tt", conditions=(Condition(1.8, 27),), netlist=None, common_modes=COMMON_MODES):
     """Offset figures at one corner without mismatch, for each condition in one ngspice run."""
-    kit = kits.get(kit_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = netlist or netlist_file(folder, kit.name)
-    spiceinit(folder, kit.name)
-    preamble = standalone(kit.name, corner, conditions[0].temp, netlist)
+    netlist = netlist or netlist_file(folder, kit)
+    spiceinit(folder, kit)
+    preamble = standalone(kit, corner, conditions[0].temp, netlist)
     path = folder / f"offset_{corner}.sp"
-    path.write_text(render(kit.name, preamble=preamble, conditions=list(conditions), common_modes=common_modes))
+    path.write_text(render(kit, preamble=preamble, conditions=list(conditions), common_modes=common_modes))
     return parse(simulate(path, folder), list(conditions), common_modes)
 
 
-def mismatch_header(kit_name, corner, seed):
+def mismatch_header(kit, corner, seed):
     """The model lines of one SKY130 mismatch sample, as signoff writes them: the corner's _mm
     section of the model library with its calls written out, and the seed."""
-    kit = kits.get(kit_name)
     if kit.name != "sky130":
         raise BenchError(f"mismatch samples are written for sky130 only, not for {kit.name}")
     library = kit.path(kit.model_lib)
@@ -280,7 +276,7 @@ def spreads(samples, common_modes=COMMON_MODES):
     return found
 
 
-def monte_carlo(folder, kit_name, samples, supplies, corner="tt", temp=27.0, netlist=None,
+def monte_carlo(folder, kit, samples, supplies, corner="tt", temp=27.0, netlist=None,
                 common_modes=COMMON_MODES, jobs=None):
     """Offset of mismatch samples 1 to samples at each supply, one ngspice run for each.
 
@@ -288,24 +284,23 @@ def monte_carlo(folder, kit_name, samples, supplies, corner="tt", temp=27.0, net
     the circuit and so one sample.
     Returns ({(seed, vdd): Run}, [Spread]).
     """
-    kit = kits.get(kit_name)
     if kit.name != "sky130":
         raise BenchError(f"mismatch samples are written for sky130 only, not for {kit.name}")
     if samples < 2:
         raise BenchError(f"a Monte Carlo run needs 2 samples or more, not {samples}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = Path(netlist or netlist_file(folder, kit.name)).resolve()
-    spiceinit(folder, kit.name)
+    netlist = Path(netlist or netlist_file(folder, kit)).resolve()
+    spiceinit(folder, kit)
     jobs = jobs or len(os.sched_getaffinity(0))
 
     def one(point):
         seed, vdd = point
-        preamble = mismatch_header(kit.name, corner, seed) + [f".temp {temp:g}", f".param vdd={vdd:g}",
+        preamble = mismatch_header(kit, corner, seed) + [f".temp {temp:g}", f".param vdd={vdd:g}",
                                                                f".include {netlist}"]
         condition = Condition(vdd, temp)
         path = folder / f"offset_{corner}{condition.tag}_sample_{seed}.sp"
-        path.write_text(render(kit.name, vdd=vdd, preamble=preamble, common_modes=common_modes))
+        path.write_text(render(kit, vdd=vdd, preamble=preamble, common_modes=common_modes))
         return parse(simulate(path, folder), [condition], common_modes, tagged=False)[0]
 
     points = [(seed, vdd) for vdd in supplies for seed in range(1, samples + 1)]
@@ -316,10 +311,9 @@ def monte_carlo(folder, kit_name, samples, supplies, corner="tt", temp=27.0, net
 
 # HAND FIGURE
 
-def pelgrom_coefficient(kit_name="sky130", path=None, kind="p"):
+def pelgrom_coefficient(kit, path=None, kind="p"):
     """A_VT in mV um of the kit's 1.8 V PMOS (kind "p", the input devices) or NMOS (kind "n"), read
     from the kit's mismatch parameters."""
-    kit = kits.get(kit_name)
     if kit.name != "sky130":
         raise BenchError(f"the hand figure reads the sky130 mismatch parameters, and {kit.name} has none here")
     path = Path(path) if path else kit.path(MODELS_GLOBAL)
@@ -340,15 +334,15 @@ def pelgrom_coefficient(kit_name="sky130", path=None, kind="p"):
     return volts_um * 1000
 
 
-def pelgrom_3sigma(kit_name="sky130", sizes=None, path=None):
+def pelgrom_3sigma(kit, sizes=None, path=None):
     """3 sigma of the input pair's threshold difference (mV), 3 sqrt(2) A_VT / sqrt(W L).
 
     W is the whole device, every finger. The other devices' mismatch is left out.
     """
-    sizes = sizes or sa.load(kit_name)
+    sizes = sizes or sa.load(kit)
     part = sizes["input"]
     width = part.fingers * part.size.w
-    return 3 * math.sqrt(2) * pelgrom_coefficient(kit_name, path) / math.sqrt(width * part.size.l)
+    return 3 * math.sqrt(2) * pelgrom_coefficient(kit, path) / math.sqrt(width * part.size.l)
 
 
 def against_hand(measured, hand, factor=FACTOR):

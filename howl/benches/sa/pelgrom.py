@@ -12,6 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ... import kits
 from ...cells import sa
 from ..runner import BenchError, Condition
 from . import offset
@@ -93,7 +94,7 @@ def shifted(text, gate, terminals, millivolts):
     return "\n".join(lines) + "\n"
 
 
-def sensitivities(netlist, folder, supplies, kit_name="sky130"):
+def sensitivities(netlist, folder, supplies, kit):
     """How far the offset moves (mV) for each mV of threshold shift on one side of each pair, at tt
     without mismatch, by supply: {vdd: [gain of each entry of PAIRS]}."""
     netlist, folder = Path(netlist), Path(folder)
@@ -109,7 +110,7 @@ def sensitivities(netlist, folder, supplies, kit_name="sky130"):
         run_folder = folder / f"{name}_{vdd:g}v".replace(".", "p")
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "netlist.spice").write_text(decks[name])
-        result = offset.run(run_folder, kit_name, "tt", [Condition(vdd, 27.0)], run_folder / "netlist.spice", (0.0,))[0]
+        result = offset.run(run_folder, kit, "tt", [Condition(vdd, 27.0)], run_folder / "netlist.spice", (0.0,))[0]
         if result.offsets[0].failed:
             raise BenchError(f"the offset could not be measured for {name} at {vdd:g} V ({run_folder})")
         return point, result.offsets[0].offset_mv
@@ -121,9 +122,9 @@ def sensitivities(netlist, folder, supplies, kit_name="sky130"):
             for vdd in supplies}
 
 
-def every_pair_3sigma(gains, kit_name="sky130", sizes=None):
+def every_pair_3sigma(gains, kit, sizes=None):
     """3 sigma of the offset (mV) from each pair's Pelgrom sigma, weighted by its gain."""
-    sizes = sizes or sa.load(kit_name)
+    sizes = sizes or sa.load(kit)
     if len(gains) != len(PAIRS):
         raise BenchError(f"{len(gains)} gains for {len(PAIRS)} pairs")
     total = 0.0
@@ -131,7 +132,7 @@ def every_pair_3sigma(gains, kit_name="sky130", sizes=None):
         if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain):
             raise BenchError(f"the gain of {role} is not a number: {gain!r}")
         part = sizes[role]
-        sigma = math.sqrt(2) * offset.pelgrom_coefficient(kit_name, kind=kind) / math.sqrt(
+        sigma = math.sqrt(2) * offset.pelgrom_coefficient(kit, kind=kind) / math.sqrt(
             part.fingers * part.size.w * part.size.l)
         total += (gain * sigma) ** 2
     return 3 * math.sqrt(total)
@@ -150,11 +151,12 @@ def main(argv=None):
         except OSError as error:
             raise BenchError(f"{path}: {error}") from None
         measured = measured_3sigma(text)
-        hand = pelgrom_3sigma("sky130")
-        gains = sensitivities(args.netlist, args.out, list(measured))
+        kit = kits.get("sky130")
+        hand = pelgrom_3sigma(kit)
+        gains = sensitivities(args.netlist, args.out, list(measured), kit)
         failures = []
         for vdd, three_sigma in measured.items():
-            every = every_pair_3sigma(gains[vdd])
+            every = every_pair_3sigma(gains[vdd], kit)
             print(f"{ROW} at {vdd:g} V: measured 3 sigma {three_sigma:.4g} mV; input pair alone {hand:.4g} mV; "
                   f"every pair {every:.4g} mV (gains {', '.join(f'{gain:.3g}' for gain in gains[vdd])})")
             for figure, factor, what in ((hand, offset.FACTOR, "input pair"), (every, BAND, "every pair")):
