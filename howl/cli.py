@@ -7,7 +7,7 @@ from . import build, cells, kits, sizing
 from .kits.rules import NoRules
 from .benches import catalog
 from .benches.cell import decks as cell_decks, runs as cell_runs, strike as strikes
-from .benches.runner import BenchError, Condition
+from .benches.runner import BenchError, Condition, OutOfRange, check_range
 from .benches.sa import offset, plots as sa_plots
 from .prims import TileError
 
@@ -79,6 +79,16 @@ def main(argv=None):
         return 2
     out = args.out or kit.build
 
+    # supply and temperature limits
+    if args.command in ("bench", "strike", "sa"):
+        try:
+            notes = check_range(kit, conditions(args, kit))
+        except OutOfRange as error:
+            print(f"howl: {error}", file=sys.stderr)
+            return 2
+        for note in notes:
+            print(f"note: {note}")
+
     try:
         if args.command == "cell" and args.variant == "sa_latch":
             result = build.sense_amplifier(kit, out, args.sizing, drc=not args.no_drc)
@@ -113,11 +123,12 @@ def main(argv=None):
             catalog.standalone(args.name)
             result = cell_runs.sweep(args.name, folder, kit, (args.corner,), args.vdd, args.temp, args.variant,
                                      netlist, plot=True)
+            labels = cell_decks.elements(args.name)
             for (corner, vdd, temp), figures in result.items():
-                if len(result) > 1:
-                    print(f"{corner}, {vdd:g} V, {temp:g} C:")
+                where = f"{cells.cell_name(args.variant)} on {kit.name} {corner}, {vdd:g} V, {temp:g} C"
                 for name, values in figures.items():
-                    print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
+                    for value, label in zip(values, labels[name]):
+                        print(f"{where}: {name} = {value:.6g}" + (f" ({label})" if label else ""))
         elif args.command == "array":
             result = build.array(args.variant, kit, out, args.rows, args.cols, drc=not args.no_drc)
             bits = args.rows * args.cols
@@ -136,10 +147,21 @@ def main(argv=None):
     return 0
 
 
+def conditions(args, kit):
+    """The supplies and temperatures that a bench, strike or sa command asks for."""
+    if args.command == "bench":
+        supplies, temps = [kit.vdd_nominal if vdd is None else vdd for vdd in args.vdd], args.temp
+    elif args.command == "strike":
+        supplies, temps = [kit.vdd_nominal if args.vdd is None else args.vdd], [args.temp]
+    else:
+        supplies, temps = [kit.vdd_low, kit.vdd_high] if args.vdd is None else [args.vdd], [args.temp]
+    return [Condition(vdd, temp) for vdd in supplies for temp in temps]
+
+
 def _strike(args, kit, netlist):
     each = strikes.case(args.node, args.edge, "read" if args.read else "hold")
     folder = Path(args.out or "build/work/strike")
-    condition = Condition(args.vdd or kit.vdd_nominal, args.temp)
+    [condition] = conditions(args, kit)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = netlist or cell_decks.cell_netlist(folder, kit, args.variant)
     result = cell_runs.single(folder, kit, args.corner, condition, netlist, each, args.variant)
@@ -165,7 +187,7 @@ def _sense(args, kit):
         netlist = Path("build/extracted") / f"{sa.NAME}.spice"
         if not netlist.is_file():
             raise BenchError(f"{netlist} is missing; run signoff's extraction of {sa.NAME} first")
-    supplies = [args.vdd] if args.vdd else [kit.vdd_low, kit.vdd_high]
+    supplies = [condition.vdd for condition in conditions(args, kit)]
     if args.mc is not None:
         if args.corner != "tt":
             raise BenchError("mismatch samples are run at tt only, as in the specification")
@@ -183,8 +205,7 @@ def _sense(args, kit):
         if failed:
             raise BenchError(f"{failed} offsets of the samples could not be measured (see the logs in {folder})")
         return 0
-    conditions = [Condition(vdd, args.temp) for vdd in supplies]
-    runs = offset.run(folder, kit, args.corner, conditions, netlist)
+    runs = offset.run(folder, kit, args.corner, conditions(args, kit), netlist)
     output = (folder / f"offset_{args.corner}.log").read_text()
     failed = False
     for result in runs:

@@ -1,4 +1,7 @@
+import csv
 import dataclasses
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +11,7 @@ from howl.benches.cell import holdcheck, runs as cell_runs
 
 SKY130 = kits.get("sky130")
 SG13G2 = kits.get("ihp-sg13g2")
+ROOT = Path(__file__).parent.parent
 HOT = {"vdd": 1.95, "temp": 125}
 OFF = {"one": {"MN1", "MN4", "MP2", "MP3", "MP5", "MP6"}, "zero": {"MN2", "MN3", "MP1", "MP4", "MP5", "MP6"}}
 FIGURES = "hold_nw = 0.41\nleak_na = 0.21\nhold_nw = 0.42\nleak_na = 0.22\n"
@@ -15,7 +19,8 @@ FIGURES = "hold_nw = 0.41\nleak_na = 0.21\nhold_nw = 0.42\nleak_na = 0.22\n"
 
 @pytest.fixture(scope="module")
 def hot(tmp_path_factory):
-    return {corner: holdcheck.check(tmp_path_factory.mktemp(corner), SKY130, corner=corner, **HOT) for corner in ("tt", "ff")}
+    return {corner: holdcheck.check(tmp_path_factory.mktemp(corner), SKY130, corner=corner, **HOT)
+            for corner in ("tt", "ff")}
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +30,8 @@ def short_access(tmp_path_factory):
     sizes = dataclasses.replace(sizing.load(SKY130), access=sizing.Size(1.26, 0.15))
     netlist = folder / "howl_q10p.spice"
     netlist.write_text(cells.netlist(SKY130, sizes=sizes))
-    return {level: holdcheck.check(folder / f"bitline_{level}", SKY130, corner="ff", netlist=netlist, bitline=level, **HOT)
+    return {level: holdcheck.check(folder / f"bitline_{level}", SKY130, corner="ff", netlist=netlist, bitline=level,
+                                   **HOT)
             for level in runner.LEVELS}
 
 
@@ -136,3 +142,27 @@ def test_sg13g2_bench_loads_the_kit_models(tmp_path):
     figures = cell_runs.run("hold", tmp_path, SG13G2, ("tt",), 1.2, 27)["tt"]
     assert (tmp_path / ".spiceinit").is_file()
     assert all(0 < value < 5 for value in figures["leak_na"]), figures
+
+
+# THE KIT'S SIMULATOR MODE
+
+def test_extracted_hold_agrees_with_signoff_sim(tmp_path):
+    # signoff runs SKY130 in the mode that the kit's spinit sets (ngbehavior=hsa), which moves this
+    # figure by 1.3%, so 0.1% holds only when the bench sets it too.
+    extracted = subprocess.run(["signoff", "extract", "signoff/q10p_sky130.toml", "howl_q10p", "--out",
+                                str(tmp_path / "extract"), "--to", str(tmp_path)],
+                               cwd=ROOT, capture_output=True, text=True)
+    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+    netlist = tmp_path / "howl_q10p.spice"
+    ours = cell_runs.run("hold", tmp_path / "howl", SKY130, ("ff",), 1.95, 125, netlist=netlist)["ff"]["leak_na"]
+    assert "set ngbehavior=hsa" in (tmp_path / "howl" / ".spiceinit").read_text().splitlines()
+
+    simulated = subprocess.run(["signoff", "sim", "signoff/q10p_sky130.toml", "hold", "--corner", "ff_hot",
+                                "--at", "vdd=1.95", "--out", str(tmp_path / "signoff"), "-j", "1"],
+                               cwd=ROOT, capture_output=True, text=True)
+    assert simulated.returncode == 0, simulated.stdout + simulated.stderr
+    assert (tmp_path / "signoff" / "netlists" / "howl_q10p.spice").read_text() == netlist.read_text()
+    with open(tmp_path / "signoff" / "spec" / "values.csv", newline="") as table:
+        theirs = [float(row["value"]) for row in csv.DictReader(table) if row["row"] == "hold_leakage"]
+    assert len(theirs) == 2
+    assert ours == pytest.approx(theirs, rel=1e-3)

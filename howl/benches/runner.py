@@ -18,6 +18,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class OutOfRange(BenchError):
+    pass
+
+
 @dataclass(frozen=True)
 class Condition:
     vdd: float
@@ -30,6 +34,30 @@ class Condition:
     def run(self):
         """The template's view of a standalone run, which sets its own supply and temperature."""
         return {"tag": self.tag, "vdd": f"{self.vdd:g}", "temp": f"{self.temp:g}", "alter": True}
+
+
+def check_range(kit, conditions):
+    """Refuse a supply past the devices' rating and a temperature outside the range that HOWL accepts
+    for the models. Returns a note for each condition outside the specification's range."""
+    notes = []
+    for condition in conditions:
+        vdd, temp = condition.vdd, condition.temp
+        if not vdd > 0:
+            raise OutOfRange(f"a supply of {vdd:g} V is refused: it must be above 0 V")
+        if not vdd <= kit.vdd_max:
+            raise OutOfRange(f"a supply of {vdd:g} V is refused: the {kit.name} devices are rated to "
+                             f"{kit.vdd_max:g} V")
+        low, high = kit.temp_accepted
+        if not low <= temp <= high:
+            raise OutOfRange(f"a temperature of {temp:g} C is refused: HOWL runs the {kit.name} models from "
+                             f"{low:g} to {high:g} C")
+        if not kit.vdd_low <= vdd <= kit.vdd_high:
+            notes.append(f"{vdd:g} V lies outside the specification's supply range of {kit.vdd_low:g} to "
+                         f"{kit.vdd_high:g} V")
+        low, high = kit.temp_spec
+        if not low <= temp <= high:
+            notes.append(f"{temp:g} C lies outside the specification's temperature range of {low:g} to {high:g} C")
+    return list(dict.fromkeys(notes))
 
 
 def signoff_run(vdd):
@@ -87,7 +115,9 @@ def logical(lines):
 # RUNS
 
 def spiceinit(folder, kit):
-    """The kit's .spiceinit in the run folder, where ngspice reads it (SG13G2 loads its OSDI models there)."""
+    """The kit's start-up script as .spiceinit in the run folder, where ngspice reads it. SKY130's sets
+    the simulator mode that its models are written for (ngbehavior=hsa), and SG13G2's loads its OSDI
+    models."""
     text = kit.spiceinit()
     if text:
         (Path(folder) / ".spiceinit").write_text(text)

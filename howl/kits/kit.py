@@ -24,6 +24,7 @@ class Kit:
     vdd_low: float
     vdd_nominal: float
     vdd_high: float
+    vdd_max: float  # the devices' rated supply, 110% of nominal
     model_lib: str
     magic_rc: str
     corners: tuple = ("tt", "ss", "ff", "sf", "fs")
@@ -31,6 +32,10 @@ class Kit:
     size_unit: str = ""  # suffix of W and L in a netlist, where the models take metres
     area_unit: str = ""  # suffix of AD and AS, where the models take square metres
     lib_section: str = "{corner}"  # the model library's section of a process corner
+    temp_spec: tuple = (-45.0, 125.0)  # the specification's temperature range (C)
+    # The kits state no temperature range for their MOS models, whose files give only the nominal
+    # temperature, so HOWL sets this one (C) and refuses a run outside it.
+    temp_accepted: tuple = (-55.0, 150.0)
     extra: dict = field(default_factory=dict)
 
     @property

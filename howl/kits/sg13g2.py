@@ -10,6 +10,7 @@ KIT = Kit(
     vdd_low=1.00,
     vdd_nominal=1.20,
     vdd_high=1.32,
+    vdd_max=1.32,
     model_lib="libs.tech/ngspice/models/cornerMOSlv.lib",
     magic_rc="libs.tech/magic/ihp-sg13g2.magicrc",
     spice_init="libs.tech/ngspice/.spiceinit",

@@ -10,6 +10,8 @@ KIT = Kit(
     vdd_low=1.40,
     vdd_nominal=1.80,
     vdd_high=1.95,
+    vdd_max=1.98,
     model_lib="libs.tech/combined/sky130.lib.spice",
     magic_rc="libs.tech/magic/sky130A.magicrc",
+    spice_init="libs.tech/ngspice/spinit",
 )

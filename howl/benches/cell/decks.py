@@ -34,6 +34,30 @@ WRITE_SETTLE_NS = 500
 WRITE_STEPS = 12
 
 
+# what each printed value stands for, in the order that the decks print them
+STATES = ("stored one", "stored zero")  # A=D=1, then B=C=1
+STARTS = ("from the balanced point", "from a supply ramp")
+WRITES = ("stored one, written to zero", "stored zero, written to one")
+SWEEPS = ("A swept up", "A swept down")
+
+
+def elements(bench):
+    """What each value of a bench's figures stands for, by figure; "" where a figure prints once."""
+    known(bench)
+    if bench in STRIKE:
+        found = {}
+        for each in strike.CASES:
+            for name in strike.counts([each], bench):
+                found.setdefault(name, []).append(f"{each.edge} strike on {each.node.upper()} in {each.bias}")
+        return found
+    if bench == "hold_column":
+        count = COLUMN["cells"]
+        return dict.fromkeys(FIGURES[bench], [f"split {split}, {split} of {count} cells storing 1 on BL"
+                                              for split in range(count + 1)])
+    labels = {"hold": STATES, "rsnm": STATES, "startup": STARTS, "wtrip": WRITES, "ncurve": SWEEPS}.get(bench)
+    return {name: list(labels) if labels else [""] * count for name, count in FIGURES[bench].items()}
+
+
 def known(bench):
     if bench not in FIGURES:
         raise BenchError(f"unknown bench '{bench}'; known benches: {', '.join(sorted(FIGURES))}")

@@ -45,7 +45,7 @@ howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted]
 
 `howl sa latch` runs the offset bench on the sense amplifier's schematic (or extracted) netlist and prints the offset, the hysteresis between the two search sides and the resolve time for each input common mode. Without `--vdd` it runs both supply ends. With `--mc N` it runs N mismatch samples at tt (seeds 1 to N, the header that signoff writes), prints mean and 3 sigma against the Pelgrom hand figure of the input pair, and writes a histogram PNG into the run folder (build/work/sa by default). doc/sa_sky130.md describes the circuit and the bench.
 
-`howl bench NAME` runs one bench on the schematic netlist (or, with `--extracted`, on the netlist that `signoff extract signoff/q10p_sky130.toml howl_q10p` wrote to build/extracted), prints its figures and writes a PNG of its curves into the run folder (build/work/bench by default). The deck loads the models once for the corner and steps through every supply and temperature given, with `alterparam` and `reset`. Mismatch samples are not stepped there. They run under signoff (rows rsnm_mc and wtrip_mc), one sample to a run.
+`howl bench NAME` runs one bench on the schematic netlist (or, with `--extracted`, on the netlist that `signoff extract signoff/q10p_sky130.toml howl_q10p` wrote to build/extracted), prints its figures and writes a PNG of its curves into the run folder (build/work/bench by default). Each value is printed on a line of its own with the cell, kit, corner, supply and temperature, and, where a figure has one value for each, the stored state, write direction, start, sweep, strike case or column split in parentheses, as in `howl_q10p on sky130 tt, 1.8 V, 27 C: rsnm_mv = 292 (stored zero)`. The deck loads the models once for the corner and steps through every supply and temperature given, with `alterparam` and `reset`. Mismatch samples are not stepped there. They run under signoff (rows rsnm_mc and wtrip_mc), one sample to a run.
 
 | bench | figures | row |
 |---|---|---|
@@ -68,7 +68,34 @@ The hold_column deck contains 17 columns of 16 cells, one for each split of the 
 
 rsnm, butterfly and ncurve drive the core gates apart from their nodes, so they rebuild the cell with its gates as ports from the netlist they are given. signoff runs them as commands (`python -m howl.benches.command BENCH`) on the netlist it hands over. The others are plain decks that `howl decks` writes to build/sky130/benches.
 
-Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the known kits. `--kit ihp-sg13g2` builds into build/sg13g2; its benches load the kit's OSDI models through a `.spiceinit` written into the run folder.
+Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the known kits. `--kit ihp-sg13g2` builds into build/sg13g2.
+
+### Supply and temperature of a standalone run
+
+`howl bench`, `howl strike` and `howl sa` check every supply and temperature they are given before anything runs. A point past the devices' rated supply or outside the temperatures that HOWL accepts is refused with a `howl:` line on stderr and exit code 2, as an unknown kit is. A point that lies inside those limits but outside the specification's range is run, and a `note:` line says so.
+
+| limit | SKY130 | SG13G2 | Kit field | outside it |
+|---|---|---|---|---|
+| rated supply of the devices | 1.98 V | 1.32 V | vdd_max | refused |
+| accepted temperature | -55 to 150 C | -55 to 150 C | temp_accepted | refused |
+| specification's supply | 1.4 to 1.95 V | 1.0 to 1.32 V | vdd_low, vdd_high | noted |
+| specification's temperature | -45 to 125 C | -45 to 125 C | temp_spec | noted |
+
+The rated supply is 110% of the nominal supply of SKY130's 1.8 V devices and of SG13G2's low-voltage devices. Neither kit states a temperature range for its MOS models. The SKY130 model files give only the nominal temperature (tnom = 30 C for the 1.8 V devices) and SG13G2's cornerMOSlv.lib only TNOM = 27 C, so the accepted range is our own choice.
+
+### The kit's simulator mode
+
+Every standalone run writes the kit's start-up script into its run folder as `.spiceinit`, where ngspice reads it. On SKY130 this is libs.tech/ngspice/spinit, which sets `ngbehavior=hsa` and `ng_nomodcheck`, the mode in which signoff runs the SKY130 decks. On SG13G2 it is the kit's .spiceinit, which loads the OSDI models.
+
+We ran `howl bench hold --extracted --corner ff --temp 125 --vdd 1.95` on the netlist of `signoff extract signoff/q10p_sky130.toml howl_q10p`, once before the bench took the kit's mode and once after, against `signoff sim signoff/q10p_sky130.toml hold --corner ff_hot --at vdd=1.95`. Both states give the same figure:
+
+| run | leak_na |
+|---|---|
+| `howl bench hold --extracted`, without the kit's mode | 2.5298 nA |
+| `howl bench hold --extracted`, in the kit's mode | 2.5643 nA |
+| `signoff sim` | 2.5643 nA |
+
+tests/test_hold.py repeats this comparison and requires the two to agree within 0.1%.
 
 ## Layout of the repository
 
