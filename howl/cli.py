@@ -6,9 +6,9 @@ from pathlib import Path
 from . import build, cells, kits, sizing
 from .kits.rules import NoRules
 from .benches import catalog
-from .benches.cell import decks as cell_decks, runs as cell_runs, strike as strikes
+from .benches.cell import decks as cell_decks, strike as strikes
 from .benches.runner import BenchError, Condition, OutOfRange, check_range
-from .benches.sa import offset, plots as sa_plots
+from .benches.sa import offset
 from .prims import TileError
 
 
@@ -119,6 +119,9 @@ def main(argv=None):
         elif args.command == "sa":
             return _sense(args, kit)
         elif args.command == "bench":
+            # The runs load Matplotlib for their plots, which would slow every other command, so
+            # only the commands that run benches import them.
+            from .benches.cell import runs as cell_runs
             folder = args.out or "build/work/bench"
             catalog.standalone(args.name)
             result = cell_runs.sweep(args.name, folder, kit, (args.corner,), args.vdd, args.temp, args.variant,
@@ -159,6 +162,7 @@ def conditions(args, kit):
 
 
 def _strike(args, kit, netlist):
+    from .benches.cell import runs as cell_runs
     each = strikes.case(args.node, args.edge, "read" if args.read else "hold")
     folder = Path(args.out or "build/work/strike")
     [condition] = conditions(args, kit)
@@ -179,6 +183,7 @@ def _strike(args, kit, netlist):
 
 
 def _sense(args, kit):
+    from .benches.sa import plots as sa_plots
     from .cells import sa
     folder = Path(args.out or "build/work/sa")
     folder.mkdir(parents=True, exist_ok=True)
