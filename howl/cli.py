@@ -3,7 +3,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, build, cells, kits, sizing
+from . import build, cells, kits, sizing
+from .kits.rules import NoRules
+from .benches import catalog
+from .benches.cell import decks as cell_decks, strike as strikes
+from .benches.runner import BenchError, Condition, OutOfRange, check_range
+from .benches.sa import offset
 from .prims import TileError
 
 
@@ -19,7 +24,7 @@ def main(argv=None):
     cell.add_argument("--no-drc", action="store_true", help="skip Magic's DRC report")
 
     bench = commands.add_parser("bench", help="run one bench on the schematic netlist")
-    bench.add_argument("name", choices=sorted(benches.FIGURES))
+    bench.add_argument("name", choices=sorted(catalog.FIGURES))
     bench.add_argument("--kit", default="sky130")
     bench.add_argument("--variant", default="q10p", choices=sorted(sizing.VARIANTS))
     bench.add_argument("--corner", default="tt")
@@ -74,15 +79,25 @@ def main(argv=None):
         return 2
     out = args.out or kit.build
 
+    # supply and temperature limits
+    if args.command in ("bench", "strike", "sa"):
+        try:
+            notes = check_range(kit, conditions(args, kit))
+        except OutOfRange as error:
+            print(f"howl: {error}", file=sys.stderr)
+            return 2
+        for note in notes:
+            print(f"note: {note}")
+
     try:
         if args.command == "cell" and args.variant == "sa_latch":
-            result = build.sense_amplifier(kit.name, out, args.sizing, drc=not args.no_drc)
+            result = build.sense_amplifier(kit, out, args.sizing, drc=not args.no_drc)
             area = result["width"] * result["height"]
             print(f"{result['name']}: {result['width']:.3f} x {result['height']:.3f} um = {area:.1f} um2 in {out}")
             for rule, count in result["drc"].items():
                 print(f"{result['name']}: magic drc {count} x {rule}")
         elif args.command == "cell":
-            result = build.cell(args.variant, kit.name, out, args.sizing, drc=not args.no_drc)
+            result = build.cell(args.variant, kit, out, args.sizing, drc=not args.no_drc)
             frame = result["frame"]
             print(f"{result['cell']}: {frame.width:.3f} x {frame.height:.3f} um = {frame.width * frame.height:.3f} um2 in {out}")
             for name, findings in result["drc"].items():
@@ -93,27 +108,32 @@ def main(argv=None):
             if args.extracted:
                 netlist = Path("build/extracted") / f"{cells.cell_name(args.variant)}.spice"
                 if not netlist.is_file():
-                    raise benches.BenchError(f"{netlist} is missing; run 'signoff extract "
-                                             f"signoff/{args.variant}_{kit.name}.toml {netlist.stem}' first")
+                    raise BenchError(f"{netlist} is missing; run 'signoff extract "
+                                     f"signoff/{args.variant}_{kit.name}.toml {netlist.stem}' first")
             try:
-                build.kit_rules.get(kit.name)
-            except build.kit_rules.NoRules:
-                raise benches.BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
+                kit.rules
+            except NoRules:
+                raise BenchError(f"the {kit.name} cell is not drawn yet, so its benches cannot run") from None
         if args.command == "strike":
             return _strike(args, kit, netlist)
         elif args.command == "sa":
             return _sense(args, kit)
         elif args.command == "bench":
+            # The runs load Matplotlib for their plots, which would slow every other command, so
+            # only the commands that run benches import them.
+            from .benches.cell import runs as cell_runs
             folder = args.out or "build/work/bench"
-            result = benches.sweep(args.name, folder, kit.name, (args.corner,), args.vdd, args.temp, args.variant,
-                                   netlist, plot=True)
+            catalog.standalone(args.name)
+            result = cell_runs.sweep(args.name, folder, kit, (args.corner,), args.vdd, args.temp, args.variant,
+                                     netlist, plot=True)
+            labels = cell_decks.elements(args.name)
             for (corner, vdd, temp), figures in result.items():
-                if len(result) > 1:
-                    print(f"{corner}, {vdd:g} V, {temp:g} C:")
+                where = f"{cells.cell_name(args.variant)} on {kit.name} {corner}, {vdd:g} V, {temp:g} C"
                 for name, values in figures.items():
-                    print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
+                    for value, label in zip(values, labels[name]):
+                        print(f"{where}: {name} = {value:.6g}" + (f" ({label})" if label else ""))
         elif args.command == "array":
-            result = build.array(args.variant, kit.name, out, args.rows, args.cols, drc=not args.no_drc)
+            result = build.array(args.variant, kit, out, args.rows, args.cols, drc=not args.no_drc)
             bits = args.rows * args.cols
             area = result["width"] * result["height"]
             print(f"{result['name']}: {result['width']:.3f} x {result['height']:.3f} um = {area:.1f} um2, "
@@ -121,24 +141,35 @@ def main(argv=None):
             for rule, count in result["drc"].items():
                 print(f"{result['name']}: magic drc {count} x {rule}")
         elif args.command == "decks":
-            for path in build.bench_decks(kit.name, out):
+            for path in build.bench_decks(kit, out):
                 print(path)
-    except (sizing.SizingError, build.magic.MagicError, build.kit_rules.NoRules, benches.BenchError,
+    except (sizing.SizingError, build.magic.MagicError, NoRules, BenchError,
             TileError) as error:
         print(f"howl: {error}", file=sys.stderr)
         return 1
     return 0
 
 
+def conditions(args, kit):
+    """The supplies and temperatures that a bench, strike or sa command asks for."""
+    if args.command == "bench":
+        supplies, temps = [kit.vdd_nominal if vdd is None else vdd for vdd in args.vdd], args.temp
+    elif args.command == "strike":
+        supplies, temps = [kit.vdd_nominal if args.vdd is None else args.vdd], [args.temp]
+    else:
+        supplies, temps = [kit.vdd_low, kit.vdd_high] if args.vdd is None else [args.vdd], [args.temp]
+    return [Condition(vdd, temp) for vdd in supplies for temp in temps]
+
+
 def _strike(args, kit, netlist):
-    from .benches import strike
-    each = strike.case(args.node, args.edge, "read" if args.read else "hold")
+    from .benches.cell import runs as cell_runs
+    each = strikes.case(args.node, args.edge, "read" if args.read else "hold")
     folder = Path(args.out or "build/work/strike")
-    condition = benches.Condition(args.vdd or kit.vdd_nominal, args.temp)
+    [condition] = conditions(args, kit)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = netlist or benches.cell_netlist(folder, kit.name, args.variant)
-    result = strike.single(folder, kit.name, args.corner, condition, netlist, each, args.variant)
-    charge = strike.DEFAULT_STRIKE["strike_fc"]
+    netlist = netlist or cell_decks.cell_netlist(folder, kit, args.variant)
+    result = cell_runs.single(folder, kit, args.corner, condition, netlist, each, args.variant)
+    charge = strikes.DEFAULT_STRIKE["strike_fc"]
     print(f"{cells.cell_name(args.variant)} on {kit.name} {args.corner}, {condition.vdd:g} V, {condition.temp:g} C: "
           f"{each.edge} strike on {each.node.upper()} in {each.bias}, stored {each.state}")
     for line in result.notes:
@@ -152,7 +183,7 @@ def _strike(args, kit, netlist):
 
 
 def _sense(args, kit):
-    from .benches import offset, plots
+    from .benches.sa import plots as sa_plots
     from .cells import sa
     folder = Path(args.out or "build/work/sa")
     folder.mkdir(parents=True, exist_ok=True)
@@ -160,14 +191,14 @@ def _sense(args, kit):
     if args.extracted:
         netlist = Path("build/extracted") / f"{sa.NAME}.spice"
         if not netlist.is_file():
-            raise benches.BenchError(f"{netlist} is missing; run signoff's extraction of {sa.NAME} first")
-    supplies = [args.vdd] if args.vdd else [kit.vdd_low, kit.vdd_high]
+            raise BenchError(f"{netlist} is missing; run signoff's extraction of {sa.NAME} first")
+    supplies = [condition.vdd for condition in conditions(args, kit)]
     if args.mc is not None:
         if args.corner != "tt":
-            raise benches.BenchError("mismatch samples are run at tt only, as in the specification")
-        samples, spreads = offset.monte_carlo(folder, kit.name, args.mc, supplies, temp=args.temp, netlist=netlist)
+            raise BenchError("mismatch samples are run at tt only, as in the specification")
+        samples, spreads = offset.monte_carlo(folder, kit, args.mc, supplies, temp=args.temp, netlist=netlist)
         print(f"{sa.NAME} on {kit.name} tt, {args.temp:g} C: {args.mc} mismatch samples (seeds 1 to {args.mc})")
-        hand = offset.pelgrom_3sigma(kit.name)
+        hand = offset.pelgrom_3sigma(kit)
         for spread in spreads:
             where = "the row's figure" if spread.vcm is None else f"vcm {spread.vcm:g} V"
             print(f"{spread.vdd:g} V, {where}: mean {spread.mean:.4g} mV, sigma {spread.sigma:.4g} mV, "
@@ -175,12 +206,11 @@ def _sense(args, kit):
                   f"3 sigma over the Pelgrom hand figure of {hand:.4g} mV: {3 * spread.sigma / hand:.3g}")
         failed = sum(result.offsets[position].failed for result in samples.values()
                      for position in range(len(offset.COMMON_MODES)))
-        print(f"plot: {plots.offset_histogram(spreads, folder / 'offset_histogram.png')}")
+        print(f"plot: {sa_plots.offset_histogram(spreads, folder / 'offset_histogram.png')}")
         if failed:
-            raise benches.BenchError(f"{failed} offsets of the samples could not be measured (see the logs in {folder})")
+            raise BenchError(f"{failed} offsets of the samples could not be measured (see the logs in {folder})")
         return 0
-    conditions = [benches.Condition(vdd, args.temp) for vdd in supplies]
-    runs = offset.run(folder, kit.name, args.corner, conditions, netlist)
+    runs = offset.run(folder, kit, args.corner, conditions(args, kit), netlist)
     output = (folder / f"offset_{args.corner}.log").read_text()
     failed = False
     for result in runs:
@@ -195,9 +225,9 @@ def _sense(args, kit):
                   f"resolve_ns = {each.resolve_ns:.4g}")
         print(f"  offset_mv (the flip point of the larger magnitude, as the rows read it) = {result.offset_mv:.4g}")
         trials = [trial for trial in offset.trials(output) if trial[0].endswith(condition.tag)]
-        print(f"  plot: {plots.offset_trials(trials, folder / f'offset_{args.corner}{condition.tag}.png')}")
+        print(f"  plot: {sa_plots.offset_trials(trials, folder / f'offset_{args.corner}{condition.tag}.png')}")
     if failed:
-        raise benches.BenchError("the offset could not be measured at every condition; the notes above say why")
+        raise BenchError("the offset could not be measured at every condition; the notes above say why")
     return 0
 
 

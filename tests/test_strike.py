@@ -5,11 +5,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from howl import benches, build, cli
-from howl.benches import BenchError, strike
+from howl import build, cli, kits
+from howl.benches import catalog, runner
+from howl.benches.cell import decks as cell_decks, runs as cell_runs, strike
+from howl.benches.runner import BenchError
 
 from extracted import DEVICE, net_capacitance
 
+SKY130 = kits.get("sky130")
 ROOT = Path(__file__).parent.parent
 VDD = 1.8
 STEP_FC = strike.QCRIT_MAX_FC / 2 ** strike.QCRIT_STEPS
@@ -44,9 +47,9 @@ def stand_in_run(folder, bench, caps, splits=None, leave_out=(), cases=strike.CA
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stand_in.spice").write_text(stand_in(caps, splits, leave_out))
     deck = folder / f"{bench}.sp"
-    deck.write_text(benches.render(bench, vdd=VDD, preamble=[".include stand_in.spice"], cases=cases))
-    output = benches.simulate(deck, folder)
-    figures = benches.parse(output, strike.counts(cases, bench))
+    deck.write_text(catalog.render(bench, SKY130, vdd=VDD, preamble=[".include stand_in.spice"], cases=cases))
+    output = runner.simulate(deck, folder)
+    figures = runner.parse(output, strike.counts(cases, bench))
     if bench == "qcrit":
         strike.check_figures(output, cases, [""], [figures])
     return figures, output
@@ -66,8 +69,8 @@ def test_every_node_edge_and_bias_once():
     for each in strike.CASES:
         holds = 1 if each.edge == "1to0" else 0
         assert (each.node in each.high) == bool(holds)
-    assert strike.counts(strike.CASES, "strike") == benches.FIGURES["strike"]
-    assert strike.counts(strike.CASES, "qcrit") == benches.FIGURES["qcrit"]
+    assert strike.counts(strike.CASES, "strike") == catalog.FIGURES["strike"]
+    assert strike.counts(strike.CASES, "qcrit") == catalog.FIGURES["qcrit"]
 
 
 @pytest.mark.parametrize("node, edge, bias", [("e", "1to0", "hold"), ("a", "1to1", "hold"), ("a", "0to1", "write")])
@@ -100,7 +103,7 @@ def test_signoff_deck_bisects_the_row_cases_alone(tmp_path):
     row, _ = stand_in_run(tmp_path / "row", "qcrit", caps, cases=strike.SIGNOFF_CASES["qcrit"])
     assert set(row) == {"qcrit_0to1_fc"}
     assert row["qcrit_0to1_fc"] == pytest.approx(whole["qcrit_0to1_fc"], abs=strike.TRIAL_ROUNDING_FC)
-    deck = build.bench_decks("sky130", tmp_path / "decks")
+    deck = build.bench_decks(SKY130, tmp_path / "decks")
     text = next(path for path in deck if path.name == "qcrit.sp").read_text()
     assert re.findall(r"^X(\w+) ", text, re.M) == [f"hold_0to1_{node}" for node in "abcd"]
 
@@ -229,14 +232,14 @@ def test_recovery_flags_each_node(tmp_path, weak):
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
-    return folder, benches.cell_netlist(folder)
+    return folder, cell_decks.cell_netlist(folder, SKY130)
 
 
 @pytest.mark.parametrize("node, edge", [("d", "1to0"), ("c", "0to1")])
 def test_source_carries_the_asked_charge(schematic, node, edge):
     folder, netlist = schematic
     each = strike.case(node, edge, "hold")
-    result = strike.single(folder / each.name, "sky130", "tt", benches.Condition(VDD, 27), netlist, each, plot=False)
+    result = cell_runs.single(folder / each.name, SKY130, "tt", runner.Condition(VDD, 27), netlist, each, plot=False)
     time, data = strike.waveform(result.waves)
     assert strike.charge(time, data["current"]) == pytest.approx(strike.DEFAULT_STRIKE["strike_fc"], rel=0.01)
     before = data[node][np.searchsorted(time, strike.STRIKE_NS * 1e-9) - 1]
@@ -259,11 +262,11 @@ def test_garbled_waveform_fails(tmp_path):
 
 def on_current(folder, width, length):
     deck = Path(folder) / "ion.sp"
-    deck.write_text("\n".join(["on-current of the restoring device", *benches.standalone("sky130", "tt", 27),
+    deck.write_text("\n".join(["on-current of the restoring device", *runner.standalone(SKY130, "tt", 27),
                                f"Vd d 0 {VDD}", f"Vg g 0 {VDD}",
                                f"X1 d g 0 0 sky130_fd_pr__nfet_01v8 W={width} L={length}",
                                ".control", "op", "let ion = -i(vd)", "print ion", ".endc", ".end"]))
-    return benches.parse(benches.simulate(deck, folder), {"ion": 1})["ion"][0]
+    return runner.parse(runner.simulate(deck, folder), {"ion": 1})["ion"][0]
 
 
 def test_critical_charge_against_a_hand_figure(tmp_path):
@@ -283,7 +286,7 @@ def test_critical_charge_against_a_hand_figure(tmp_path):
     current = on_current(tmp_path, size["w"], size["l"])
     hand_fc = (capacitance * VDD / 2 + current * strike.DEFAULT_STRIKE["strike_fall_ps"] * 1e-12) * 1e15
     each = strike.case("a", "0to1", "hold")
-    result = strike.single(tmp_path / "run", "sky130", "tt", benches.Condition(VDD, 27), extracted, each, plot=False)
+    result = cell_runs.single(tmp_path / "run", SKY130, "tt", runner.Condition(VDD, 27), extracted, each, plot=False)
     ratio = result.qcrit_fc / hand_fc
     print(f"C_A {capacitance * 1e15:.2f} fF, I_on {current * 1e6:.1f} uA, hand {hand_fc:.1f} fC, "
           f"bench {result.qcrit_fc:.1f} fC, ratio {ratio:.2f}")
@@ -309,4 +312,4 @@ def test_strike_command_refuses_an_unknown_node(tmp_path, capsys):
 
 def test_strike_bench_refuses_levels(tmp_path):
     with pytest.raises(BenchError, match="sets its own bias"):
-        benches.run("strike", tmp_path, bitline="vdd")
+        cell_runs.run("strike", tmp_path, SKY130, bitline="vdd")
