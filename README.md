@@ -82,7 +82,7 @@ Without `--kit` the kit is sky130. An unknown kit exits non-zero and names the k
 | specification's supply | 1.4 to 1.95 V | 1.0 to 1.32 V | vdd_low, vdd_high | noted |
 | specification's temperature | -45 to 125 C | -45 to 125 C | temp_spec | noted |
 
-Both limits are HOWL's own. The highest supply is 110% of the nominal supply of SKY130's 1.8 V devices (1.8 V) and of SG13G2's low-voltage devices (1.2 V); on SG13G2 it is also the specification's upper supply end. Neither kit states a temperature range for its MOS models: the SKY130 model files give only the nominal temperature (tnom = 30 C for the 1.8 V devices) and SG13G2's cornerMOSlv.lib only TNOM = 27 C, so HOWL accepts -55 to 150 C, 10 C below and 25 C above the specification's range.
+The highest supply stands for the devices' rated maximum, taken as 110% of the nominal supply of SKY130's 1.8 V devices (1.8 V) and of SG13G2's low-voltage devices (1.2 V); no kit document was read for it. On SG13G2 it is also the specification's upper supply end. Neither kit states a temperature range for its MOS models: the SKY130 model files give only the nominal temperature (tnom = 30 C for the 1.8 V devices) and SG13G2's cornerMOSlv.lib only TNOM = 27 C, so HOWL accepts -55 to 150 C, 10 C below and 25 C above the specification's range.
 
 ### The kit's simulator mode
 
