@@ -60,6 +60,8 @@ def by_node(figures, name):
 
 
 QCRIT_NAMES = ("qcrit_1to0_fc", "qcrit_0to1_fc", "qcrit_read_1to0_fc", "qcrit_read_0to1_fc")
+# the four cases that print qcrit_1to0_fc, for the tests that read only that figure
+HOLD_1TO0 = tuple(each for each in strike.CASES if (each.bias, each.edge) == ("hold", "1to0"))
 
 
 # CASES
@@ -111,7 +113,7 @@ def test_signoff_deck_bisects_the_row_cases_alone(tmp_path):
 @pytest.mark.parametrize("small, large", [("a", "d"), ("d", "a")])
 def test_unequal_nodes_in_both_orders(tmp_path, small, large):
     caps = {"a": 100, "b": 100, "c": 100, "d": 100, small: 10, large: 40}
-    figures, _ = stand_in_run(tmp_path, "qcrit", caps)
+    figures, _ = stand_in_run(tmp_path, "qcrit", caps, cases=HOLD_1TO0)
     values = figures["qcrit_1to0_fc"]
     assert strike.least(values, list("abcd")) == (pytest.approx(values["abcd".index(small)]), small)
     assert 0.995 * threshold(10) < values["abcd".index(small)] <= 1.005 * threshold(10) + STEP_FC
@@ -136,7 +138,7 @@ def test_just_past_the_top(tmp_path):
     # A at 560 fF needs 504 fC: not upset at the top. D at 552 fF needs 496.8 fC: upset there. The
     # transient carries the source's charge to about 0.2%, so the thresholds keep 0.7% from the top.
     caps = {"a": 560, "b": 100, "c": 100, "d": 552}
-    figures, output = stand_in_run(tmp_path, "qcrit", caps)
+    figures, output = stand_in_run(tmp_path, "qcrit", caps, cases=HOLD_1TO0)
     hold = by_node(figures, "qcrit_1to0_fc")
     assert hold["a"] == strike.QCRIT_MAX_FC
     assert 0.995 * threshold(552) < hold["d"] < strike.QCRIT_MAX_FC
