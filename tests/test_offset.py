@@ -2,6 +2,7 @@ import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -24,7 +25,7 @@ REPORT_HAND_MV = 12.42  # the hand figure that the spread excerpts in tests/case
 
 
 def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=offset.COMMON_MODES, slope=0.0,
-                slow=1.0, band=0.0, top=1.0, bottom=0.0):
+                slow=1.0, band=0.0, top=1.0, bottom=0.0, full_steps=offset.FULL_STEPS):
     """One run of the deck on the stand-in latch, at 1.8 V."""
     preamble = [f".include {STANDIN}",
                 f".param standin_offset={offset_v} standin_hysteresis={hysteresis_v} standin_tau={tau} "
@@ -32,7 +33,7 @@ def run_standin(folder, offset_v=0.0, hysteresis_v=0.0, tau="20p", common_modes=
                 f"standin_bottom={bottom}"]
     path = Path(folder) / "offset.sp"
     path.write_text(catalog.render("offset", SKY130, preamble=preamble, conditions=[CONDITION],
-                                   common_modes=common_modes))
+                                   common_modes=common_modes, full_steps=full_steps))
     output = runner.simulate(path, folder)
     return offset.parse(output, [CONDITION], common_modes)[0], output
 
@@ -52,6 +53,18 @@ def test_offset_is_the_midpoint_of_both_flip_points(tmp_path, offset_mv, hystere
     if not wide:
         assert result.trials == offset.budget() <= 50
     assert not result.notes or wide
+
+
+def test_gain_search_ends_within_its_finer_bracket(tmp_path):
+    # make pelgrom's gain runs search 12 steps: they place an offset of 0.7 mV within 0.05 mV, where
+    # the row's 8-step search gives the middle of its last bracket, 0.39 mV
+    steps = pelgrom.GAIN_STEPS
+    result, output = run_standin(tmp_path, 0.0007, common_modes=(0.0,), full_steps=steps)
+    assert result.offsets[0].offset_mv == pytest.approx(0.7, abs=offset.RANGE_MV / 2 ** steps / 2)
+    assert result.trials == offset.budget((0.0,), steps)
+    (tmp_path / "row").mkdir()
+    coarse, _ = run_standin(tmp_path / "row", 0.0007, common_modes=(0.0,))
+    assert abs(coarse.offsets[0].offset_mv - 0.7) > offset.RANGE_MV / 2 ** steps
 
 
 @pytest.mark.parametrize("offset_mv, words", [(200.05, "+200 mV decides 0"), (-200.05, "-200 mV decides 1")])
@@ -462,3 +475,22 @@ def test_every_pair_figure_by_hand():
         pelgrom.every_pair_3sigma([1, 0, 0, 0], SKY130)
     with pytest.raises(BenchError):
         pelgrom.every_pair_3sigma([1, float("nan"), 0, 0, 0], SKY130)
+
+
+def test_gain_runs_use_the_finer_search(tmp_path, monkeypatch):
+    # one device on one side of each pair, as the extraction names them
+    devices = [f"X{index} {sorted(terminals)[0]} {gate} {sorted(terminals)[1]} VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+               for index, (_, _, gate, terminals) in enumerate(pelgrom.PAIRS)]
+    netlist = tmp_path / "latch.spice"
+    netlist.write_text("\n".join([".subckt howl_sa_latch INP INN CLK OUTP OUTN VDD VSS", *devices, ".ends howl_sa_latch", ""]))
+    seen = []
+
+    def one_run(folder, kit, corner, conditions, netlist, common_modes, full_steps=offset.FULL_STEPS):
+        seen.append(full_steps)
+        figure = SimpleNamespace(failed=False, offset_mv=0.0)
+        return [SimpleNamespace(offsets=[figure])]
+
+    monkeypatch.setattr(offset, "run", one_run)
+    gains = pelgrom.sensitivities(netlist, tmp_path / "gains", [1.4], SKY130)
+    assert len(gains[1.4]) == len(pelgrom.PAIRS)
+    assert seen and set(seen) == {pelgrom.GAIN_STEPS}

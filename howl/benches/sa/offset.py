@@ -51,28 +51,30 @@ SEARCHED = ("seed_low", "seed_high", "end_low", "end_high", "bisect")  # trial k
 NOTE = re.compile(r"^offset(\w*): (.*)$")
 
 
-def context(common_modes=COMMON_MODES):
+def context(common_modes=COMMON_MODES, full_steps=FULL_STEPS):
+    seeded_mv = RANGE_MV / 2 ** (full_steps - SEEDED_STEPS)
     edge_mid = RESET_NS + EDGE_PS / 2000
     release = RESET_NS - RELEASE_PS / 1000
     return {"t": {"reset_ns": f"{RESET_NS:g}", "edge_ps": f"{EDGE_PS:g}", "step_ps": f"{STEP_PS:g}",
                   "release_ps": f"{RELEASE_PS:g}", "release_ns": f"{release - 0.001:g}", "released_ns": f"{release:g}",
                   "stop_ns": f"{RESET_NS + EDGE_PS / 1000 + EVALUATE_NS:g}", "edge_mid_ns": f"{edge_mid:g}"},
             "load_ff": f"{LOAD_FF:g}", "bitline_ff": f"{BITLINE_FF:g}", "common_modes": [f"{vcm:g}" for vcm in common_modes],
-            "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{SEEDED_MV / 1000:g}", "bracket_mv": f"{2 * SEEDED_MV:g}",
-            "full_steps": FULL_STEPS, "seeded_steps": SEEDED_STEPS, "resolve": f"{RESOLVE_MV / 1000:g}",
+            "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{seeded_mv / 1000:g}", "bracket_mv": f"{2 * seeded_mv:g}",
+            "full_steps": full_steps, "seeded_steps": SEEDED_STEPS, "resolve": f"{RESOLVE_MV / 1000:g}",
             "resolve_mv": f"{RESOLVE_MV:g}", "resolved_high": f"{RESOLVED:g}", "resolved_low": f"{RESOLVED_LOW:g}", "failed": f"{FAILED:g}"}
 
 
-def render(kit, vdd=None, preamble=(), conditions=(), common_modes=COMMON_MODES):
-    """The offset deck. With no preamble it is the signoff deck, which signoff completes."""
+def render(kit, vdd=None, preamble=(), conditions=(), common_modes=COMMON_MODES, full_steps=FULL_STEPS):
+    """The offset deck. With no preamble it is the signoff deck, which signoff completes. full_steps
+    sets the search's resolution, 400 mV / 2**full_steps."""
     vdd, planned = deck_runs(kit, vdd, conditions)
     return render_template(FOLDER, "offset", cell=sa.NAME, vdd=f"{vdd:g}", preamble=list(preamble), runs=planned,
-                           **context(common_modes))
+                           **context(common_modes, full_steps))
 
 
-def budget(common_modes=COMMON_MODES):
+def budget(common_modes=COMMON_MODES, full_steps=FULL_STEPS):
     """Transients of one run when the high side's bracket holds its flip point."""
-    return len(common_modes) * (2 + FULL_STEPS + 2 + SEEDED_STEPS + 2)
+    return len(common_modes) * (2 + full_steps + 2 + SEEDED_STEPS + 2)
 
 
 # FIGURES OF A RUN
@@ -202,7 +204,8 @@ def netlist_file(folder, kit):
     return path
 
 
-def run(folder, kit, corner="tt", conditions=(Condition(1.8, 27),), netlist=None, common_modes=COMMON_MODES):
+def run(folder, kit, corner="tt", conditions=(Condition(1.8, 27),), netlist=None, common_modes=COMMON_MODES,
+        full_steps=FULL_STEPS):
     """Offset figures at one corner without mismatch, for each condition in one ngspice run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -210,7 +213,8 @@ def run(folder, kit, corner="tt", conditions=(Condition(1.8, 27),), netlist=None
     spiceinit(folder, kit)
     preamble = standalone(kit, corner, conditions[0].temp, netlist)
     path = folder / f"offset_{corner}.sp"
-    path.write_text(render(kit, preamble=preamble, conditions=list(conditions), common_modes=common_modes))
+    path.write_text(render(kit, preamble=preamble, conditions=list(conditions), common_modes=common_modes,
+                           full_steps=full_steps))
     return parse(simulate(path, folder), list(conditions), common_modes)
 
 

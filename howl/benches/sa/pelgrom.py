@@ -33,6 +33,9 @@ PAIRS = (
     ("reset", "n", "clkb", frozenset({"x", "VSS"})),
 )
 SHIFT_MV = 10.0
+# The gain runs search to 400 mV / 2**12 = 0.098 mV, a hundredth of the shift, so that the smaller
+# gains (under 0.1) are not lost in the row's 1.56 mV search step.
+GAIN_STEPS = 12
 BAND = 1.4  # the measured 3 sigma must be within this factor of the figure with every pair
 
 
@@ -110,7 +113,8 @@ def sensitivities(netlist, folder, supplies, kit):
         run_folder = folder / f"{name}_{vdd:g}v".replace(".", "p")
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "netlist.spice").write_text(decks[name])
-        result = offset.run(run_folder, kit, "tt", [Condition(vdd, 27.0)], run_folder / "netlist.spice", (0.0,))[0]
+        result = offset.run(run_folder, kit, "tt", [Condition(vdd, 27.0)], run_folder / "netlist.spice", (0.0,),
+                            full_steps=GAIN_STEPS)[0]
         if result.offsets[0].failed:
             raise BenchError(f"the offset could not be measured for {name} at {vdd:g} V ({run_folder})")
         return point, result.offsets[0].offset_mv

@@ -128,36 +128,38 @@ The figures below come from `offset.run(folder, "sky130", corner, [Condition(1.4
 | ss_cold | 0.244 | 10.596 | 0.195 | 0.195 |
 | tt | 0.146 | 0.146 | 0.195 | 0.195 |
 
-signoff's own run in the Results below reads 10.30 mV at ss_cold, 1.4 V, three search steps under this standalone figure, and the same 9.33 mV at sf_cold; the cause of that difference was not looked into. At sf_cold and ss_cold, 1.4 V, 4 to 7 of the 14 or 15 search trials of each side are unresolved, and the row now reads the edge of the unresolved band (+9.33 mV at sf_cold, 50 mV of common mode). At tt, 1.4 V one trial of each side, within 0.05 mV of its flip point, is unresolved and leaves the figures as they were. Every resolve_ns moves by 0.2 ps or less. The signoff run in the Results below covers every corner and the Monte Carlo rows with this deck.
+signoff's run of commit 61667ec read 10.30 mV at ss_cold, 1.4 V, three search steps under this standalone figure, and the same 9.33 mV at sf_cold; the cause of that difference was not looked into. At sf_cold and ss_cold, 1.4 V, 4 to 7 of the 14 or 15 search trials of each side are unresolved, and the row now reads the edge of the unresolved band (+9.33 mV at sf_cold, 50 mV of common mode). At tt, 1.4 V one trial of each side, within 0.05 mV of its flip point, is unresolved and leaves the figures as they were. Every resolve_ns moves by 0.2 ps or less. The signoff run of commit 61667ec covered every corner and the Monte Carlo rows with this deck and its 0.1 mV search; the Results below come from the 1.56 mV search.
 
 ## Results
 
-From `signoff run signoff/sa_sky130.toml` on the released layout with the deck that decides on resolved outputs (SIGNOFF OPEN, run on cores 0 to 4, spec 79 s; drc, lvs, pex, lef, rebuilt, lock and both rows pass, and the fault is open).
+From `signoff run signoff/sa_sky130.toml` in the clean-clone CI of commit 99e674f (`taskset -c 0,1 bash .ci/run` with an empty HOME, the four configurations side by side; SIGNOFF OPEN: drc, lvs, pex, lef, rebuilt, lock and both rows pass, and the fault is open). The offset search there ends within 1.56 mV (doc/ci.md).
 
 | row | figure | limit |
 |---|---|---|
-| sa_offset, tt, 1.4 V, 40 samples | -14.85 to +16.46 mV | -50 to +50 mV |
-| sa_offset, tt, 1.95 V, 40 samples | -19.31 to +21.08 mV | -50 to +50 mV |
-| sa_offset_corners, 18 points | +0.146 to +10.30 mV (ss_cold, 1.4 V) | -50 to +50 mV |
+| sa_offset, tt, 1.4 V, 40 samples | -15.71 to +17.47 mV | -50 to +50 mV |
+| sa_offset, tt, 1.95 V, 40 samples | -20.03 to +21.98 mV | -50 to +50 mV |
+| sa_offset_corners, 18 points | +0.781 to +10.16 mV (ss_cold, 1.4 V) | -50 to +50 mV |
 
-| corner | offset at 1.4 V (mV) | hysteresis at 1.4 V (mV) | resolve at 1.4 V (ns) | offset at 1.95 V (mV) | resolve at 1.95 V (ns) |
-|---|---|---|---|---|---|
-| tt | 0.146 | -0.05 | 1.163 | 0.195 | 0.523 |
-| ss_cold | 10.303 | -19.63, -20.41 | 1.977 | 0.195 | 0.630 |
-| ss_hot | 0.146 | -0.05 | 1.216 | 0.195 | 0.622 |
-| ff_cold | 0.635 | -0.83, -1.03 | 1.125 | 0.195 | 0.443 |
-| ff_hot | 0.146 | -0.05 | 0.769 | 0.195 | 0.438 |
-| sf_cold | 9.326 | -14.06, -18.36 | 2.025 | 0.195 | 0.540 |
-| sf_hot | 0.146 | -0.05 | 0.966 | 0.195 | 0.513 |
-| fs_cold | 3.564 | -6.84, -6.74 | 1.327 | 0.195 | 0.524 |
-| fs_hot | 0.146 | -0.05 | 0.984 | 0.195 | 0.527 |
+| corner | offset at 1.4 V (mV) | hysteresis at 1.4 V (mV) | resolve at 1.4 V (ns) | offset at 1.95 V (mV) | hysteresis at 1.95 V (mV) | resolve at 1.95 V (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.781 | -0.78 | 1.163 | 0.781 | -0.78 | 0.523 |
+| ss_cold | 10.156 | -20.31 | 1.978 | 0.781 | -0.78 | 0.631 |
+| ss_hot | 0.781 | -0.78 | 1.217 | 0.781 | -0.78 | 0.622 |
+| ff_cold | 0.781 | -0.78 | 1.126 | 0.781 | -0.78 | 0.443 |
+| ff_hot | 0.781 | -0.78 | 0.769 | 0.781 | -0.78 | 0.438 |
+| sf_cold | 8.594 | -14.06, -17.19 | 2.025 | 0.781 | -0.78 | 0.540 |
+| sf_hot | 0.781 | -0.78 | 0.967 | 0.781 | -0.78 | 0.513 |
+| fs_cold | 3.906 | -7.81 | 1.327 | 0.781 | -0.78 | 0.525 |
+| fs_hot | 0.781 | -0.78 | 0.985 | 0.781 | -0.78 | 0.527 |
 
-The offsets are the row's figure. The hysteresis is given for the common modes of 0 and 50 mV where they differ. The resolve times are the slower common mode (50 mV above the precharge level everywhere). At 1.95 V the hysteresis is one search step (+0.05 mV) at every corner. At 1.4 V and -45 C the latch leaves small inputs unresolved at the end of the 3 ns phase, and each side's flip point moves out to the edge of that band. The band is widest at ss and sf, -45 C, where the row reads +10.30 and +9.33 mV against 0.244 mV on the deck that read V(Y) > V(X) (`signoff run signoff/sa_sky130.toml` on commit 18080cd). Those runs take 62 transients instead of 48, because the high side's bracket no longer holds its flip point. The Monte Carlo row at tt hardly moves, since at tt the band is under one search step.
+The offsets are the row's figure. The hysteresis is given for the common modes of 0 and 50 mV where they differ. The resolve times are the slower common mode (50 mV above the precharge level everywhere). Where the latch resolves every trial, the hysteresis is one search step (-0.78 mV) and the offset half a step: each side ends on a bracket of 1.56 mV, and the row's figure is the flip point of larger magnitude. At 1.4 V and -45 C the latch leaves small inputs unresolved at the end of the 3 ns phase, and each side's flip point moves out to the edge of that band. The band is widest at ss and sf, -45 C, where the row reads +10.16 and +8.59 mV against 0.244 mV on the deck that read V(Y) > V(X) (`signoff run signoff/sa_sky130.toml` on commit 18080cd).
 
-The input_pair_unmatched fault (MPI2 20% wider in the description, so in layout and schematic) is not caught. It moves the mean offset by -24.1 mV at 1.95 V and by -5.6 mV at 1.4 V, and the row reads -45.10 to -1.30 mV at 1.95 V and -22.30 to +12.76 mV at 1.4 V, inside the limits. The cross-coupled PMOS take over the currents into X and Y early in the evaluation, so the input devices' own width counts less than their threshold. With 0.35 um input devices the fault read -68.87 mV on the earlier bench, but that pair resolves too slowly on floating bitlines. The fault is kept and listed in signoff/pending, and the latch is not weakened to catch it.
+The run of commit 61667ec, with the 0.1 mV search, read -14.85 to +16.46 mV at 1.4 V, -19.31 to +21.08 mV at 1.95 V and at most +10.30 mV over the corners (`signoff run signoff/sa_sky130.toml`, SIGNOFF OPEN). Its 40 samples at each supply end, run again in the clean-clone CI of 61667ec on 2026-12-25, were compared sample by sample with those of 99e674f: every one of the 80 offsets moved by 0.73 mV or less, within half of the new search's last bracket. 73 moved away from zero, 2 towards it and 5 not at all, so the coarser search widens the spread (3 sigma from 15.66 to 16.59 mV at 1.4 V and from 20.2 to 21.0 mV at 1.95 V, `make pelgrom` in each CI) and errs against the latch.
+
+The input_pair_unmatched fault (MPI2 20% wider in the description, so in layout and schematic) is not caught. In the fault run of the same CI it moves the mean offset by -24.6 mV at 1.95 V and by -5.8 mV at 1.4 V, and the row reads -45.50 to -1.65 mV at 1.95 V and -23.10 to +13.29 mV at 1.4 V, inside the limits (the 0.1 mV search of 61667ec read -24.1 and -5.6 mV, -45.10 to -1.30 and -22.30 to +12.76 mV). The cross-coupled PMOS take over the currents into X and Y early in the evaluation, so the input devices' own width counts less than their threshold. With 0.35 um input devices the fault read -68.87 mV on the earlier bench, but that pair resolves too slowly on floating bitlines. The fault is kept and listed in signoff/pending, and the latch is not weakened to catch it.
 
 ## Cross-checks
 
 - tests/test_offset.py puts a 20 mV source in series with the gates of MPI1 on the schematic at tt, 1.8 V, and the offset moves by -20 mV within 10%.
-- `make pelgrom` compares each supply end's 3 sigma with two hand figures. Against the input pair's Pelgrom figure of 14.85 mV the ratios are 1.05 at 1.4 V and 1.36 at 1.95 V (within the factor of two). The second figure weights each pair's Pelgrom sigma (A_VT 5.856 mV um for the PMOS, 3.356 mV um for the NMOS) by how far a 10 mV threshold shift on one side moves the offset of the extracted netlist at tt (gains 1.0, 0.44, 0.04 and under 0.01 at 1.4 V and 1.0, 0.57, 0.15 and under 0.03 at 1.95 V for the input, cross-coupled PMOS, cross-coupled NMOS and resets). It gives 17.45 and 19.43 mV, and the measured spread of the signoff run in the Results is 0.90 and 1.04 times it, within the factor of 1.4 that catches a halved or doubled spread.
-- `howl sa latch --extracted --mc 40` draws its samples with seeds 1 to 40 and the same model lines as signoff. signoff runs ngspice in its hsa compatibility mode (its logs say so), and that draws other samples for the same seed, so the two are compared as spreads, not sample by sample. On the released layout howl's samples give a sigma of 5.90 mV at 1.4 V and 7.71 mV at 1.95 V for the row's figure (means -1.48 and -1.33 mV), against signoff's 5.19 and 6.73 mV (means +0.81 and +0.89 mV), 14% and 15% apart.
+- `make pelgrom` compares each supply end's 3 sigma with two hand figures. For the run in the Results (3 sigma 16.59 mV at 1.4 V and 21.0 mV at 1.95 V) the ratios against the input pair's Pelgrom figure of 14.85 mV are 1.12 and 1.41 (within the factor of two); the run of 61667ec gave 1.05 and 1.36. The second figure weights each pair's Pelgrom sigma (A_VT 5.856 mV um for the PMOS, 3.356 mV um for the NMOS) by how far a 10 mV threshold shift on one side moves the offset of the extracted netlist at tt (gains 1.0, 0.44, 0.04 and under 0.01 at 1.4 V and 1.0, 0.57, 0.15 and under 0.03 at 1.95 V for the input, cross-coupled PMOS, cross-coupled NMOS and resets). It gives 17.45 and 19.43 mV, and the measured spread of the signoff run in the Results is 0.951 and 1.08 times it, within the factor of 1.4 that catches a halved or doubled spread (`python -m howl.benches.sa.pelgrom` on that run's values and extracted netlist). The gain runs search to 0.098 mV (12 steps), finer than the row's 1.56 mV: with the row's search the cross-coupled NMOS gain at 1.4 V read 0.078, one search step over the 10 mV shift, against 0.039.
+- `howl sa latch --extracted --mc 40` draws its samples with seeds 1 to 40 and the same model lines as signoff, and since howl's runs take the kit's start-up script (ngbehavior=hsa, README) it draws the same samples. Run on the extracted netlist of the Results' signoff run (`howl sa latch --extracted --mc 40` from the commit that adds this sentence), all 80 offsets equal signoff's to the printed digit: mean 0.879 mV and sigma 5.53 mV at 1.4 V, 0.977 and 7.00 mV at 1.95 V. Before howl's runs took the kit's mode, the same seeds drew other samples, and the two were compared as spreads (sigma 5.90 and 7.71 mV in howl against 5.19 and 6.73 mV in signoff, 14% and 15% apart).
