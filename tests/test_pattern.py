@@ -64,3 +64,16 @@ def test_garbled_line_fails(bad):
 def test_printed_count_must_match_the_reads():
     with pytest.raises(BenchError):
         pattern.check(lines({(2, 0): -120.0}), 16, 16, 0)
+
+
+def test_largest_time_steps_are_the_compared_ones():
+    # the pattern deck's 50 ps was compared with 20 ps at the ten signoff points (doc/array_sky130.md);
+    # the read bench, whose row is a time of 30 to 200 ps, keeps 10 ps
+    import re
+    from howl import kits
+    from howl.benches import catalog
+    from howl.benches.array import decks
+    kit = kits.get("sky130")
+    steps = {bench: re.findall(r"^tran \S+ \S+ 0 (\S+)p$", catalog.render(bench, kit), re.M) for bench in ("pattern", "read")}
+    assert steps == {"pattern": ["50"], "read": ["10"]}
+    assert decks.PATTERN_MAX_STEP_PS == 50

@@ -13,6 +13,10 @@ FIGURES = {
 }
 # These decks drive a whole array (howl_<variant>_<rows>x<cols>).
 ARRAY_SIZE = (16, 16)
+# The pattern run's largest time step. The row reads the sign of splits of 344 mV or more at the end of
+# 2 ns reads, and at 50 ps the ten signoff points read the same bits with every split within 10 mV
+# (1.2%) of the run at 20 ps, in half the CPU time (doc/array_sky130.md, pattern time step).
+PATTERN_MAX_STEP_PS = 50
 # The run ends 2.1 ns after the WL edge, past the read_split limit of 2 ns, so that a column that
 # does not split prints more than the limit.
 READ = {"wl_edge_ps": 100, "wl_start": 0.5, "pch_start": 0.2, "pch_edge_ps": 50, "pch_w": 1.0, "pch_l": 0.15,
@@ -58,5 +62,5 @@ def render(bench, kit, variant="q10p", vdd=None, preamble=(), conditions=(), row
         context |= {"cycles": cycles, "initial": lambda row, column: pattern.initial(rows, cols, row, column),
                     "gap": pattern.GAP_NS, "edge_ps": pattern.EDGE_PS, "split_mv": pattern.SPLIT_MV,
                     "stop": round(cycles[-1].end + pattern.GAP_NS + pattern.EDGE_PS / 1000, 6),
-                    "step_ps": 10, "max_step_ps": 20}
+                    "step_ps": 10, "max_step_ps": PATTERN_MAX_STEP_PS}
     return render_template(FOLDER, bench, vdd=f"{vdd:g}", preamble=list(preamble), runs=planned, **context)

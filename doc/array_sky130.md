@@ -76,6 +76,25 @@ Every cycle precharges all bitlines to VSS for 1 ns, releases them, and drives t
 | sf, -45 C | 0 | 344 | 0 | 1559 |
 | fs, -45 C | 0 | 825 | 0 | 1779 |
 
-The pattern row is met at its five corners and both supply ends. The least split, 344 mV at sf, -45 C, 1.4 V, is where the access device is weakest. Each run takes under a minute.
+The pattern row is met at its five corners and both supply ends. The least split, 344 mV at sf, -45 C, 1.4 V, is where the access device is weakest. The table comes from the run with a largest time step of 20 ps; the step is now 50 ps (below).
+
+### Pattern time step
+
+The pattern run held its time step to 20 ps or less over 59 ns, which is 3192 time points and most of its CPU time. The read windows are 2 ns long, the bench's edges are corners of PWL sources, where ngspice places a time point anyway, and the row reads only the sign of splits of 344 mV or more. The ten pattern decks that signoff wrote in the clean-clone CI of 99e674f were run again with ngspice in the kit's mode (the kit's spinit as .spiceinit), one run a core, with only the largest step of the tran line changed:
+
+| corner, supply | least split at 20 ps (mV) | least split at 50 ps (mV) | largest change of a read's split (mV) | user CPU at 50 ps (s) |
+|---|---|---|---|---|
+| tt, 1.4 V | 785.1 | 780.5 | 4.73 (0.58%) | 37.4 |
+| tt, 1.95 V | 1717.7 | 1720.5 | 2.79 (0.16%) | 37.8 |
+| ss, -45 C, 1.4 V | 472.0 | 469.0 | 3.47 (0.66%) | 36.5 |
+| ss, -45 C, 1.95 V | 1647.0 | 1649.5 | 2.53 (0.15%) | 36.9 |
+| ff, 125 C, 1.4 V | 1093.7 | 1093.7 | 0.35 (0.03%) | 38.3 |
+| ff, 125 C, 1.95 V | 1780.5 | 1781.9 | 2.87 (0.16%) | 45.8 |
+| sf, -45 C, 1.4 V | 344.2 | 347.2 | 3.64 (0.96%) | 51.1 |
+| sf, -45 C, 1.95 V | 1558.5 | 1563.2 | 4.69 (0.30%) | 41.7 |
+| fs, -45 C, 1.4 V | 824.8 | 815.0 | 10.03 (1.19%) | 37.0 |
+| fs, -45 C, 1.95 V | 1779.2 | 1778.5 | 3.18 (0.18%) | 37.4 |
+
+Every run reads every bit right (failed_bits 0) at both steps. At 20 ps the same decks took 86.9 and 87.2 s of user CPU at sf, -45 C, 1.4 V and ff, 125 C, 1.95 V, so 50 ps halves the run. A step of 100 ps, tried at those two points (31.7 and 32.4 s), moved the last read's split by 8.5 and 8.4 mV, and was not taken. The read bench keeps its 10 ps step, because read_split is a time of 30 to 200 ps.
 
 The tap_column_removed fault (tests/faults/tap_column_removed.patch) leaves the second tap column out of the array's instances and schematic together. signoff's drc catches it: Magic reports LU.3 at 768 places and LU.2 at 512 for the cells beside the gap, and both decks also report the n-well and metal-1 spacing across the empty 0.7 um gap.
