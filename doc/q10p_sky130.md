@@ -162,7 +162,7 @@ A strike is the ngspice source `EXP(0 I0 td tr td tf)` with I0 = Q/(tf - tr), ri
 
 The strike bench (howl/benches/cell/strike.sp.j2) prints `recovered` for each 1-to-0 strike in hold, which the binding row strike_1to0 judges: 1 when 2 ns after the strike every node is within 10% of VDD of its value just before the strike. `recovered_read` is the same test in read bias, against the read-bias values while WL is still active, and feeds the project's stretch row strike_read. `recovered_0to1` is printed for every node in hold and then in read and gates nothing. `settle_ns` is the time from the strike to the last moment any node was outside that band, for each hold strike; a cell still outside at the end of the 10 ns run prints 8 ns and says so in its log.
 
-The qcrit bench (howl/benches/cell/qcrit.sp.j2) bisects the charge of all 16 cases in the same transients: 0 fC first (a case upset there prints 0), then 500 fC (a case not upset there prints 500 and says so), then ten halvings, so the printed figure, the least charge seen to upset the cell, lies within 0.49 fC above the critical charge. An upset is any of the four nodes not back within 10% of VDD of its stored value 5 ns after the strike; in read the test comes 5 ns after WL is back at VDD, against the values before the WL edge. Both benches compute their flags from the node vectors in the control block and hold no .meas, so no measure can miss.
+The qcrit bench (howl/benches/cell/qcrit.sp.j2) bisects the charge of its cases in the same transients, all 16 in `howl bench qcrit` and `howl strike`, and in the signoff deck only the four 0-to-1 cases in hold that qcrit_ratio reads (doc/ci.md): 0 fC first (a case upset there prints 0), then 500 fC (a case not upset there prints 500 and says so), then ten halvings, so the printed figure, the least charge seen to upset the cell, lies within 0.49 fC above the critical charge. An upset is any of the four nodes not back within 10% of VDD of its stored value 5 ns after the strike; in read the test comes 5 ns after WL is back at VDD, against the values before the WL edge. Both benches compute their flags from the node vectors in the control block and hold no .meas, so no measure can miss.
 
 ### Results at 50 fC
 
