@@ -6,7 +6,7 @@ howl_q10p_16x16 is 256 howl_q10p cells in 16 rows and 16 columns with tap column
 
 `howl.prims.tile` places the cell in a grid. Every odd row is upside down, so that neighbouring rows share the VSS rail at one edge and the n-well at the other, and instances are named r<row>c<column> (cells) and r<row>t<index> (taps). The bitcell keeps every shape at least half its spacing from the VSS edge for this, which set the cell's height to 4.29 um.
 
-Our tap cell (howl_tap_q10p, 0.7 um wide) ties the n-well and the substrate and carries the rails. The n-well runs along the rows, so the taps are stacked into columns. They stand at both edges of the array and between groups of cell columns, with the fewest groups that keep every diffusion within 15 um of a tie. That reach is LU.2 and LU.3 of Magic's full SKY130 rules. A group of k cells of width W puts its middle k W / 2 from the groups' edges, plus 0.18 um from the tap cell's edge to its tie (`tap_groups` in howl/prims/tile.py). With W = 4.18 um at most 7 cells fit, so the 16 columns take 3 groups of 6, 5 and 5. Removing an inner tap column leaves 11 cells between ties (23.2 um at the middle), and removing an outer one leaves 6 cells reaching a single tie (25.3 um).
+The project's tap cell (howl_tap_q10p, 0.7 um wide) ties the n-well and the substrate and carries the rails. The n-well runs along the rows, so the taps are stacked into columns. They stand at both edges of the array and between groups of cell columns, with the fewest groups that keep every diffusion within 15 um of a tie. That reach is LU.2 and LU.3 of Magic's full SKY130 rules. A group of k cells of width W puts its middle k W / 2 from the groups' edges, plus 0.18 um from the tap cell's edge to its tie (`tap_groups` in howl/prims/tile.py). With W = 4.18 um at most 7 cells fit, so the 16 columns take 3 groups of 6, 5 and 5. Removing an inner tap column leaves 11 cells between ties (23.2 um at the middle), and removing an outer one leaves 6 cells reaching a single tie (25.3 um).
 
 | figure | value |
 |---|---|

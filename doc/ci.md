@@ -142,7 +142,7 @@ Every row is judged at the same corners, supply ends and sample counts as before
 
 ## Final run
 
-Commit 0f4cce3 (the after run's tree with the pattern step cut and the strike tests' cut), clean clone, empty HOME, `taskset -c 0,1 bash .ci/run`, from 2026-12-25 00:56 UTC, alone on the machine but for the calibration sweep on core 6. It passed (exit 0) with the same verdicts, 503 tests passed and 2 listed misses.
+Commit 0f4cce3 (the after run's tree with the strike tests' cut, the finer gain search of `make pelgrom` and the pattern step cut), clean clone, empty HOME, `taskset -c 0,1 bash .ci/run`, from 2026-12-25 00:56 UTC, alone on the machine but for the calibration sweep on core 6. It passed (exit 0) with the same verdicts, 503 tests passed and 2 listed misses.
 
 | figure | final run |
 |---|---|

@@ -74,7 +74,7 @@ The feedback_rewired copy is not DRC-clean (its new gate contact stands closer t
 
 ### Random-draw survivors
 
-A random draw plants one fault in the schematic (one device's W halved, L doubled, gate stuck off or on, or the device removed) and runs every binding row at all 18 points against the clean schematic's own figures. Two draws of eight faults each, made with benches written apart from the project's, caught 13 of the 15 valid ones (one fault was a width under the kit's least), and their seeds are the ones given here. A draw is a score and gates nothing, so its survivors stand in signoff/pending under random_draw keys with their seeds rather than as faults of the configuration. We ran both survivors again with `howl.benches.cell.runs.sweep` on the schematic, clean and with the fault: rsnm, wtrip and strike at the nine corners and both supply ends, hold at ff, 125 C, 1.95 V, and rsnm_mc and wtrip_mc over 40 mismatch samples at tt, 1.4 V. The Monte Carlo rows ran on the schematic before it carried drain and source areas, and the rest on both schematics.
+A random draw plants one fault in the schematic (one device's W halved, L doubled, gate stuck off or on, or the device removed) and runs every binding row at all 18 points against the clean schematic's own figures. Two draws of eight faults each, made with benches written apart from the project's, caught 13 of the 15 valid ones (one fault was a width under the kit's least), and their seeds are the ones given here. A draw is a score and gates nothing, so its survivors stand in signoff/pending under random_draw keys with their seeds rather than as faults of the configuration. Both survivors were run again with `howl.benches.cell.runs.sweep` on the schematic, clean and with the fault: rsnm, wtrip and strike at the nine corners and both supply ends, hold at ff, 125 C, 1.95 V, and rsnm_mc and wtrip_mc over 40 mismatch samples at tt, 1.4 V. The Monte Carlo rows ran on the schematic before it carried drain and source areas, and the rest on both schematics.
 
 | row, least figure | clean schematic | MN2 at 0.50/0.30 (seed 1224) | MP3 at 0.42/0.50 (seed 20261224) |
 |---|---|---|---|
@@ -86,7 +86,7 @@ A random draw plants one fault in the schematic (one device's W halved, L double
 | strike_1to0, slowest settle, W and L only (ns) | 1.01, A at sf, -45 C, 1.4 V; C and D flip at fs, 125 C, 1.4 V | 1.03; the same flips | 1.45, B at sf, -45 C, 1.4 V; C flips at fs, 125 C, 1.4 V |
 | strike_1to0, slowest settle, drawn areas (ns) | 1.36, A and B at sf, -45 C, 1.4 V | 1.36 | B not back at sf, -45 C, 1.4 V (2.08) |
 
-MN2 pulls C down while A is high. We do not expect a row to see it at twice its length. In the kit's models the 0.15 um NMOS has a higher threshold than a 0.30 um one, so the longer MN2 keeps 64 to 75% of its on current and conducts more near threshold. In hold it holds C low only against MP2, which is off, and in the write to one it must pull C down after A rises, which costs at most 2.4 mV of write trip. The change is a mismatch between schematic and layout: netgen with the kit's setup file, run on its own against the extracted cell, reports it as a length error.
+MN2 pulls C down while A is high. No row is expected to see it at twice its length. In the kit's models the 0.15 um NMOS has a higher threshold than a 0.30 um one, so the longer MN2 keeps 64 to 75% of its on current and conducts more near threshold. In hold it holds C low only against MP2, which is off, and in the write to one it must pull C down after A rises, which costs at most 2.4 mV of write trip. The change is a mismatch between schematic and layout: netgen with the kit's setup file, run on its own against the extracted cell, reports it as a length error.
 
 MP3 alone recharges B after a 1-to-0 strike on B in hold, so strike_1to0 should see it at twice its length, and it does once the nodes carry their junctions. The draw's schematic, with W and L only, let B settle in 1.45 ns at sf, -45 C, 1.4 V. With the drawn areas B is not back within 2 ns there (2.08 ns), and on the extracted netlist of the released cell with MP3's length doubled it settles in 2.24 ns at ss, -45 C, 1.4 V and 2.68 ns at sf, -45 C, 1.4 V. The fault also lowers the read margin of the stored zero by up to 43 mV, since MP3 holds B up against MP6 in a read, and it raises the write to one by 5.7 to 13.8 mV, which the row does not read. A draw judged on a schematic without junction areas therefore cannot stand for strike_1to0, and the MP3 row stays in the list until a draw is run on the schematic that carries them.
 
@@ -111,7 +111,7 @@ Why these knobs: at the write trip at sf, -45 C, 1.4 V the access device has lit
 
 ## Margin benches
 
-The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/cell/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by our own tests (tests/test_margins.py). In hold, on two netlists whose halves are sized alike, it equals the pair-tied butterfly within the 5% that the test allows, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 5%; a wrong sign on the four D-fed sources moves it by more than 5% on both netlists. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
+The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/cell/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by the project's own tests (tests/test_margins.py). In hold, on two netlists whose halves are sized alike, it equals the pair-tied butterfly within the 5% that the test allows, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 5%; a wrong sign on the four D-fed sources moves it by more than 5% on both netlists. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
 
 The pair-tied butterfly drives the gates fed by B and C from one source and reads A, and drives the gates fed by A and D from another and reads B. Each curve is swept up and down and must agree within 1 mV. Its smaller lobe is printed in hold (hsnm) and in read (rsnm_pairs) and gates nothing. It is not the read margin, because in a quiet read D stays at VDD, and the tied curve describes the cell only once D follows A.
 

@@ -47,8 +47,8 @@ Every figure here comes from the offset bench run by `howl sa latch` or by its P
 
 - The first sizing (input 4 fingers of 2.0/0.5, cross-coupled PMOS at 2.8 times an input device) resolved a 50 mV input in 0.37 ns at tt, 1.8 V and 1.05 ns at ss, -45 C, 1.4 V on the schematic. On its first extracted layout, which ran every net out to side channels (30 fF of wiring on X), it did not resolve at all at ss, -45 C, 1.4 V within 2 ns, and its offset without mismatch was +13 mV at tt, 1.95 V.
 - At ss, -45 C, 1.4 V the crossing point of X and Y leaves both cross-coupled devices below threshold, so regeneration is slow. On the schematic a stronger cross-coupled PMOS (1.4 to 5.6 times an input device) and a weaker cross-coupled NMOS changed this little.
-- On the mirrored layout we swept the sizing on the extracted netlist with ideal input sources and a 6 ns evaluation phase. The 50 mV resolve time at ss, -45 C, 1.4 V was 2.74 ns for the first sizing, 2.62 ns with the cross-coupled PMOS halved, 2.24 ns with that and a tail of twice the W/L, 1.78 ns with the input pair at 2.8/0.35 (taller rows, 501 um2) and 1.90 ns with eight fingers of 1.4/0.35. Longer cross-coupled devices (0.3 um) slowed it to 4.8 ns.
-- We measured how a threshold shift of 10 mV in series with one device's gate moves the offset, on the schematic at tt without mismatch (the same bench). With eight fingers of 1.4/0.35 the offset moved by 10.0 mV for the input device, 8.6 mV for the cross-coupled PMOS, 1.9 mV for the cross-coupled NMOS and 0.4 mV or less for any reset or inverter at 1.95 V, and 4.4 mV and 0.3 mV for the cross-coupled pairs at 1.4 V. The cross-coupled PMOS sit in series with the input pair, and once P and Q have risen near T they set the currents into X and Y. With the cross-coupled PMOS at 0.7 times an input device the 40-sample sigma at 1.95 V was 10.9 mV, and at 1.4 times 6.1 mV with the same resolve time.
+- On the mirrored layout the sizing was swept on the extracted netlist with ideal input sources and a 6 ns evaluation phase. The 50 mV resolve time at ss, -45 C, 1.4 V was 2.74 ns for the first sizing, 2.62 ns with the cross-coupled PMOS halved, 2.24 ns with that and a tail of twice the W/L, 1.78 ns with the input pair at 2.8/0.35 (taller rows, 501 um2) and 1.90 ns with eight fingers of 1.4/0.35. Longer cross-coupled devices (0.3 um) slowed it to 4.8 ns.
+- How far a threshold shift of 10 mV in series with one device's gate moves the offset was measured on the schematic at tt without mismatch (the same bench). With eight fingers of 1.4/0.35 the offset moved by 10.0 mV for the input device, 8.6 mV for the cross-coupled PMOS, 1.9 mV for the cross-coupled NMOS and 0.4 mV or less for any reset or inverter at 1.95 V, and 4.4 mV and 0.3 mV for the cross-coupled pairs at 1.4 V. The cross-coupled PMOS sit in series with the input pair, and once P and Q have risen near T they set the currents into X and Y. With the cross-coupled PMOS at 0.7 times an input device the 40-sample sigma at 1.95 V was 10.9 mV, and at 1.4 times 6.1 mV with the same resolve time.
 - With the inputs made floating bitlines (see the bench), the 0.35 um input pair lost time to kickback: its gates take about 30 fF a side against 24.3 fF of bitline, and the tail node's rise at the clock edge pulls the floating inputs up. At sf, -45 C, 1.4 V it resolved in 2.47 ns at 0 V of common mode and 3.12 ns at 50 mV, past the 3 ns phase. At 0.25 um (released) it resolves in 1.78 and 2.03 ns, and the 40-sample sigma on the extracted netlist stayed at 7.7 mV at 1.95 V and 5.9 mV at 1.4 V.
 
 ## Layout
