@@ -154,6 +154,18 @@ def sweep(corners, conditions, one):
 
 # FIGURES
 
+def number(text, what):
+    """A finite number from a log or a table: float() takes nan and inf, which would pass any limit
+    check, so those are refused as well as text that is no number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what}: {text!r} is not finite")
+    return value
+
+
 def parse(text, expected):
     """Figures in ngspice output, each a list in the order printed."""
     figures = {name: [] for name in expected}
@@ -162,13 +174,7 @@ def parse(text, expected):
         if not match or match.group(1) not in figures:
             continue
         name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"figure {name} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"figure {name} is not finite: {line.strip()!r}")
-        figures[name].append(number)
+        figures[name].append(number(value, f"figure {name} in {line.strip()!r}"))
     for name, count in expected.items():
         if len(figures[name]) != count:
             raise BenchError(f"figure {name} printed {len(figures[name])} times, expected {count}")

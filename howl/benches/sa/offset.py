@@ -30,7 +30,14 @@ RANGE_MV = 200.0
 # 40-sample sigma at tt, which the rows' figures need; the hysteresis stays a flip point's difference.
 FULL_STEPS = 8
 SEEDED_STEPS = 2
-SEEDED_MV = RANGE_MV / 2 ** (FULL_STEPS - SEEDED_STEPS)  # half the high side's bracket, so that it ends as narrow as the full one
+
+
+def seeded_mv(full_steps=FULL_STEPS):
+    """Half the high side's bracket, so that its search ends as narrow as the full one."""
+    return RANGE_MV / 2 ** (full_steps - SEEDED_STEPS)
+
+
+SEEDED_MV = seeded_mv()
 RESOLVE_MV = 50.0
 RESOLVED = 0.9  # part of VDD that the winning output must end above
 RESOLVED_LOW = 0.1  # part of VDD that the other output must end below
@@ -52,14 +59,14 @@ NOTE = re.compile(r"^offset(\w*): (.*)$")
 
 
 def context(common_modes=COMMON_MODES, full_steps=FULL_STEPS):
-    seeded_mv = RANGE_MV / 2 ** (full_steps - SEEDED_STEPS)
+    seeded = seeded_mv(full_steps)
     edge_mid = RESET_NS + EDGE_PS / 2000
     release = RESET_NS - RELEASE_PS / 1000
     return {"t": {"reset_ns": f"{RESET_NS:g}", "edge_ps": f"{EDGE_PS:g}", "step_ps": f"{STEP_PS:g}",
                   "release_ps": f"{RELEASE_PS:g}", "release_ns": f"{release - 0.001:g}", "released_ns": f"{release:g}",
                   "stop_ns": f"{RESET_NS + EDGE_PS / 1000 + EVALUATE_NS:g}", "edge_mid_ns": f"{edge_mid:g}"},
             "load_ff": f"{LOAD_FF:g}", "bitline_ff": f"{BITLINE_FF:g}", "common_modes": [f"{vcm:g}" for vcm in common_modes],
-            "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{seeded_mv / 1000:g}", "bracket_mv": f"{2 * seeded_mv:g}",
+            "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{seeded / 1000:g}", "bracket_mv": f"{2 * seeded:g}",
             "full_steps": full_steps, "seeded_steps": SEEDED_STEPS, "resolve": f"{RESOLVE_MV / 1000:g}",
             "resolve_mv": f"{RESOLVE_MV:g}", "resolved_high": f"{RESOLVED:g}", "resolved_low": f"{RESOLVED_LOW:g}", "failed": f"{FAILED:g}"}
 

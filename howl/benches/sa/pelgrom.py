@@ -14,7 +14,7 @@ from pathlib import Path
 
 from ... import kits
 from ...cells import sa
-from ..runner import BenchError, Condition
+from ..runner import BenchError, Condition, number
 from . import offset
 from .offset import against_hand, pelgrom_3sigma
 
@@ -39,16 +39,6 @@ GAIN_STEPS = 12
 BAND = 1.4  # the measured 3 sigma must be within this factor of the figure with every pair
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} {text!r} is not finite")
-    return value
-
-
 def measured_3sigma(text):
     """3 sigma of the sa_offset row at each supply (mV), by supply, from signoff's values.csv, which
     holds mean - 3 sigma and mean + 3 sigma for each."""
@@ -65,7 +55,7 @@ def measured_3sigma(text):
         match = WHERE.match(row["where"] or "")
         if not match or row["unit"] != "mV":
             raise BenchError(f"a {ROW} line does not read as a 3 sigma figure in mV: {row}")
-        ends.setdefault(float(match["vdd"]), []).append(_number(row["value"], f"{ROW} value"))
+        ends.setdefault(float(match["vdd"]), []).append(number(row["value"], f"{ROW} value"))
     if not ends:
         raise BenchError(f"values.csv holds no {ROW} figure")
     found = {}
