@@ -194,8 +194,10 @@ The array's pattern bench took half its CPU of the after run (configuration CPU 
 
 A second clean-clone run, of 6d42c36 (this note's first version, with the same code as 0f4cce3), from 2026-12-25 01:52 UTC under `taskset -c 0,1`, passed (exit 0) in 2876 s, user 5520 s + sys 108 s at 195%: pytest 353.4 s (503 passed, 2 listed misses), array_sky130 775 s wall and 742 s CPU, q10p_sg13g2 1430 and 1426 s, q10p_sky130 1440 and 1473 s, sa_sky130 946 and 1107 s. The calibration sweep took 5.2 to 7.6 s during it.
 
+A third, of 21ec94d (the review's mends, the same decks), from 02:44 UTC, passed in 2851 s (pytest 407.5 s).
+
 ### The budget: not shown met
 
-The final run took 2982 s and the second 2876 s against the 1800 s of the budget, so the budget stands as a row of signoff/pending (ci:wall_time) with the better figure. On this machine tonight the whole run needs 5848 s of CPU, and two cores cannot finish that in under 2924 s. The run has no idle core left to fill (196%), so only less CPU can shorten it. At the speed of the earlier run of 61667ec (1888 s, against 4255 s tonight for the same commit, a factor of 2.25 that includes the load of the after run beside it), the final run would take about 1320 s; that is an estimate from two runs of different hours, not a measurement, and the row stays until a run under `taskset -c 0,1` ends within 1800 s.
+The final run took 2982 s and the second 2876 s against the 1800 s of the budget, so the budget stands as a row of signoff/pending (ci:wall_time) with the best figure. On this machine tonight the whole run needs 5848 s of CPU, and two cores cannot finish that in under 2924 s. The run has no idle core left to fill (196%), so only less CPU can shorten it. At the speed of the earlier run of 61667ec (1888 s, against 4255 s tonight for the same commit, a factor of 2.25 that includes the load of the after run beside it), the final run would take about 1320 s; that is an estimate from two runs of different hours, not a measurement, and the row stays until a run under `taskset -c 0,1` ends within 1800 s.
 
 What is left to cut, in CPU of the final run: model loads of the SKY130 and SG13G2 runs that signoff starts one point at a time (signoff writes those decks' model lines, so their number is signoff's), the sense amplifier's 98 offset runs (its 40 samples a supply end are the row's), the q10p fault runs (each re-runs one row at all its points), and pytest (about 600 s of CPU, of which the SKY130 decks in the kit's mode take about twice what they took before).
