@@ -23,7 +23,8 @@ cells: install
 	$(HOWL) cell q10p --kit sky130 --out build/sky130
 	$(HOWL) cell q10p --kit ihp-sg13g2 --out build/sg13g2
 
-array: install
+# The array rewrites the bitcell's views that cells writes, so under make -j it waits for cells.
+array: install cells
 	$(HOWL) array q10p --rows 16 --cols 16 --kit sky130 --out build/sky130
 
 sa: install
@@ -47,9 +48,11 @@ views: cells
 signoff: all
 	@$(MAKE) --no-print-directory -k -O -j$(JOBS) $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
+# signoff runs without this make's flags, so that a fault's build in its copy of the project is a
+# plain make there and does not take job slots from this one.
 signoff-%:
 	@mkdir -p build/signoff; TIMEFORMAT='wall %R s, user %U s, sys %S s'; \
-	{ time signoff run signoff/$*.toml 2>&1; } 2> build/signoff/$*.cpu; status=$$?; \
+	{ time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml 2>&1; } 2> build/signoff/$*.cpu; status=$$?; \
 	echo "signoff $*: $$(tail -n 1 build/signoff/$*.cpu)"; exit $$status
 
 .PHONY: profile
