@@ -130,10 +130,12 @@ def test_removing_a_source_never_lowers_the_figure(removals, device):
         assert fewer >= full, (device, removals[device], removals[None])
 
 
-@pytest.mark.xfail(reason="listed miss: with the released 1.59 um fingers both states stay at 527 mV", strict=False)
 def test_unequal_states_in_both_orders(tmp_path):
     # Without its second finger MP5 pulls A down less in a read, which helps the stored one, and
-    # MP6 without its second finger helps the stored zero.
+    # MP6 without its second finger helps the stored zero. This was a listed miss while both states
+    # shared one noise magnitude: the helped state read 527 mV like the other, because the solver's
+    # gmin stepping where the other state was lost knocked it off its branch; with a magnitude for
+    # each state it reads 553 mV against 527 mV (tt, 27 C, 1.8 V).
     base = cells.netlist(SKY130)
     jobs = []
     for device in ("MP5", "MP6"):

@@ -36,6 +36,11 @@ class Kit:
     # The kits state no temperature range for their MOS models, whose files give only the nominal
     # temperature, so HOWL sets this one (C) and refuses a run outside it.
     temp_accepted: tuple = (-55.0, 150.0)
+    # Write a corner's section of the model library as its own lines instead of a .lib line. ngspice
+    # reads every section of a .lib file, with all their includes, to select one; SKY130's library
+    # took 6.45 s to load that way against 0.28 s as its tt section's lines (a DC sweep of the split
+    # cell, core 6, 2026-12-25).
+    expand_lib: bool = False
     extra: dict = field(default_factory=dict)
 
     @property
@@ -46,8 +51,12 @@ class Kit:
         return self.root / relative
 
     def models(self, corner):
-        """The .lib line of a process corner."""
-        return f".lib {self.path(self.model_lib)} {self.lib_section.format(corner=corner)}"
+        """The model lines of a process corner: the .lib line, or the section's own lines where
+        expand_lib is set."""
+        section = self.lib_section.format(corner=corner)
+        if self.expand_lib:
+            return "\n".join(section_lines(self.path(self.model_lib), section))
+        return f".lib {self.path(self.model_lib)} {section}"
 
     def spiceinit(self):
         """The kit's .spiceinit with its paths made absolute, or "" where the kit has none."""
@@ -68,3 +77,45 @@ class Kit:
 
     def device(self, kind):
         return {"n": self.nmos, "p": self.pmos}[kind]
+
+
+class LibraryError(ValueError):
+    pass
+
+
+def section_lines(path, section):
+    """The lines between `.lib SECTION` and its `.endl` in a model library, with the paths of its
+    .include and .lib lines made absolute against the library's folder. A section that is missing,
+    unended or given twice fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibraryError(f"{path}: {error}") from None
+    lines, inside, found = [], False, 0
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split()
+        keyword = words[0].lower() if words else ""
+        if not inside:
+            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                inside, found = True, found + 1
+            continue
+        if keyword == ".endl":
+            inside = False
+            continue
+        if keyword in (".include", ".inc", ".lib"):
+            if len(words) < 2:
+                raise LibraryError(f"{path}:{number}: {words[0]} without a file")
+            target = Path(words[1].strip("'\""))
+            if not target.is_absolute():
+                target = path.parent / target
+            words = [words[0], str(target)] + words[2:]
+            raw = " ".join(words)
+        lines.append(raw)
+    if inside:
+        raise LibraryError(f"{path}: section {section} has no .endl")
+    if not found:
+        raise LibraryError(f"{path} has no section {section}")
+    if found > 1:
+        raise LibraryError(f"{path}: section {section} appears {found} times, expected once")
+    return lines

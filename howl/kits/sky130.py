@@ -14,4 +14,5 @@ KIT = Kit(
     model_lib="libs.tech/combined/sky130.lib.spice",
     magic_rc="libs.tech/magic/sky130A.magicrc",
     spice_init="libs.tech/ngspice/spinit",
+    expand_lib=True,
 )

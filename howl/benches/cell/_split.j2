@@ -8,7 +8,7 @@ V{{ instance.name }}_{{ port }} {{ instance.name }}_{{ port }} 0 {{ instance.lev
 {%- endfor %}
 X{{ instance.name }} {{ instance.nets|join(" ") }} {{ cell }}
 {%- for element, positive, negative, gain in instance.sources %}
-{{ element }} {{ positive }} {{ negative }} noise 0 {{ gain }}
+{{ element }} {{ positive }} {{ negative }} {{ instance.name }}_noise 0 {{ gain }}
 {%- endfor %}
 {%- if instance.nodeset %}
 .nodeset{% for net, level in instance.nodeset %} v({{ net }})={{ nodeset[level] }}{% endfor %}

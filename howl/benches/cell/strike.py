@@ -98,8 +98,9 @@ class Case:
 
 
 CASES = tuple(Case(node, edge, bias) for bias in BIASES for edge in EDGES for node in NODES)
-# The cases of each signoff deck. qcrit_ratio reads the 0-to-1 charges in hold alone, so signoff
+# The cases of each signoff deck. qcrit_ratio reads the 0-to-1 charges in hold alone, so its deck
 # bisects those four, and `howl bench qcrit` and `howl strike` keep all sixteen for the datasheet.
+# The configurations leave the qcrit deck out until the 6T peer that the row divides by is drawn.
 SIGNOFF_CASES = {"strike": CASES, "qcrit": tuple(each for each in CASES if (each.bias, each.edge) == ("hold", "0to1"))}
 
 

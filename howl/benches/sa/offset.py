@@ -7,6 +7,7 @@ import os
 import re
 import statistics
 
+from ...kits.kit import LibraryError, section_lines
 from ...cells import sa
 from ..runner import (BenchError, Condition, deck_runs, render as render_template, simulate, spiceinit,
                       split_by_condition, standalone)
@@ -230,21 +231,11 @@ def mismatch_header(kit, corner, seed):
     section of the model library with its calls written out, and the seed."""
     if kit.name != "sky130":
         raise BenchError(f"mismatch samples are written for sky130 only, not for {kit.name}")
-    library = kit.path(kit.model_lib)
     try:
-        text = library.read_text()
-    except OSError as error:
-        raise BenchError(f"{library}: {error}") from error
-    section = re.search(rf"^\.lib {corner}_mm[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not section:
-        raise BenchError(f"{library} has no section {corner}_mm")
-    lines = []
-    for line in section.group(1).split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".include "):
-            lines.append(f".include {library.parent / words[1]}")
-        elif line.startswith("."):
-            lines.append(line)
+        section = section_lines(kit.path(kit.model_lib), f"{corner}_mm")
+    except LibraryError as error:
+        raise BenchError(str(error)) from None
+    lines = [line for line in section if line.startswith(".")]
     return lines + [f".option seed={seed}"]
 
 

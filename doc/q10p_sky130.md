@@ -111,7 +111,7 @@ Why these knobs: at the write trip at sf, -45 C, 1.4 V the access device has lit
 
 ## Margin benches
 
-The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and the common magnitude is swept from 0 in 1 mV steps in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude at which A stays above B and D above C (or the reverse for the stored zero). Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/cell/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by the project's own tests (tests/test_margins.py). In hold, on two netlists whose halves are sized alike, it equals the pair-tied butterfly within the 5% that the test allows, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 5%; a wrong sign on the four D-fed sources moves it by more than 5% on both netlists. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
+The read margin (rsnm) is the series-noise limit. A DC source sits in series with the gate of each of the eight core devices, polarised toward the other state, and their common magnitude is swept up from 0 in read bias (WL at 0 V, both bitlines at VSS). The figure is the last magnitude, to 1 mV, at which A stays above B and D above C (or the reverse for the stored zero). Each stored state has its own instance and magnitude, swept while the other's stays at 0 (see "Series-noise sweep" in doc/ci.md for why), first from 0 to VDD in 10 mV steps and then in 1 mV steps across the bracket where the state was lost. Because the sources have to reach the gates apart from their nodes, the bench rebuilds the cell from the netlist that it is given with each core gate on its own port (howl/benches/cell/gates.py). signoff therefore runs rsnm, butterfly and ncurve as commands (`python -m howl.benches.command`) on the extracted netlist it hands over, while hold, startup and wtrip are plain decks. signoff takes the command's figures as printed, so the rsnm code is checked by the project's own tests (tests/test_margins.py). In hold, on two netlists whose halves are sized alike, it equals the pair-tied butterfly within the 5% that the test allows, and on a 6T latch in read (tests/cases/latch_6t.spice) it equals that latch's butterfly square within 5%; a wrong sign on the four D-fed sources moves it by more than 5% on both netlists. Removing any one of the eight sources never lowers it, and `howl bench rsnm` equals `signoff sim ... rsnm --schematic` at tt, 1.4 V within 1 mV.
 
 The pair-tied butterfly drives the gates fed by B and C from one source and reads A, and drives the gates fed by A and D from another and reads B. Each curve is swept up and down and must agree within 1 mV. Its smaller lobe is printed in hold (hsnm) and in read (rsnm_pairs) and gates nothing. It is not the read margin, because in a quiet read D stays at VDD, and the tied curve describes the cell only once D follows A.
 
@@ -162,7 +162,7 @@ A strike is the ngspice source `EXP(0 I0 td tr td tf)` with I0 = Q/(tf - tr), ri
 
 The strike bench (howl/benches/cell/strike.sp.j2) prints `recovered` for each 1-to-0 strike in hold, which the binding row strike_1to0 judges: 1 when 2 ns after the strike every node is within 10% of VDD of its value just before the strike. `recovered_read` is the same test in read bias, against the read-bias values while WL is still active, and feeds the project's stretch row strike_read. `recovered_0to1` is printed for every node in hold and then in read and gates nothing. `settle_ns` is the time from the strike to the last moment any node was outside that band, for each hold strike; a cell still outside at the end of the 10 ns run prints 8 ns and says so in its log.
 
-The qcrit bench (howl/benches/cell/qcrit.sp.j2) bisects the charge of its cases in the same transients, all 16 in `howl bench qcrit` and `howl strike`, and in the signoff deck only the four 0-to-1 cases in hold that qcrit_ratio reads (doc/ci.md): 0 fC first (a case upset there prints 0), then 500 fC (a case not upset there prints 500 and says so), then ten halvings, so the printed figure, the least charge seen to upset the cell, lies within 0.49 fC above the critical charge. An upset is any of the four nodes not back within 10% of VDD of its stored value 5 ns after the strike; in read the test comes 5 ns after WL is back at VDD, against the values before the WL edge. Both benches compute their flags from the node vectors in the control block and hold no .meas, so no measure can miss.
+The qcrit bench (howl/benches/cell/qcrit.sp.j2) bisects the charge of its cases in the same transients, all 16 in `howl bench qcrit` and `howl strike`, and in the signoff deck (build/sky130/benches/qcrit.sp) only the four 0-to-1 cases in hold that qcrit_ratio reads. The configurations do not run that deck until the 6T peer is drawn, because qcrit_ratio divides by the peer's charge and reads "not measured" without it (doc/ci.md); the signoff figures below are from the runs before that cut. The search: 0 fC first (a case upset there prints 0), then 500 fC (a case not upset there prints 500 and says so), then ten halvings, so the printed figure, the least charge seen to upset the cell, lies within 0.49 fC above the critical charge. An upset is any of the four nodes not back within 10% of VDD of its stored value 5 ns after the strike; in read the test comes 5 ns after WL is back at VDD, against the values before the WL edge. Both benches compute their flags from the node vectors in the control block and hold no .meas, so no measure can miss.
 
 ### Results at 50 fC
 
