@@ -26,6 +26,7 @@ cells: install
 # The array rewrites the bitcell's views that cells writes, so under make -j it waits for cells.
 array: install cells
 	$(HOWL) array q10p --rows 16 --cols 16 --kit sky130 --out build/sky130
+	$(HOWL) array q10p --rows 16 --cols 16 --kit ihp-sg13g2 --out build/sg13g2 --no-drc
 
 sa: install
 	$(HOWL) cell sa_latch --kit sky130 --out build/sky130

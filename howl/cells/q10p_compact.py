@@ -133,7 +133,10 @@ def draw(sizes, kit, name):
     p1_bottom = p2_top + r["diff_space"]
     p1_top = p1_bottom + wa
     pc_top = p1_top + r["pc_to_pdiff"] + half
-    height = _up(pc_top + pc_half + poly_space / 2)
+    # The top edge clears half a poly space above the WL contact's poly and half a Metal1 space
+    # above its Metal1 pad, because rows 2k and 2k + 1 meet at their top edges in the array.
+    wl_pad = d.poly_contact_li(0, pc_top, mcon=True)
+    height = _up(max(pc_top + pc_half + poly_space / 2, wl_pad.y2 + m1_space / 2))
     pc_d = p2_bottom - r["pc_to_pdiff"] - half
 
     # METAL2 TRACKS
