@@ -24,7 +24,7 @@ def net_capacitance(extracted, net, gates=True, skip=""):
         if not match or (skip and skip in match.group(1) + match.group(3)):
             continue
         drain, gate, source, kind, rest = match.groups()
-        size = {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", rest)}
+        size = {key.lower(): float(value) for key, value in re.findall(r"(\w+)=(\S+)", rest)}
         if gates and gate == net:
             total += EPS_OX / TOXE[kind] * size["w"] * size["l"] * 1e-12
         for side, node in (("d", drain), ("s", source)):

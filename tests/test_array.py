@@ -47,6 +47,29 @@ def test_removing_any_tap_breaks_the_reach():
         assert reach > 15.0, (index, columns.groups)
 
 
+# SG13G2: a 3.57 um cell, 1.1 um taps, LU.a and LU.b at 20 um and the tie 0.24 um into the tap
+SG13G2 = kit_rules.get("ihp-sg13g2")
+
+
+def test_sg13g2_group_just_inside_and_just_past_20_um():
+    # 11 cells of 3.57 um put the middle 19.875 um from the tie; 11 cells of 3.6 um 20.04 um
+    assert tie_inset(SG13G2) == pytest.approx(0.24) and SG13G2["tap_reach"] == 20.0
+    assert tap_groups(11, 3.57, 1.1, 20.0, 0.24).groups == (11,)
+    assert tap_groups(11, 3.6, 1.1, 20.0, 0.24).groups == (6, 5)
+
+
+@pytest.mark.parametrize("columns, groups", [(16, (8, 8)), (17, (9, 8)), (23, (8, 8, 7))])
+def test_sg13g2_uneven_group_counts(columns, groups):
+    assert tap_groups(columns, 3.57, SG13G2["tap_width"], SG13G2["tap_reach"], tie_inset(SG13G2)).groups == groups
+
+
+def test_sg13g2_removing_any_tap_breaks_the_reach():
+    columns = tap_groups(16, 3.57, SG13G2["tap_width"], 20.0, tie_inset(SG13G2))
+    assert columns.taps == 3
+    # the middle tap gone leaves 16 cells between the edge taps, an edge tap gone 8 cells on one side
+    assert 16 * 3.57 / 2 + 0.24 > 20.0 and 8 * 3.57 + 0.24 > 20.0
+
+
 @pytest.mark.parametrize("args", [(0, 4.2, 0.7, 15.0, 0.18), (16, 31.0, 0.7, 15.0, 0.18), (16, -1.0, 0.7, 15.0, 0.18)])
 def test_impossible_tiling_fails(args):
     with pytest.raises(TileError):
@@ -78,8 +101,9 @@ def test_instances_pitch_and_mirroring(drawn):
     assert layout.boundary.width == pytest.approx(columns.width)
 
 
-def test_every_port_reaches_its_sixteen_cells(tmp_path):
-    built = build.array("q10p", KIT, tmp_path, 16, 16, drc=False)
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_every_port_reaches_its_sixteen_cells(tmp_path, kit_name):
+    built = build.array("q10p", kits.get(kit_name), tmp_path, 16, 16, drc=False)
     text = (tmp_path / f"{built['name']}.spice").read_text()
     body = text[text.index(f".subckt {built['name']}"):]
     header = body.splitlines()[0].split()[2:]

@@ -33,13 +33,13 @@ LUMPED = """lumped read of one cell
 .options num_threads=1 gmin=1e-18
 Vvdd vdd 0 {{vdd}}
 Vwl wl 0 PWL(0 {{vdd}} {wl_start}n {{vdd}} {wl_end}n 0)
-Vpch pch 0 PWL(0 {{vdd}} {pch_start}n {{vdd}} {pch_end}n 0)
-XPbl bl pch 0 0 sky130_fd_pr__nfet_01v8 W={pch_w} L={pch_l}
-XPblb blb pch 0 0 sky130_fd_pr__nfet_01v8 W={pch_w} L={pch_l}
+Vpch pch 0 PWL({pch_wave})
+{precharge}
 Cbl bl 0 {cbl}
 Cblb blb 0 {cblb}
+Cpair bl blb {cpair}
 Xcell bl blb wl vdd 0 vdd 0 howl_q10p
-.ic v(xcell.a)={{vdd}} v(xcell.d)={{vdd}} v(xcell.b)=0 v(xcell.c)=0
+.ic v(xcell.a)={{vdd}} v(xcell.d)={{vdd}} v(xcell.b)=0 v(xcell.c)=0{blb_start}
 .control
 tran {step}p {stop}n 0 {max_step}p
 let gap = v(bl) - v(blb)
@@ -50,39 +50,117 @@ print split_ns
 .endc
 .end
 """
+# A cell in hold with its BL ramped from 0 to 100 mV in 1 ns: the charge taken gives the
+# capacitance that the cell's access device and wiring add to its bitline over the read's swing.
+PORT = """bitline load of one cell in hold
+{models}
+.include {cell}
+.param vdd={vdd}
+.options num_threads=1 gmin=1e-18
+Vvdd vdd 0 {{vdd}}
+Vblb blb 0 0
+Vbl bl 0 PWL(0 0 0.1n 0 1.1n 0.1)
+Xcell bl blb vdd vdd 0 vdd 0 howl_q10p
+.ic v(xcell.a)={{vdd}} v(xcell.d)={{vdd}} v(xcell.b)=0 v(xcell.c)=0
+.control
+tran 1p 1.1n
+meas tran charge integ i(vbl) from=0.1n to=1.1n
+let cell_ff = abs(charge)/0.1*1e15
+print cell_ff
+.endc
+.end
+"""
 
 
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
+def wiring(extracted, net):
+    """Extracted capacitors on a net, as {other net: F}."""
+    found = {}
+    for line in Path(extracted).read_text().splitlines():
+        words = line.split()
+        if line.startswith("C") and net in words[1:3]:
+            other = words[2] if words[1] == net else words[1]
+            found[other] = found.get(other, 0.0) + float(words[3])
+    return found
+
+
+def port_load(kit, vdd, cell, folder):
+    """The load of one extracted cell in hold on BL (F), from the charging time of a 1 uA source."""
+    folder.mkdir()
+    runner.spiceinit(folder, kit)
+    deck = folder / "port.sp"
+    deck.write_text(PORT.format(models=kit.models("tt"), cell=cell, vdd=vdd))
+    return runner.parse(runner.simulate(deck, folder), {"cell_ff": 1})["cell_ff"][0] * 1e-15
+
+
+KITS = {"sky130": ("signoff/array_sky130.toml", "signoff/q10p_sky130.toml", 1.8),
+        "ihp-sg13g2": ("signoff/array_sg13g2.toml", "signoff/q10p_sg13g2.toml", 1.2)}
+
+
+@pytest.fixture(scope="module", params=sorted(KITS))
+def extracted(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
-    return (extract("signoff/array_sky130.toml", "howl_q10p_16x16", folder / "array"),
-            extract("signoff/q10p_sky130.toml", "howl_q10p", folder / "cell"))
+    array_config, cell_config, vdd = KITS[request.param]
+    return (kits.get(request.param), vdd, extract(array_config, "howl_q10p_16x16", folder / "array"),
+            extract(cell_config, "howl_q10p", folder / "cell"))
+
+
+def lumped_precharge(kit, timing):
+    """The lumped deck's precharge devices and gate waveform, as the read bench draws them."""
+    scheme = array_decks.precharge(kit.name)
+    size = f"W={scheme['pch_w']}{kit.size_unit} L={scheme['pch_l']}{kit.size_unit}"
+    lines = []
+    for side in ("bl", "blb"):
+        if scheme["stack"] == 2:
+            lines += [f"XP{side}a {side} pch {side}_pch 0 {kit.nmos.model} {size}",
+                      f"XP{side}b {side}_pch pch 0 0 {kit.nmos.model} {size}"]
+        else:
+            lines.append(f"XP{side} {side} pch 0 0 {kit.nmos.model} {size}")
+    edge = timing["pch_edge_ps"] / 1000
+    fall = f"{timing['pch_start']}n {{vdd}} {timing['pch_start'] + edge}n 0"
+    if scheme["floating"]:
+        wave = f"0 0 {timing['pch_on']}n 0 {timing['pch_on'] + edge}n {{vdd}} {fall}"
+    else:
+        wave = f"0 {{vdd}} {fall}"
+    return "\n".join(lines), wave, scheme["floating"]
 
 
 def test_array_read_against_a_lumped_bitline(extracted, tmp_path):
-    array, cell = extracted
-    read = array_decks.READ
-    wl_end = read["wl_start"] + read["wl_edge_ps"] / 1000
+    kit, vdd, array, cell = extracted
+    timing = array_decks.read_timing(kit.name)
+    wl_mid, stop = array_decks.read_window(kit.name)
+    wl_end = timing["wl_start"] + timing["wl_edge_ps"] / 1000
 
     # the bench on the extracted array, column 0 of row 0 storing 1
-    figures, _ = array_runs.array_bench("read", tmp_path, SKY130, VDD, runner.standalone(SKY130, "tt", 27),
-                                     array.read_text(), "howl_q10p_16x16")
+    runner.spiceinit(tmp_path, kit)
+    figures, _ = array_runs.array_bench("read", tmp_path, kit, vdd, runner.standalone(kit, "tt", 27),
+                                        array.read_text(), "howl_q10p_16x16")
     split_array = figures["split_ns"][0]
 
-    # one extracted cell on a bitline of lumped capacitance: wiring and the other fifteen cells' junctions
-    # wiring and the junctions of the other fifteen cells; the read cell is in the lumped deck
-    cbl, cblb = (net_capacitance(array, net, gates=False, skip="xr0c0_") for net in ("BL0", "BLB0"))
-    assert 5e-15 < cbl < 200e-15 and 5e-15 < cblb < 200e-15, (cbl, cblb)
+    # one extracted cell on lumped bitlines: the array's wiring on each, the capacitance between the
+    # pair as one capacitor, and the other fifteen cells of the column as fifteen times one cell's
+    # device load in hold, measured on the schematic (its drawn junctions, no wiring)
+    schematic = ROOT / kit.build / "howl_q10p.spice"
+    load = port_load(kit, vdd, schematic, tmp_path / "port")
+    bl, blb = wiring(array, "BL0"), wiring(array, "BLB0")
+    cpair = bl.get("BLB0", 0.0)
+    cbl = sum(bl.values()) - cpair + 15 * load
+    cblb = sum(blb.values()) - cpair + 15 * load
+    assert 0.1e-15 < load < 5e-15 and 5e-15 < cbl < 200e-15 and 5e-15 < cblb < 200e-15, (load, cbl, cblb)
+    if kit.name == "sky130":
+        # the measured load against the hand sum of the access device's zero-bias junction
+        hand = net_capacitance(schematic, "BL", gates=False)
+        assert 0.5 <= load / hand <= 2, (load, hand)
+    precharge, wave, floating = lumped_precharge(kit, timing)
     lumped = tmp_path / "lumped.sp"
-    lumped.write_text(LUMPED.format(models=kits.get("sky130").models("tt"), cell=cell, vdd=VDD,
-                                    wl_start=read["wl_start"], wl_end=wl_end, wl_mid=WL_MID,
-                                    pch_start=read["pch_start"], pch_end=read["pch_start"] + read["pch_edge_ps"] / 1000,
-                                    pch_w=read["pch_w"], pch_l=read["pch_l"], cbl=cbl, cblb=cblb,
-                                    step=read["step_ps"], stop=read["stop_ns"], max_step=read["max_step_ps"]))
+    lumped.write_text(LUMPED.format(models=kit.models("tt"), cell=cell, vdd=vdd, wl_start=timing["wl_start"],
+                                    wl_end=wl_end, wl_mid=wl_mid, pch_wave=wave, precharge=precharge, cbl=cbl,
+                                    cblb=cblb, cpair=cpair, blb_start=" v(blb)={vdd}" if floating else "",
+                                    step=timing["step_ps"], stop=stop, max_step=timing["max_step_ps"]))
     split_lumped = runner.parse(runner.simulate(lumped, tmp_path), {"split_ns": 1})["split_ns"][0]
-    print(f"C_BL {cbl * 1e15:.1f} fF, C_BLB {cblb * 1e15:.1f} fF, array {split_array:.3f} ns, lumped {split_lumped:.3f} ns")
+    print(f"{kit.name}: cell {load * 1e15:.2f} fF, C_BL {cbl * 1e15:.1f} fF, C_BLB {cblb * 1e15:.1f} fF, "
+          f"pair {cpair * 1e15:.1f} fF, array {split_array:.3f} ns, lumped {split_lumped:.3f} ns")
     assert 0 < split_array < 2 and 0 < split_lumped < 2
-    assert 0.5 <= split_array / split_lumped <= 2, (split_array, split_lumped)
+    assert 0.75 <= split_array / split_lumped <= 1.33, (split_array, split_lumped)
 
 
 # SIGNED SPLIT ON THE STAND-IN ARRAY

@@ -31,17 +31,17 @@ def word(cols, corners):
     return tuple(corners if column in (0, cols - 1) else 1 - corners for column in range(cols))
 
 
-def plan(rows, cols):
-    """The cycles in order, with their WL times."""
+def plan(rows, cols, precharge_ns=PRECHARGE_NS, hold_ns=0.0):
+    """The cycles in order, with their WL times; the first precharge starts at hold_ns."""
     steps = []
     for corners in (1, 0):
         for row in (0, rows - 1):
             steps.append(("write", row, word(cols, corners)))
         for row in (0, rows - 1):
             steps.append(("read", row, word(cols, corners)))
-    cycles, time = [], 0.0
+    cycles, time = [], hold_ns
     for kind, row, bits in steps:
-        start = time + PRECHARGE_NS + GAP_NS
+        start = time + precharge_ns + GAP_NS
         end = start + (WRITE_NS if kind == "write" else READ_NS)
         cycles.append(Cycle(kind, row, bits, round(start, 6), round(end, 6)))
         time = end + GAP_NS

@@ -9,16 +9,25 @@ write and read back of the corner words of {{ array }}
 {%- set e = edge_ps / 1000 %}
 
 * SUPPLY, WORDLINES AND PRECHARGE
-* Each cycle precharges every bitline to VSS ({{ pch_w }}/{{ pch_l }} um NMOS), releases it, and then drives
+* Each cycle precharges every bitline to VSS ({{ pch_w }}/{{ pch_l }} um NMOS{{ ", two in series" if stack == 2 }}), releases it, and then drives
 * the row's WL low with a {{ edge_ps }} ps edge at the array's left edge. Rows 1 to {{ rows - 2 }} stay in hold.
+{%- if floating %}
+* The run starts from the floating hold point with the precharge devices off until {{ first_precharge }} ns.
+{%- endif %}
 Vvdd vdd 0 {vdd}
 {%- for row in (0, last) %}
 Vwl{{ row }} wl{{ row }} 0 PWL(0 {vdd}{% for cycle in cycles if cycle.row == row %} {{ "%g"|format(cycle.start) }}n {vdd} {{ "%g"|format(cycle.start + e) }}n 0 {{ "%g"|format(cycle.end) }}n 0 {{ "%g"|format(cycle.end + e) }}n {vdd}{% endfor %})
 {%- endfor %}
-Vpch pch 0 PWL(0 {vdd}{% for cycle in cycles %} {{ "%g"|format(cycle.start - gap) }}n {vdd} {{ "%g"|format(cycle.start - gap + e) }}n 0 {{ "%g"|format(cycle.end + gap / 2) }}n 0 {{ "%g"|format(cycle.end + gap / 2 + e) }}n {vdd}{% endfor %})
+Vpch pch 0 PWL(0 {{ "0 %gn 0 %gn {vdd}"|format(first_precharge, first_precharge + e) if floating else "{vdd}" }}{% for cycle in cycles %} {{ "%g"|format(cycle.start - gap) }}n {vdd} {{ "%g"|format(cycle.start - gap + e) }}n 0 {{ "%g"|format(cycle.end + gap / 2) }}n 0 {{ "%g"|format(cycle.end + gap / 2 + e) }}n {vdd}{% endfor %})
 {%- for column in range(cols) %}
-XPbl{{ column }} bl{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
-XPblb{{ column }} blb{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+{%- for side in ("bl", "blb") %}
+{%- if stack == 2 %}
+XP{{ side }}{{ column }}a {{ side }}{{ column }} pch {{ side }}{{ column }}_pch 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+XP{{ side }}{{ column }}b {{ side }}{{ column }}_pch pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+{%- else %}
+XP{{ side }}{{ column }} {{ side }}{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+{%- endif %}
+{%- endfor %}
 {%- endfor %}
 
 * WRITE DRIVERS

@@ -77,6 +77,54 @@ def split(time, bl, blb, stored, wl_mid_ns, stop_ns, column=0, threshold_mv=READ
     return Split(column, stored, split_ns, reached, high[-1] * 1e3, low[-1] * 1e3)
 
 
+@dataclass(frozen=True)
+class Precharge:
+    column: int
+    side: str  # the bitline that the read leaves low
+    start_mv: float  # at the start of the run
+    settle_ns: float  # from the precharge's 50% point to within SETTLED_MV of VSS; None if never
+    at_wl_mv: float  # at the WL's 50% point
+
+
+def settle(time, values, start_ns, threshold_mv):
+    """The interpolated first time after start_ns (ns) where values fall to threshold_mv, or None."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise BenchError("the precharge vectors do not share one time scale")
+    start, threshold = start_ns * 1e-9, threshold_mv * 1e-3
+    after = np.nonzero((values <= threshold) & (time >= start))[0]
+    if not after.size:
+        return None
+    index = after[0]
+    if index == 0 or values[index - 1] <= threshold:
+        return 0.0  # already within the threshold when the precharge turns on
+    before = index - 1
+    moment = time[before] + (values[before] - threshold) * (time[index] - time[before]) / (values[before] - values[index])
+    return max(0.0, (moment - start) * 1e9)
+
+
+def precharges(folder, reads, on_ns, wl_mid_ns, threshold_mv, tag=""):
+    """How the low side of each read column came down during the precharge phase."""
+    found = []
+    for column, stored in reads:
+        time, vectors = measure.table(Path(folder) / f"read{tag}_column{column}.dat", ["bl", "blb"])
+        side = "blb" if stored else "bl"
+        values = vectors[side]
+        found.append(Precharge(column, side.upper() + str(column), values[0] * 1e3,
+                               settle(time, values, on_ns, threshold_mv), _at(time, values, wl_mid_ns * 1e-9) * 1e3))
+    return found
+
+
+def precharge_notes(found, threshold_mv, precharge_ns):
+    lines = []
+    for each in found:
+        when = (f"is within {threshold_mv:g} mV of VSS {each.settle_ns:.3f} ns after the precharge turns on"
+                if each.settle_ns is not None else f"never comes within {threshold_mv:g} mV of VSS")
+        lines.append(f"precharge column {each.column}: {each.side} starts at {each.start_mv:.1f} mV, {when} "
+                     f"(phase {precharge_ns:g} ns), and is at {each.at_wl_mv:.2f} mV at the WL's 50% point")
+    return lines
+
+
 def reads(rows, cols):
     """(column, stored value) of the two columns read, row 0 of the first and the last."""
     return [(column, int(stored(rows, cols, 0, column))) for column in (0, cols - 1)]

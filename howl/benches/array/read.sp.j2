@@ -8,15 +8,31 @@ read split of {{ array }}
 {%- set last = cols - 1 %}
 
 * SUPPLY, WORDLINES AND PRECHARGE
+{%- if floating %}
+* Row 0, the farthest from the bitline ports, is read. The bitlines float at their hold point with
+* the precharge devices off (two NMOS {{ pch_w }}/{{ pch_l }} um in series on each bitline) until {{ hold_ns }} ns,
+* are precharged to VSS for {{ precharge_ns }} ns and released {{ release_ns }} ns before WL0 falls at the
+* array's left edge with a {{ wl_edge_ps }} ps edge.
+Vvdd vdd 0 {vdd}
+Vwl0 wl0 0 PWL(0 {vdd} {{ wl_start }}n {vdd} {{ wl_end }}n 0)
+Vpch pch 0 PWL(0 0 {{ pch_on }}n 0 {{ pch_on_end }}n {vdd} {{ pch_start }}n {vdd} {{ pch_end }}n 0)
+{%- else %}
 * Row 0, the farthest from the bitline ports, is read. Its WL0 is driven at the array's left edge
 * with a {{ wl_edge_ps }} ps fall; the precharge devices (NMOS {{ pch_w }}/{{ pch_l }} um) hold every bitline at
 * VSS and are turned off {{ release_ns }} ns before the WL edge.
 Vvdd vdd 0 {vdd}
 Vwl0 wl0 0 PWL(0 {vdd} {{ wl_start }}n {vdd} {{ wl_end }}n 0)
 Vpch pch 0 PWL(0 {vdd} {{ pch_start }}n {vdd} {{ pch_end }}n 0)
+{%- endif %}
 {%- for column in range(cols) %}
-XPbl{{ column }} bl{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
-XPblb{{ column }} blb{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+{%- for side in ("bl", "blb") %}
+{%- if stack == 2 %}
+XP{{ side }}{{ column }}a {{ side }}{{ column }} pch {{ side }}{{ column }}_pch 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+XP{{ side }}{{ column }}b {{ side }}{{ column }}_pch pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+{%- else %}
+XP{{ side }}{{ column }} {{ side }}{{ column }} pch 0 0 {{ nmos }} W={{ pch_w }}{{ unit }} L={{ pch_l }}{{ unit }}
+{%- endif %}
+{%- endfor %}
 {%- endfor %}
 
 * ARRAY
@@ -34,6 +50,11 @@ Xarr {% for column in range(cols) %}bl{{ column }} {% endfor %}{% for column in 
 {%- endif %}
 {%- endfor %}
 {%- endfor %}
+{%- if floating %}
+* BLB0, the low side of column 0's read, starts from a write of VDD just before; the low side of
+* column {{ last }}, BL{{ last }}, starts from its floating hold point (review E3).
+.ic v(blb0)={vdd}
+{%- endif %}
 
 .control
 {%- for run in runs %}

@@ -3,7 +3,7 @@ import re
 
 from ..runner import BenchError, parse, simulate
 from . import pattern, read, trim
-from .decks import FIGURES, read_window, render
+from .decks import FIGURES, HOLD_NS, READ, SETTLED_MV, precharge, read_window, render
 
 
 def read_cells(rows, cols):
@@ -38,8 +38,15 @@ def array_bench(bench, folder, kit, vdd, preamble, netlist_text, array):
     output = simulate(deck, folder)
     notes = [f"{bench}: {array} cut to {len(cells)} cells, {devices} devices and {capacitors} capacitors"]
     if bench == "read":
-        splits = read.columns(folder, read.reads(rows, cols), *read_window())
-        return {"split_ns": [each.split_ns for each in splits]}, notes + read.notes(splits)
+        wl_mid, stop = read_window(kit.name)
+        splits = read.columns(folder, read.reads(rows, cols), wl_mid, stop)
+        notes += read.notes(splits)
+        scheme = precharge(kit.name)
+        if scheme["floating"]:
+            on = HOLD_NS + READ["pch_edge_ps"] / 2000
+            found = read.precharges(folder, read.reads(rows, cols), on, wl_mid, SETTLED_MV)
+            notes += read.precharge_notes(found, SETTLED_MV, scheme["precharge_ns"])
+        return {"split_ns": [each.split_ns for each in splits]}, notes
     notes += [line.strip() for line in output.splitlines() if line.startswith("pattern read")]
     figures = parse(output, FIGURES[bench])
     pattern.check(output, rows, cols, int(figures["failed_bits"][0]))
