@@ -85,8 +85,9 @@ wiring: install
 	$(PYTHON) -m howl.benches.cell.wiring build/signoff/q10p_sg13g2/netlists/howl_q10p.spice
 
 # LU.b and wide-line spacing are written for SG13G2 layer numbers, so another kit is refused.
-# Each cell is checked in its row, between two taps, as the array places it.
+# Each cell is checked in its row, between two taps, as the array places it, and then the whole array.
 KIT ?= ihp-sg13g2
+ARRAY := howl_q10p_16x16
 
 .PHONY: rules
 rules: install
@@ -94,20 +95,31 @@ rules: install
 	@folder=$$($(PYTHON) -c "from howl import kits; print(kits.get('$(KIT)').build)") || exit 2; \
 	files=$$(find $$folder -maxdepth 1 -name '*_row.gds' 2>/dev/null | sort); \
 	[ -n "$$files" ] || { echo "rules: no row GDS in $$folder, so nothing was checked" >&2; exit 1; }; \
-	status=0; for file in $$files; do $(PYTHON) -m howl.rules $$file || status=1; done; exit $$status
+	[ -f $$folder/$(ARRAY).gds ] || { echo "rules: no $$folder/$(ARRAY).gds (make array builds it), so the array was not checked" >&2; exit 1; }; \
+	status=0; for file in $$files $$folder/$(ARRAY).gds; do $(PYTHON) -m howl.rules $$file || status=1; done; exit $$status
 
-# The kit's own KLayout LVS on the cell between two taps, beside signoff's netgen LVS. Its reader
-# takes MOS devices as M elements, so the subcircuit calls are renamed for it.
+# The kit's own KLayout LVS on the cell between two taps and on the array, beside signoff's netgen LVS.
+# Its reader takes MOS devices as M elements, so the device calls are renamed for it, and the cell and
+# tap calls of the array stay subcircuit calls.
 LVS_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
+# Arguments: top cell, run folder under build/sg13g2, run mode
+define lvs_klayout
+rm -rf build/sg13g2/$(2) && mkdir -p build/sg13g2/$(2)
+sed -E 's/^X(M[A-Z0-9_]+) /M\1 /' build/sg13g2/$(1).spice > build/sg13g2/$(2)/$(1).cdl
+$(PYTHON) $(LVS_KLAYOUT) --layout=build/sg13g2/$(1).gds --netlist=build/sg13g2/$(2)/$(1).cdl \
+	--topcell=$(1) --run_mode=$(3) --run_dir=build/sg13g2/$(2) > build/sg13g2/$(2)/run.out 2>&1; \
+	status=$$?; grep -H 'Outcome' build/sg13g2/$(2)/run.out; \
+	grep -q 'netlists match' build/sg13g2/$(2)/run.out && [ $$status -eq 0 ]
+endef
+
+# The array is compared in deep mode. Flattened, the cell's own BL, BLB and WL labels join the array's
+# on every net (BL,BL0), so no top net keeps its port name and the compare pairs the interchangeable
+# bitlines at random, which flag_missing_ports then reports.
 .PHONY: lvs-klayout
-lvs-klayout: cells
-	rm -rf build/sg13g2/lvs_klayout && mkdir -p build/sg13g2/lvs_klayout
-	sed -E 's/^X(M[A-Z0-9_]+) /M\1 /' build/sg13g2/howl_q10p_row.spice > build/sg13g2/lvs_klayout/howl_q10p_row.cdl
-	$(PYTHON) $(LVS_KLAYOUT) --layout=build/sg13g2/howl_q10p_row.gds --netlist=build/sg13g2/lvs_klayout/howl_q10p_row.cdl \
-		--topcell=howl_q10p_row --run_dir=build/sg13g2/lvs_klayout > build/sg13g2/lvs_klayout/run.out 2>&1; \
-		status=$$?; grep -E 'Outcome' build/sg13g2/lvs_klayout/run.out; \
-		grep -q 'netlists match' build/sg13g2/lvs_klayout/run.out && [ $$status -eq 0 ]
+lvs-klayout: array
+	$(call lvs_klayout,howl_q10p_row,lvs_klayout,flat)
+	$(call lvs_klayout,$(ARRAY),lvs_klayout_array,deep)
 
 clean:
 	rm -rf build/sky130 build/sg13g2 build/signoff build/work

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,11 +9,17 @@ import klayout.db as db
 import pytest
 
 from howl import rules
+from howl.kits import rules as kit_rules
+from howl.prims.taps import tie_inset
 from howl.rules import RuleError
 from howl.rules.__main__ import main
+from howl.rules.latchup import REACH
 from howl.rules.layers import LAYERS
 
+ROOT = Path(__file__).resolve().parent.parent
 TIE = [("Activ", (0, 0, 1, 1)), ("pSD", (-0.1, -0.1, 1.1, 1.1))]
+ARRAY = "howl_q10p_16x16"
+TAP = "howl_tap_q10p"
 
 
 def draw(folder, shapes, cell="TOP", name="cell.gds"):
@@ -108,6 +115,61 @@ def test_every_close_pair_is_reported(tmp_path, order):
     long = [(layer, (left + 10, bottom, right + 10, top)) for layer, (left, bottom, right, top) in pair("Metal1", 0.31, 0.21, 4)]
     boxes = sorted(violation.box for violation in found(draw(tmp_path, TIE + (short + long)[::order]), "M1.e"))
     assert [round(right - left, 3) for left, _, right, _ in boxes] == [0.2, 0.21]
+
+
+# ARRAY WITHOUT ITS SECOND TAP COLUMN
+
+def build_array(tree, out):
+    command = [sys.executable, "-m", "howl.cli", "array", "q10p", "--rows", "16", "--cols", "16",
+               "--kit", "ihp-sg13g2", "--out", str(out), "--no-drc"]
+    result = subprocess.run(command, cwd=tree, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out / f"{ARRAY}.gds"
+
+
+def tap_columns(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    boxes = [instance.dbbox() for instance in layout.top_cell().each_inst() if instance.cell.name == TAP]
+    return sorted({(round(box.left, 3), round(box.right, 3)) for box in boxes}), len(boxes)
+
+
+@pytest.fixture(scope="module")
+def full_array(tmp_path_factory):
+    return build_array(ROOT, tmp_path_factory.mktemp("full") / "build")
+
+
+def test_full_array_is_clean(full_array):
+    columns, count = tap_columns(full_array)
+    assert len(columns) == 3 and count == 48
+    assert rules.check(full_array) == []
+
+
+def test_removed_tap_column_is_flagged(tmp_path, full_array):
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "howl", tree / "howl", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/tap_column_removed.patch")], cwd=tree,
+                           capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    path = build_array(tree, tmp_path / "build")
+
+    # The copy's code drew it
+    columns, _ = tap_columns(full_array)
+    assert tap_columns(path) == ([columns[0], columns[2]], 32)
+
+    violations = rules.check(path)
+    assert violations and {violation.rule for violation in violations} == {"LU.b"}
+    boxes = [violation.box for violation in violations]
+
+    # Every row, on both sides of the gap
+    assert len({bottom for _, bottom, _, _ in boxes}) == 16
+    gap_left, gap_right = columns[1]
+    assert min(right for _, _, right, _ in boxes) < gap_left and max(left for left, _, _, _ in boxes) > gap_right
+
+    # Nothing within reach of the outer ties
+    inset = tie_inset(kit_rules.get("ihp-sg13g2"))
+    assert min(left for left, _, _, _ in boxes) == pytest.approx(columns[0][1] - inset + REACH, abs=0.001)
+    assert max(right for _, _, right, _ in boxes) <= columns[2][0] + inset - REACH
 
 
 # FILES THAT CANNOT BE JUDGED

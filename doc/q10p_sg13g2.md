@@ -151,14 +151,16 @@ On the released cell, the trapezoidal rule and Gear agree within one search step
 
 ## Own rule checks
 
-`make rules` runs howl/rules (KLayout Python) on each cell placed between two taps (build/sg13g2/howl_q10p_row.gds) and is clean there on the released cell. It checks two rules that we measure ourselves:
+`make rules` runs howl/rules (KLayout Python) on each cell placed between two taps (build/sg13g2/howl_q10p_row.gds) and on the whole 16x16 array (build/sg13g2/howl_q10p_16x16.gds), and is clean on both with the released cell. The array takes about 0.6 s on one core. It checks two rules that we measure ourselves:
 
 - LU.b: every part of an N+ active area outside an n-well lies within 20 um of a substrate tie. N+ and P+ are derived as in the kit's KLayout deck (Activ without pSD, and Activ with pSD), and the 20 um reach is a 128-sided polygon drawn inside the true circle, so it never passes a real violation.
 - Wide-line spacing: 0.22 um on Metal1 wider than 0.3 um, 0.24 um on Metal2 to Metal5 wider than 0.39 um, both over a parallel run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 wider than 5 um over a run above 50 um.
 
-The layer numbers come from the kit's KLayout rule decks (layers_def.drc), and a test fails if they stop matching. Unlike the kit's deck, our spacing check does not let a line's own edge shield the gap between two wide lines. On a small test layout the kit's `run_drc.py --table=metal1` reported only the gap beside a narrow line, so our check flags more than the kit's deck does. The tests (tests/test_rules.py) draw geometry just inside and just past each rule at test time.
+The layer numbers come from the kit's KLayout rule decks (layers_def.drc), and a test fails if they stop matching. Unlike the kit's deck, our spacing check does not let a line's own edge shield the gap between two wide lines. On a small test layout the kit's `run_drc.py --table=metal1` reported only the gap beside a narrow line, so our check flags more than the kit's deck does. The tests (tests/test_rules.py) draw geometry just inside and just past each rule at test time. They also build the array in a copy of howl/ with tests/faults/tap_column_removed.patch applied. Without its middle tap column the array has N+ in every row up to 28.7 um from a tie, and LU.b must flag it on both sides of the gap and nowhere within 20 um of the outer ties, while the full array must be clean. The two array builds cost about 8 s of CPU.
 
-`make lvs-klayout` runs the kit's KLayout LVS on the same row against a row netlist (build/sg13g2/howl_q10p_row.spice, with the subcircuit calls written as M elements for the kit's reader) and matches on the released cell.
+`make lvs-klayout` runs the kit's KLayout LVS on the same row against a row netlist (build/sg13g2/howl_q10p_row.spice, with the subcircuit calls written as M elements for the kit's reader) and matches on the released cell. It then builds the array and compares build/sg13g2/howl_q10p_16x16.gds against its netlist in the same form, where the cell and tap calls stay subcircuit calls. That run matches in about 6 s on two cores. Each run has its own folder (build/sg13g2/lvs_klayout and build/sg13g2/lvs_klayout_array).
+
+The array is compared in the kit's deep mode. In flat mode the cell's BL, BLB and WL labels and the array's labels name the same net (BL,BL0 in the extracted netlist), so the compare has no port names to anchor on and pairs the interchangeable bitlines arbitrarily (layout BL0 with schematic BL2). The circuits then match, but flag_missing_ports fails all 48 bitline and wordline ports. This is a limit of the flat run on a labelled hierarchy, not a wiring fault, and deep mode still fails a schematic in which one cell has its wordline moved or its bitlines swapped.
 
 ## Open items
 
