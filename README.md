@@ -39,7 +39,7 @@ howl cell q10p_cr2 --kit sky130                   # the cell-ratio-two study var
 howl decks --kit sky130                           # the signoff decks of the plain benches
 howl bench rsnm --kit sky130 --corner ss --temp -45 125 --vdd 1.4 1.95 [--extracted]
 howl strike q10p --node A --edge 0to1 --kit sky130 [--read] [--corner fs --temp 125 --vdd 1.4] [--extracted]
-howl array q10p --rows 16 --cols 16 --kit sky130 [--out DIR]   # layout, schematic and LEF of the array
+howl array q10p --rows 16 --cols 16 --kit sky130 [--out DIR] [--no-drc]   # layout, schematic and LEF of the array (doc/array_sky130.md, doc/array_sg13g2.md)
 howl cell sa_latch --kit sky130 --out build/sky130  # the latch sense amplifier's views
 howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted] [--out DIR]
 ```
@@ -58,7 +58,7 @@ howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted]
 | ncurve | svnm_mv, sinm_ua, wtv_mv, wti_ua, for node A swept up and down (-1 where it does not trip) | none |
 | wtrip | wtrip_mv, once per write direction (0 where WL at 0 V does not write) | wtrip, wtrip_mc |
 | strike | recovered (1-to-0 in hold), recovered_read (1-to-0 in read), once per node; recovered_0to1, once per node in hold and then in read; settle_ns, once per hold strike | strike_1to0, strike_read (project stretch row) |
-| qcrit | qcrit_1to0_fc, qcrit_0to1_fc (hold), qcrit_read_1to0_fc, qcrit_read_0to1_fc, once per node, A to D | qcrit_ratio (stretch; needs the 6T peer) |
+| qcrit | qcrit_1to0_fc, qcrit_0to1_fc (hold), qcrit_read_1to0_fc, qcrit_read_0to1_fc, once per node, A to D | qcrit_ratio (stretch; needs the 6T peer, and the configurations run the deck once the peer is drawn) |
 | read | split_ns, WL edge to a 50 mV bitline split on the extracted array, for columns 0 and 15 of row 0 | read_split (array) |
 | pattern | failed_bits, corner words written and read back both ways on the extracted array | pattern (array) |
 | offset | offset_mv (the flip point of the larger magnitude over both search sides and both common modes), and offset_cm_mv (the midpoint of the two sides), hysteresis_mv and resolve_ns once per common mode | sa_offset, sa_offset_corners |
