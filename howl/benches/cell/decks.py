@@ -32,6 +32,13 @@ SETTLE_US = 100
 WRITE_HOLD_NS = 1000
 WRITE_SETTLE_NS = 500
 WRITE_STEPS = 12
+# Largest time steps of the start-up and write-trip transients. ngspice otherwise caps the step at
+# the print step (2 ns over 100 us, 1 ns over 1.5 us), which made those runs the costliest of the
+# cell. At all 36 signoff points of each kit every start-up flag is the same with 50 ns, and the
+# write trip moves by at most 0.48 mV on SKY130 and 1.47 mV on SG13G2 with 10 ns, the worst
+# corner figures unchanged (doc/ci.md, Time steps of the cell's transients).
+STARTUP_MAX_STEP_NS = 50
+WRITE_MAX_STEP_NS = 10
 
 
 # what each printed value stands for, in the order that the decks print them
@@ -98,6 +105,7 @@ def render(bench, kit, variant="q10p", vdd=None, bitline="0", wordline="vdd", pr
     return render_template(FOLDER, bench, cell=cells.cell_name(variant), vdd=f"{vdd:g}", bitline=bitline,
                            wordline=wordline, preamble=list(preamble), runs=planned, nodeset=f"{kit.vdd_low:g}",
                            settle_us=SETTLE_US, hold_ns=WRITE_HOLD_NS, settle_ns=WRITE_SETTLE_NS, steps=WRITE_STEPS,
+                           startup_max_step_ns=STARTUP_MAX_STEP_NS, write_max_step_ns=WRITE_MAX_STEP_NS,
                            **context)
 
 

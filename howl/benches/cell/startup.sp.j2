@@ -27,7 +27,7 @@ Cramp xramp.a 0 1f
 .control
 {%- for run in runs %}
 {{- conditions(run) }}
-tran 2n {{ settle_us }}u uic
+tran 2n {{ settle_us }}u 0 {{ startup_max_step_ns }}n uic
 
 * FINAL STATES
 {%- for start in ("release", "ramp") %}

@@ -43,7 +43,7 @@ while $trial le {{ steps + 1 }}
 {%- for state, high, low, bl, blb in writes %}
   alter @v{{ state }}_wl[pulse] = [ $supply ${{ state }}_level 1n 100p 100p {{ hold_ns }}n 1 ]
 {%- endfor %}
-  tran 1n {{ hold_ns + settle_ns + 2 }}n
+  tran 1n {{ hold_ns + settle_ns + 2 }}n 0 {{ write_max_step_ns }}n
   let last = length(time) - 1
 * A transient that stopped early would be judged on its last point, so it ends the run.
   if time[last] lt {{ (hold_ns + settle_ns + 2) * 0.999 }}e-9
