@@ -30,6 +30,7 @@ array: install cells
 
 sa: install
 	$(HOWL) cell sa_latch --kit sky130 --out build/sky130
+	$(HOWL) cell sa_latch --kit ihp-sg13g2 --out build/sg13g2
 
 decks: install
 	$(HOWL) decks --kit sky130 --out build/sky130

@@ -155,3 +155,82 @@ def test_compact_cell_is_drc_clean_but_for_the_tap_rules(tmp_path):
     result = build.cell("q10p", SG13G2, tmp_path)
     found = {why.rsplit("(", 1)[-1].rstrip(")") for why in result["drc"]["howl_q10p"]}
     assert found <= {"LU.a", "LU.b"}, result["drc"]["howl_q10p"]
+
+
+# SG13G2 TRUNK RULES
+
+def magic_rules(tmp_path, name, draw, **changes):
+    """The rule tags that Magic reports on shapes drawn to the SG13G2 rules with some values changed."""
+    from howl.cells import magic
+    from howl.prims.draw import Drawer
+    from howl.prims.geometry import Layout
+    layout = Layout(name)
+    draw(Drawer(layout, rules.get("ihp-sg13g2") | changes))
+    found = magic.write(layout, SG13G2, tmp_path)
+    return {why.rsplit("(", 1)[-1].rstrip(")") for why in found}
+
+
+def trunk_via(d):
+    # A via of an odd number of grid steps is centred half a step off the origin, so that its edges
+    # stay on the grid.
+    from howl.cells.sa_layout import via2
+    centre = GRID / 2 if round(d.rules["via2_size"] / GRID) % 2 else 0.0
+    via2(d, d.rules, centre, centre)
+
+
+def trunks(d):
+    from howl.prims.geometry import Rect
+    width, space = d.rules["m3_width"], d.rules["m3_space"]
+    d.paint("m3", Rect(0.0, 0.0, width, 2.0))
+    d.paint("m3", Rect(width + space, 0.0, 2 * width + space, 2.0))
+
+
+def test_trunk_rules_match_the_kit_deck():
+    import json
+    import os
+    deck = json.loads((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc"
+                       / "rule_decks/sg13g2_tech_default.json").read_text())["drc_rules"]
+    r = rules.get("ihp-sg13g2")
+    assert (r["via2"], r["m3"]) == ("via3", "metal4")
+    assert r["via2_size"] == pytest.approx(deck["Vn_a"] + 2 * deck["Vn_c"])
+    assert r["via2_m2_end"] == pytest.approx(deck["Vn_c1"] - deck["Vn_c"])
+    assert r["via2_m3"] == pytest.approx(deck["Mn_c"] - deck["Vn_c"])
+    assert r["via2_m3_end"] == pytest.approx(deck["Vn_c1"] - deck["Vn_c"])
+    assert (r["m3_width"], r["m3_space"]) == (deck["Mn_a"], deck["Mn_b"])
+
+
+@pytest.mark.parametrize("key, value, tag, flagged", [
+    ("via2_size", 0.20, "V3.a + 2 * V3.c", False),
+    ("via2_size", 0.195, "V3.a + 2 * V3.c", True),
+    ("via2_m2_end", 0.045, "V3.c1 - V3.c", False),
+    ("via2_m2_end", 0.04, "V3.c1 - V3.c", True),
+    ("via2_m3_end", 0.045, "M4.c1 - V3.c", False),
+    ("via2_m3_end", 0.04, "M4.c1 - V3.c", True),
+])
+def test_trunk_via_at_and_past_its_rule(tmp_path, key, value, tag, flagged):
+    assert (tag in magic_rules(tmp_path, "trunk_via", trunk_via, **{key: value})) == flagged
+
+
+@pytest.mark.parametrize("key, value, tag, flagged", [
+    ("m3_width", 0.20, "M4.a", False),
+    ("m3_width", 0.195, "M4.a", True),
+    ("m3_space", 0.21, "M4.b", False),
+    ("m3_space", 0.205, "M4.b", True),
+])
+def test_trunks_at_and_past_their_rule(tmp_path, key, value, tag, flagged):
+    assert (tag in magic_rules(tmp_path, "trunks", trunks, **{key: value})) == flagged
+
+
+def test_trunk_via_cut_keeps_its_metal4_enclosure(tmp_path):
+    # Magic's via3 type carries its metal, so no Metal4 can be drawn inside it; the GDS shows the
+    # enclosure that the cut gets with via2_m3 at 0.
+    import klayout.db as db
+    magic_rules(tmp_path, "trunk_via", trunk_via)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "trunk_via.gds"))
+    top = layout.top_cell()
+    boxes = lambda number: [shape.dbbox() for shape in top.shapes(layout.layer(number, 0)).each()]
+    [cut] = boxes(49)
+    [metal4] = boxes(50)
+    assert (round(cut.width(), 3), round(cut.height(), 3)) == (0.19, 0.19)
+    assert round(cut.left - metal4.left, 3) == round(metal4.right - cut.right, 3) == 0.005

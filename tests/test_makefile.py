@@ -106,8 +106,8 @@ def test_a_run_that_never_ends_fails(tmp_path):
 def test_array_waits_for_cells_under_make_j(tmp_path):
     runs = build_all(makefile(tmp_path), tmp_path)
     names = sorted(name for name, _, _ in runs)
-    assert names == ["array:q10p", "array:q10p", "cell:q10p", "cell:q10p", "cell:sa_latch", "decks:--kit",
-                     "decks:--kit"], names
+    assert names == ["array:q10p", "array:q10p", "cell:q10p", "cell:q10p", "cell:sa_latch", "cell:sa_latch",
+                     "decks:--kit", "decks:--kit"], names
     assert array_waits_for_cells(runs)
 
 

@@ -199,3 +199,44 @@ def test_mirror_in_a_ring_is_drawn_with_kit_devices(tmp_path):
     assert len(devices) == 8  # six fingers and two dummies
     # Magic's SKY130 unit is 5 nm
     assert {(fields[2], fields[7], fields[8]) for fields in devices} == {("sky130_fd_pr__nfet_01v8", "l=200", "w=200")}
+
+
+# SG13G2
+SG13G2 = kits.get("ihp-sg13g2")
+
+
+def test_sg13g2_mirror_in_a_ring_is_drawn_with_kit_devices(tmp_path):
+    from howl.cells import magic, ties
+    row = mirror("n", Device("MREF", "G", "G", "VSS", 1.0, 1.0, 2), Device("MOUT", "OUT", "G", "VSS", 1.0, 1.0, 4))
+    layout = Layout("mirror_test")
+    geometry = draw_row(layout, row, SG13G2.rules, 0.0, 0.0, ["VSS", "G"], ["VSS", "G", "OUT"])
+    guard_ring(layout, SG13G2.rules, "p", geometry.box)
+    assert magic.write(layout, SG13G2, tmp_path) == {}
+    devices = [line.split() for line in ties.extract(SG13G2, tmp_path, "mirror_test").splitlines()
+               if line.startswith("device")]
+    assert len(devices) == 8
+    assert {fields[2] for fields in devices} == {"sg13_lv_nmos"}
+
+
+def test_sg13g2_ring_interconnect_carries_an_mcon():
+    rules = SG13G2.rules
+    layout = Layout("ring")
+    box, sides = guard_ring(layout, rules, "n", Rect(0, 0, 5, 3))
+    carried = rules["mcon_cut"] + 2 * rules["mcon_li_enclose"]
+    metal1 = [rect for layer, rect in layout.shapes if layer == "metal1"]
+    assert len(metal1) == 4
+    assert all(min(rect.width, rect.height) == pytest.approx(carried) for rect in metal1)
+    assert all(side.x1 < rect.x1 and rect.x2 < side.x2 and side.y1 < rect.y1 and rect.y2 < side.y2
+               for side, rect in zip(sides, metal1))
+
+
+@pytest.mark.parametrize("w, fits", [(0.34, True), (0.335, False)])
+def test_sg13g2_finger_must_carry_an_mcon_over_its_contacts(w, fits):
+    rules = SG13G2.rules
+    row = pair("n", Device("MA", "DA", "GA", "S", w, 0.13, 2), Device("MB", "DB", "GB", "S", w, 0.13, 2), "AB")
+    levels = (sorted({g.net for g in row.gates}), sorted({net for island in row.islands for net in island.columns}))
+    if fits:
+        draw_row(Layout("t"), row, rules, 0.0, 0.0, *levels)
+        return
+    with pytest.raises(FingerError, match="too narrow for a 0.2 um mcon"):
+        draw_row(Layout("t"), row, rules, 0.0, 0.0, *levels)

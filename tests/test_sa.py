@@ -5,6 +5,7 @@ from howl.cells import sa
 from howl.sizing import SizingError
 
 SKY130 = kits.get("sky130")
+SG13G2 = kits.get("ihp-sg13g2")
 SIZES = sa.load(SKY130)
 
 
@@ -75,15 +76,16 @@ def test_inputs_are_a_pmos_cross_quad():
     assert inner(second) == ["INN"] * half + ["INP"] * half
 
 
-def test_layout_mirrors_itself():
+@pytest.mark.parametrize("kit", [SKY130, SG13G2], ids=["sky130", "sg13g2"])
+def test_layout_mirrors_itself(kit):
     # Rows whose widths differ by an odd grid step from the block's sit half a step off the axis, so a
     # shape's mirror may be one grid step away. The bridges of a net and its partner are mirrors on
     # two levels of one band, so their mirror may also stand a few track pitches higher or lower.
     from howl.cells import sa_layout
     from howl.prims import rows as row_prims
-    layout = sa_layout.draw(SIZES, SKY130)
+    layout = sa_layout.draw(sa.load(kit), kit)
     axis = (layout.boundary.x1 + layout.boundary.x2) / 2
-    band = 6 * row_prims.TRACK_PITCH
+    band = 6 * row_prims.track_pitch(kit.rules)
     by_layer = {}
     for layer, rect in layout.shapes:
         by_layer.setdefault(layer, []).append(rect)
@@ -95,5 +97,15 @@ def test_layout_mirrors_itself():
                    for other in by_layer[layer])
 
     lonely = [(layer, rect) for layer, rects in by_layer.items() for rect in rects if not mirrored(layer, rect, 1e-6)]
-    assert all(layer in ("m2", "via2", "m3") for layer, _ in lonely)
+    assert all(layer in [kit.rules[role] for role in ("m2", "via2", "m3")] for layer, _ in lonely)
     assert [(layer, rect) for layer, rect in lonely if not mirrored(layer, rect, band)] == []
+
+
+def test_sg13g2_latch_is_drawn_with_kit_devices_and_drc_clean(tmp_path):
+    from howl import build
+    result = build.sense_amplifier(SG13G2, tmp_path)
+    assert result["drc"] == {}
+    text = (tmp_path / f"{sa.NAME}.spice").read_text()
+    models = {line.split()[5] for line in text.splitlines() if line.startswith("X")}
+    assert models == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    assert "LAYER Metal4 ;" in (tmp_path / f"{sa.NAME}.lef").read_text()

@@ -45,7 +45,7 @@ def via2(d, rules, x, y):
     square = Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     d.paint("via2", square)
     d.paint("m2", square.grown(rules["via2_m2_end"], 0))
-    d.paint("m3", square.grown(rules["via2_m3"]))
+    d.paint("m3", square.grown(rules["via2_m3"], rules["via2_m3"] + rules.get("via2_m3_end", 0)))
 
 
 def sides(row, rules, x_row, axis):
@@ -129,9 +129,10 @@ def _draw(sizes, r, spare):
     by_name = {row.name: row for row in sa.rows(sizes)}
     core = snap(max(row_prims.width(row, r) for row in by_name.values()) + 2 * spare)
     axis = snap(core / 2)
-    ring = snap(r["cut"] + 2 * r.get("tie_inset", 0.12))
+    ring = row_prims.ring_width(r)
     gap = r["diff_space"]
-    margin = max(row_prims.TRACK_WIDTH / 2 + r["m2_space"] / 2,
+    track_pitch = row_prims.track_pitch(r)
+    margin = max(row_prims.track_width(r) / 2 + r["m2_space"] / 2,
                  r["via2_size"] / 2 + r["m2_space"] / 2)
     tracks = []  # (net, side, y, xs)
     bridges = []  # (net, y)
@@ -141,12 +142,12 @@ def _draw(sizes, r, spare):
         for entry in reversed(entries):
             if isinstance(entry, tuple):
                 for index, net in enumerate(entry):
-                    level = snap(y + margin + index * row_prims.TRACK_PITCH)
+                    level = snap(y + margin + index * track_pitch)
                     if net in SUPPLIES:
                         tracks.append((net, "C", level, []))
                     else:
                         bridges.append((net, level))
-                y = snap(y + 2 * margin + (len(entry) - 1) * row_prims.TRACK_PITCH)
+                y = snap(y + 2 * margin + (len(entry) - 1) * track_pitch)
                 continue
             row = by_name[entry]
             x = snap((core - row_prims.width(row, r)) / 2)
@@ -172,14 +173,16 @@ def _draw(sizes, r, spare):
     # SUPPLY RINGS
     # Metal 1 runs over every side of both rings, contacted all along, so that the supply does not
     # flow through the rings' interconnect. The supply tracks of the rows run out to it.
-    strap = r["cut"] + 2 * r["m1_enclose"]
+    strap = r.get("mcon_cut", r["cut"]) + 2 * r["m1_enclose"]
+    end = r["m1_enclose_end"]
+    if "mcon_li_enclose_end" in r:
+        end = max(end, row_prims.ring_li_inset(r) + r["mcon_li_enclose_end"])
     for ring_sides in (n_sides, p_sides):
         for side in ring_sides:
             along_x = side.width > side.height
             inner = side.grown(0, -(side.height - strap) / 2) if along_x else side.grown(-(side.width - strap) / 2, 0)
             d.paint("m1", inner)
-            d.paint("mcon", inner.grown(-r["m1_enclose_end"], -r["m1_enclose"]) if along_x else
-                    inner.grown(-r["m1_enclose"], -r["m1_enclose_end"]))
+            d.paint("mcon", inner.grown(-end, -r["m1_enclose"]) if along_x else inner.grown(-r["m1_enclose"], -end))
     for ring_box, ring_sides, supply in ((n_ring, n_sides, "VSS"), (p_ring, p_sides, "VDD")):
         for net, _, y, _ in tracks:
             if net == supply and ring_box.y1 < y < ring_box.y2:

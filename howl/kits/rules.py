@@ -47,12 +47,13 @@ SKY130 = {
 }
 
 # SG13G2 has no local interconnect: the contacts land on Metal1. The roles of the SKY130 stack move
-# up one level, so the straps are Metal1, the crossings and rails Metal2 and the bitlines Metal3.
-# Magic's Via1 and Via2 types are drawn 0.2 um square with the Metal2 and Metal3 enclosure inside.
+# up one level, so the straps are Metal1, the crossings and rails Metal2, the bitlines Metal3 and the
+# sense amplifier's trunks Metal4. Magic's Via1, Via2 and Via3 types are drawn 0.2 um square with the
+# 0.005 um metal enclosure inside.
 SG13G2 = {
     "ndiff": "ndiff", "pdiff": "pdiff", "ndc": "ndc", "pdc": "pdc", "ptap": "psd", "ntap": "nsd",
     "ptapc": "psc", "ntapc": "nsc", "poly": "poly", "pc": "pc", "li": "metal1", "mcon": "via1",
-    "m1": "metal2", "via1": "via2", "m2": "metal3", "nwell": "nwell", "pwell": "pwell",
+    "m1": "metal2", "via1": "via2", "m2": "metal3", "via2": "via3", "m3": "metal4", "nwell": "nwell", "pwell": "pwell",
     "cut": 0.16,             # Cont
     "cut_space": 0.18,
     "diff_enclose": 0.07,
@@ -84,6 +85,12 @@ SG13G2 = {
     "via_enclose_end": 0.05,
     "m2_width": 0.20,
     "m2_space": 0.21,
+    "via2_size": 0.20,       # Magic's via3 type, the Via3 cut (V3.a) with its Metal3 enclosure (V3.c)
+    "via2_m2_end": 0.045,    # V3.c1 less V3.c, Metal3 past the type in one direction
+    "via2_m3": 0.0,          # M4.c lies inside the type
+    "via2_m3_end": 0.045,    # M4.c1 less V3.c, Metal4 past the type along the trunk
+    "m3_width": 0.20,        # M4.a
+    "m3_space": 0.21,        # M4.b
     "nwell_over_pdiff": 0.31,
     "nwell_to_ndiff": 0.31,
     "nwell_over_ntap": 0.24,

@@ -1,7 +1,7 @@
 from .geometry import Rect, centred, snap
 
 
-def _least_area(rect, area, along_x):
+def least_area(rect, area, along_x):
     """The rectangle grown along one axis, about its centre, to at least the given area."""
     if not area or rect.width * rect.height >= area - 1e-9:
         return rect
@@ -40,7 +40,7 @@ class Drawer:
         return cut
 
     # POLY CONTACTS
-    def poly_contact(self, x, y, wide_x=True, mcon=False):
+    def poly_contact(self, x, y, wide_x=True, mcon=False, mcon_wide_x=True):
         """A poly contact centred on (x, y), with its poly pad and local interconnect, and an optional mcon."""
         r = self.rules
         cut = centred(x, y, r["cut"], r["cut"])
@@ -48,18 +48,18 @@ class Drawer:
         pad = cut.grown(end, side) if wide_x else cut.grown(side, end)
         self.paint("poly", pad)
         self.paint("pc", cut)
-        self.paint("li", self.poly_contact_li(x, y, mcon))
+        self.paint("li", self.poly_contact_li(x, y, mcon, mcon_wide_x))
         if mcon:
-            self.mcon(x, y)
+            self.mcon(x, y, mcon_wide_x)
         return pad
 
-    def poly_contact_li(self, x, y, mcon=False):
+    def poly_contact_li(self, x, y, mcon=False, mcon_wide_x=True):
         """The local interconnect that a poly contact paints, with its mcon's pad where the kit has one."""
         r = self.rules
         li = centred(x, y, r["cut"], r["cut"]).grown(0, r["li_enclose_end"])
         if mcon and "mcon_li_enclose" in r:
-            li = li.union(self._mcon_li(x, y, True))
-        return _least_area(li, r.get("li_min_area"), False)
+            li = li.union(self._mcon_li(x, y, mcon_wide_x))
+        return least_area(li, r.get("li_min_area"), not mcon_wide_x)
 
     # METAL
     def _mcon_li(self, x, y, wide_x):
@@ -77,10 +77,10 @@ class Drawer:
         self.paint("mcon", cut)
         if "mcon_li_enclose" in r:
             li = self._mcon_li(x, y, wide_x)
-            self.paint("li", _least_area(li, r.get("li_min_area"), wide_x) if grow else li)
+            self.paint("li", least_area(li, r.get("li_min_area"), wide_x) if grow else li)
         end, side = r["m1_enclose_end"], r["m1_enclose"]
         pad = cut.grown(end, side) if wide_x else cut.grown(side, end)
-        return self.paint("m1", _least_area(pad, r.get("m1_min_area"), wide_x) if grow else pad)
+        return self.paint("m1", least_area(pad, r.get("m1_min_area"), wide_x) if grow else pad)
 
     def via1(self, x, y, wide_y=True, grow=False):
         r = self.rules
@@ -90,8 +90,8 @@ class Drawer:
         end, side = r["via_enclose_end"], r["via_enclose"]
         lower = cut.grown(end, side)
         upper = cut.grown(side, end) if wide_y else cut.grown(end, side)
-        self.paint("m1", _least_area(lower, r.get("m1_min_area"), True) if grow else lower)
-        return self.paint("m2", _least_area(upper, r.get("m2_min_area"), not wide_y) if grow else upper)
+        self.paint("m1", least_area(lower, r.get("m1_min_area"), True) if grow else lower)
+        return self.paint("m2", least_area(upper, r.get("m2_min_area"), not wide_y) if grow else upper)
 
     def hwire(self, layer, x1, x2, y, width=None):
         width = width or self.rules[f"{layer}_width"]

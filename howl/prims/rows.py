@@ -1,11 +1,9 @@
 """Geometry of finger rows, guard rings and the metal tracks that join them."""
 from dataclasses import dataclass, field
 
-from .draw import Drawer
+from .draw import Drawer, least_area
+from .fingers import FingerError
 from .geometry import Rect, snap
-
-TRACK_PITCH = 0.46  # metal 2 tracks, a via pad high and its spacing
-TRACK_WIDTH = 0.32  # as high as a via pad, so that no pad leaves a notch beside the track
 
 
 @dataclass
@@ -32,6 +30,15 @@ class RowGeometry:
     tracks: list  # gate tracks below the diffusion, then source and drain tracks over it
     gates: list  # (x1, x2, net) of every gate, left to right
     columns: list  # (x, net) of every contact column
+
+
+def track_width(rules):
+    """Metal-2 tracks are as high as a via pad, so that no pad leaves a notch beside the track."""
+    return snap(rules["via"] + 2 * rules["via_enclose_end"])
+
+
+def track_pitch(rules):
+    return snap(track_width(rules) + rules["m2_space"])
 
 
 def _gap(rules, left, right):
@@ -103,6 +110,8 @@ def draw(layout, row, rules, x0, y0, gate_levels, column_levels):
     first: each level is a net, or a tuple of nets that share the level side by side."""
     d = Drawer(layout, rules)
     half, cut = rules["cut"] / 2, rules["cut"]
+    mcon_half = rules.get("mcon_cut", cut) / 2
+    pitch = track_pitch(rules)
     islands, total = place(row, rules)
     layer = "ndiff" if row.kind == "n" else "pdiff"
     pc_to_diff = rules["pc_to_ndiff"] if row.kind == "n" else rules["pc_to_pdiff"]
@@ -112,21 +121,24 @@ def draw(layout, row, rules, x0, y0, gate_levels, column_levels):
     # neighbouring gates at the least pitch keep their spacing.
     pad_half_y = half + rules["pc_poly_enclose_end"]
     li_low = rules["li_enclose_end"] - rules["diff_enclose_end"]  # column interconnect below the diffusion
-    level_a = max(pc_to_diff + half, li_low + rules["li_space"] + half + rules["li_enclose_end"])
+    m1_low = rules["m1_enclose_end"] - rules["diff_enclose_end"]  # column strap below the diffusion
+    li_half = max(half + rules["li_enclose_end"], d.poly_contact_li(0, 0, mcon=True, mcon_wide_x=False).height / 2)
+    m1_pad = mcon_half + rules["m1_enclose_end"]
+    level_a = max(pc_to_diff + half, li_low + rules["li_space"] + li_half, m1_low + rules["m1_space"] + m1_pad)
     level_b = level_a + 2 * pad_half_y + rules["poly_space"]
-    m1_pad = half + rules["m1_enclose_end"]
-    first_gate_track = level_b + m1_pad + TRACK_PITCH
+    first_gate_track = level_b + m1_pad + pitch
     # Rows abut at the edge of their track bands, where the via pads of both rows must keep apart.
-    margin = max(TRACK_WIDTH / 2 + rules["m2_space"] / 2, rules["via"] / 2 + rules["via_enclose_end"] + rules["m1_space"] / 2)
-    gate_band = first_gate_track + (len(gate_levels) - 1) * TRACK_PITCH + margin
+    margin = max(track_width(rules) / 2 + rules["m2_space"] / 2,
+                 rules["via"] / 2 + rules["via_enclose_end"] + rules["m1_space"] / 2)
+    gate_band = first_gate_track + (len(gate_levels) - 1) * pitch + margin
     y_diff = snap(y0 + gate_band)
     # A net may be listed twice in a band, as a shield on both sides of a differential pair; its
     # terminals land on every track of the net.
     w_max = max(gate.w for gate in row.gates)
     nets_of = lambda entry: (entry,) if isinstance(entry, str) else tuple(entry)
-    gate_tracks = [Track(net, snap(y_diff - first_gate_track - index * TRACK_PITCH))
+    gate_tracks = [Track(net, snap(y_diff - first_gate_track - index * pitch))
                    for index, entry in enumerate(gate_levels) for net in nets_of(entry)]
-    column_tracks = [Track(net, snap(y_diff + 0.2 + index * TRACK_PITCH))
+    column_tracks = [Track(net, snap(y_diff + 0.2 + index * pitch))
                      for index, entry in enumerate(column_levels) for net in nets_of(entry)]
     top = max([y_diff + w_max + rules["poly_endcap"]] + [track.y + margin for track in column_tracks])
     tracks = {}
@@ -151,14 +163,23 @@ def draw(layout, row, rules, x0, y0, gate_levels, column_levels):
             x += x0
             near = [island.gates[i].w for i in (index - 1, index) if 0 <= i < len(island.gates)]
             y1, y2 = y_diff + rules["diff_enclose_end"], y_diff + min(near) - rules["diff_enclose_end"]
+            if y2 - y1 < 2 * mcon_half - 1e-9:
+                raise FingerError(f"row {row.name}: a {min(near):g} um finger is too narrow for a "
+                                  f"{2 * mcon_half:g} um mcon over its contacts")
             span = Rect(x - half, y1, x + half, y2)
+            contact = Rect(x - mcon_half, y1, x + mcon_half, y2)
+            li = span.grown(0, rules["li_enclose_end"])
+            if "mcon_li_enclose" in rules:
+                li = li.union(contact.grown(rules["mcon_li_enclose"], rules["mcon_li_enclose_end"]))
+            # The metal of a short column is widened to its least area, to stay clear of the gate pads below.
             d.paint("ndc" if row.kind == "n" else "pdc", span)
-            d.paint("li", span.grown(0, rules["li_enclose_end"]))
-            d.paint("mcon", span)
+            d.paint("li", least_area(li, rules.get("li_min_area"), True))
+            d.paint("mcon", contact)
             landing = tracks[("column", net)]
-            strap = half + rules["m1_enclose"]
-            d.paint("m1", Rect(x - strap, y1 - rules["m1_enclose_end"], x + strap,
-                               max([y2 + rules["m1_enclose_end"]] + [track.y + m1_pad for track in landing])))
+            strap = mcon_half + rules["m1_enclose"]
+            column_strap = Rect(x - strap, y1 - rules["m1_enclose_end"], x + strap,
+                                max([y2 + rules["m1_enclose_end"]] + [track.y + m1_pad for track in landing]))
+            d.paint("m1", least_area(column_strap, rules.get("m1_min_area"), True))
             for track in landing:
                 via(d, rules, x, track.y)
                 track.xs.append(x)
@@ -171,10 +192,9 @@ def draw(layout, row, rules, x0, y0, gate_levels, column_levels):
             count += 1
             pad_y = y_diff - height
             d.paint("poly", Rect(x0 + g1, pad_y, x0 + g2, y_diff + gate.w + rules["poly_endcap"]))
-            d.poly_contact(x, pad_y, wide_x=False)
-            d.mcon(x, pad_y, wide_x=False)
+            d.poly_contact(x, pad_y, wide_x=False, mcon=True, mcon_wide_x=False)
             landing = tracks[("gate", gate.net)]
-            strap = half + rules["m1_enclose"]
+            strap = mcon_half + rules["m1_enclose"]
             d.paint("m1", Rect(x - strap, min(track.y for track in landing) - m1_pad, x + strap, pad_y + m1_pad))
             for track in landing:
                 via(d, rules, x, track.y)
@@ -192,9 +212,11 @@ def draw(layout, row, rules, x0, y0, gate_levels, column_levels):
 
 def paint_track(d, rules, x1, x2, y):
     """A metal-2 track from the via at x1 to the via at x2, ending with their pads, so that the two
-    halves of a split level keep their spacing."""
+    halves of a split level keep their spacing. A short track is lengthened about its middle to the
+    least metal area."""
     end = rules["via"] / 2 + rules["via_enclose"]
-    d.paint("m2", Rect(x1 - end, y - TRACK_WIDTH / 2, x2 + end, y + TRACK_WIDTH / 2))
+    half = track_width(rules) / 2
+    d.paint("m2", least_area(Rect(x1 - end, y - half, x2 + end, y + half), rules.get("m2_min_area"), True))
 
 
 def via(d, rules, x, y):
@@ -209,13 +231,26 @@ def via(d, rules, x, y):
     d.paint("m2", square.grown(side, end))
 
 
+def ring_width(rules):
+    return snap(rules["cut"] + 2 * rules.get("tie_inset", 0.12))
+
+
+def ring_li_inset(rules):
+    """From a guard ring's edge to its interconnect. Where the mcon is wider than the contact, the
+    interconnect is widened about the contacts to enclose an mcon along the ring."""
+    inset = rules.get("tie_inset", 0.12)
+    if "mcon_li_enclose" not in rules:
+        return inset
+    return min(inset, snap((ring_width(rules) - rules["mcon_cut"]) / 2 - rules["mcon_li_enclose"]))
+
+
 def guard_ring(layout, rules, kind, inner, gap=None):
     """A closed ring of substrate (kind "p") or n-well (kind "n") ties around inner, contacted along
     all four sides. Returns the ring's outer box and its four sides."""
     d = Drawer(layout, rules)
-    cut = rules["cut"]
     inset = rules.get("tie_inset", 0.12)
-    ring = snap(cut + 2 * inset)
+    li_inset = ring_li_inset(rules)
+    ring = ring_width(rules)
     gap = rules["diff_space"] if gap is None else gap
     x1, y1, x2, y2 = inner.x1 - gap - ring, inner.y1 - gap - ring, inner.x2 + gap + ring, inner.y2 + gap + ring
     sides = [Rect(x1, y1, x2, y1 + ring), Rect(x1, y2 - ring, x2, y2),
@@ -230,5 +265,5 @@ def guard_ring(layout, rules, kind, inner, gap=None):
         else:
             run = Rect(side.x1 + inset, side.y1 + ring + inset, side.x2 - inset, side.y2 - ring - inset)
         d.paint(contact, run)
-        d.paint("li", Rect(side.x1 + inset, side.y1 + inset, side.x2 - inset, side.y2 - inset))
+        d.paint("li", side.grown(-li_inset))
     return Rect(x1, y1, x2, y2), sides

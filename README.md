@@ -41,6 +41,7 @@ howl bench rsnm --kit sky130 --corner ss --temp -45 125 --vdd 1.4 1.95 [--extrac
 howl strike q10p --node A --edge 0to1 --kit sky130 [--read] [--corner fs --temp 125 --vdd 1.4] [--extracted]
 howl array q10p --rows 16 --cols 16 --kit sky130 [--out DIR] [--no-drc]   # layout, schematic and LEF of the array (doc/array_sky130.md, doc/array_sg13g2.md)
 howl cell sa_latch --kit sky130 --out build/sky130  # the latch sense amplifier's views
+howl cell sa_latch --kit ihp-sg13g2 --out build/sg13g2  # on SG13G2, at the SKY130 sizes until they are re-closed at 1.0 V
 howl sa latch --kit sky130 [--mc 40] [--corner C --temp T --vdd V] [--extracted] [--out DIR]
 ```
 
