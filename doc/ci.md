@@ -196,8 +196,69 @@ A second clean-clone run, of 6d42c36 (this note's first version, with the same c
 
 A third, of 21ec94d (the review's mends, the same decks), from 02:44 UTC, passed in 2851 s (pytest 407.5 s).
 
-### The budget: not shown met
+### The budget after the first round
 
-The final run took 2982 s and the second 2876 s against the 1800 s of the budget, so the budget stands as a row of signoff/pending (ci:wall_time) with the best figure. On this machine tonight the whole run needs 5848 s of CPU, and two cores cannot finish that in under 2924 s. The run has no idle core left to fill (196%), so only less CPU can shorten it. At the speed of the earlier run of 61667ec (1888 s, against 4255 s tonight for the same commit, a factor of 2.25 that includes the load of the after run beside it), the final run would take about 1320 s; that is an estimate from two runs of different hours, not a measurement, and the row stays until a run under `taskset -c 0,1` ends within 1800 s.
+The final run took 2982 s and the second 2876 s against the 1800 s of the budget. The run had no idle core left to fill (196%), so only less CPU could shorten it, and the second round below cut it.
 
-What is left to cut, in CPU of the final run: model loads of the SKY130 and SG13G2 runs that signoff starts one point at a time (signoff writes those decks' model lines, so their number is signoff's), the sense amplifier's 98 offset runs (its 40 samples a supply end are the row's), the q10p fault runs (each re-runs one row at all its points), and pytest (about 600 s of CPU, of which the SKY130 decks in the kit's mode take about twice what they took before).
+## Second round of cuts
+
+| cut | what changed | measured before | measured after | run |
+|---|---|---|---|---|
+| SKY130 model lines | a corner's section of sky130.lib.spice written out as its own .include lines instead of the .lib line (howl/kits/kit.py, `section_lines`), for every standalone run; ngspice reads every section of a .lib file with all its includes to select one | 6.45 s to load the models of the split cell's DC sweep | 0.28 s; the same drain current of one nfet at ss, 125 C and ff, -45 C (tests/test_models.py) | the deck of `howl bench rsnm` at tt, 1.8 V with the .lib line and with the lines, core 6 |
+| series-noise sweep | each stored state has its own noise magnitude, swept while the other's stays at 0, first from 0 to VDD in 10 mV steps and then in 1 mV steps across the bracket where the state was lost (howl/benches/cell/split.py, `rsnm_stages`) | 6.78 s a signoff run (tt, 1.4 V, the kit's mode) | 1.70 + 1.49 s; the same figures at 80 corner points of both kits and 40 SKY130 mismatch samples | the signoff run folder's header and netlist, core 6, and the comparisons below |
+| qcrit out of the configurations | qcrit_ratio divides by the 6T peer's charge, which no deck prints until the peer is drawn, so the configurations leave the qcrit deck out; the row reads "not measured" as before | 443 and 751 run-seconds (SKY130, SG13G2) in a run of all four configurations on four cores | none | signoff's note: "stretch row qcrit_ratio, not measured: there is no [[bench]] named qcrit yet" |
+| start-up and write-trip time steps | largest step 50 ns over the 100 us start-up run and 10 ns over each 1.5 us write trial, instead of the print step (2 ns and 1 ns) that ngspice takes by default | about 7 s a SG13G2 write-trip run | 1.2 to 1.6 s; start-up runs of both kits 31 s for 36 | below |
+| fault builds | `make all` in signoff's copy no longer joins the calling make's job slots, and the array waits for cells | the CI on record failed: tap_column_removed's build ran cells and array side by side and Magic failed | the builds run one target after another (tests/test_makefile.py) | `make -j4 all` reproduced the failure ("magic printed no DRC count") |
+
+The series-noise change is also a correction. With one magnitude for both states, the solver's gmin stepping where one state was lost knocked the other off a branch that still held, so that state printed the other's figure. Mismatch sample 22 at tt, 1.4 V on SKY130 lost its stored one at 413 mV beside the stored zero (412 mV), and at 435 mV with the stored-one instance alone in the deck; the per-state sweep gives 434 mV. In the SKY130 rsnm_mc row 37 of 40 samples had printed one value for both states and now print two, and on SG13G2 9 samples split. The least of each row is the same (374 and 245 mV), because the state lost first was never disturbed. The corner rows have symmetric states and did not change at any of the 80 points. The listed miss test_unequal_states_in_both_orders passes now (553 against 527 mV) and is no longer marked.
+
+At all 36 signoff points of each kit the start-up runs at 50 ns give the same flags (every one valid); the state reached from the supply ramp differs at 15 points, which the row does not read. The write trip at 10 ns moves by at most 0.48 mV over the 116 SKY130 values and 1.47 mV over the 116 SG13G2 values (mean +0.21 mV). The worst corner figures do not move (110.059 and 111.816 mV), and the least SG13G2 mismatch sample goes from 114.014 to 115.479 mV. The figure itself depends on the step at that level: at tt, 1.0 V on SG13G2 it is 153.56 mV at 0.5 ns, 154.05 mV at 1 ns and 154.79 mV at 2, 5 and 10 ns, against a margin of 11.8 mV on the row.
+
+## Run after the second round
+
+Commit b9970b8, clean clone, empty HOME, `taskset -c 0,1 bash .ci/run`, from 2026-12-25 05:23 UTC, with the SG13G2 array as a fifth configuration. It passed (exit 0) in 1719 s: user 3225 s + sys 84 s at 192% of the two cores. pytest took 133.5 s (533 passed, 1 listed miss). The calibration sweep took 5.1 to 7.3 s during it. array_sg13g2 and array_sky130 end SIGNOFF PASS, and q10p on both kits and sa_sky130 SIGNOFF OPEN on their pending rows, as before.
+
+| configuration | CPU (s) | wall (s) | spec (s) | faults (s) | other checks (s) |
+|---|---|---|---|---|---|
+| sa_sky130 | 876 | 475 | 264 | 210 | 13 |
+| array_sky130 | 622 | 618 | 587 | 30 | 48 |
+| array_sg13g2 | 536 | 552 | 496 | 56 | 88 |
+| q10p_sg13g2 | 447 | 436 | 239 | 195 | 20 |
+| q10p_sky130 | 434 | 457 | 245 | 212 | 13 |
+
+| configuration | bench | runs | run-seconds | slowest run (s) |
+|---|---|---|---|---|
+| array_sg13g2 | pattern | 10 | 581 | 62.9 |
+| array_sg13g2 | read | 18 | 375 | 42.9 |
+| array_sky130 | pattern | 10 | 775 | 93.7 |
+| array_sky130 | read | 18 | 346 | 36.6 |
+| q10p_sg13g2 | strike | 18 | 153 | 8.8 |
+| q10p_sg13g2 | rsnm | 58 | 144 | 15.1 |
+| q10p_sg13g2 | wtrip | 58 | 105 | 2.1 |
+| q10p_sg13g2 | hold | 1 | 26 | 26.2 |
+| q10p_sg13g2 | startup | 18 | 23 | 1.4 |
+| q10p_sky130 | rsnm | 58 | 252 | 8.8 |
+| q10p_sky130 | strike | 18 | 125 | 7.5 |
+| q10p_sky130 | wtrip | 58 | 69 | 1.3 |
+| q10p_sky130 | startup | 18 | 18 | 1.1 |
+| sa_sky130 | offset | 98 | 518 | 18.2 |
+
+| configuration | fault | patch and build (s) | run (s) | checks run |
+|---|---|---|---|---|
+| array_sg13g2 | tap_column_removed | 27 | 28 | drc (5 items) |
+| array_sky130 | tap_column_removed | 18 | 11 | drc (6 items) |
+| q10p_sg13g2 | feedback_rewired | 28 | 165 | spec (1 item) |
+| q10p_sg13g2 | pulldowns_halved | 29 | 98 | spec (1 item) |
+| q10p_sg13g2 | access_shrunk | 30 | 37 | spec (1 item) |
+| q10p_sky130 | feedback_rewired | 29 | 134 | spec (1 item) |
+| q10p_sky130 | pulldowns_halved | 30 | 127 | spec (1 item) |
+| q10p_sky130 | access_shrunk | 29 | 24 | spec (1 item) |
+| sa_sky130 | input_pair_unmatched | 2 | 208 | spec (1 item) |
+
+The run of commit 044ae73 (the first three cuts of this round, without the time steps and the SG13G2 array), from 04:44 UTC in the same way, passed in 2061 s with user 3932 s + sys 86 s; q10p_sg13g2 took 1173 s of CPU and q10p_sky130 841 s there.
+
+Every row is judged at the same corners, supply ends and sample counts as in the final run of the first round: the same points in each values.csv (q10p_sky130 rows 1, 1, 18, 40, 18, 18, 18, 18, 40 points; q10p_sg13g2 the same; array_sky130 10 and 18; sa_sky130 2 and 18), and the same report checks. The values that moved are the series-noise mismatch samples (per-state magnitudes), the write trips (time step) and the SG13G2 cell's area row (11.867 to 11.885 um2, because the cell grew 5 nm in height for the array, doc/array_sg13g2.md).
+
+### The budget: met
+
+1719 s for today's four configurations and the SG13G2 array together, under the 1800 s of the budget; the four alone took 2379 s of the 3309 s of CPU. The ci:wall_time row has left signoff/pending.
