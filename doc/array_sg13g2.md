@@ -74,6 +74,8 @@ The worst split is 0.847 ns at ss, 125 C, 1.0 V, against the 2 ns limit.
 
 A read run takes about 15 s and a pattern run about 29 s there, four runs sharing the four cores.
 
+The clean-clone CI of commit b9970b8 (`taskset -c 0,1 bash .ci/run`, doc/ci.md) printed the same values and ended SIGNOFF PASS. There the array's extraction (pex) took 11.8 s, lvs 11.6 s and drc 63.5 s, the 18 read runs 375 run-seconds (slowest 42.9 s) and the 10 pattern runs 581 run-seconds (slowest 62.9 s), two configurations sharing the two cores, and the configuration 536 s of CPU and 552 s of wall time. `make lvs-klayout` on the array takes 5 to 6 s.
+
 ## Own checks
 
 `make rules` runs the own LU.b and wide-line script on the whole array as well as on the row, and it is clean. `make lvs-klayout` runs the kit's KLayout LVS on the array in deep mode, and the netlists match (doc/q10p_sg13g2.md, Own rule checks). The tap fault (tests/faults/tap_column_removed.patch, the same patch as on SKY130) leaves the middle tap column out, and tests/test_rules.py builds that array and finds LU.b flagged in every row on both sides of the gap, from exactly 20 um past the outer tie.
