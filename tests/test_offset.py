@@ -299,19 +299,38 @@ def test_mismatch_header_is_the_kit_mismatch_section():
     assert all(Path(line.split()[1]).is_file() for line in lines if line.startswith(".include"))
 
 
+def test_sg13g2_mismatch_header_is_the_corner_libraries_mismatch_sections():
+    folder = SG13G2.path("libs.tech/ngspice/models")
+    assert offset.mismatch_header(SG13G2, "tt", 7) == [
+        f".lib {folder}/cornerMOSlv.lib mos_tt_mismatch", f".lib {folder}/cornerMOShv.lib mos_tt_mismatch",
+        f".lib {folder}/cornerRES.lib res_typ_mismatch", f".lib {folder}/cornerCAP.lib cap_typ_mismatch",
+        f".lib {folder}/cornerHBT.lib hbt_typ_mismatch", f".lib {folder}/cornerDIO.lib dio_tt",
+        f".include {folder}/sg13g2_bondpad.lib", ".option seed=7"]
+    assert offset.mismatch_header(SG13G2, "ss", 2)[0].endswith("mos_ss_mismatch")
+
+
 def test_mismatch_is_refused_where_it_is_not_written(tmp_path):
-    with pytest.raises(BenchError, match="sky130 only"):
-        offset.monte_carlo(tmp_path, SG13G2, 4, [1.2])
     with pytest.raises(BenchError, match="no section xx_mm"):
         offset.mismatch_header(SKY130, "xx", 1)
+    with pytest.raises(BenchError, match="unknown corner 'xx'"):
+        offset.mismatch_header(SG13G2, "xx", 1)
     with pytest.raises(kits.UnknownKit):
         offset.monte_carlo(tmp_path, kits.get("nokit"), 4, [1.2])
 
 
+def test_sg13g2_pelgrom_coefficients_are_the_kits_delvto_mm(tmp_path):
+    assert offset.pelgrom_coefficient(SG13G2) == pytest.approx(2.2)
+    assert offset.pelgrom_coefficient(SG13G2, kind="n") == pytest.approx(3.9)
+    for text in ("", ".param sg13g2_lv_pmos_delvto_mm = x\n", ".param sg13g2_lv_pmos_delvto_mm = -0.002\n",
+                 ".param sg13g2_lv_pmos_delvto_mm = 0.002\n.param sg13g2_lv_pmos_delvto_mm = 0.002\n"):
+        path = tmp_path / "mismatch.lib"
+        path.write_text(text)
+        with pytest.raises(BenchError):
+            offset.pelgrom_coefficient(SG13G2, path)
+
+
 def test_sense_command_refuses_bad_input(tmp_path, capsys, monkeypatch):
     assert cli.main(["sa", "latch", "--kit", "nokit"]) == 2
-    assert cli.main(["sa", "latch", "--kit", "ihp-sg13g2", "--mc", "4", "--out", str(tmp_path)]) == 1
-    assert "sky130 only" in capsys.readouterr().err
     monkeypatch.chdir(tmp_path)
     assert cli.main(["sa", "latch", "--extracted"]) == 1
     assert "build/extracted/howl_sa_latch.spice is missing" in capsys.readouterr().err
@@ -319,11 +338,11 @@ def test_sense_command_refuses_bad_input(tmp_path, capsys, monkeypatch):
 
 # SCHEMATIC CROSS-CHECK
 
-def shifted_netlist(millivolts):
+def shifted_netlist(millivolts, kit=SKY130):
     """The latch with a DC source of millivolts in series with the gate of every MPI1 finger."""
-    text = sa.netlist(SKY130)
+    text = sa.netlist(kit)
     fingers = re.findall(r"(?m)^XMPI1_\d+ P INP T VDD ", text)
-    assert len(fingers) == sa.load(SKY130)["input"].fingers
+    assert len(fingers) == sa.load(kit)["input"].fingers
     text = re.sub(r"(?m)^(XMPI1_\d+ P) INP ", r"\1 INP_SHIFTED ", text)
     return text.replace(f".ends {sa.NAME}", f"Vshift INP_SHIFTED INP {millivolts / 1000:g}\n.ends {sa.NAME}")
 
@@ -494,3 +513,18 @@ def test_gain_runs_use_the_finer_search(tmp_path, monkeypatch):
     gains = pelgrom.sensitivities(netlist, tmp_path / "gains", [1.4], SKY130)
     assert len(gains[1.4]) == len(pelgrom.PAIRS)
     assert seen and set(seen) == {pelgrom.GAIN_STEPS}
+
+
+def test_imposed_gate_shift_moves_the_offset_on_sg13g2(tmp_path):
+    # as on SKY130, on the SG13G2 schematic at tt, 1.2 V
+    condition = runner.Condition(1.2, 27.0)
+    folders = {name: tmp_path / name for name in ("plain", "shifted")}
+    for name, folder in folders.items():
+        folder.mkdir()
+        (folder / "latch.spice").write_text(shifted_netlist(20 if name == "shifted" else 0, SG13G2))
+    with ThreadPoolExecutor(2) as pool:
+        runs = {name: pool.submit(offset.run, folder, SG13G2, "tt", [condition], folder / "latch.spice", (0.0,))
+                for name, folder in folders.items()}
+        base, moved = runs["plain"].result()[0], runs["shifted"].result()[0]
+    difference = moved.offsets[0].offset_mv - base.offsets[0].offset_mv
+    assert difference == pytest.approx(-20.0, rel=0.1)

@@ -21,7 +21,13 @@ EDGE_PS = 50
 EVALUATE_NS = 3.0
 STEP_PS = 20
 LOAD_FF = 5
-BITLINE_FF = 24.3  # a bitline of the extracted 16x16 array (doc/array_sky130.md)
+# The inputs' loads, from the extracted 16x16 array of each kit: BL and BLB of column 0 to ground
+# (wiring and the other fifteen cells' junctions) and between the pair. On SG13G2 the pair runs side
+# by side over the column, so 15.2 fF of BL0's 27.8 fF of wiring is to BLB0 (doc/array_sg13g2.md);
+# SKY130's pair shares 1.8 fF, which the 24.3 fF to ground includes (doc/array_sky130.md).
+BITLINES = {"sky130": {"inp": 24.3, "inn": 24.3, "pair": 0.0},
+            "ihp-sg13g2": {"inp": 19.2, "inn": 13.6, "pair": 15.2}}
+BITLINE_FF = BITLINES["sky130"]["inp"]
 RELEASE_PS = 50  # the bitlines float from this long before the CLK edge
 
 # SEARCH
@@ -49,6 +55,7 @@ ROW = "offset_mv"  # printed once a run: the flip point of the larger magnitude
 # MISMATCH
 COEFFICIENT = "sw_mm_vth0_sky130_fd_pr__pfet_01v8"
 COEFFICIENTS = {"p": COEFFICIENT, "n": "sw_mm_vth0_sky130_fd_pr__nfet_01v8"}
+SG13G2_COEFFICIENTS = {"p": "sg13g2_lv_pmos_delvto_mm", "n": "sg13g2_lv_nmos_delvto_mm"}
 MODELS_GLOBAL = "libs.tech/combined/continuous/models_global.spice"
 FACTOR = 2.0  # a measured 3 sigma must be within this factor of the hand figure
 
@@ -59,14 +66,22 @@ SEARCHED = ("seed_low", "seed_high", "end_low", "end_high", "bisect")  # trial k
 NOTE = re.compile(r"^offset(\w*): (.*)$")
 
 
-def context(common_modes=COMMON_MODES, full_steps=FULL_STEPS):
+def bitlines(kit):
+    if kit.name not in BITLINES:
+        raise BenchError(f"no bitline load of the array is written for {kit.name}")
+    return BITLINES[kit.name]
+
+
+def context(common_modes=COMMON_MODES, full_steps=FULL_STEPS, kit_name="sky130"):
     seeded = seeded_mv(full_steps)
     edge_mid = RESET_NS + EDGE_PS / 2000
     release = RESET_NS - RELEASE_PS / 1000
     return {"t": {"reset_ns": f"{RESET_NS:g}", "edge_ps": f"{EDGE_PS:g}", "step_ps": f"{STEP_PS:g}",
                   "release_ps": f"{RELEASE_PS:g}", "release_ns": f"{release - 0.001:g}", "released_ns": f"{release:g}",
                   "stop_ns": f"{RESET_NS + EDGE_PS / 1000 + EVALUATE_NS:g}", "edge_mid_ns": f"{edge_mid:g}"},
-            "load_ff": f"{LOAD_FF:g}", "bitline_ff": f"{BITLINE_FF:g}", "common_modes": [f"{vcm:g}" for vcm in common_modes],
+            "load_ff": f"{LOAD_FF:g}", "bitline_p_ff": f"{BITLINES[kit_name]['inp']:g}",
+            "bitline_n_ff": f"{BITLINES[kit_name]['inn']:g}", "pair_ff": f"{BITLINES[kit_name]['pair']:g}",
+            "common_modes": [f"{vcm:g}" for vcm in common_modes],
             "range": f"{RANGE_MV / 1000:g}", "range_mv": f"{RANGE_MV:g}", "seeded": f"{seeded / 1000:g}", "bracket_mv": f"{2 * seeded:g}",
             "full_steps": full_steps, "seeded_steps": SEEDED_STEPS, "resolve": f"{RESOLVE_MV / 1000:g}",
             "resolve_mv": f"{RESOLVE_MV:g}", "resolved_high": f"{RESOLVED:g}", "resolved_low": f"{RESOLVED_LOW:g}", "failed": f"{FAILED:g}"}
@@ -76,8 +91,9 @@ def render(kit, vdd=None, preamble=(), conditions=(), common_modes=COMMON_MODES,
     """The offset deck. With no preamble it is the signoff deck, which signoff completes. full_steps
     sets the search's resolution, 400 mV / 2**full_steps."""
     vdd, planned = deck_runs(kit, vdd, conditions)
+    bitlines(kit)
     return render_template(FOLDER, "offset", cell=sa.NAME, vdd=f"{vdd:g}", preamble=list(preamble), runs=planned,
-                           **context(common_modes, full_steps))
+                           **context(common_modes, full_steps, kit.name))
 
 
 def budget(common_modes=COMMON_MODES, full_steps=FULL_STEPS):
@@ -226,17 +242,43 @@ def run(folder, kit, corner="tt", conditions=(Condition(1.8, 27),), netlist=None
     return parse(simulate(path, folder), list(conditions), common_modes)
 
 
+SG13G2_MODELS = "libs.tech/ngspice/models"
+
+
 def mismatch_header(kit, corner, seed):
-    """The model lines of one SKY130 mismatch sample, as signoff writes them: the corner's _mm
-    section of the model library with its calls written out, and the seed."""
+    """The model lines of one mismatch sample, as signoff writes them, and the seed. On SKY130 the
+    corner's _mm section of the model library with its calls written out; on SG13G2 the corner
+    libraries' _mismatch sections, whose agauss draws every device's shift at parse time."""
+    if kit.name == "ihp-sg13g2":
+        return sg13g2_mismatch_header(kit, corner, seed)
     if kit.name != "sky130":
-        raise BenchError(f"mismatch samples are written for sky130 only, not for {kit.name}")
+        raise BenchError(f"mismatch samples are written for sky130 and ihp-sg13g2, not for {kit.name}")
     try:
         section = section_lines(kit.path(kit.model_lib), f"{corner}_mm")
     except LibraryError as error:
         raise BenchError(str(error)) from None
     lines = [line for line in section if line.startswith(".")]
     return lines + [f".option seed={seed}"]
+
+
+def sg13g2_mismatch_header(kit, corner, seed):
+    if corner not in kit.corners:
+        raise BenchError(f"unknown corner '{corner}' for {kit.name}; known corners: {', '.join(kit.corners)}")
+    folder = kit.path(SG13G2_MODELS)
+    libraries = [("cornerMOSlv.lib", f"mos_{corner}_mismatch"), ("cornerMOShv.lib", f"mos_{corner}_mismatch"),
+                 ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch"),
+                 ("cornerHBT.lib", "hbt_typ_mismatch"), ("cornerDIO.lib", f"dio_{corner}")]
+    lines = []
+    for name, section in libraries:
+        path = folder / name
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise BenchError(f"{path}: {error}") from None
+        if not re.search(rf"(?im)^\.lib\s+{section}\s*$", text):
+            raise BenchError(f"{path} has no section {section}")
+        lines.append(f".lib {path} {section}")
+    return lines + [f".include {folder / 'sg13g2_bondpad.lib'}", f".option seed={seed}"]
 
 
 @dataclass(frozen=True)
@@ -288,8 +330,8 @@ def monte_carlo(folder, kit, samples, supplies, corner="tt", temp=27.0, netlist=
     the circuit and so one sample.
     Returns ({(seed, vdd): Run}, [Spread]).
     """
-    if kit.name != "sky130":
-        raise BenchError(f"mismatch samples are written for sky130 only, not for {kit.name}")
+    if kit.name not in ("sky130", "ihp-sg13g2"):
+        raise BenchError(f"mismatch samples are written for sky130 and ihp-sg13g2, not for {kit.name}")
     if samples < 2:
         raise BenchError(f"a Monte Carlo run needs 2 samples or more, not {samples}")
     folder = Path(folder)
@@ -316,17 +358,22 @@ def monte_carlo(folder, kit, samples, supplies, corner="tt", temp=27.0, netlist=
 # HAND FIGURE
 
 def pelgrom_coefficient(kit, path=None, kind="p"):
-    """A_VT in mV um of the kit's 1.8 V PMOS (kind "p", the input devices) or NMOS (kind "n"), read
-    from the kit's mismatch parameters."""
-    if kit.name != "sky130":
-        raise BenchError(f"the hand figure reads the sky130 mismatch parameters, and {kit.name} has none here")
-    path = Path(path) if path else kit.path(MODELS_GLOBAL)
+    """A_VT in mV um of the kit's core PMOS (kind "p", the input devices) or NMOS (kind "n"), read
+    from the kit's mismatch parameters. SG13G2 gives the threshold shift's sigma as delvto_mm over
+    the square root of W L in um2 (sg13g2_moslv_mod_mismatch.lib), which is A_VT."""
+    if kit.name == "ihp-sg13g2":
+        path = Path(path) if path else kit.path(SG13G2_MODELS) / "sg13g2_moslv_mismatch.lib"
+        name = SG13G2_COEFFICIENTS[kind]
+    elif kit.name == "sky130":
+        path = Path(path) if path else kit.path(MODELS_GLOBAL)
+        name = COEFFICIENTS[kind]
+    else:
+        raise BenchError(f"the hand figure reads the sky130 or ihp-sg13g2 mismatch parameters, not {kit.name}'s")
     try:
         text = path.read_text()
     except OSError as error:
         raise BenchError(f"{path}: {error}") from error
-    name = COEFFICIENTS[kind]
-    found = re.findall(rf"(?m)^\+?\s*{name}\s*=\s*(\S+)", text)
+    found = re.findall(rf"(?m)^(?:\.param)?\+?\s*{name}\s*=\s*(\S+)", text)
     if len(found) != 1:
         raise BenchError(f"{path}: {name} is given {len(found)} times, not once")
     try:

@@ -19,8 +19,11 @@ Vinn inn_level 0 0
 Vrelease release 0 PWL(0 1 {{ t.release_ns }}n 1 {{ t.released_ns }}n 0)
 Bhold_p inp 0 I = v(release)*(v(inp) - v(inp_level))
 Bhold_n inn 0 I = v(release)*(v(inn) - v(inn_level))
-Cbitline_p inp 0 {{ bitline_ff }}f
-Cbitline_n inn 0 {{ bitline_ff }}f
+Cbitline_p inp 0 {{ bitline_p_ff }}f
+Cbitline_n inn 0 {{ bitline_n_ff }}f
+{%- if pair_ff != "0" %}
+Cbitline_pair inp inn {{ pair_ff }}f
+{%- endif %}
 
 * PREVIOUS DECISION
 * X and Y are held at the previous decision through 1 ohm during the operating point, and let go
