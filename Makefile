@@ -78,6 +78,7 @@ pelgrom: install
 .PHONY: symmetry
 symmetry: install
 	$(PYTHON) -m howl.benches.sa.symmetry build/signoff/sa_sky130/netlists/howl_sa_latch.spice
+	$(PYTHON) -m howl.benches.sa.symmetry build/signoff/sa_sg13g2/netlists/howl_sa_latch.spice
 
 # The extracted wiring of each SG13G2 storage node, to every net and to the substrate. A node over
 # the strike target is marked without failing make, because strike_1to0 in signoff judges the cell.
@@ -99,7 +100,8 @@ rules: install
 	[ -f $$folder/$(ARRAY).gds ] || { echo "rules: no $$folder/$(ARRAY).gds (make array builds it), so the array was not checked" >&2; exit 1; }; \
 	status=0; for file in $$files $$folder/$(ARRAY).gds; do $(PYTHON) -m howl.rules $$file || status=1; done; exit $$status
 
-# The kit's own KLayout LVS on the cell between two taps and on the array, beside signoff's netgen LVS.
+# The kit's own KLayout LVS on the cell between two taps, on the array and on the sense amplifier,
+# beside signoff's netgen LVS.
 # Its reader takes MOS devices as M elements, so the device calls are renamed for it, and the cell and
 # tap calls of the array stay subcircuit calls.
 LVS_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
@@ -118,9 +120,10 @@ endef
 # on every net (BL,BL0), so no top net keeps its port name and the compare pairs the interchangeable
 # bitlines at random, which flag_missing_ports then reports.
 .PHONY: lvs-klayout
-lvs-klayout: array
+lvs-klayout: array sa
 	$(call lvs_klayout,howl_q10p_row,lvs_klayout,flat)
 	$(call lvs_klayout,$(ARRAY),lvs_klayout_array,deep)
+	$(call lvs_klayout,howl_sa_latch,lvs_klayout_sa,flat)
 
 clean:
 	rm -rf build/sky130 build/sg13g2 build/signoff build/work

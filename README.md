@@ -10,10 +10,10 @@ Two commands do all the set-up on a fresh machine with the tools below:
 make         # installs the package in build/venv and builds every layout, netlist and bench deck
 make test    # pytest over every core, then signoff run on every configuration in signoff/ side by side, then make pelgrom, make symmetry, make wiring and make profile
 make pelgrom # the sense amplifier's offset spread from the last signoff run against the Pelgrom hand figures
-make symmetry  # every extracted coupling of one half of the sense amplifier against its mirror's
+make symmetry  # every extracted coupling of one half of the sense amplifier against its mirror's, on both kits
 make wiring  # the extracted wiring capacitance of the SG13G2 bitcell's storage nodes A to D, marked over the strike target
 make rules   # the own SG13G2 rule script (LU.b, wide-line spacing) on each cell between two taps and on the 16x16 array
-make lvs-klayout  # the SG13G2 kit's KLayout LVS on the bitcell between two taps and on the 16x16 array
+make lvs-klayout  # the SG13G2 kit's KLayout LVS on the bitcell between two taps, the 16x16 array and the sense amplifier
 make profile # CPU and wall time of each configuration, bench and fault run of the last signoff runs (doc/ci.md)
 ```
 

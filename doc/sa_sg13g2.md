@@ -67,8 +67,10 @@ The shift of -11.6 and -19.5 mV is of the size found on SKY130 with floating bit
 - A 20 mV source in series with every MPI1 gate moves the offset by -20 mV within 10% on the schematic at tt, 1.2 V (tests/test_offset.py).
 - The mismatch header and the kit's delvto_mm coefficients are tested, with a missing, garbled, negative or doubled coefficient failing (tests/test_offset.py).
 
+- `make symmetry` holds every extracted coupling of one half against its mirror's on the SG13G2 latch as on SKY130 (X 26.324 and Y 26.328 fF, INP 10.972 and INN 10.977 fF, on the netlist of `signoff extract`).
+- `make lvs-klayout` runs the kit's KLayout LVS on the latch, flat, and the netlists match (3.9 s).
+
 ## Not built yet
 
-- `make pelgrom` and `make symmetry` read the SKY130 configuration's results only.
-- `make lvs-klayout` does not run the kit's KLayout LVS on the latch.
+- `make pelgrom` reads the SKY130 configuration's results only. On SG13G2 the measured 3 sigma is 2.09 times the input pair's figure at 1.0 V and 2.58 times at 1.32 V, past the factor of 2 that its input-pair bar allows, so the every-pair figure (the gain runs of each pair) must be run there before the target can take SG13G2.
 - A pytest case that holds the howl Monte Carlo sigma within 30% of signoff's 40-sample figure; the run above compared them once.
