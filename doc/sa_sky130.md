@@ -156,7 +156,16 @@ The offsets are the row's figure. The hysteresis is given for the common modes o
 
 The run of commit 61667ec, with the 0.1 mV search, read -14.85 to +16.46 mV at 1.4 V, -19.31 to +21.08 mV at 1.95 V and at most +10.30 mV over the corners (`signoff run signoff/sa_sky130.toml`, SIGNOFF OPEN). Its 40 samples at each supply end, run again in the clean-clone CI of 61667ec on 2026-12-25, were compared sample by sample with those of 99e674f: every one of the 80 offsets moved by 0.73 mV or less, within half of the new search's last bracket. 73 moved away from zero, 2 towards it and 5 not at all, so the coarser search widens the spread (3 sigma from 15.66 to 16.59 mV at 1.4 V and from 20.2 to 21.0 mV at 1.95 V, `make pelgrom` in each CI) and errs against the latch.
 
-The input_pair_unmatched fault (MPI2 20% wider in the description, so in layout and schematic) is not caught. In the fault run of the same CI it moves the mean offset by -24.6 mV at 1.95 V and by -5.8 mV at 1.4 V, and the row reads -45.50 to -1.65 mV at 1.95 V and -23.10 to +13.29 mV at 1.4 V, inside the limits (the 0.1 mV search of 61667ec read -24.1 and -5.6 mV, -45.10 to -1.30 and -22.30 to +12.76 mV). The cross-coupled PMOS take over the currents into X and Y early in the evaluation, so the input devices' own width counts less than their threshold. With 0.35 um input devices the fault read -68.87 mV on the earlier bench, but that pair resolves too slowly on floating bitlines. The fault is kept and listed in signoff/pending, and the latch is not weakened to catch it.
+The input_pair_unmatched fault (MPI2 20% wider in the description, so in layout and schematic) is not caught. In the fault run of the same CI it moves the mean offset by -24.6 mV at 1.95 V and by -5.8 mV at 1.4 V, and the row reads -45.50 to -1.65 mV at 1.95 V and -23.10 to +13.29 mV at 1.4 V, inside the limits (the 0.1 mV search of 61667ec read -24.1 and -5.6 mV, -45.10 to -1.30 and -22.30 to +12.76 mV). The inputs are the floating bitlines, so the wider device's own channel charge kicks back onto its bitline at the CLK edge, raises that input and cancels most of the width, and the input pair runs at low overdrive. One case of each, on the extracted latch and on the faulted one (`signoff extract signoff/sa_sky130.toml howl_sa_latch` of the clean tree and of a copy with the patch), with the offset bench at tt without mismatch (1.56 mV search):
+
+| case | fault's shift at 1.4 V (mV) | at 1.95 V (mV) |
+|---|---|---|
+| floating bitlines, as the rows run | -5.47 | -24.22 |
+| inputs driven through 1 ohm to the CLK edge and after it | -21.88 | -51.56 |
+| floating, cross-coupled PMOS at half width | -4.69 | -22.66 |
+| floating, sf, -45 C | +3.91 | |
+
+Driven inputs show most of the fault, and halving the cross-coupled PMOS moves its shift by 0.8 and 1.6 mV, so the handing over of the currents to those devices is not what hides it. With 0.35 um input devices the fault read -68.87 mV on the earlier bench, but that pair resolves too slowly on floating bitlines. The fault is kept and listed in signoff/pending, and the latch is not weakened to catch it.
 
 ## Cross-checks
 
