@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
@@ -17,6 +18,7 @@ SG13G2 = kits.get("ihp-sg13g2")
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "sa_standin.spice"
 CONDITION = runner.Condition(1.8, 27)
+ROOT = Path(__file__).resolve().parent.parent
 BRACKET_MV = 2 * offset.RANGE_MV / 2 ** offset.FULL_STEPS  # last bracket of a search
 SIZES_SA = sa.load(SKY130)
 INPUT = SIZES_SA["input"]
@@ -528,3 +530,36 @@ def test_imposed_gate_shift_moves_the_offset_on_sg13g2(tmp_path):
         base, moved = runs["plain"].result()[0], runs["shifted"].result()[0]
     difference = moved.offsets[0].offset_mv - base.offsets[0].offset_mv
     assert difference == pytest.approx(-20.0, rel=0.1)
+
+
+def signoff_samples(path):
+    """{seed: offset_mv} from the fixture; a garbled line fails."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        seed, value = line.split()
+        found[int(seed)] = float(value)
+    if not found:
+        raise ValueError(f"{path} holds no sample")
+    return found
+
+
+def test_signoff_samples_fixture_reads(tmp_path):
+    assert signoff_samples(ROOT / "tests" / "fixtures" / "sa_sg13g2_samples.txt") == {1: 13.2812, 2: 6.25, 3: 13.2812}
+    for text in ("", "1 x\n", "1\n"):
+        (tmp_path / "samples.txt").write_text(text)
+        with pytest.raises(ValueError):
+            signoff_samples(tmp_path / "samples.txt")
+
+
+def test_sg13g2_samples_are_signoffs(tmp_path):
+    # howl's mismatch samples on the extracted latch print signoff's figures sample by sample
+    done = subprocess.run(["signoff", "extract", "signoff/sa_sg13g2.toml", "howl_sa_latch", "--out",
+                           str(tmp_path / "extract")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlist = next((tmp_path / "extract").rglob("howl_sa_latch.spice"))
+    expected = signoff_samples(ROOT / "tests" / "fixtures" / "sa_sg13g2_samples.txt")
+    runs, _ = offset.monte_carlo(tmp_path / "mc", SG13G2, len(expected), [1.0], netlist=netlist, jobs=2)
+    found = {seed: runs[seed, 1.0].offset_mv for seed in expected}
+    assert found == pytest.approx(expected, abs=1e-3), found

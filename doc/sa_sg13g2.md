@@ -73,4 +73,4 @@ The shift of -11.6 and -19.5 mV is of the size found on SKY130 with floating bit
 ## Not built yet
 
 - `make pelgrom` reads the SKY130 configuration's results only. On SG13G2 the measured 3 sigma is 2.09 times the input pair's figure at 1.0 V and 2.58 times at 1.32 V, past the factor of 2 that its input-pair bar allows, so the every-pair figure (the gain runs of each pair) must be run there before the target can take SG13G2.
-- A pytest case that holds the howl Monte Carlo sigma within 30% of signoff's 40-sample figure; the run above compared them once.
+- A pytest case on the 40-sample sigma. The 40 samples were compared once (Cross-checks), and tests/test_offset.py runs samples 1 to 3 on the extracted latch and holds each at signoff's figure (tests/fixtures/sa_sg13g2_samples.txt, 18.6 s on two workers).
