@@ -262,3 +262,18 @@ Every row is judged at the same corners, supply ends and sample counts as in the
 ### The budget: met
 
 1719 s for today's four configurations and the SG13G2 array together, under the 1800 s of the budget; the four alone took 2379 s of the 3309 s of CPU. The ci:wall_time row has left signoff/pending.
+
+## Run with six configurations
+
+Commit 1b21164 adds the SG13G2 sense amplifier (sa_sg13g2) as a sixth configuration. Its clean-clone run (empty HOME, `taskset -c 0,1 bash .ci/run`, from 2026-12-25 06:37 UTC) passed (exit 0) in 2302 s, user 4421 s + sys 88 s at 195%, against the 60 minutes of the whole run. pytest took 121.1 s (556 passed, 1 listed miss). The verdicts are those of the run above, and sa_sg13g2 ends SIGNOFF OPEN on its unmatched-pair fault.
+
+| configuration | CPU (s) | wall (s) | spec (s) | faults (s) | other checks (s) |
+|---|---|---|---|---|---|
+| sa_sg13g2 | 1459 | 1130 | 797 | 333 | 18 |
+| sa_sky130 | 764 | 768 | 415 | 352 | 12 |
+| array_sky130 | 556 | 550 | 514 | 36 | 36 |
+| q10p_sg13g2 | 482 | 473 | 271 | 201 | 18 |
+| array_sg13g2 | 459 | 480 | 416 | 63 | 46 |
+| q10p_sky130 | 442 | 461 | 253 | 207 | 15 |
+
+The SG13G2 offset bench is the costliest bench now (98 runs, 1584 run-seconds against 819 on SKY130), and its fault rebuilds the latch on both kits (`make sa`).
