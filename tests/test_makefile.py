@@ -87,19 +87,13 @@ def test_stand_in_spans_read_in_order(tmp_path):
     assert not array_waits_for_cells(spans(log))
 
 
-def test_a_run_that_never_ends_fails(tmp_path):
+@pytest.mark.parametrize("text, error", [("start cell:q10p 1.0\n", AssertionError),
+                                         ("end cell:q10p 1.0\n", AssertionError),
+                                         ("start cell:q10p\n", ValueError), ("", AssertionError)])
+def test_an_unended_unstarted_garbled_or_empty_log_fails(tmp_path, text, error):
     log = tmp_path / "log"
-    log.write_text("start cell:q10p 1.0\n")
-    with pytest.raises(AssertionError):
-        spans(log)
-    log.write_text("end cell:q10p 1.0\n")
-    with pytest.raises(AssertionError):
-        spans(log)
-    log.write_text("start cell:q10p\n")
-    with pytest.raises(ValueError):
-        spans(log)
-    log.write_text("")
-    with pytest.raises(AssertionError):
+    log.write_text(text)
+    with pytest.raises(error):
         spans(log)
 
 

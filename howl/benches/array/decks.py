@@ -2,6 +2,7 @@ from pathlib import Path
 
 from ...cells.array import array_name
 from ..runner import BenchError, deck_runs, render as render_template
+from ..cell.decks import COLUMN
 from . import pattern
 
 FOLDER = Path(__file__).parent
@@ -24,7 +25,9 @@ PATTERN_MAX_STEP_PS = 50
 # VSS on the extracted array (doc/array_sg13g2.md, Precharge).
 PRECHARGE = {
     "sky130": {"pch_w": 1.0, "pch_l": 0.15, "stack": 1, "floating": False, "precharge_ns": 1.0},
-    "ihp-sg13g2": {"pch_w": 0.5, "pch_l": 0.13, "stack": 2, "floating": True, "precharge_ns": 1.0},
+    # the stack that the column hold bench leaves off in hold
+    "ihp-sg13g2": {"pch_w": COLUMN["pch_w"], "pch_l": COLUMN["pch_l"], "stack": 2, "floating": True,
+                   "precharge_ns": 1.0},
 }
 HOLD_NS = 0.1  # floating bitlines at their hold point before the first precharge
 SETTLED_MV = 10  # a precharged bitline within this of VSS

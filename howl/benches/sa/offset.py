@@ -27,7 +27,6 @@ LOAD_FF = 5
 # SKY130's pair shares 1.8 fF, which the 24.3 fF to ground includes (doc/array_sky130.md).
 BITLINES = {"sky130": {"inp": 24.3, "inn": 24.3, "pair": 0.0},
             "ihp-sg13g2": {"inp": 19.2, "inn": 13.6, "pair": 15.2}}
-BITLINE_FF = BITLINES["sky130"]["inp"]
 RELEASE_PS = 50  # the bitlines float from this long before the CLK edge
 
 # SEARCH
