@@ -25,6 +25,12 @@ The WL of each row runs on metal 1 through the cells and on a metal-1 bridge ove
 
 The wells are tied inside the array by its taps, so the array has no well ports.
 
+## Writing
+
+The array contains no write driver, and the user supplies one for each bitline. The data should be on BL and BLB before WL falls, so that the whole WL pulse goes to the write. The high bitline writes the cell through a PMOS access device, and the driver must hold it close to VDD against the cell's contention current while WL is low. A sag of that bitline below VDD takes gate drive from the access device as a WL that stops above VSS does, and a little more, because the device's source then sits below its n-well. The cell's least write trip is 109.7 mV, at sf, -45 C, 1.4 V (q10p bitcell on SKY130, Results), and there the sag of the high bitline and any WL level above VSS must together stay below that figure, or the cell is not written. A longer WL pulse does not make up for a weak driver, because the write-trip bench already holds each WL level for 1 us.
+
+The pattern bench (below) writes through switches of 100 ohm that close 75 ps before WL starts to fall, and holds WL low for 10 ns. That is the only write that has been run on the array. Such switches are much stronger than a small standard-cell output, so the pattern results show neither that a driver of logic strength writes nor that a shorter WL pulse completes a write. Both must be simulated at sf, -45 C, 1.4 V with the column's whole bitline load before a driver and a pulse width are chosen.
+
 ## Read bench
 
 The read bench reads row 0, the row farthest from the bitline ports. All bitlines are precharged to VSS by an NMOS of 1.0/0.15 um each, whose gate falls in 50 ps at 0.2 ns, and WL0 falls from VDD to 0 V in 100 ps from 0.5 ns at its driver at the left edge. Column 0 of row 0 stores 1 and column 15 stores 0, and every other cell of those columns stores the opposite of its read cell, so that their access leakage works against the split. In row 0, column 1 stores 1 and column 14 stores 0, so BL1 rises beside BLB0 and BLB14 rises beside BL15 in the same read. Each of these is the line next to the low line of a pair read, 1.57 fF away from it in the extracted array (1.81 fF within the pair), so its rise couples onto the side that must stay low. The other columns of row 0 alternate.
@@ -58,7 +64,7 @@ From `signoff run signoff/array_sky130.toml` with the signed split and the neigh
 | fs, -45 C | 90.0, 91.0 | 39.4, 39.6 |
 | fs, 125 C | 56.0, 56.4 | 28.4, 28.6 |
 
-read_split is met at every corner and both supply ends, at most 0.2026 ns at sf, -45 C, 1.4 V against 2 ns. Column 15, at the far end of the wordline, splits 0.2 to 3.7 ps after column 0.
+read_split is met at every corner and both supply ends, at most 0.2026 ns at sf, -45 C, 1.4 V against 2 ns. Column 15, at the far end of the wordline, splits 0.2 to 3.7 ps after column 0. These figures are for the array alone. The read bench loads each bitline with its precharge device and its column's cells, and with no sense amplifier. A latch on the column adds the gate capacitance of its input devices to each bitline, so the split comes later than the table gives, and a latch clock must not be timed from these figures without that load.
 
 At sf, -45 C, 1.4 V the figure moved in two steps. The unsigned deck, which took the first time point where the two lines differed by 50 mV with the neighbours low, gave 0.185 ns (`signoff run signoff/array_sky130.toml` on commit 18080cd). The signed, interpolated split with row 0 stored as before (BL1 and BLB14 low) gave 0.1804 ns on the cut array, rendered and read as above, and with BL1 and BLB14 rising it gives 0.2026 ns in the signoff run above.
 
