@@ -27,7 +27,7 @@ The wells are tied inside the array by its taps, so the array has no well ports.
 
 ## Writing
 
-The array contains no write driver, and the user supplies one for each bitline. The data should be on BL and BLB before WL falls, so that the whole WL pulse goes to the write. The high bitline writes the cell through a PMOS access device, and the driver must hold it close to VDD against the cell's contention current while WL is low. A sag of that bitline below VDD takes gate drive from the access device as a WL that stops above VSS does, and a little more, because the device's source then sits below its n-well. The cell's least write trip is 109.7 mV, at sf, -45 C, 1.4 V (q10p bitcell on SKY130, Results), and there the sag of the high bitline and any WL level above VSS must together stay below that figure, or the cell is not written. A longer WL pulse does not make up for a weak driver, because the write-trip bench already holds each WL level for 1 us.
+The array contains no write driver, and the user supplies one for each bitline. The data should be on BL and BLB before WL falls, so that the whole WL pulse goes to the write. The high bitline writes the cell through a PMOS access device, and the driver must hold it close to VDD against the cell's contention current while WL is low. A sag of that bitline below VDD takes gate drive from the access device as a WL that stops above VSS does, and a little more, because the device's source then sits below its n-well. The cell's least write trip over the corners is 109.7 mV, at sf, -45 C, 1.4 V without mismatch (q10p bitcell on SKY130, Results), and mismatch can take some of it from a given cell. There the sag of the high bitline and any WL level above VSS must together stay below the cell's own write trip, or the cell is not written. A longer WL pulse does not make up for a weak driver, because the write-trip bench already holds each WL level for 1 us.
 
 The pattern bench (below) writes through switches of 100 ohm that close 75 ps before WL starts to fall, and holds WL low for 10 ns. That is the only write that has been run on the array. Such switches are much stronger than a small standard-cell output, so the pattern results show neither that a driver of logic strength writes nor that a shorter WL pulse completes a write. Both must be simulated at sf, -45 C, 1.4 V with the column's whole bitline load before a driver and a pulse width are chosen.
 
