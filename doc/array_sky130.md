@@ -29,7 +29,7 @@ The wells are tied inside the array by its taps, so the array has no well ports.
 
 The array contains no write driver, and the user supplies one for each bitline. The data should be on BL and BLB before WL falls, so that the whole WL pulse goes to the write. The high bitline writes the cell through a PMOS access device, and the driver must hold it close to VDD against the cell's contention current while WL is low. A sag of that bitline below VDD takes gate drive from the access device as a WL that stops above VSS does, and a little more, because the device's source then sits below its n-well. The cell's least write trip over the corners is 109.7 mV, at sf, -45 C, 1.4 V without mismatch (q10p bitcell on SKY130, Results), and mismatch can take some of it from a given cell. There the sag of the high bitline and any WL level above VSS must together stay below the cell's own write trip, or the cell is not written. A longer WL pulse does not make up for a weak driver, because the write-trip bench already holds each WL level for 1 us.
 
-The pattern bench (below) writes through switches of 100 ohm that close 75 ps before WL starts to fall, and holds WL low for 10 ns. That is the only write that has been run on the array. Such switches are much stronger than a small standard-cell output, so the pattern results show neither that a driver of logic strength writes nor that a shorter WL pulse completes a write. Both must be simulated at sf, -45 C, 1.4 V with the column's whole bitline load before a driver and a pulse width are chosen.
+The pattern bench (below) makes the only writes that have been run on the array. Its switches are much stronger than a small standard-cell output, so the pattern results show neither that a driver of logic strength writes nor that a shorter WL pulse completes a write. Both must be simulated at sf, -45 C, 1.4 V with the column's whole bitline load before a driver and a pulse width are chosen.
 
 ## Read bench
 
@@ -72,7 +72,7 @@ At sf, -45 C, 1.4 V the figure moved in two steps. The unsigned deck, which took
 
 The pattern bench writes and reads back the corner words at the transistor level, on the extracted array cut down to rows 0 and 15 and columns 0 and 15 (60 cells, 720 devices). Rows 0 and 15 are written with a word whose corner bits (columns 0 and 15) are 1 and whose other bits are 0, read back, written with the inverse word and read back again: eight cycles. Before the first write every cell of those rows holds the opposite of the first word, so each corner cell is written both ways, and its row neighbours hold the opposite value in every write. The cells between the corners of a column hold 0 throughout, the opposite of the first write only.
 
-Every cycle precharges all bitlines to VSS for 1 ns, releases them, and drives the row's WL low with a 50 ps edge: for 10 ns in a write, while bench switches of 100 ohm put the data on every bitline, and for 2 ns in a read, the read_split limit. A bit is read by the sign of BL minus BLB at the end of the read window, and a split under 50 mV counts as failed, so an undecided read is never a pass. The deck prints pattern.failed_bits and a line per read; howl/benches/array/pattern.py counts the failed bits again from those lines and refuses a run whose count differs or whose reads are not all there (tests/test_pattern.py).
+Every cycle precharges all bitlines to VSS for 1 ns, releases them, and drives the row's WL low with a 50 ps edge: for 10 ns in a write, while bench switches of 100 ohm, closed 75 ps before WL starts to fall, put the data on every bitline, and for 2 ns in a read, the read_split limit. A bit is read by the sign of BL minus BLB at the end of the read window, and a split under 50 mV counts as failed, so an undecided read is never a pass. The deck prints pattern.failed_bits and a line per read; howl/benches/array/pattern.py counts the failed bits again from those lines and refuses a run whose count differs or whose reads are not all there (tests/test_pattern.py).
 
 | corner | failed bits at 1.40 V | least split (mV) | failed bits at 1.95 V | least split (mV) |
 |---|---|---|---|---|
